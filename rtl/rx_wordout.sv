@@ -1,0 +1,38 @@
+// rx_wordout: ck125 = ck250 / 2, and the word interface on it. word and word_valid change only
+// on the ck250 edge on which ck125 falls, so both are steady across the ck125 rising edge in the
+// middle of the 8 ns word period. word_valid is high for the whole 125 MHz period that carries a
+// new word. A word completed on the other ck250 edge waits one cycle in a holding register.
+module rx_wordout (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [15:0] wd,
+  input  logic        wd_v,
+  output logic        ck125,
+  output logic [15:0] word,
+  output logic        word_valid
+);
+
+  logic [15:0] hold;
+  logic        hold_v;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ck125      <= 1'b0;
+      hold       <= '0;
+      hold_v     <= 1'b0;
+      word       <= '0;
+      word_valid <= 1'b0;
+    end else begin
+      ck125 <= !ck125;
+      if (ck125) begin                       // ck125 falls on this edge: the output edge
+        word_valid <= wd_v || hold_v;
+        if (wd_v)        word <= wd;
+        else if (hold_v) word <= hold;
+        hold_v <= 1'b0;
+      end else if (wd_v) begin
+        hold   <= wd;
+        hold_v <= 1'b1;
+      end
+    end
+
+endmodule

@@ -1,0 +1,79 @@
+"""Tests of model/delimiter.py: one value failing each rule, one passing, the PRBS7 generator."""
+import re
+from pathlib import Path
+
+import pytest
+
+from model.delimiter import (bits_of, check, first_choice, line_order, min_distance, passes,
+                             prbs7, transitions)
+
+
+def test_prbs7_period_and_recurrence():
+    s = prbs7(300)
+    assert s[:127] == s[127:254]
+    assert len({tuple(s[k:k + 7]) for k in range(127)}) == 127  # every non-zero 7-bit state once
+    assert all(s[n] == s[n - 6] ^ s[n - 7] for n in range(7, 300))
+    assert sum(s[:127]) == 64
+
+
+def test_bit_order_first_bit_is_bit_0():
+    assert bits_of(0x0001) == [1] + [0] * 15
+    assert line_order(0x8AAD) == "1011010101010001"
+
+
+def test_transitions_counted_between_adjacent_bits():
+    assert transitions(0x5555) == 15
+    assert transitions(0x00FF) == 1
+    assert transitions(0x0001) == 1
+
+
+def test_fails_starts_with_one():
+    c = check(0x0AAA)  # 0101010101010000: 12 transitions, no false match, but starts with 0
+    assert not c["starts_with_one"] and c["no_false_match"] and c["transitions_ok"]
+    assert not passes(0x0AAA)
+
+
+def test_fails_false_match_on_itself():
+    # 1010...10: a shift by two matches whenever the payload starts 1, 0
+    c = check(0x5555)
+    assert c["starts_with_one"] and c["transitions_ok"] and not c["no_false_match"]
+    assert min_distance(0x5555) == 0
+
+
+def test_fails_false_match_inside_the_payload():
+    s = prbs7(127)
+    k = s.index(1)
+    v = sum(b << i for i, b in enumerate(s[k:k + 16]))  # a window of the payload itself
+    assert v & 1
+    assert not check(v)["no_false_match"]
+
+
+def test_fails_transition_count():
+    c = check(0x8155)  # 1010101010000001: 10 transitions
+    assert c["starts_with_one"] and c["no_false_match"] and not c["transitions_ok"]
+    assert c["transitions"] == 10
+
+
+def test_passes_first_choice():
+    v = first_choice()
+    assert v == 0x8AAD  # the value in rtl/ocapick_pkg.sv
+    c = check(v)
+    assert c["starts_with_one"] and c["no_false_match"] and c["transitions_ok"]
+    assert c["transitions"] == 12 and c["min_distance"] == 4
+
+
+def test_rtl_holds_the_first_choice():
+    pkg = (Path(__file__).resolve().parent.parent / "rtl" / "ocapick_pkg.sv").read_text()
+    m = re.search(r"localparam logic \[15:0\] DELIM = 16'h([0-9A-Fa-f]{4});", pkg)
+    assert m, "no DELIM in rtl/ocapick_pkg.sv"
+    v = int(m.group(1), 16)
+    assert passes(v)
+    assert v == first_choice()
+    assert line_order(v) in pkg
+
+
+def test_garbled_value_is_refused():
+    with pytest.raises(ValueError):
+        check(0x10000)
+    with pytest.raises(ValueError):
+        prbs7(10, seed=0)
