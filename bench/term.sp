@@ -8,7 +8,7 @@ Ocapick term bench: differential resistance at the 8 trim codes, line levels, pa
 *   rdiff_best_swing       large signal at that code: pads at 1.0 V and 0.6 V (800 mVppd TX)
 *   rdiff_step_max_pct     largest step between adjacent codes, per cent of 100 ohm
 *   esd_cap_ff             ESD pair alone at 0.8 V (diodevdd_2kv + diodevss_2kv), 1 GHz
-*   pad_cap_ff             pad node at the best code, 1 GHz, with the 15 fF CTLE gate load below
+*   pad_cap_ff             pad node at the best code, 1 GHz, with the real CTLE on the pads
 *   pad_cap_min_ff/_max_ff the same over the 8 codes (off trim switches add drain capacitance)
 
 * supplies and trim bits (each bit is set to 0 or vdd below)
@@ -22,9 +22,12 @@ vtc2 tc2 0 0
 vcm cm 0 0.8
 vlp padp cm dc 0 ac 0.5
 vln cm padn dc 0 ac 0.5
-* CTLE gate stand-in on each pad (the CTLE is outside this cell)
-cgp padp 0 15f
-cgn padn 0 15f
+* the next stage on the pads: the real CTLE (its level-shift divider and gates), code 0,
+* its outputs loaded as in rx_afe (four samplers 60 fF + wire 15 fF)
+.include ../cells/ctle.spice
+xnext padp padn cop con 0 0 0 vdd vss ctle
+xlcp cop vss cparasitic C=75f
+xlcn con vss cparasitic C=75f
 
 xdut padp padn vcmt tc0 tc1 tc2 vdd vss term
 

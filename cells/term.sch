@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l64 sig_type=std_logic lab=padp}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {kit ESD pair (2 kV): 52 fF together at 0.8 V, tt (AC
 run)} 1680 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CPp model=cparasitic C=93.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CPp model=cparasitic C=43.7f spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l68 sig_type=std_logic lab=padp}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {estimate: 80 um bond pad 31 fF + wire 63 fF; sized
+T {estimate: 80 um bond pad 31 fF + wire 12.7 fF; sized
 so the pad node is 200 fF at the tt best code (3)} 2080 -220 0 0 0.2 0.2 {}
-T {with the ESD pair, the legs (off trim drains) and 15
-fF of CTLE gate (outside this cell, assumed)} 2080 -150 0 0 0.2 0.2 {}
+T {with the ESD pair, the legs (off trim drains) and 65
+fF of CTLE input (outside this cell: its level-shift divider, estimated)} 2080 -150 0 0 0.2 0.2 {}
 T {leg n: padn to vcmt} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RBn w=20u l=4.14u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l74 sig_type=std_logic lab=padn}
@@ -165,7 +165,7 @@ C {sg13g2_pr/diodevss_2kv.sym} 1600 700 0 0 {name=DDn model=diodevss_2kv m=1 spi
 C {devices/lab_pin.sym} 1570 700 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l122 sig_type=std_logic lab=padn}
 C {devices/lab_pin.sym} 1600 730 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=CPn model=cparasitic C=93.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=CPn model=cparasitic C=43.7f spiceprefix=X}
 C {devices/lab_pin.sym} 2000 470 0 0 {name=l125 sig_type=std_logic lab=padn}
 C {devices/lab_pin.sym} 2000 530 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=MPI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
