@@ -6,7 +6,7 @@ PY         := .venv/bin/python
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist venv test lane signoff clean
+.PHONY: all netlist venv test lane clean
 
 all: netlist
 
@@ -26,3 +26,17 @@ venv: .venv/bin/python
 
 clean:
 	rm -rf build
+
+# The project's test command (README): the measurement code's tests, then `signoff run` whole on
+# each configuration in signoff/, then the pending list. Only a last line SIGNOFF PASS is signed off.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: venv netlist
+	PATH=$(CURDIR)/.venv/bin:$$PATH .venv/bin/python -m pytest -q tests
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$c; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# The main job: the lane at tt on the long channel; its eye goes to doc/plots/eye_long_tt.png.
+lane: venv netlist
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/ocapick.toml lane_long --corner tt
+	cp build/signoff/ocapick.sim.lane_long/spec/lane_long/tt/eye.png doc/plots/eye_long_tt.png

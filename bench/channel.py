@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Channel bench: writes the ngspice channels and checks them against the scikit-rf model.
+
+For each channel (long, short) it writes build/channel/chan_<name>.spice (model.channel.write_spice),
+then runs one ngspice deck on it: a TX pulse of one UI (500 ps, 50 ps edges, +-0.8 V EMF per leg:
+0.8 V differential on a matched load) from 50 ohm per leg, 200 fF at both ends of each leg, and a
+50 ohm load per leg; then an ac run at 1 GHz of the same deck with the pads set to 1 aF. The
+transient is compared with an FFT of the model's S21 under the same terminations
+(model.channel.pulse_response). Prints, per channel, as `name = number`:
+
+  <ch>_loss_db         line |S21| in 50 ohm at 1 GHz, model (pads excluded)
+  <ch>_link_loss_db    the same with both 200 fF pads, model
+  <ch>_spice_loss_db   line |S21| at 1 GHz of the written channel (ngspice ac, pads 1 aF)
+  <ch>_pulse_err_pct   largest |v_ngspice - v_model| over the first PULSE_WINDOW, over the peak
+  <ch>_delay_ns        pulse peak at the receiver pad - the TX pulse's centre (ngspice)
+  <ch>_flight_ns       the line's lossless time of flight, model
+  <ch>_pulse_peak_mv   differential peak at the receiver pad (ngspice); <ch>_model_peak_mv the model's
+  <ch>_segments, <ch>_elements   size of the written channel, per leg
+
+It also writes doc/plots/channel_loss.png. Exits non-zero when a run fails or gives no figure, or
+when a pulse error exceeds PULSE_ERR_MAX_PCT (the written channel no longer follows the model).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import channel as ch  # noqa: E402
+
+OUT = ROOT / "build" / "channel"
+RUN = Path(os.environ.get("SIGNOFF_DIR", OUT))
+PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
+T0 = 0.5e-9                  # s, the TX pulse starts here
+DT = 1e-12                   # s, compare grid
+T_STEP = 2e-12               # s, the transient's largest step (a 50 ps edge in 25 steps)
+PULSE_WINDOW = {"long": 20e-9, "short": 10e-9}
+PULSE_ERR_MAX_PCT = 2.0      # the written channel's acceptance against the model (a design bound)
+
+DECK = """* Channel pulse and loss bench for chan_{name} (written by bench/channel.py)
+.include {subckt}
+* TX: +-0.8 V EMF per leg from 50 ohm: 0.8 V differential on a matched 100 ohm load
+Vp sp 0 DC 0 AC 1 PULSE(0 0.8 {t0} {edge} {edge} {flat} 1)
+Vn sn 0 DC 0 AC -1 PULSE(0 -0.8 {t0} {edge} {edge} {flat} 1)
+Rsp sp inp 50
+Rsn sn inn 50
+Ctp inp 0 {cpad}
+Ctn inn 0 {cpad}
+Xch inp inn outp outn chan_{name}
+Crp outp 0 {cpad}
+Crn outn 0 {cpad}
+Rlp outp 0 50
+Rln outn 0 50
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {dt} {tstop} 0 {dt}
+wrdata {wave} v(outp)-v(outn)
+alter Ctp capacitance=1e-18
+alter Ctn capacitance=1e-18
+alter Crp capacitance=1e-18
+alter Crn capacitance=1e-18
+ac lin 1 1e9 1e9
+let spice_loss = -db(v(outp)-v(outn))
+print spice_loss
+.endc
+.end
+"""
+
+
+def run_channel(name):
+    """Write and simulate one channel; return its figures (dict) or raise RuntimeError."""
+    subckt = ch.write_spice(name, OUT / f"chan_{name}.spice", generator="bench/channel.py")
+    wave = RUN / f"chan_{name}_pulse.txt"
+    tstop = PULSE_WINDOW[name]
+    deck = RUN / f"chan_{name}_pulse.sp"
+    deck.write_text(DECK.format(name=name, subckt=subckt, t0=T0, edge=ch.EDGE,
+                                flat=ch.UI - ch.EDGE, cpad=ch.C_PAD, dt=T_STEP, tstop=tstop, wave=wave))
+    if wave.exists():
+        wave.unlink()
+    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, capture_output=True, text=True)
+    log = res.stdout + res.stderr
+    (RUN / f"chan_{name}_pulse.log").write_text(log)
+    m = re.search(r"^spice_loss\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if res.returncode != 0 or m is None or not wave.exists():
+        raise RuntimeError(f"ngspice on chan_{name} failed (rc {res.returncode}); see "
+                           f"{RUN / f'chan_{name}_pulse.log'}")
+    data = np.loadtxt(wave, skiprows=1)
+    t_sp, v_sp = data[:, 0], data[:, 1]
+    if len(t_sp) < 100 or not np.all(np.isfinite(v_sp)):
+        raise RuntimeError(f"chan_{name}: the transient gave no usable waveform")
+
+    t_m, v_m = ch.pulse_response(name, t0=T0, dt=DT)
+    keep = t_m <= tstop
+    t_m, v_m = t_m[keep], v_m[keep]
+    v_si = np.interp(t_m, t_sp, v_sp)
+    peak = np.max(np.abs(v_m))
+    centre = T0 + ch.EDGE / 2 + ch.UI / 2
+    i_pk = int(np.argmax(v_sp))
+    segments, elements = ch.ladder_elements(name)
+    return {
+        "loss_db": ch.loss_db(ch.channel(name)),
+        "link_loss_db": ch.loss_db(ch.link(name)),
+        "spice_loss_db": float(m.group(1)),
+        "pulse_err_pct": 100 * float(np.max(np.abs(v_si - v_m))) / peak,
+        "delay_ns": (t_sp[i_pk] - centre) * 1e9,
+        "flight_ns": ch.line(name).flight * 1e9,
+        "pulse_peak_mv": 1e3 * float(v_sp[i_pk]),
+        "model_peak_mv": 1e3 * float(np.max(v_m)),
+        "segments": segments,
+        "elements": elements,
+    }
+
+
+def plot_loss(path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    freq = ch.frequency(f_stop=5e9)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for name, colour in (("short", "tab:blue"), ("long", "tab:red")):
+        s21 = 20 * np.log10(np.abs(ch.channel(name, freq).s[:, 1, 0]))
+        link = 20 * np.log10(np.abs(ch.link(name, freq).s[:, 1, 0]))
+        ax.plot(freq.f / 1e9, s21, color=colour, label=f"{name}: line")
+        ax.plot(freq.f / 1e9, link, color=colour, ls="--", label=f"{name}: with 200 fF pads")
+    ax.axvline(1.0, color="grey", lw=0.5)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|S21| in 50 ohm per leg (dB)")
+    ax.set_title("Ocapick channels (model)", fontsize=10)
+    ax.set_xlim(0, 5)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    RUN.mkdir(parents=True, exist_ok=True)
+    failed = False
+    for name in ("long", "short"):
+        try:
+            fig = run_channel(name)
+        except RuntimeError as err:
+            print(f"# {err}", file=sys.stderr)
+            failed = True
+            continue
+        for key, val in fig.items():
+            print(f"{name}_{key} = {val:.6g}")
+        if not fig["pulse_err_pct"] <= PULSE_ERR_MAX_PCT:
+            print(f"# chan_{name}: pulse error {fig['pulse_err_pct']:.3g} % exceeds "
+                  f"{PULSE_ERR_MAX_PCT} %", file=sys.stderr)
+            failed = True
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    plot_loss(PLOT)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

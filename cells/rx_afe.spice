@@ -1,0 +1,50 @@
+* rx_afe: the Ocapick front end, pad to 16 deserialised bits and ck250 (hand-written SPICE, top).
+* Needs the leaf netlists (term, bias, ctle_stage, sampler, clkbuf, div4, deser4) and the SPICE
+* levels cells/ctle.spice and cells/sampler_quad.spice included before it.
+*
+* Supplies: vdda feeds the analog front end (termination switches, CTLE and bias, samplers);
+* vddc feeds the clock buffers, div4 and the deserialisers. They are separate pins so that the
+* energy figure can be split; both are 1.2 V +-5 %.
+*
+* Bit map to the logic: d[4i+j] = deserialiser i's qj, with i = 0 (ck0), 1 (ck90), 2 (ck180),
+* 3 (ck270) and q0 the oldest sample of the four.
+*
+* Strobe chain (design-review R10, hops of 500 ps or more): div4's ld (ck0 domain) feeds the ck0,
+* ck180 and ck270 deserialisers; the ck180 deserialiser's retimed strobe feeds the ck90 one.
+.subckt rx_afe padp padn ck0 ck90 ck180 ck270 rstb tc0 tc1 tc2 cb0 cb1 cb2
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13
++ tr14 tr15 tr16 tr17 tr18 tr19 tr20 tr21 tr22 tr23 tr24 tr25 tr26 tr27
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck250 vdda vddc vss
+
+* pad, ESD and trimmed 100 ohm termination; its centre tap floats on the cell's 2 pF
+xterm padp padn vcmt tc0 tc1 tc2 vdda vss term
+
+* two-stage CTLE with its bias; both stages take the boost code cb[2:0]
+xctle padp padn vp vn cb0 cb1 cb2 vdda vss ctle
+* CTLE output to the four sampler inputs: about 150 um of M3 pair across the sampler quad
+xcwvp vp vss cparasitic C=15f
+xcwvn vn vss cparasitic C=15f
+
+* clock buffers, one a phase, each driving its sampler and its deserialiser (ck0 also div4)
+xcb0 ck0 k0 vddc vss clkbuf
+xcb90 ck90 k90 vddc vss clkbuf
+xcb180 ck180 k180 vddc vss clkbuf
+xcb270 ck270 k270 vddc vss clkbuf
+
+* four StrongARM samplers on the one CTLE output: 0 and 180 the even path, 90 and 270 the odd
+xsq vp vn k0 k90 k180 k270 s0 s90 s180 s270 sb0 sb90 sb180 sb270
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13
++ tr14 tr15 tr16 tr17 tr18 tr19 tr20 tr21 tr22 tr23 tr24 tr25 tr26 tr27 vdda vss sampler_quad
+
+* divider and load strobe, ck0 domain
+xdiv k0 rstb ck250 ld vddc vss div4
+
+* 1:4 deserialisers; the strobe hops ck0 -> ck0/ck180/ck270 and ck180 -> next ck90
+xds0 s0 k0 ld d0 d1 d2 d3 ld0 vddc vss deser4
+xds90 s90 k90 ld180 d4 d5 d6 d7 ld90 vddc vss deser4
+xds180 s180 k180 ld d8 d9 d10 d11 ld180 vddc vss deser4
+xds270 s270 k270 ld d12 d13 d14 d15 ld270 vddc vss deser4
+* strobe wires from div4 across the deserialiser row (about 100 um of M2 each)
+xcwld ld vss cparasitic C=12f
+xcwld180 ld180 vss cparasitic C=8f
+.ends rx_afe
