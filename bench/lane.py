@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 from model import channel as chmod  # noqa: E402
 from model import measure  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
-from model.delimiter import DELIMITER  # noqa: E402
+from model.delimiter import bits_of  # noqa: E402
 
 UI = 500e-12                 # 2 Gb/s
 T_EDGE = 50e-12              # TX edges
@@ -59,10 +59,19 @@ CODES = {
 CLOCK_DELAY_UI = {"long": 0.0, "short": 0.0}
 
 
+def delimiter():
+    """The delimiter that the logic searches for, read from its one place in the RTL package."""
+    import re
+    m = re.search(r"DELIM\s*=\s*16'h([0-9A-Fa-f]{4})", (ROOT / "rtl/ocapick_pkg.sv").read_text())
+    if not m:
+        fail("no DELIM in rtl/ocapick_pkg.sv")
+    return int(m.group(1), 16)
+
+
 def bits_sent():
-    """Idle zeros, the delimiter (first bit first), the PRBS7 payload, and a flush that carries on
-    the PRBS so the channel stays busy."""
-    delim = [(DELIMITER >> (15 - i)) & 1 for i in range(16)]
+    """Idle zeros, the delimiter (its bit 0 first on the line), the PRBS7 payload, and a flush that
+    carries on the PRBS so the channel stays busy."""
+    delim = bits_of(delimiter())
     payload = prbs7(N_PAYLOAD + N_FLUSH)
     return [0] * N_IDLE + delim + payload, len(delim)
 
@@ -129,11 +138,12 @@ def deck(ch, vdd, bits, tstop, header, netlist, chan_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 2p {tstop:.4e} 0 5p",
+        # no forced small step: the truncation error sets it (about 15 ps on average, finer at
+        # every edge); the waveform is written at the simulator's own time points
+        f"tran 50p {tstop:.4e} 0 50p",
         "if length(time) < 10",
         "  quit 1",
         "end",
-        "linearize",
         f"wrdata lane.txt {' '.join(save)}",
         "quit 0",
         ".endc",
@@ -188,11 +198,13 @@ def fail(msg):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("long", "short"):
-        fail("usage: lane.py long|short")
+    # --reuse: measure the lane.txt already in $SIGNOFF_DIR again (while changing the measurement)
+    reuse = "--reuse" in sys.argv[2:]
+    if len(sys.argv) < 2 or sys.argv[1] not in ("long", "short") or set(sys.argv[2:]) - {"--reuse"}:
+        fail("usage: lane.py long|short [--reuse]")
     ch = sys.argv[1]
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
+        run = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as e:
@@ -208,10 +220,14 @@ def main():
     text, save = deck(ch, vdd, bits, tstop, header, netlist, chan_file)
     (run / "lane.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk))
-    r = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, env=env,
-                       stdout=open(run / "ngspice.log", "w"), stderr=subprocess.STDOUT)
-    if r.returncode != 0 or not (run / "lane.txt").exists():
-        fail(f"ngspice failed ({r.returncode}); see {run / 'ngspice.log'}")
+    if not reuse:
+        (run / "lane.txt").unlink(missing_ok=True)
+        r = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, env=env,
+                           stdout=open(run / "ngspice.log", "w"), stderr=subprocess.STDOUT)
+        if r.returncode != 0:
+            fail(f"ngspice failed ({r.returncode}); see {run / 'ngspice.log'}")
+    if not (run / "lane.txt").exists():
+        fail(f"no lane.txt in {run}")
     data = np.loadtxt(run / "lane.txt", skiprows=1)
     if data.ndim != 2 or data.shape[1] != len(save) + 1:
         fail("lane.txt is garbled")
@@ -284,8 +300,11 @@ def main():
     width_ui, height_mv = measure.eye(t, vin, t_first_bit=t_eye0, ui=UI, bits=bits[first:last])
     pad_t0 = d_pad + (N_IDLE + n_delim) * UI      # payload bit 0 at the pad
     nwords = min(len(words), N_PAYLOAD // 16 + 1)
+    # the logic's cycle c is ck250's rising edge c (the logic runs past the captured edges in
+    # Icarus, so an edge beyond the transient is placed by the measured period)
+    period = float(np.median(np.diff(edges)))
     lat = measure.latency_ns([pad_t0 + 16 * k * UI for k in range(nwords)],
-                             [edges[c] for c in word_cycles[:nwords]])
+                             [edges[0] + c * period for c in word_cycles[:nwords]])
     w0, w1 = pad_t0, pad_t0 + N_PAYLOAD * UI
     m = (t >= w0) & (t <= w1)
     p = vdd * (np.abs(col["i(vdda)"]) + np.abs(col["i(vddc)"]))

@@ -30,6 +30,11 @@ xcb0 ck0 k0 vddc vss clkbuf
 xcb90 ck90 k90 vddc vss clkbuf
 xcb180 ck180 k180 vddc vss clkbuf
 xcb270 ck270 k270 vddc vss clkbuf
+* ck0 also drives div4 (about 10 fF): the other three phases carry an equal dummy load so the
+* four buffers see the same load and keep their skew within 5 ps (doc/notes/clkbuf-div4-load-skew.md)
+xdl90 k90 vss cparasitic C=10f
+xdl180 k180 vss cparasitic C=10f
+xdl270 k270 vss cparasitic C=10f
 
 * four StrongARM samplers on the one CTLE output: 0 and 180 the even path, 90 and 270 the odd
 xsq vp vn k0 k90 k180 k270 s0 s90 s180 s270 sb0 sb90 sb180 sb270

@@ -25,11 +25,14 @@ package ocapick_pkg;
   // 32-bit vector {d of the previous cycle, d of this cycle}: 0..15 = this cycle's d[SRC],
   // 16..31 = the previous cycle's d[SRC-16] (a nibble that a deser loads one slot late).
   // d[4i+j] = deser i's qj, i: 0 = ck0, 1 = ck90, 2 = ck180, 3 = ck270; j: q0 the oldest.
-  // Even path {s0[0], s180[0], s0[1], s180[1], ...}; odd path {s90[0], s270[0], ...}.
-  // Pending the order that the deser bench prints.
+  // The order the transistor front end delivers (bench/deser.sp prints it at every corner; the
+  // lane_long run at tt read it back against the sent bits): a ck250 cycle's frame starts at a
+  // ck180 sample, so the even path is {s180[0], s0[0], s180[1], s0[1], ...} = {d8, d0, d9, d1,
+  // ...} and the odd path {s270[0], s90[0], ...} = {d12, d4, d13, d5, ...}; odd sample k lies half
+  // a UI after even sample k. All nibbles come from this cycle's d.
   // Five bits per sample, listed from k = 7 down to k = 0 (k = 0 in bits 4:0).
-  localparam logic [5*NS-1:0] EVEN_SRC = {5'd11, 5'd3, 5'd10, 5'd2, 5'd9,  5'd1, 5'd8,  5'd0};
-  localparam logic [5*NS-1:0] ODD_SRC  = {5'd15, 5'd7, 5'd14, 5'd6, 5'd13, 5'd5, 5'd12, 5'd4};
+  localparam logic [5*NS-1:0] EVEN_SRC = {5'd3, 5'd11, 5'd2, 5'd10, 5'd1, 5'd9,  5'd0, 5'd8};
+  localparam logic [5*NS-1:0] ODD_SRC  = {5'd7, 5'd15, 5'd6, 5'd14, 5'd5, 5'd13, 5'd4, 5'd12};
 
   // Zero-run counters saturate here (runmax is 8 bits).
   localparam int RUNW = 9;

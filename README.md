@@ -1,0 +1,88 @@
+# Ocapick
+
+Ocapick is a 2 Gb/s NRZ burst-mode receiver slice in IHP SG13G2 1.2 V CMOS. It takes a DC-coupled
+differential line from the pad to 16-bit words at 125 MHz, and resumes after an idle with no
+preamble: four StrongARM samplers on 1 GHz quadrature clocks oversample each bit twice (an even
+and an odd path half a UI apart), both paths search for a 16-bit delimiter, and the logic keeps
+the path whose neighbour sits on the edge. The front end is transistors (xschem leaf cells and
+hand-written SPICE above them), the logic is SystemVerilog, and a Python model (scikit-rf) holds
+the channels and the lane's measurements.
+
+This is the first cut: the whole lane carries data at the typical corner on schematic
+transistors. Offset trim, CTLE training, the PRBS7 checker, the registers, the model's burst-resume
+estimates, the sampler layout and the OpenROAD flow are not built yet; every row they owe stands
+in `signoff/pending`.
+
+## Block diagram
+
+```
+        bench (not IP)                                Ocapick
+ TX 800 mVppd, 50 ohm/side,   +------+   +--------+   +---------+   +---------+   +----------+
+ 50 ps edges, CM 0.8 V  ----->| term |-->|  ctle  |-->| sampler |-->| deser4  |-->| rx_logic |--> word[15:0]
+ 200 fF | channel | pad       | +ESD |   | 2 stg  |   |  quad   |   |  x4     |   |  250 MHz |    word_valid
+                              +------+   +--------+   +---------+   +---------+   +----------+    ck125
+                                 ^ tc[2:0]  ^ cb[2:0]     ^ tr[27:0]      ^ ld chain     ^ d[15:0], ck250
+ ck0/90/180/270 (bench, 1 GHz CMOS, 50 ohm, 30 ps) -> clkbuf x4 -> samplers, deser4 x4; div4 (ck0) -> ck250, ld
+```
+
+| block | file | what it is |
+|---|---|---|
+| term | cells/term.sch | pad, kit ESD diodes, 2 x 57 ohm rppd legs with a 3-bit parallel trim (transmission gates at the centre tap), 2 pF CM cap |
+| bias | cells/bias.sch | tail current = V_REF / R_B (rppd matched to R_L, V_REF = vdd/3 from an rppd divider, transistor OTA): the load drop and so the CTLE's output CM hold at every corner |
+| ctle_stage | cells/ctle_stage.sch | NMOS pair behind a compensated level-shift divider, two tails, R_S and a 3-bit switched C_S, rppd loads |
+| ctle | cells/ctle.spice | bias + two stages on one code |
+| sampler | cells/sampler.sch | StrongARM + SR latch, 7-bit signed offset trim |
+| sampler_quad | cells/sampler_quad.spice | four samplers on one input pair |
+| clkbuf | cells/clkbuf.sch | one phase's inverter chain |
+| div4 | cells/div4.sch | 1 GHz to 250 MHz and the one-in-four load strobe, synchronous reset release |
+| deser4 | cells/deser4.sch | 1:4 shift register, strobe retime, 4-bit output register |
+| rx_afe | cells/rx_afe.spice | the front end, pad to d[15:0] and ck250 |
+| rx_logic | rtl/*.sv | capture, delimiter search on both paths, picker, aligner, 16-bit words at 125 MHz |
+| model | model/*.py | channels (RLGC with skin and Debye dielectric, written to ngspice), PRBS7, delimiter rules, the lane's measurements |
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names the run that made it and whether it comes from the schematic (transistor
+netlists from xschem, with junction areas and estimated wire loads), the model, or an extracted
+layout (none yet). A transistor run simulates a finite number of bits and ngspice's devices are
+silent in transient: an error count of 0 proves no low error rate, and each is given with its bit
+count.
+
+## Plots
+
+- `doc/plots/channel_loss.png`: |S21| of both channels (model; `bench/channel.py`).
+- `doc/plots/eye_long_tt.png`: the eye at the sampler input, long channel, tt (schematic;
+  `make lane`).
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off (installed on the machine; `signoff help`). It judges every
+  row of `signoff/ocapick.toml`, which includes the locked limits in
+  `signoff/ocapick.limits.toml`. Its last line is the verdict, and only a last line of
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+  list `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Icarus
+  Verilog 13, Yosys, GNU make, Python 3 with venv. Python packages (numpy, scipy, scikit-rf,
+  matplotlib, pytest, cocotb) go into the project's own `.venv`.
+
+## Commands
+
+On a fresh machine, from a clone of this repository, either command does all the set-up (the
+venv, the xschem netlists) first:
+
+    make lane     # the main job: the lane at tt on the long channel; writes doc/plots/eye_long_tt.png
+    make test     # the tests: the measurement code's pytest, then `signoff run` on each
+                  # configuration in signoff/, then prints signoff/pending
+
+`.ci/run` installs what is missing and runs `make test`. While designing, one bench at one corner:
+`signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, deser, logic,
+lane_long, lane_short).
+
+## Layout of the repository
+
+cells/ (xschem leaf cells and the SPICE above them), bench/ (ngspice decks and the scripts that
+run them), rtl/ (SystemVerilog, one module a file), model/ (the Python model), tests/ (tests of
+the measurement code), signoff/ (configuration, locked limits copy, pending list, fault patches),
+doc/ (design_review.rst, notes/ of design failures, attempts/, plots/).
