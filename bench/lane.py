@@ -12,7 +12,8 @@ and $SIGNOFF_NETLIST (the leaf cells) in its deck, and prints `name = number` fi
     eye_width_ui, eye_height_mv   data-aided eye at the sampler input (the CTLE output)
     energy_pj_per_bit     front end (vdda) plus clocks and deserialisers (vddc) over the payload
     capture_setup_ns, capture_hold_ns   the 16 bits' worst margins around ck250's rising edge,
-                          with no clock-tree delay and with TREE_NS of it (the logic's capture)
+                          with no clock-tree delay (and _tree_ns: with TREE_NS of it);
+                          capture_margin_ns the worst of the four (second review S4)
     picked_odd            the path that the picker kept (0 even, 1 odd)
 
 It exits non-zero when a simulation or the logic run fails, or a figure can't be measured.
@@ -258,6 +259,8 @@ def main():
                     hold = min(hold, after.min())
         figures[f"capture_setup{tag}_ns"] = setup * 1e9
         figures[f"capture_hold{tag}_ns"] = hold * 1e9
+    # the worst of the four: the 16 bits are whole at the logic's flops with 0 to TREE_NS of tree
+    figures["capture_margin_ns"] = min(figures[k] for k in list(figures))
     vec = []
     for e in edges:
         i = min(np.searchsorted(t, e), len(t) - 1)
