@@ -134,6 +134,10 @@ def deck(ch, vdd, bits, tstop, header, netlist, chan_file):
     save = ["v(padp)", "v(padn)", "v(xafe.vp)", "v(xafe.vn)", "v(xafe.k0)", "v(ck250)",
             "i(vdda)", "i(vddc)"] + [f"v(d{i})" for i in range(16)]
     lines += [
+        "* 1 Tohm from every node to ground (1 pA at 1 V, far below any leakage the design relies on):",
+        "* at -40 C the matrix is so ill-conditioned that the sparse solver re-pivots at every",
+        "* iteration and runs 3.5x slower (doc/notes/lane-slow-cold-pivoting.md)",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
