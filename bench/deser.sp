@@ -10,9 +10,18 @@ Ocapick deser bench: div4 and four deser4 as in the lane, delivered bit order an
 * deser270.ld; deser180.ldo -> deser90.ld.
 * Outputs: dat[4i+j] = deser i's qj, i = 0:ck0 1:ck90 2:ck180 3:ck270 (rx_afe's d[15:0]); each
 * drives a logic input pin estimate of 5 fF (plus the 5 fF wire estimate inside deser4).
-* Prints: order_ok, order_code, setup_ns, hold_ns, window_ns, the bit order in time order, and the
-* clock-to-output delays tcq_q_ns (deser outputs), tcq_ld_ns, tcq_ldo_ns, tcq_ck250_ns, ck250_duty,
+* Prints: order_ok, order_code, setup_ns, hold_ns, window_ns, setup_tree_ns, hold_tree_ns (with
+* 0.6 ns of the logic's clock-tree delay after each ck250 edge), capture_margin_ns (the worst of
+* the four), the bit order in time order, and the
+* clock-to-output delays tcq_q_ns (deser outputs, from the falling edge of their ck pin, where the
+* output latches open), tcq_ld_ns, tcq_ldo_ns, tcq_ck250_ns (from ck0's rising edge), ck250_duty,
 * and power_mw: div4 and the four deser4 with their loads, over 8 words of random data.
+
+* div4 and deser4 hold state on dynamic nodes (no keepers where a node is rewritten every cycle):
+* with the clocks stopped those nodes have no DC path, and at slow_cold the operating point does not
+* converge without one. 10 Tohm from every node to ground (0.1 pA at 1.2 V; a 2 fF node moves
+* 0.03 mV in its 0.5 ns hold) gives the OP a solution and leaves the transient as it is.
+.option rshunt=1e13
 
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
@@ -129,15 +138,16 @@ compose s90 values 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0
 compose s180 values 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1 1 1 0 0 1 0 0
 compose s270 values 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0 1 0 1 0 1 1 0 1
 
-* ---- ck250 capture edges: 8 words from the second rising edge (the first full word) ----
+* ---- ck250 capture edges: 8 words from the first rising edge after 7 ns (the first full word;
+* edges before it come from the reset, whose dynamic nodes start from no set state) ----
 let vh = v(vdd)[0] / 2
 let nw = 8
 let tc = vector(nw)
 let kc = vector(nw)
 let w = 0
 while w < nw
-  let rr = w + 2
-  meas tran tcx when v(ck250)=$&vh rise=$&rr
+  let rr = w + 1
+  meas tran tcx when v(ck250)=$&vh rise=$&rr from=7n
   let tc[w] = tcx
 * index of the last ck0 sampler edge at or before the capture
   let kc[w] = floor((tcx - 1e-9) / 1e-9 + 1e-6)
@@ -150,6 +160,9 @@ meas tran te90 when v(ck90)=$&vh rise=1
 meas tran te180 when v(ck180)=$&vh rise=1
 meas tran te270 when v(ck270)=$&vh rise=1
 meas tran tf0 when v(ck0)=$&vh fall=1
+meas tran tf90 when v(ck90)=$&vh fall=1
+meas tran tf180 when v(ck180)=$&vh fall=1
+meas tran tf270 when v(ck270)=$&vh fall=1
 let tcq = 0
 
 * ---- per bit: value at each capture, which sample it holds, and its margins ----
@@ -157,6 +170,10 @@ let rp = vector(16)
 let nm = vector(16)
 let su = vector(nw) + 1
 let ho = vector(nw) + 1
+* the same margins with the logic's clock-tree delay (0.6 ns) after each capture edge
+let tree = 0.6e-9
+let su2 = vector(nw) + 1
+let ho2 = vector(nw) + 1
 let n = length(time)
 let tnext = time[1,n-1]
 let tprev = time[0,n-2]
@@ -167,18 +184,22 @@ while p < 16
   if i = 0
     let seq = s0
     let te = te0
+    let tf = tf0
   end
   if i = 1
     let seq = s90
     let te = te90
+    let tf = tf90
   end
   if i = 2
     let seq = s180
     let te = te180
+    let tf = tf180
   end
   if i = 3
     let seq = s270
     let te = te270
+    let tf = tf270
   end
   let qv = vector(nw)
   let w = 0
@@ -211,9 +232,10 @@ while p < 16
 * margins: the last change before each capture (setup) and the first after it (hold), within 4 ns
   let b = v(dat$pp) gt vh
   let tr = abs(b[1,n-1] - b[0,n-2])
-* clock-to-q: each change, measured from the latest rising edge of its own ck pin (1 ns period)
-  let dl = (tnext - te) - 1e-9 * floor((tnext - te) / 1e-9)
-  let tq1 = vecmax(tr * dl)
+* clock-to-q: each change, measured from the latest falling edge of its own ck pin (1 ns period):
+* the output latches open on the falling edge before the load edge
+  let dl = (tnext - tf) - 1e-9 * floor((tnext - tf) / 1e-9)
+  let tq1 = vecmax(tr * dl * (tnext gt tf))
   if tq1 > tcq
     let tcq = tq1
   end
@@ -229,6 +251,17 @@ while p < 16
     end
     if h1 < ho[w]
       let ho[w] = h1
+    end
+    let tw = tc[w] + tree
+    let ms = tr * (tnext lt tw) * (tnext gt (tw - 4e-9))
+    let mh = tr * (tprev gt tw) * (tprev lt (tw + 4e-9))
+    let s1 = vecmin(ms * (tw - tnext) + (1 - ms))
+    let h1 = vecmin(mh * (tprev - tw) + (1 - mh))
+    if s1 < su2[w]
+      let su2[w] = s1
+    end
+    if h1 < ho2[w]
+      let ho2[w] = h1
     end
     let w = w + 1
   end
@@ -294,7 +327,7 @@ let dl = (tnext - te180) - 1e-9 * floor((tnext - te180) / 1e-9)
 let tcq_ldo_ns = vecmax(tr * dl) * 1e9
 let b = v(ck250) gt vh
 let tr = abs(b[1,n-1] - b[0,n-2])
-let dl = (tnext - tf0) - 1e-9 * floor((tnext - tf0) / 1e-9)
+let dl = (tnext - te0) - 1e-9 * floor((tnext - te0) / 1e-9)
 let tcq_ck250_ns = vecmax(tr * dl) * 1e9
 let t0 = tc[0]
 let t1 = tc[1]
@@ -308,12 +341,25 @@ let power_mw = -iavg * v(vdd)[0] * 1e3
 let setup_ns = vecmin(su) * 1e9
 let hold_ns = vecmin(ho) * 1e9
 let window_ns = vecmin(su + ho) * 1e9
+let setup_tree_ns = vecmin(su2) * 1e9
+let hold_tree_ns = vecmin(ho2) * 1e9
+let capture_margin_ns = setup_ns
+if hold_ns < capture_margin_ns
+  let capture_margin_ns = hold_ns
+end
+if setup_tree_ns < capture_margin_ns
+  let capture_margin_ns = setup_tree_ns
+end
+if hold_tree_ns < capture_margin_ns
+  let capture_margin_ns = hold_tree_ns
+end
 let order_ok = ok
 let order_code = code
 set numdgt=16
 print order_ok order_code
 set numdgt=4
 print setup_ns hold_ns window_ns
+print setup_tree_ns hold_tree_ns capture_margin_ns
 print tcq_q_ns tcq_ld_ns tcq_ldo_ns tcq_ck250_ns ck250_duty power_mw
 .endc
 .end

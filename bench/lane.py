@@ -55,9 +55,11 @@ CODES = {
     "tr": [0] * 4,
 }
 # Bench clock phase: delay of the ck0 source edge after the TX's bit-0 boundary, in UI. Chosen
-# so that one path sits near the eye centre and the other near the crossing at tt on the long
-# channel (the picker's job); the run prints where the even samples fell (even_offset_ui).
-CLOCK_DELAY_UI = {"long": 0.0, "short": 0.0}
+# so that one path sits near the eye centre and the other near the crossing: on the long channel
+# the odd path is the good one (even about 0.34 UI from the centre, odd 0.16 UI), on the short
+# channel the even path (even about 0.22 UI, odd 0.28 UI): the run prints where the even samples
+# fell (even_offset_ui) and the path the picker kept (picked_odd).
+CLOCK_DELAY_UI = {"long": 0.5, "short": 0.0}
 
 
 def delimiter():
