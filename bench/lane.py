@@ -38,11 +38,13 @@ UI = 500e-12                 # 2 Gb/s
 T_EDGE = 50e-12              # TX edges
 TX_CM, TX_SWING = 0.8, 0.4   # Thevenin per leg: 0.8 +- 0.4 V behind 50 ohm gives 800 mVppd
                              # differential into a matched 100 ohm load
-N_IDLE = 64                  # steady logic 0 ahead of the burst: RUNMAX (32) zeros arm the search
-                             # after reset, with the front end's start-up in front of them
+N_IDLE = 48                  # steady logic 0 ahead of the burst: RUNMAX (32) zeros arm the search
+                             # after reset (captures are clean from about the second ck250 cycle,
+                             # 8 samples a path a cycle), with two cycles to spare
 N_PAYLOAD = 127              # one PRBS7 period, all compared from payload bit 0 (R1, R2)
-N_FLUSH = 40                 # channel flight + front end + deser + retime + capture + one cycle
-                             # (design-review R1): the last payload bit reaches d[15:0]
+N_FLUSH = 26                 # channel flight (2 ns) + front end + deser + capture (up to 7.3 ns)
+                             # + one cycle (design-review R1): the last payload bit reaches
+                             # d[15:0]; words leaning on later cycles are not counted (fill check)
 T_RSTB = 4e-9                # div4 reset released (then synchronously inside div4)
 TREE_NS = 0.6                # the logic's clock-tree delay allowance at its capture flops
 RUNMAX = 32                  # register default
@@ -148,6 +150,7 @@ def deck(ch, vdd, bits, tstop, header, netlist, chan_file):
         # no forced small step: the truncation error sets it (about 15 ps on average, finer at
         # every edge); the waveform is written at the simulator's own time points
         f"tran 50p {tstop:.4e} 0 50p",
+        "rusage totiter traniter tranpoints time",
         "if length(time) < 10",
         "  quit 1",
         "end",
@@ -282,19 +285,29 @@ def main():
                        capture_output=True, text=True)
     if r.returncode != 0:
         fail("iverilog failed:\n" + r.stderr)
-    r = subprocess.run(["vvp", "-n", str(run / "lane_logic.vvp"), f"+vec={run / 'capture.hex'}",
-                        f"+runmax={RUNMAX}"], capture_output=True, text=True, cwd=run)
-    (run / "logic.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        fail("vvp failed; see logic.log")
-    words, word_cycles, picked = [], [], None
-    for line in r.stdout.splitlines():
-        f = line.split()
-        if f and f[0] == "word":
-            word_cycles.append(int(f[1]))
-            words.append(int(f[2], 16))
-        elif f and f[0] == "picked":
-            picked = int(f[1])
+    runs = []
+    for fill in ("0000", "ffff"):
+        r = subprocess.run(["vvp", "-n", str(run / "lane_logic.vvp"), f"+vec={run / 'capture.hex'}",
+                            f"+runmax={RUNMAX}", f"+fill={fill}"], capture_output=True, text=True, cwd=run)
+        (run / f"logic_{fill}.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            fail(f"vvp failed; see logic_{fill}.log")
+        words, word_cycles, picked = [], [], None
+        for line in r.stdout.splitlines():
+            f = line.split()
+            if f and f[0] == "word":
+                word_cycles.append(int(f[1]))
+                words.append(int(f[2], 16))
+            elif f and f[0] == "picked":
+                picked = int(f[1])
+        runs.append((words, word_cycles, picked))
+    # keep the words delivered alike whatever follows the transient's last capture
+    words, word_cycles, picked = runs[0]
+    n_alike = 0
+    while (n_alike < min(len(runs[0][0]), len(runs[1][0]))
+           and runs[0][0][n_alike] == runs[1][0][n_alike] and runs[0][1][n_alike] == runs[1][1][n_alike]):
+        n_alike += 1
+    words, word_cycles = words[:n_alike], word_cycles[:n_alike]
     payload = bits[N_IDLE + n_delim: N_IDLE + n_delim + N_PAYLOAD]
     errors, nbits = measure.compare_words(words[:8], payload)
 

@@ -49,12 +49,15 @@ module lane_logic_tb;
 
   string  vec;
   int     fd, rc, rm, bl, line_n;
-  logic [15:0] v;
+  logic [15:0] v, fill;
 
   initial begin
     if (!$value$plusargs("vec=%s", vec)) $fatal(1, "lane_logic_tb: no +vec=FILE");
     if ($value$plusargs("runmax=%d", rm)) runmax = 8'(rm);
     if ($value$plusargs("burst_len=%d", bl)) burst_len = 8'(bl);
+    // d after the file's last line: the lane runs this twice with unequal fills and keeps only the
+    // words that both runs deliver alike, so no word leans on cycles the transient did not reach
+    if (!$value$plusargs("fill=%h", fill)) fill = '0;
     fd = $fopen(vec, "r");
     if (fd == 0) $fatal(1, "lane_logic_tb: can't open %s", vec);
     repeat (4) @(negedge clk);
@@ -73,7 +76,7 @@ module lane_logic_tb;
     end
     $fclose(fd);
     if (line_n == 0) $fatal(1, "lane_logic_tb: %s holds no words", vec);
-    d = '0;
+    d = fill;
     repeat (64) @(negedge clk);
     $display("cycles %0d", edge_n + 1);
     $finish(0);

@@ -20,8 +20,9 @@ stands in ``signoff/pending``.
      - 16 idle + 16 delimiter + 127 payload in about 170 UI: the last 10-15 payload bits never
        reach the deserialiser outputs before the run ends, so fewer than 127 are compared.
      - blocks PRBS rows
-     - The lane runs 64 idle + 16 delimiter + 127 payload + 40 UI of flush (channel flight,
-       front end, deserialiser, retime, capture and one cycle): 247 UI.
+     - The lane runs 48 idle + 16 delimiter + 127 payload + 26 UI of flush (channel flight,
+       front end, deserialiser, retime, capture and one cycle): 217 UI; words that lean on
+       cycles after the transient are not counted.
      - ``lane_long.bits`` and ``lane_short.bits`` (rows ``prbs_long_bits``,
        ``prbs_short_bits``), every lane run.
    * - R2
