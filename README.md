@@ -42,7 +42,46 @@ in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Lane on schematic transistors (term, CTLE with bias, four samplers, four clock buffers, div4, four
+deser4; the logic in Icarus on the deserialiser outputs), PRBS7 burst of 16 delimiter + 127
+payload bits through the project's channel models, codes set by hand (termination: the term
+bench's best code at each corner; CTLE boost 5 long, 1 short; sampler trims 0). Runs:
+`signoff sim signoff/ocapick.toml lane_long --corner C` (bench lane_long; lane_short likewise),
+which CI repeats in `signoff run`.
+
+| figure (schematic) | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
+|---|---|---|---|---|---|---|
+| payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
+| latency, pad to word (ns) | 44.5 | 44.7 | 44.5 | 44.7 | 45.9 | <= 64 |
+| eye width at the sampler input (UI) | 0.875 | 0.867 | 0.891 | 0.875 | 0.984 | >= 0.65 (slow, extracted) |
+| eye height at the sampler input (mV) | 152 | 165 | 131 | 198 | 180 | >= 60 (slow, extracted) |
+| energy, front end + clocks + deser (pJ/bit) | 2.89 | 2.37 | 3.54 | 2.41 | 2.88 | <= 13 at tt with the logic |
+| path the picker kept | odd | odd | even | odd | even | |
+| capture margin at ck250, 0-0.6 ns tree (ns) | 1.09 | 1.07 | 1.15 | 0.98 | 1.09 | >= 0.3 (project) |
+
+The eye rows name the extracted sampler quad at slow; the figures above are from the schematic
+(the layout is not drawn yet). A transistor lane run simulates 217 UI: an error count of 0 over
+127 bits proves no error rate. Energy excludes the logic, whose power the OpenROAD flow (not built)
+reports.
+
+| block figure | tt | slow | fast | slow_cold | run | limit |
+|---|---|---|---|---|---|---|
+| termination at the best code (ohm) | 101.4 (code 3) | 98.6 (7) | 98.9 (1) | 100.3 (6) | bench term, schematic | 90-110 |
+| CTLE output CM (V) | 0.794 | 0.760 | 0.825 | 0.760 | bench ctle, schematic | 0.75-0.85 (project, R5) |
+| CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.256 | 0.244 | 0.281 | 0.173 | bench ctle, schematic | >= 0.15 (project, R5) |
+| CTLE boost at 1 GHz, codes 0..7 (dB) | 1.0..14.9 | 1.5..14.5 | 0.2..13.9 | 1.4..15.8 | bench ctle, schematic | about 0-14 (plan) |
+| sampler clock to q, 5 mV (ps) | 288 | 404 | 207 | 474 | bench sampler_fn, schematic | <= 400 (plan budget; pending) |
+| sampler trim LSB / range (mV) | 2.93 / +-172 | 2.78 / +179 -168 | 3.27 / +-191 | 2.34 / not valid | bench sampler_fn, schematic | 2.5 / +-157 (plan) |
+| residual offset after trim, 30 mismatch samples (mV) | 1.88 | | | | bench sampler, schematic | <= 10 |
+| deser bit order code, the same at every corner | 3210321043214321 | same | same | same | bench deser, schematic | R10 (project) |
+| logic bench failures / cases / unknown after reset | 0 / 34 / 0 | | | | bench logic, Icarus | 0, >= 6, 0 |
+
+Channels (model, `bench/channel.py`): 14.00 dB (long) and 4.00 dB (short) at 1 GHz for the line;
+the ngspice channel's pulse matches the model's FFT within 1.05 % and 0.52 % of the peak.
+
+Not built, and so not figures yet: burst resume on the model (rows burst_*), model agreement,
+OpenROAD flow (slack, violations, logic power), the total energy goal, the sampler layout and the
+eye on its extraction. `signoff/pending` lists each with its reason.
 
 Every figure names the run that made it and whether it comes from the schematic (transistor
 netlists from xschem, with junction areas and estimated wire loads), the model, or an extracted
