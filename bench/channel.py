@@ -17,7 +17,7 @@ transient is compared with an FFT of the model's S21 under the same terminations
   <ch>_pulse_peak_mv   differential peak at the receiver pad (ngspice); <ch>_model_peak_mv the model's
   <ch>_segments, <ch>_elements   size of the written channel, per leg
 
-It also writes doc/plots/channel_loss.png. Exits non-zero when a run fails or gives no figure, or
+It also writes doc/plots/channel_loss.png (under signoff: channel_loss.png in $SIGNOFF_DIR). Exits non-zero when a run fails or gives no figure, or
 when a pulse error exceeds PULSE_ERR_MAX_PCT (the written channel no longer follows the model).
 """
 
@@ -35,7 +35,8 @@ from model import channel as ch  # noqa: E402
 
 OUT = ROOT / "build" / "channel"
 RUN = Path(os.environ.get("SIGNOFF_DIR", OUT))
-PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
+# the committed plot is written by a run by hand; under signoff the plot stays in the run folder
+PLOT = RUN / "channel_loss.png" if "SIGNOFF_DIR" in os.environ else ROOT / "doc" / "plots" / "channel_loss.png"
 T0 = 0.5e-9                  # s, the TX pulse starts here
 DT = 1e-12                   # s, compare grid
 T_STEP = 2e-12               # s, the transient's largest step (a 50 ps edge in 25 steps)
