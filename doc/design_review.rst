@@ -68,8 +68,8 @@ stands in ``signoff/pending``.
      - degrades margin
      - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps, ties to the smallest
        boost.
-     - The sampler has the 7-bit trim (``bench/sampler_fn.sp`` prints its LSB and range);
-       training not built (``signoff/pending``: ``ctle_training``).
+     - The sampler has the 7-bit trim: ``sampler_fn`` prints 2.93 mV a code and +-172 mV at tt
+       (schematic); training not built (``signoff/pending``: ``ctle_training``).
    * - R8
      - A planted termination fault that swaps a trim leg leaves R_p + R_n unchanged: the best
        code still lands near 100 ohm and the fault is uncaught.
@@ -127,5 +127,7 @@ stands in ``signoff/pending``.
      - ck250's rising edge is placed near the middle of the deserialisers' common valid window;
        the lane prints the 16 bits' setup and hold at the edge with 0 and 0.6 ns of tree delay.
        The flow's input constraints for d[15:0] from the deser bench are not built.
-     - ``lane_*`` figures ``capture_setup_ns``, ``capture_hold_ns``, ``capture_setup_tree_ns``,
-       ``capture_hold_tree_ns``; project rows ``capture_*``; flow: ``signoff/pending``: ``flow``.
+     - ``lane_long`` figures ``capture_setup_ns``, ``capture_hold_ns``, ``capture_setup_tree_ns``,
+       ``capture_hold_tree_ns`` and their worst, project row ``capture_margin`` (0.98 ns or more
+       at the four corners, schematic); the deser bench prints the same; flow:
+       ``signoff/pending``: ``flow``.

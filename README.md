@@ -76,8 +76,10 @@ reports.
 | deser bit order code, the same at every corner | 3210321043214321 | same | same | same | bench deser, schematic | R10 (project) |
 | logic bench failures / cases / unknown after reset | 0 / 34 / 0 | | | | bench logic, Icarus | 0, >= 6, 0 |
 
-Channels (model, `bench/channel.py`): 14.00 dB (long) and 4.00 dB (short) at 1 GHz for the line;
-the ngspice channel's pulse matches the model's FFT within 1.05 % and 0.52 % of the peak.
+Channels (model; bench channel, `bench/channel.py`): 14.00 dB (long) and 4.00 dB (short) at 1 GHz
+for the line, 14.09 and 4.00 dB for the written ngspice channel (ac); the ngspice channel's
+one-UI pulse matches an FFT of the model's S21 within 1.05 % and 0.52 % of the peak; flight
+2.01 ns and 0.61 ns to the pulse peak.
 
 Not built, and so not figures yet: burst resume on the model (rows burst_*), model agreement,
 OpenROAD flow (slack, violations, logic power), the total energy goal, the sampler layout and the
@@ -116,8 +118,16 @@ venv, the xschem netlists) first:
                   # configuration in signoff/, then prints signoff/pending
 
 `.ci/run` installs what is missing and runs `make test`. While designing, one bench at one corner:
-`signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, deser, logic,
-lane_long, lane_short).
+`signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
+deser, channel, logic, lane_long, lane_short), with the venv's bin first on PATH.
+
+## Cost
+
+One lane run (217 UI, about 710 transistors of PSP model plus the channel) takes 5.0 CPU minutes
+at slow and slow_cold and 5.4 at tt (ngspice 45, one thread; about 30,000 Newton iterations over
+7,600 time points). The whole of `make test` took 19.6 minutes of wall time and 132 CPU minutes
+on 8 cores in a clean clone, the sampler's 120 mismatch samples (about 43 s each) being the
+largest share; on 2 cores expect about 70 minutes.
 
 ## Layout of the repository
 
