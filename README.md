@@ -46,8 +46,8 @@ Lane on schematic transistors (term, CTLE with bias, four samplers, four clock b
 deser4; the logic in Icarus on the deserialiser outputs), PRBS7 burst of 16 delimiter + 127
 payload bits through the project's channel models, codes set by hand (termination: the term
 bench's best code at each corner; CTLE boost 5 long, 1 short; sampler trims 0). Runs:
-`signoff sim signoff/ocapick.toml lane_long --corner C` (bench lane_long; lane_short likewise),
-which CI repeats in `signoff run`.
+bench lane_long at each corner and lane_short at tt, in `signoff run signoff/ocapick.toml` of a
+clean-clone `.ci/run` (the same figures as `signoff sim signoff/ocapick.toml lane_long --corner C`).
 
 | figure (schematic) | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
@@ -66,13 +66,13 @@ reports.
 
 | block figure | tt | slow | fast | slow_cold | run | limit |
 |---|---|---|---|---|---|---|
-| termination at the best code (ohm) | 101.4 (code 3) | 98.6 (7) | 98.9 (1) | 100.3 (6) | bench term, schematic | 90-110 |
+| termination at the best code (ohm) | 101.4 | 98.5 | 98.7 | 100.2 | bench term, schematic | 90-110 |
 | CTLE output CM (V) | 0.794 | 0.760 | 0.825 | 0.760 | bench ctle, schematic | 0.75-0.85 (project, R5) |
 | CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.256 | 0.244 | 0.281 | 0.173 | bench ctle, schematic | >= 0.15 (project, R5) |
 | CTLE boost at 1 GHz, codes 0..7 (dB) | 1.0..14.9 | 1.5..14.5 | 0.2..13.9 | 1.4..15.8 | bench ctle, schematic | about 0-14 (plan) |
 | sampler clock to q, 5 mV (ps) | 288 | 404 | 207 | 474 | bench sampler_fn, schematic | <= 400 (plan budget; pending) |
 | sampler trim LSB / range (mV) | 2.93 / +-172 | 2.78 / +179 -168 | 3.27 / +-191 | 2.34 / not valid | bench sampler_fn, schematic | 2.5 / +-157 (plan) |
-| residual offset after trim, 30 mismatch samples (mV) | 1.88 | | | | bench sampler, schematic | <= 10 |
+| residual offset after trim, worst of 30 mismatch samples (mV) | 1.88 | 2.13 | 1.88 | 4.13 | bench sampler, schematic (trim searched by the bench) | <= 10 |
 | deser bit order code, the same at every corner | 3210321043214321 | same | same | same | bench deser, schematic | R10 (project) |
 | logic bench failures / cases / unknown after reset | 0 / 34 / 0 | | | | bench logic, Icarus | 0, >= 6, 0 |
 
@@ -125,8 +125,8 @@ deser, channel, logic, lane_long, lane_short), with the venv's bin first on PATH
 
 One lane run (217 UI, about 710 transistors of PSP model plus the channel) takes 5.0 CPU minutes
 at slow and slow_cold and 5.4 at tt (ngspice 45, one thread; about 30,000 Newton iterations over
-7,600 time points). The whole of `make test` took 19.6 minutes of wall time and 132 CPU minutes
-on 8 cores in a clean clone, the sampler's 120 mismatch samples (about 43 s each) being the
+7,600 time points). The whole of `.ci/run` took 20.4 minutes of wall time and 142 CPU minutes
+on 8 cores in a clean clone (last line SIGNOFF OPEN: everything that failed is on the pending list), the sampler's 120 mismatch samples (about 43 s each) being the
 largest share; on 2 cores expect about 70 minutes.
 
 ## Layout of the repository
