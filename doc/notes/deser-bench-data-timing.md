@@ -9,7 +9,7 @@ only 80 ps after the deser's ck pin. The first cut's local clock (1 um inverters
 master latch's PMOS 180 ps after the ck pin, so a rising d still passed into the first flip-flop.
 
 **Fix:** (1) the bench now passes each d through a copy of the stand-in buffer with the same load,
-so d changes 200 ps after its buffered sampler edge at every corner, as the brief states;
+so d changes 200 ps after its buffered sampler edge at every corner, as the bench intends;
 (2) the local clock inverters are 2/4 um (ck pin to c: 181 -> 139 ps at slow). Measured hold of
 the first flip-flop after the fix (one deser4, d swept after its ck pin): a rising d 30 ps after
 ck is taken wrongly at slow, 50 ps is taken correctly; at fast 20 ps fails and 40 ps passes. The
