@@ -50,7 +50,8 @@ TREE_NS = 0.6                # the logic's clock-tree delay allowance at its cap
 RUNMAX = 32                  # register default
 
 # Codes chosen by hand at tt for this first cut (signoff/pending: lane_codes), until the logic
-# finds them on the model: termination trim, CTLE boost per channel, sampler trims (mid).
+# finds them on the model: termination trim, CTLE boost per channel, sampler trims at code 0
+# (untrimmed: the schematic has no mismatch).
 CODES = {
     "tc": {"tt": 3, "slow": 7, "fast": 1, "slow_cold": 6},   # the term bench's best code a corner
     "cb": {"long": 5, "short": 1},
