@@ -1,15 +1,21 @@
-# Ocapick build. `make` netlists the xschem leaf cells; `make test` is the project's test command.
+# ----------------------------------------------------------------------------
+# Makefile: builds, runs and tests the Ocapick receiver
+# ----------------------------------------------------------------------------
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PY         := .venv/bin/python
+VENV_PATH  := PATH=$(CURDIR)/.venv/bin:$$PATH
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LANE_RUN   := build/signoff/ocapick.sim.lane_long/spec/lane_long/tt
 
 .PHONY: all netlist venv test lane clean
 
 all: netlist
 
+# ---------------------------------------------------------------- netlists
 # xschem writes the top cell as **.subckt comments; the deck-includable form has real lines.
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
@@ -19,24 +25,30 @@ build/netlist/%.spice: cells/%.sch
 
 netlist: $(NETLISTS)
 
-venv: .venv/bin/python
-.venv/bin/python:
-	python3 -m venv .venv
-	.venv/bin/pip install -q numpy scipy scikit-rf matplotlib pytest cocotb
+# ---------------------------------------------------------------- python venv
+venv: .venv/installed
+.venv/installed: requirements.txt
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build
 
-# The project's test command (README): the measurement code's tests, then `signoff run` whole on
-# each configuration in signoff/, then the pending list. Only a last line SIGNOFF PASS is signed off.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# ---------------------------------------------------------------- test command
+# The measurement code's tests, then `signoff run` whole on each configuration in signoff/, then the
+# pending list. Only a last line SIGNOFF PASS is signed off.
 test: venv netlist
-	PATH=$(CURDIR)/.venv/bin:$$PATH .venv/bin/python -m pytest -q tests
+	$(VENV_PATH) $(PY) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$c; done
+	  echo "== signoff run $$c"; $(VENV_PATH) signoff run $$c; done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The main job: the lane at tt on the long channel; its eye goes to doc/plots/eye_long_tt.png.
+# ---------------------------------------------------------------- main job
+# The lane at tt on the long channel. signoff sim exits non-zero while any row on the bench lacks a
+# value, so success here is the lane's own figures file; the eye goes to doc/plots/eye_long_tt.png.
 lane: venv netlist
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/ocapick.toml lane_long --corner tt
-	cp build/signoff/ocapick.sim.lane_long/spec/lane_long/tt/eye.png doc/plots/eye_long_tt.png
+	-$(VENV_PATH) signoff sim signoff/ocapick.toml lane_long --corner tt
+	@test -s $(LANE_RUN)/figures.json || { echo "lane: the lane did not run (no figures.json)"; exit 1; }
+	cp $(LANE_RUN)/eye.png doc/plots/eye_long_tt.png
+	@echo "== lane_long at tt (schematic):"; cat $(LANE_RUN)/figures.json
