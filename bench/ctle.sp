@@ -1,12 +1,10 @@
-Ocapick ctle bench: output CM, tail headroom, boost per code, DC gain, bandwidth, supply current, start-up
-* DUT: cells/ctle.spice (bias + two ctle_stage), leaf netlists supplied by signoff.
-* Input: ideal differential source at the pad pins, CM 0.8 V (the TX's); tail headroom at CM 0.7 V.
-* Load: each output drives four sampler inputs, 15 fF each at most (cparasitic 60 fF), plus 15 fF
-* of wire to the sampler quad (the same estimate as rx_afe's).
-* Prints: out_cm_v stage1_cm_v tail_vds_min_v boost_c0_db..boost_c7_db dc_gain_c0_db..dc_gain_c7_db
-* bw_ghz pole_s1_ghz pole_s2_ghz idd_ma bias_mw startup_ok, and for reference out_cm_lo_v / out_cm_hi_v (pad CM 0.7 / 1.0 V),
-* vod_dc_mv (DC differential output at 400 mV differential input) and lin_err_pct (its shortfall
-* from the small-signal DC gain).
+Ocapick ctle bench: output CM, tail headroom, boost per code, DC gain, poles, supply current
+* ================================================================================================
+* ctle.sp: CTLE block figures at one corner
+* ================================================================================================
+* The pads are driven by ideal sources (the TX's CM and differential at the pad); each output
+* drives four sampler inputs of 15 fF at most (cparasitic 60 fF) and 15 fF of wire to the quad,
+* the same estimates as rx_afe's.
 .include ../cells/ctle.spice
 
 .param cm=0.8 vid=0 b0=0 b1=0 b2=0
@@ -26,16 +24,17 @@ xcwn outn vss cparasitic C=15f
 * the bias alone on its own supply, for its power
 Vsb vddb 0 {vdd}
 xb vbnb vss vddb vss bias
-* output-pole probe: the same chain as cells/ctle.spice (bias, stage, 6 fF wire, stage, sampler
-* load) at code 0 with no input signal, on its own supply; a differential AC current into one
-* stage's output gives that node's admittance Y = G + jwC at 1 GHz, and the output pole with its
-* real load is G / (2 pi C)
+* output-pole probe: the same chain as cells/ctle.spice (bias, pre-lift, stage, 6 fF wire, stage,
+* sampler load) at code 0 with no input signal, on its own supply; a differential AC current into
+* one stage's output gives that node's admittance Y = G + jwC at 1 GHz, and the output pole with
+* its real load is G / (2 pi C)
 .param zs1=0 zs2=0
 Vqs vddq 0 {vdd}
 Vqp qp 0 {cm}
 Vqn qn 0 {cm}
 xqb qbn vss vddq vss bias
-xq1 qp qn q1p q1n vss vss vss qbn vddq vss ctle_stage
+xql qp qn qlp qln vddq vss ctle_lift
+xq1 qlp qln q1p q1n vss vss vss qbn vddq vss ctle_stage
 xqw1p q1p vss cparasitic C=6f
 xqw1n q1n vss cparasitic C=6f
 xq2 q1p q1n q2p q2n vss vss vss qbn vddq vss ctle_stage
@@ -78,7 +77,63 @@ reset
 op
 let hi_cm = (v(outp) + v(outn)) / 2
 echo "out_cm_hi_v = $&hi_cm"
+* --- idle: the TX's steady logic 0, +-0.39 V on the pads at CM 0.7 V, codes 0 and 7 ---
+* The codes only switch capacitors, so both give the same operating point; the lowest tail Vds
+* of both stages is kept with the output's DC differential at that point.
+set idle_min = 9
+set idle_s1 = 9
+set idle_s2 = 9
+set idle_vod = 0
+alterparam cm=0.7
+foreach vi 0.39 -0.39
+  foreach code 0 7
+    let bq = $code / 7
+    alterparam vid = $vi
+    alterparam b0 = $&bq
+    alterparam b1 = $&bq
+    alterparam b2 = $&bq
+    reset
+    op
+    let t1 = min(v(xdut.xs1.sp), v(xdut.xs1.sn))
+    let t2 = min(v(xdut.xs2.sp), v(xdut.xs2.sn))
+    let tq = min(t1, t2)
+    let vq = abs(v(outp) - v(outn)) * 1000
+    if t1 < $idle_s1
+      set idle_s1 = $&t1
+    end
+    if t2 < $idle_s2
+      set idle_s2 = $&t2
+    end
+    if tq < $idle_min
+      set idle_min = $&tq
+      set idle_vod = $&vq
+    end
+  end
+end
+echo "tail_vds_idle_s1_v = $idle_s1"
+echo "tail_vds_idle_s2_v = $idle_s2"
+echo "tail_vds_idle_min_v = $idle_min"
+echo "vod_idle_mv = $idle_vod"
+* --- input pairs' own Vds with the idle's differential at the highest pad CM, 1.0 V, code 0 ---
+set pair_min = 9
+alterparam cm=1.0
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+foreach vi 0.39 -0.39
+  alterparam vid = $vi
+  reset
+  op
+  let p1 = min(v(xdut.m1n) - v(xdut.xs1.sp), v(xdut.m1p) - v(xdut.xs1.sn))
+  let p2 = min(v(outn) - v(xdut.xs2.sp), v(outp) - v(xdut.xs2.sn))
+  let pq = min(p1, p2)
+  if pq < $pair_min
+    set pair_min = $&pq
+  end
+end
+echo "pair_vds_idle_cm10_v = $pair_min"
 alterparam cm=0.8
+alterparam vid=0
 reset
 * --- AC per code ---
 foreach code 0 1 2 3 4 5 6 7

@@ -1,23 +1,21 @@
-Ocapick sampler mismatch bench: offset of four samplers, their trim, the largest residual
-* One run is one mismatch sample (signoff selects the kit's mismatch models and sets the seed; the
-* run keeps its mismatch: inputs and trim bits change by alter, with no re-parse).
-* DUT: four samplers (leaf netlist), each on its own CTLE-like input (500 ohm into 50 fF, CM 0.8 V)
-* and its own trim bits, so that the four searches run side by side in one transient; one clkbuf
-* from a 50 ohm, 30 ps, 1 GHz source clocks all four. The clock rises first at 0.1 ns, and q is
-* read at 0.75 ns (after the first evaluation, from the reset state).
-* Trim, per sampler, as the logic does it at power-up with the TX in electrical idle (vid = 0):
-* a successive approximation over the signed code -63..+63 for the smallest code c whose decision
-* at zero input is 0 (threshold above zero). The residual is the smaller of |thr(c)| and
-* |thr(c-1)|, each found by a 5-step bisection of that sampler's input over 0..8 mV (or -8..0 mV):
-* 0.25 mV resolution.
-* Prints: offset_s0_mv .. offset_s3_mv (threshold at code 0, 8-step bisection over +-128 mV),
-*   code_s0 .. code_s3, residual_s0_mv .. residual_s3_mv, residual_offset_mv (the largest of the
-*   four), offset_max_mv (the largest |offset|).
+Ocapick sampler mismatch bench: trim codes and residual offsets of four samplers
+* ================================================================================================
+* sampler.sp: residual input offset after the power-up trim
+* ================================================================================================
+* One run is one mismatch sample: signoff selects the kit's mismatch models and the seed, and the
+* run keeps its mismatch while the inputs and trim bits change by alter.
+
+* ---------------------------------------------------------------------------------- supply, clock
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
+* The clock rises first at 0.1 ns; q is read at 0.75 ns, after the first evaluation.
 Vck ckb 0 PULSE(0 {vdd} 0.1n 30p 30p 470p 1n)
 Rck ckb ckin 50
 xcb ckin clk vdd vss clkbuf
+
+* ------------------------------------------------------------------------------------ samplers
+* Each sampler has its own CTLE-like input (500 ohm into 50 fF, CM 0.8 V) and its own trim bits,
+* so the four searches run side by side in one transient.
 * sampler 0
 Vp0 sp0 0 0.8
 Vn0 sn0 0 0.8
@@ -87,60 +85,40 @@ xs3 inp3 inn3 clk q3 qb3 t30 t31 t32 t33 t34 t35 t36 vdd vss sampler
 xcq3 q3 vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
 
+* Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
+* on the output keepers' metastable state after 100 iterations; noopiter skips that attempt.
+.option noopiter
+
 .control
 set num_threads=1
-* vectors that live across analyses are made here (the const plot)
-let lo = vector(4)*0
-let hi = vector(4)*0
-let mid = vector(4)*0
-let off = vector(4)*0
-let code = vector(4)*0
-let res = vector(4)*0
-let rneg = vector(4)*0
-let qv = vector(4)*0
-let up = vector(4)*0
-let k = 0
-let j = 0
-let i = 0
-let b = 0
-let c = 0
+
+* vectors made before the first analysis live in the const plot, across analyses
+let lo    = vector(4)*0
+let hi    = vector(4)*0
+let mid   = vector(4)*0
+let code  = vector(4)*0
+let first = vector(4)*0
+let fail  = vector(4)*0
+let sgn   = vector(4)*0
+let res   = vector(4)*0
+let qv    = vector(4)*0
+let up    = vector(4)*0
+let k   = 0
+let i   = 0
+let b   = 0
+let c   = 0
 let bit = 0
-let vv = 0
-let a = 0
-let vh = 0
-* --- offsets at code 0: bisection of each input over +-128 mV, 8 steps ---
-let lo = lo*0 - 0.128
-let hi = hi*0 + 0.128
-let k = 0
-while k < 8
-  let mid = (lo + hi)/2
-  let i = 0
-  while i < 4
-    let vv = 0.8 + mid[i]/2
-    alter vp{$&i} dc = $&vv
-    let vv = 0.8 - mid[i]/2
-    alter vn{$&i} dc = $&vv
-    let i = i + 1
-  end
-  tran 10p 0.75n
-  let vh = v(vdd)[0]/2
-  let qv[0] = v(q0)[length(v(q0))-1]
-  let qv[1] = v(q1)[length(v(q1))-1]
-  let qv[2] = v(q2)[length(v(q2))-1]
-  let qv[3] = v(q3)[length(v(q3))-1]
-  let up = qv gt vh
-  let hi = up*mid + (1-up)*hi
-  let lo = (1-up)*mid + up*lo
-  let k = k + 1
-end
-let off = 1000*(lo + hi)/2
-* --- trim: successive approximation of the signed code at zero input ---
-let i = 0
-while i < 4
-  alter vp{$&i} dc = 0.8
-  alter vn{$&i} dc = 0.8
-  let i = i + 1
-end
+let vv  = 0
+let a   = 0
+* the supply from its source, since no analysis has run yet
+let vdv = @vsup[dc]
+let vh  = vdv/2
+
+* ------------------------------------------------------------ trim: successive approximation
+* As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
+* decision at zero input is 0 (threshold above zero), 7 steps over -64..64. A 25 ps maximum step
+* lets the simulator's own step grow outside the evaluation; at 50 ps the thresholds moved by
+* several mV and one transient stopped on too small a step.
 let lo = lo*0 - 64
 let hi = hi*0 + 64
 let k = 0
@@ -153,87 +131,80 @@ while k < 7
     while b < 6
       let bit = c - 2*floor(c/2)
       let c = floor(c/2)
-      let vv = bit*v(vdd)[0]
+      let vv = bit*vdv
       alter vt{$&i}{$&b} dc = $&vv
       let b = b + 1
     end
-    let vv = (mid[i] lt 0)*v(vdd)[0]
+    let vv = (mid[i] lt 0)*vdv
     alter vt{$&i}6 dc = $&vv
     let i = i + 1
   end
-  tran 10p 0.75n
-  let vh = v(vdd)[0]/2
+  tran 10p 0.75n 0 25p
   let qv[0] = v(q0)[length(v(q0))-1]
   let qv[1] = v(q1)[length(v(q1))-1]
   let qv[2] = v(q2)[length(v(q2))-1]
   let qv[3] = v(q3)[length(v(q3))-1]
   let up = qv gt vh
+  if k = 0
+    let first = up
+  end
   * q = 1 at zero input: threshold below zero, the code must rise
   let lo = up*mid + (1-up)*lo
   let hi = (1-up)*mid + up*hi
   let k = k + 1
 end
-* smallest code with threshold above zero = hi (64 = none: take 63)
-let code = hi - (hi gt 63)
-* --- residual: threshold at code (0..8 mV) and at code-1 (-8..0 mV) ---
-let j = 0
-while j < 2
-  let mid = code - j
+
+* ---------------------------------------------------------------------------------- kept code
+* A code within 2 of either rail, or none at all (hi = 64), is the logic's cal_fail, which keeps
+* code 0. Its threshold lies on the side that the first step, at code 0, saw.
+let fail = (hi gt 60) + (hi lt -60)
+let code = (1 - fail)*hi + 0
+let sgn  = 1 - 2*fail*first
+
+* ------------------------------------------------------------------ residual at the kept code
+* thr(c) by a 5-step bisection of each input over 0..12.8 mV on its known side (0.4 mV): the range
+* reaches past the row's 10 mV, so that a sampler beyond it reads as one.
+let i = 0
+while i < 4
+  let c = abs(code[i])
+  let b = 0
+  while b < 6
+    let bit = c - 2*floor(c/2)
+    let c = floor(c/2)
+    let vv = bit*vdv
+    alter vt{$&i}{$&b} dc = $&vv
+    let b = b + 1
+  end
+  let vv = (code[i] lt 0)*vdv
+  alter vt{$&i}6 dc = $&vv
+  let i = i + 1
+end
+let lo = (sgn lt 0)*(-0.0128)
+let hi = (sgn gt 0)*0.0128
+let k = 0
+while k < 5
+  let mid = (lo + hi)/2
   let i = 0
   while i < 4
-    let c = abs(mid[i])
-    let b = 0
-    while b < 6
-      let bit = c - 2*floor(c/2)
-      let c = floor(c/2)
-      let vv = bit*v(vdd)[0]
-      alter vt{$&i}{$&b} dc = $&vv
-      let b = b + 1
-    end
-    let vv = (mid[i] lt 0)*v(vdd)[0]
-    alter vt{$&i}6 dc = $&vv
+    let vv = 0.8 + mid[i]/2
+    alter vp{$&i} dc = $&vv
+    let vv = 0.8 - mid[i]/2
+    alter vn{$&i} dc = $&vv
     let i = i + 1
   end
-  let lo = lo*0 - j*0.008
-  let hi = hi*0 + (1 - j)*0.008
-  let k = 0
-  while k < 5
-    let mid = (lo + hi)/2
-    let i = 0
-    while i < 4
-      let vv = 0.8 + mid[i]/2
-      alter vp{$&i} dc = $&vv
-      let vv = 0.8 - mid[i]/2
-      alter vn{$&i} dc = $&vv
-      let i = i + 1
-    end
-    tran 10p 0.75n
-    let vh = v(vdd)[0]/2
-    let qv[0] = v(q0)[length(v(q0))-1]
-    let qv[1] = v(q1)[length(v(q1))-1]
-    let qv[2] = v(q2)[length(v(q2))-1]
-    let qv[3] = v(q3)[length(v(q3))-1]
-    let up = qv gt vh
-    let hi = up*mid + (1-up)*hi
-    let lo = (1-up)*mid + up*lo
-    let k = k + 1
-  end
-  if j = 0
-    let res = 1000*(lo + hi)/2
-  else
-    let rneg = 1000*(lo + hi)/2
-  end
-  let j = j + 1
+  tran 10p 0.75n 0 25p
+  let qv[0] = v(q0)[length(v(q0))-1]
+  let qv[1] = v(q1)[length(v(q1))-1]
+  let qv[2] = v(q2)[length(v(q2))-1]
+  let qv[3] = v(q3)[length(v(q3))-1]
+  let up = qv gt vh
+  let hi = up*mid + (1-up)*hi
+  let lo = (1-up)*mid + up*lo
+  let k = k + 1
 end
-let res = (abs(res) lt abs(rneg))*abs(res) + (abs(res) ge abs(rneg))*abs(rneg)
-let a = off[0]
-echo "offset_s0_mv = $&a"
-let a = off[1]
-echo "offset_s1_mv = $&a"
-let a = off[2]
-echo "offset_s2_mv = $&a"
-let a = off[3]
-echo "offset_s3_mv = $&a"
+let res = 1000*abs(lo + hi)/2
+
+* ------------------------------------------------------------------------------------- figures
 let a = code[0]
 echo "code_s0 = $&a"
 let a = code[1]
@@ -252,7 +223,7 @@ let a = res[3]
 echo "residual_s3_mv = $&a"
 let a = vecmax(res)
 echo "residual_offset_mv = $&a"
-let a = vecmax(abs(off))
-echo "offset_max_mv = $&a"
+let a = mean(fail)*length(fail)
+echo "cal_fail_count = $&a"
 .endc
 .end

@@ -18,7 +18,7 @@ T {ctle_stage: source-degenerated NMOS pair, switched C_S boost, input level shi
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1p w=0.5u l=26.98u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l12 sig_type=std_logic lab=gp}
-T {level shift, 14 k: gate CM = vin + 0.35 (vdd - vin), lifts a 0.7 V pad to 0.85 V at slow_cold} 20 -10 0 0 0.2 0.2 {}
+T {level shift, 14 k: gate CM = vin + 0.35 (vdd - vin); stage 1 also has ctle_lift ahead of it} 20 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2p w=0.5u l=50.33u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l13 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l14 sig_type=std_logic lab=vdd}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l19 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {input 12 x W 4: tail Vds 0.17 V at 0.7 V pad, slow_cold; drain cap sets the 2.3-2.9 GHz pole} 40 180 0 0 0.2 0.2 {}
+T {input 12 x W 4: idle tail Vds 0.16 V (stage 1), 0.17 V (stage 2) at a 0.7 V pad, slow_cold; drain cap sets the 2.3-2.9 GHz pole} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MTp l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -66,7 +66,7 @@ T {wire in the cell} 1320 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1n w=0.5u l=26.98u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l35 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l36 sig_type=std_logic lab=gn}
-T {level shift, 14 k: gate CM = vin + 0.35 (vdd - vin), lifts a 0.7 V pad to 0.85 V at slow_cold} 20 590 0 0 0.2 0.2 {}
+T {level shift, 14 k: gate CM = vin + 0.35 (vdd - vin); stage 1 also has ctle_lift ahead of it} 20 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2n w=0.5u l=50.33u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l37 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l38 sig_type=std_logic lab=vdd}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l45 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {input 12 x W 4: tail Vds 0.17 V at 0.7 V pad, slow_cold; drain cap sets the 2.3-2.9 GHz pole} 40 780 0 0 0.2 0.2 {}
+T {input 12 x W 4: idle tail Vds 0.16 V (stage 1), 0.17 V (stage 2) at a 0.7 V pad, slow_cold; drain cap sets the 2.3-2.9 GHz pole} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MTn l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
