@@ -1,0 +1,680 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# crossed.py: crossed-corner runs of the block benches, and their table
+# ------------------------------------------------------------------------------------------------
+import argparse
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parents[1]
+CONFIG = "bench/crossed.toml"
+OUT    = ROOT / "build" / "crossed"
+DOC    = ROOT / "doc" / "crossed_corners.rst"
+
+# ---- Corners ------------------------------------------------------------------------------------
+
+CROSSINGS = {
+    "ff_hot_lowv": ("ff", 1.14, 125, "typical"),
+    "tt_bcs":      ("tt", 1.20, 27,  "best (bcs)"),
+    "ss_bcs":      ("ss", 1.14, 125, "best (bcs)"),
+    "ff_wcs":      ("ff", 1.26, -40, "worst (wcs)"),
+}
+LOCKED = {
+    "tt":   ("tt", 1.20, 27,  "typical"),
+    "slow": ("ss", 1.14, 125, "worst (wcs)"),
+    "fast": ("ff", 1.26, -40, "best (bcs)"),
+}
+NEAREST = {"ff_hot_lowv": "fast", "tt_bcs": "tt", "ss_bcs": "slow", "ff_wcs": "fast"}
+
+# ---- Benches ------------------------------------------------------------------------------------
+
+# in the order they run
+BENCHES = ["term", "sampler_fn", "deser", "ctle", "sampler"]
+SAMPLES = {"sampler": 4}
+
+# Limits that are no signoff row: the plan's budgets, and the bench's own checks.
+# figure: (min, max, source)
+BUDGETS = {
+    "term": {
+        "rdiff_best_cm07":   (90, 110, "row's range, CM 0.7 V"),
+        "rdiff_best_cm10":   (90, 110, "row's range, CM 1.0 V"),
+        "rdiff_best_swing":  (90, 110, "row's range, pads 1.0/0.6 V"),
+    },
+    "ctle": {
+        "pole_s1_ghz":       (2.5, None, "plan budget"),
+        "pole_s2_ghz":       (2.5, None, "plan budget"),
+        "startup_ok":        (1, 1, "plan budget"),
+    },
+    "sampler_fn": {
+        "clk_to_q_c63_ps":   (None, 400, "plan budget, at code +63"),
+        "range_pos_mv":      (157, None, "plan budget"),
+        "range_neg_mv":      (None, -157, "plan budget"),
+        "carry_step_mv":     (0, None, "bench: monotonic"),
+        "kick_settle_ps":    (None, 200, "plan budget"),
+    },
+    "deser": {
+        "order_ok":          (1, 1, "bench: expected order"),
+        "window_ns":         (2.5, None, "plan budget"),
+        "capture_margin_ns": (0.3, None, "row capture_margin's limit"),
+    },
+    "sampler": {},
+}
+
+# Plan figures that are targets, not bounds: printed beside the figure and not judged.
+TARGETS = {
+    "ctle": {
+        "boost_c0_db": "about 0",
+        "boost_c7_db": "about 14",
+        "bias_mw":     "about 0.2",
+    },
+    "sampler_fn": {
+        "lsb_mv": "2.5",
+    },
+    "deser": {
+        "power_mw": "about 1.2",
+    },
+}
+
+# ---- Analyses ----------------------------------------------------------------------------------
+
+# (bench, figure): the design digest the analysis was written on, and its text: the cause read
+# from the runs and from operating points by hand, and what would mend it. A miss at a crossing
+# with no analysis, or with one written on another design, is printed so and fails the script.
+ANALYSES = {
+    ("ctle", "out_cm_v"): ("f1ae491d66", """
+The output CM reads 0.732 V at ``ff_hot_lowv``, 18 mV under the row's 0.75 V, against 0.826 V at
+``fast`` and 0.762 V at ``slow``. It is the only row on these benches that a crossing breaks. The
+bias sets the CM at its reference tap1, 0.665 of vdd (0.758 V at 1.14 V), so at the low supply only
+8 mV are left for the bias's own error. Operating points by hand (build/crossed/work/cm.CORNER and
+ota.CORNER) show where the rest goes. The bias OTA holds its replica node y 29.5 mV below tap1 at
+``ff_hot_lowv``, against 12.3 mV below at ``fast``, 20.9 mV below at ``ff_wcs``, 2.5 mV below at
+``tt`` and 4.0 mV above at ``slow``. Stage 2's tails carry 0.9 % less than the replica, which
+gives back 3 mV. The OTA's input device on the vbn side (MO2, W 1.5 um, L 2 um) is in triode at every ff
+corner and worst here: vbn sits at 0.47 V, only 0.17 V above the pair's common source, against a
+saturation voltage of 0.29 V. The OTA's gain at vbn falls to about 4, and its systematic offset
+(doc/notes/ctle-bias-ota.md, Open) grows with it.
+
+The locked fast corner run at 125 C and 1.14 V misses in the same way (0.739 V). The other locked
+corners hold at every combination of -40 and 125 C with 1.14 and 1.26 V, tt with the least margin
+(0.755 V at 125 C and 1.14 V). That sweep is ``signoff sim bench/crossed.toml ctle --corner
+tt,slow,fast,slow_cold --at vdd=1.14,1.26 --at temp=-40,125``. What would mend it is an OTA that keeps its gain at the lowest vbn,
+for example one whose inputs see y and tap1 through matched rppd dividers, so that the pair's
+common source sits well below vbn, or one that drives a PMOS whose diode sets vbn. The CM error
+must stay above -7 mV at 1.14 V and below +13 mV at 1.26 V. A row on ``ctle.out_cm_v`` with
+``at = {temp = [-40, 125], vdd = [1.14, 1.26]}`` would hold the fix at the locked corners
+(doc/notes/crossed-ctle-out-cm.md).
+"""),
+    ("ctle", "pole_s2_ghz"): ("f1ae491d66", """
+Stage 2's output pole reads 2.31 GHz at ``ff_wcs``, 7.6 % under the plan's 2.5 GHz, and
+2.32 GHz at ``slow``, where it already misses (doc/notes/ctle-output-pole.md). The crossing shows
+that the passives set it and the transistors hardly do: fast transistors at -40 C with
+worst-case passives give the slow corner's pole, and the pole follows the passive corner alone
+(3.16 GHz at ``tt_bcs`` and at ``fast``, 2.69 GHz at ``tt``, 2.66 GHz at ``ff_hot_lowv``). The
+load (rppd) and the capacitance on the output (the next stage's cap_cmim, and the sampler and
+wire estimates in cparasitic) each move 10 % with the passive corner, so the pole spreads by
+about +-20 % about its typical value. For 2.5 GHz with worst-case passives the typical pole must
+reach about 2.9 GHz. That takes R_L about 8 % lower at the same drop, so about 8 % more current
+in stage 2 (0.08 mA a side) with some margin for the larger devices, or as much less capacitance
+on its output (doc/notes/crossed-ctle-passives.md).
+"""),
+    ("sampler_fn", "clk_to_q_c63_ps"): ("0b4358c8ca", """
+At trim code +63, clock to q with 10 mV about that code's threshold exceeds the plan's 400 ps at
+every locked corner (501 ps at ``tt``, 436 ps at ``fast``, no decision within 1 ns at ``slow``),
+as doc/notes/sampler-trim-large-codes.md records. Best-case passives make it worse: there is no
+decision within 1 ns at ``tt_bcs`` or at ``ss_bcs``. The trim's PMOS units take their bias from
+an rppd (R_B), so at bcs the trim current rises. The step at codes +-1 grows from 2.93 to
+3.08 mV at tt, the range from 173 to 188 mV, and at ss the range reaches 200 mV against 179 mV
+at ``slow``. The comparator's memory at +63 grows with it (``hysteresis_c63_mv`` -6.6 mV at
+``tt_bcs`` against -4.2 mV at ``tt``, and -20.0 mV at ``ss_bcs`` against -13.6 mV at ``slow``),
+so at 10 mV one of the two decisions is left with little or no overdrive. With a larger step the
+slowing that remains shows: at 50 mV about the threshold, q takes 408 ps at ``tt_bcs``, 533 ps at
+``ss_bcs``, 507 ps at ``slow`` and 396 ps at ``tt`` (transients by hand at code +63,
+build/crossed/work/c63.CORNER). Only the two ff crossings hold (356 and 366 ps).
+
+No row is broken, since the rows read code 0, and the power-up trim ends near it (codes -4 to
++7 over the mismatch samples below). The training's threshold scan does reach large codes, where
+slow decisions read as errors and so understate the margin. What would mend it is the cure that
+note names: cut each trim unit's current once the comparator has decided (units gated by rp and
+rn), or a core strong enough that the full-scale trim current is a small share of its own. A
+trim bias that the passive corner moves less would only bring the bcs crossings back to ``tt``,
+which misses too (doc/notes/crossed-sampler-full-scale-trim.md).
+"""),
+    ("sampler_fn", "kick_settle_ps"): ("0b4358c8ca", """
+The kickback figure misses the plan's 200 ps at ``tt_bcs`` (226 ps) and ``ff_wcs`` (228 ps), as
+it does at the locked ``tt`` (225 ps) and ``fast`` (231 ps), so the crossing adds nothing of its
+own. A transient by hand at ``tt`` (build/crossed/work/kick.tt) shows that the kick is not a slow
+settling at all. Through the integration the differential input moves by less than 0.4 mV, and
+the disturbance comes when the latch regenerates, 200 to 320 ps after the clock edge: +1.0 mV at
+220 ps, then -0.9 mV at 280 ps, back within 0.1 mV by 380 ps. It couples back through the input
+pair's gate-drain capacitance as dip and din part. The figure therefore reads the time of the
+decision wherever the kick's peak passes its 1 mV threshold, and 0 where it does not (0.69 mV at
+``slow``, 0.70 mV at ``ss_bcs``, whose kick comes later still).
+
+In the quad the next sampler's edge comes 250 ps after, so at ``tt`` the -0.9 mV swing falls
+within that sampler's integration, and at ``ss_bcs``, where the decision comes later, a swing of
+0.7 mV falls 50 to 130 ps after that edge (build/crossed/work/kick.ss_bcs). What would mend it is a smaller kick rather than a
+faster one: cross-coupled neutralising capacitors (dummy devices from inp to din and from inn to
+dip, sized as the pair's gate-drain overlap), or a switch that parts the pair's drains from the
+regenerating nodes once the decision starts (doc/notes/crossed-sampler-kickback.md).
+"""),
+}
+
+# Findings beyond the limits: bench, title, design digest, text.
+OBSERVATIONS = [
+    ("ctle", "boost with best-case passives on slow transistors", "f1ae491d66", """
+The boost falls short of the plan's range of about 0 to 14 dB at ``ss_bcs``: 11.4 dB at code 7,
+against 14.6 dB at ``slow`` and 14.8 dB at ``tt``, and 9.8 dB at code 5, the code the lane uses at
+every locked corner (13.3 dB at ``tt``). The two ss corners differ only in their passives. At bcs
+both R_S and C_S are 10 % low, so the degeneration zero 1/(R_S C_S) lies about 1.5 times higher
+than at ``slow``, and the product gm R_S, which sets how far the DC gain is pulled down, is
+smaller. ``tt_bcs`` loses 1.5 dB at code 7 (13.3 dB). No row holds the boost, and whether
+11.4 dB opens the long channel's eye at ``ss_bcs`` was not run here, since the lane benches were
+left out. A lane_long or model run at ``ss_bcs`` with code 7 would settle it. Should it fail, code
+7 needs about 3 dB more at that corner, for example from a larger C_S at the top codes
+(doc/notes/crossed-ctle-passives.md).
+"""),
+    ("ctle", "stage 1's input pair in the idle at a 1.0 V pad CM", "f1ae491d66", """
+With the idle's 0.39 V differential at the highest pad CM, 1.0 V, stage 1's conducting input
+device keeps 0.117 V of Vds at ``ff_hot_lowv`` (``pair_vds_idle_cm10_v``), against 0.17 to
+0.21 V at the other corners. An operating point by hand (build/crossed/work/sat.ff_hot_lowv) puts
+its saturation voltage at 0.256 V, so it is deep in triode, with gm over gds of 1.4 against about
+6 at ``tt`` and ``fast``, where it sits at the edge of saturation (doc/notes/ctle-idle-headroom.md,
+Open). This crossing is its worst case: the upper pad (1.195 V) stands above the 1.14 V supply,
+the lifts put that gate at 1.17 V, and the stage's output CM is low (0.722 V, through the bias
+error under the output CM miss above). No row holds the figure, and the stage then enters each
+burst from a compressed state. Mending the bias gives back about 30 mV of the 0.14 V shortfall.
+The rest needs a lift that rises less with the input CM, or more drain headroom in stage 1,
+which the divider alone cannot give (doc/notes/crossed-ctle-pair-idle.md).
+"""),
+    ("sampler_fn", "clock to q at code 0 at ss_bcs", "0b4358c8ca", """
+Clock to q at 5 mV reads 398 ps at ``ss_bcs``, inside the row's 400 ps by 2 ps, against 405 ps at
+``slow`` (a known miss on the pending list). The two differ only in their passives, and at code
+0 the trim units are off, so the lighter best-case capacitances make the difference. The
+sensitivity at 400 ps is 4.8 mV there, so the row is met with no margin.
+"""),
+    ("deser", "what the bench covers", "464ead8ae1", """
+Every deser figure holds at every crossing, with the bit order unchanged and the capture margin
+at 1.08 ns or more. The deser bench drives its four clocks through an inverter pair of its own,
+not through clkbuf, so these runs cover div4 and deser4 only. clkbuf is exercised here only as
+the sampler's clock driver in sampler_fn. No bench measures clkbuf's duty cycle or the skew
+between the four phases (plan: 50 +- 3 %, 5 ps) at any corner.
+"""),
+]
+
+# ---- Runs ---------------------------------------------------------------------------------------
+
+
+def run_dir(bench, corner):
+    return OUT / f"{bench}.{corner}"
+
+
+def command(bench, corner):
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+           "--out", str(run_dir(bench, corner).relative_to(ROOT))]
+    if bench in SAMPLES:
+        cmd += ["--samples", str(SAMPLES[bench])]
+    return cmd
+
+
+def now_utc():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+
+
+# the corner's own lines in a deck that signoff writes
+CORNER_LINE = re.compile(r"^(\.lib |\.temp |\.param vdd=|\.option seed=|\* run at )")
+
+
+def design_digest(bench, corner, folder):
+    """Hash of what a run simulated, less its corner: the deck as signoff wrote it (with the SPICE
+    levels it includes) and the leaf netlists, so that it is equal at every corner."""
+    spec = folder / "spec" / bench
+    runs = sorted(spec.glob(f"{corner}/run.sp")) + sorted(spec.glob(f"{corner}_sample_*/run.sp"))
+    if not runs:
+        return "none"
+    h = hashlib.sha256()
+    for line in runs[0].read_text(errors="replace").splitlines():
+        if not CORNER_LINE.match(line):
+            h.update(line.encode() + b"\n")
+    h.update((runs[0].parent / "cells.spice").read_bytes())
+    return h.hexdigest()[:10]
+
+
+def git_state():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip()
+
+
+def run_all(pairs, jobs):
+    """Runs (bench, corner) pairs, at most `jobs` at a time, and records each."""
+    env = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
+    queue = list(pairs)
+    running = {}
+    while queue or running:
+        while queue and len(running) < jobs:
+            bench, corner = queue.pop(0)
+            folder = run_dir(bench, corner)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.json").unlink(missing_ok=True)
+            record = {"bench": bench, "corner": corner, "command": " ".join(command(bench, corner)),
+                      "start": now_utc(), "git": git_state(),
+                      "t0": datetime.datetime.now().timestamp()}
+            log = open(ROOT / "build" / "crossed" / f"{bench}.{corner}.out", "w")
+            proc = subprocess.Popen(command(bench, corner), cwd=ROOT, env=env, stdout=log,
+                                    stderr=subprocess.STDOUT)
+            running[proc.pid] = (proc, log, record)
+            print(f"started {bench} at {corner}", flush=True)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        proc, log, record = running.pop(pid)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        folder = run_dir(record["bench"], record["corner"])
+        record["end"] = now_utc()
+        record["wall_s"] = round(datetime.datetime.now().timestamp() - record.pop("t0"), 1)
+        record["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
+        record["exit"] = proc.returncode
+        record["design"] = design_digest(record["bench"], record["corner"], folder)
+        (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(f"ended   {record['bench']} at {record['corner']}: exit {proc.returncode}, "
+              f"{record['cpu_s']} CPU s", flush=True)
+
+
+# ---- Reading a run ------------------------------------------------------------------------------
+
+NUMBER = re.compile(r"^(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf)$")
+
+
+def parse_number(text):
+    """One printed figure value."""
+    if not NUMBER.match(text.strip()):
+        raise ValueError(f"unreadable figure value {text!r}")
+    return float(text)
+
+
+FIGURE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def parse_log(text):
+    """A deck's figures from its ngspice log: the `name = number` lines that its echo and print
+    write (ngspice pads a measure's own name, so those lines are left out). A name printed more
+    than once gives (least, greatest)."""
+    figures = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        v = parse_number(m.group(2))
+        old = figures.get(m.group(1), (v, v))
+        figures[m.group(1)] = (min(old[0], v), max(old[1], v))
+    if not figures:
+        raise ValueError("no figure in the log")
+    return figures
+
+
+def read_figures(folder, bench, corner):
+    """The figures of one run, over its mismatch samples where it has any."""
+    logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+    single = folder / "spec" / bench / corner / "run.log"
+    if single.exists():
+        logs.append(single)
+    if not logs:
+        raise ValueError(f"{bench} at {corner}: no run log")
+    figures = {}
+    for log in logs:
+        for name, v in parse_log(log.read_text(errors="replace")).items():
+            old = figures.get(name, v)
+            figures[name] = (min(old[0], v[0]), max(old[1], v[1]))
+    return figures
+
+
+def spec_rows():
+    """Row name -> (bench, figure, about, min, max), from the configuration and its includes."""
+    rows = {}
+    pending = [ROOT / CONFIG]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for spec in data.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            rows[spec["name"]] = (bench, figure, spec.get("about", ""), spec.get("min"),
+                                  spec.get("max"))
+    return rows
+
+
+def read_table(folder):
+    """signoff's spec/table.md: about text -> status."""
+    path = folder / "spec" / "table.md"
+    lines = [l for l in path.read_text().splitlines() if l.startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit |"):
+        raise ValueError(f"{path}: not signoff's table")
+    table = {}
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        table[cells[0]] = cells[-1]
+    return table
+
+
+def read_run(bench, corner, rows):
+    """One run's record, figures and row verdicts; None where it was not run."""
+    folder = run_dir(bench, corner)
+    if not (folder / "run.json").exists():
+        return None
+    record = json.loads((folder / "run.json").read_text())
+    run = {"record": record, "figures": {}, "rows": {}, "error": None}
+    try:
+        run["figures"] = read_figures(folder, bench, corner)
+        table = read_table(folder)
+    except (ValueError, OSError) as err:
+        run["error"] = str(err)
+        return run
+    for name, (rbench, figure, about, low, high) in rows.items():
+        if rbench != bench:
+            continue
+        status = table.get(about, "no value")
+        run["rows"][figure] = (name, limit_text(low, high), status, status.startswith("met"))
+    # signoff sim exits non-zero on a missed row too; any other cause voids the run
+    missed = [r for r in run["rows"].values() if not r[3]]
+    unread = [r for r in run["rows"].values() if r[2] == "no value"]
+    if record["exit"] != 0 and (unread or not missed):
+        run["error"] = f"signoff sim exited {record['exit']}"
+    return run
+
+
+# ---- Judging ------------------------------------------------------------------------------------
+
+
+def judge(value, low, high):
+    """A (least, greatest) pair against a budget: the worst end decides."""
+    least, greatest = min(value), max(value)
+    if any(math.isnan(v) for v in value):
+        return False
+    if low is not None and least < low:
+        return False
+    if high is not None and greatest > high:
+        return False
+    return True
+
+
+def number(v):
+    if math.isnan(v) or math.isinf(v):
+        return str(v)
+    if v == int(v) and abs(v) < 1e17:
+        return str(int(v))
+    return f"{v:.4g}"
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return number(low) if low == high else f"{number(low)} to {number(high)}"
+    return f">= {number(low)}" if low is not None else f"<= {number(high)}"
+
+
+def verdict(bench, run, figure):
+    """(holds, limit, source) of one figure of a run; holds is None where nothing bounds it."""
+    if figure in run["rows"]:
+        name, limit, status, held = run["rows"][figure]
+        return held, limit, f"row {name}"
+    if figure in BUDGETS.get(bench, {}):
+        low, high, source = BUDGETS[bench][figure]
+        return judge(run["figures"][figure], low, high), limit_text(low, high), source
+    if figure in TARGETS.get(bench, {}):
+        return None, TARGETS[bench][figure], "plan target"
+    return None, "", ""
+
+
+def show(value):
+    least, greatest = value
+    return number(least) if least == greatest else f"{number(least)}..{number(greatest)}"
+
+
+# ---- The table ----------------------------------------------------------------------------------
+
+
+def paragraphs(text):
+    """Text of blank-line separated paragraphs, each filled to 100 columns."""
+    lines = []
+    for block in text.strip().split("\n\n"):
+        lines += textwrap.wrap(" ".join(block.split()), 100, break_on_hyphens=False) + [""]
+    return lines
+
+
+def rst_table(header, rows):
+    """A reStructuredText grid table."""
+    rows = [[str(c) for c in row] for row in [header] + rows]
+    widths = [max(len(row[i]) for row in rows) for i in range(len(header))]
+    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
+    def line(row):
+        return "| " + " | ".join(c.ljust(w) for c, w in zip(row, widths)) + " |"
+    lines = [rule, line(rows[0]), rule.replace("-", "=")]
+    for row in rows[1:]:
+        lines += [line(row), rule]
+    return lines + [""]
+
+
+def corner_text(corner):
+    process, vdd, temp, passives = {**CROSSINGS, **LOCKED}[corner]
+    return process, f"{vdd:.2f}", f"{temp}", passives
+
+
+def stale(bench, digest, runs):
+    """Why an analysis can't stand for a bench's runs, or None."""
+    if digest is None:
+        return "No analysis of this miss is recorded in bench/crossed.py."
+    read = {r["record"]["design"] for (b, _), r in runs.items() if b == bench}
+    if read != {digest}:
+        return (f"This analysis was written on design ``{digest}``; the runs above read "
+                + ", ".join(f"``{d}``" for d in sorted(read)) + ", so it may not hold.")
+    return None
+
+
+def write_doc(runs):
+    """Writes doc/crossed_corners.rst; returns the (bench, figure) misses that have no analysis."""
+    corners = list(CROSSINGS) + list(LOCKED)
+    doc = [".. Generated by bench/crossed.py from its runs under build/crossed/; edit that, not this.",
+           "", "Crossed corners", "===============", "",
+           "The block benches are run once, outside CI, at the crossings of supply, temperature and",
+           "passives that the specification's ranges allow but the four locked corners leave out. The",
+           "benches and their rows are the sign-off configuration's, reached through",
+           "``bench/crossed.toml``, which adds the crossed corners. Every figure is from the schematic",
+           "(xschem leaf netlists with junction areas and estimated wire loads). Best-case passives",
+           "(bcs) are the kit's low rppd and cap_cmim, each about 10 % under typical, and worst-case",
+           "passives (wcs) the high ones. The lane benches are not run here.", ""]
+
+    doc += ["1. Corners", "----------", "",
+            "The crossed corners are listed below with the locked corners they are compared with.", ""]
+    table = []
+    for corner in corners:
+        kind = "crossed" if corner in CROSSINGS else "locked"
+        near = NEAREST.get(corner, "")
+        table.append([f"``{corner}``", kind, *corner_text(corner), near])
+    doc += rst_table(["corner", "kind", "process", "vdd (V)", "temp (C)", "passives",
+                      "nearest locked"], table)
+
+    # summary
+    results = {}
+    misses = {}
+    for bench in BENCHES:
+        for corner in corners:
+            run = runs.get((bench, corner))
+            if run is None:
+                results[(bench, corner)] = "not run"
+                continue
+            if run["error"]:
+                results[(bench, corner)] = f"no result ({run['error']})"
+                misses.setdefault((bench, "(run)"), []).append(corner)
+                continue
+            failed = []
+            for figure in run["figures"]:
+                if verdict(bench, run, figure)[0] is False:
+                    failed.append(figure)
+            for figure in run["rows"]:
+                if figure not in run["figures"]:
+                    failed.append(figure)
+            for figure in failed:
+                misses.setdefault((bench, figure), []).append(corner)
+            results[(bench, corner)] = ("holds" if not failed else
+                                        "misses " + ", ".join(f"``{f}``" for f in failed))
+    doc += ["2. Results", "----------", "",
+            "A crossing holds when every row and every budget on its bench holds there. The table",
+            "gives each crossing beside the nearest locked corner, run on the same design.", ""]
+    table = [[bench, f"``{corner}``", results[(bench, corner)], f"``{NEAREST[corner]}``",
+              results[(bench, NEAREST[corner])]] for bench in BENCHES for corner in CROSSINGS]
+    doc += rst_table(["bench", "crossing", "result", "nearest locked", "its result"], table)
+    broken = sorted({(b, f) for (b, f), where in misses.items()
+                     if any(c in CROSSINGS for c in where) and not any(c in LOCKED for c in where)})
+    if broken:
+        doc += paragraphs("A crossing alone misses "
+                          + ", ".join(f"``{f}`` ({b})" for b, f in broken)
+                          + ". The other misses at the crossings also stand at a locked corner.")
+
+    # figures
+    doc += ["3. Figures by bench", "-------------------", "",
+            "Each bench's figures follow as it prints them, with a limit where one applies: a",
+            "signoff row's (judged by signoff), a plan budget (the plan, section Blocks, ports and",
+            "budgets), or the bench's own check. A plan target is a figure the plan aims at, printed",
+            "and not judged. A value that misses is set in bold. The mismatch bench runs samples",
+            f"1 to {SAMPLES['sampler']} of signoff's fixed seeds at each corner, and its table gives",
+            "the least and greatest over them.", ""]
+    for index, bench in enumerate(BENCHES, 1):
+        title = f"3.{index} {bench}"
+        doc += [title, "~" * len(title), ""]
+        names = []
+        for corner in corners:
+            run = runs.get((bench, corner))
+            if run and not run["error"]:
+                names += [f for f in run["figures"] if f not in names]
+        if not names:
+            doc += ["The bench has no result yet.", ""]
+            continue
+        samples = f", {SAMPLES[bench]} mismatch samples at each corner" if bench in SAMPLES else ""
+        doc += [f"The figures of bench ``{bench}``{samples} are listed below.", ""]
+        table = []
+        for figure in names:
+            limit, source = "", ""
+            cells = []
+            for corner in corners:
+                run = runs.get((bench, corner))
+                if not run or run["error"] or figure not in run["figures"]:
+                    cells.append("")
+                    continue
+                holds, lim, src = verdict(bench, run, figure)
+                limit, source = limit or lim, source or src
+                text = show(run["figures"][figure])
+                cells.append(f"**{text}**" if holds is False else text)
+            table.append([f"``{figure}``", limit, *cells, source])
+        doc += rst_table(["figure", "limit", *[f"``{c}``" for c in corners], "limit from"], table)
+
+    # misses
+    doc += ["4. Misses", "---------", "",
+            "Each figure that misses at a crossing is taken in turn, with the corners where it misses.",
+            ""]
+    unanalysed = []
+    crossed = {k: v for k, v in misses.items() if any(c in CROSSINGS for c in v)}
+    if not crossed:
+        doc += ["No crossing misses a row or a budget.", ""]
+    for index, ((bench, figure), where) in enumerate(sorted(crossed.items()), 1):
+        title = f"4.{index} {bench}: {figure}"
+        doc += [title, "~" * len(title), ""]
+        at_crossings = ", ".join(f"``{c}``" for c in where if c in CROSSINGS)
+        at_locked = ", ".join(f"``{c}``" for c in where if c in LOCKED)
+        doc += [f"Misses at {at_crossings}" + (f", and at the locked {at_locked}." if at_locked
+                                               else ", and at none of the locked corners run."), ""]
+        entry = ANALYSES.get((bench, figure))
+        problem = stale(bench, entry[0] if entry else None, runs)
+        if problem:
+            unanalysed.append((bench, figure))
+            doc += [problem, ""]
+        if entry:
+            doc += paragraphs(entry[1])
+
+    # observations
+    doc += ["5. Observations", "---------------", "",
+            "The findings below hold no row or budget, or hold one with no margin.", ""]
+    for index, (bench, title, digest, text) in enumerate(OBSERVATIONS, 1):
+        heading = f"5.{index} {bench}: {title}"
+        doc += [heading, "~" * len(heading), ""]
+        problem = stale(bench, digest, runs)
+        if problem:
+            unanalysed.append((bench, title))
+            doc += [problem, ""]
+        doc += paragraphs(text)
+
+    # runs
+    doc += ["6. Runs", "-------", "",
+            "Each run is one ``signoff sim`` of one bench at one corner, two at a time, each on one",
+            "core. The commit is the one checked out when the run started. The work tree held",
+            "changes beyond it, so the design each run read is named by a digest of what it",
+            "simulated: the deck as signoff wrote it, with the SPICE levels it includes and the leaf",
+            "netlists, less the corner's own lines. Runs of one bench with equal digests read the",
+            "same design.", ""]
+    table = []
+    total = 0.0
+    for bench in BENCHES:
+        for corner in corners:
+            run = runs.get((bench, corner))
+            if run is None:
+                continue
+            record = run["record"]
+            total += record["cpu_s"]
+            table.append([bench, f"``{corner}``", record["start"], f"{record['cpu_s']:.0f}",
+                          record["git"].split()[0], f"``{record['design']}``"])
+    doc += rst_table(["bench", "corner", "run started", "CPU s", "commit", "design digest"], table)
+    doc += [f"The runs took {total / 60:.1f} CPU minutes in all. Command of one run:", "",
+            "::", "", "    PATH=$PWD/.venv/bin:$PATH " + " ".join(command("term", "tt_bcs")), ""]
+    DOC.write_text("\n".join(doc).rstrip() + "\n")
+    return unanalysed
+
+
+# ---- Main ---------------------------------------------------------------------------------------
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="crossed-corner runs of the block benches")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="only these benches")
+    parser.add_argument("--corner", action="append", choices=list(CROSSINGS) + list(LOCKED),
+                        help="only these corners")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at a time (default 2)")
+    parser.add_argument("--table-only", action="store_true", help="write the table from past runs")
+    args = parser.parse_args(argv)
+
+    benches = args.bench or BENCHES
+    corners = args.corner or list(CROSSINGS) + list(LOCKED)
+    if not args.table_only:
+        run_all([(b, c) for b in BENCHES if b in benches for c in corners], args.jobs)
+
+    rows = spec_rows()
+    runs = {}
+    for bench in BENCHES:
+        for corner in list(CROSSINGS) + list(LOCKED):
+            run = read_run(bench, corner, rows)
+            if run is not None:
+                runs[(bench, corner)] = run
+    unanalysed = write_doc(runs)
+    missing = [(b, c) for b in BENCHES for c in list(CROSSINGS) + list(LOCKED)
+               if (b, c) not in runs]
+    for bench, corner in missing:
+        print(f"no run of {bench} at {corner}", file=sys.stderr)
+    # A miss is a result. A run with no result, or a finding whose analysis is missing or stale,
+    # fails the script.
+    voided = [(b, c) for (b, c), run in runs.items() if run["error"]]
+    for bench, corner in voided:
+        print(f"{bench} at {corner}: {runs[(bench, corner)]['error']}", file=sys.stderr)
+    for bench, figure in unanalysed:
+        print(f"{bench}: {figure} has no analysis of the design these runs read", file=sys.stderr)
+    print(f"wrote {DOC.relative_to(ROOT)}")
+    return 1 if voided or missing or unanalysed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
