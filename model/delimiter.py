@@ -3,13 +3,15 @@
 Bit order: bit i of a delimiter value is the i-th bit on the line (bit 0 is sent first), the
 same order as the logic's output word (word[0] = the first payload bit).
 
-The three rules (architecture.md, "Logic (rx_logic)"):
+The three rules (the plan, section "Logic"):
   1. it starts with 1 (bit 0 = 1), since the idle line is a steady 0;
   2. it has no exact match at any shift against idle + itself + a PRBS7 payload, for every one
      of the 127 payload phases, other than at its own place;
   3. it has 11 transitions or more between its 16 bits.
 The fourth rule, the bracket of the transitions' crossing times around the crossing into payload
-bit 0 (design-review.md, R4), needs the channel's pulse response: the model applies it later.
+bit 0 (design-review R4), needs the channel's pulse response: bench/delimiter_search.py applies
+it through the model's burst scan, and there rule 3 gives way to the scan's figures
+(doc/delimiter_search.txt).
 
 First choice among the values that pass: the largest Hamming distance from every other 16-bit
 window of those streams (a single sampling error on either path can then not make a false match),
@@ -135,3 +137,21 @@ if __name__ == "__main__":
     print(f"line_order = {line_order(v)}")
     print(f"transitions = {c['transitions']}")
     print(f"min_distance = {c['min_distance']}")
+
+
+def min_distances(values):
+    """min_distance() for many values at once (numpy int array), by the same windows."""
+    import numpy as np
+    v = np.asarray(values, dtype=np.int64)
+    if v.ndim != 1 or np.any((v < 0) | (v >= 1 << N_BITS)):
+        raise ValueError("values must be 16-bit ints")
+    pop = np.array([bin(x).count("1") for x in range(1 << N_BITS)], dtype=np.int8)
+    whole, heads = _payload_sets()
+    fixed = np.array(sorted(whole | {0}), dtype=np.int64)
+    best = pop[v[:, None] ^ fixed[None, :]].min(axis=1).astype(int)
+    for shift in range(1, N_BITS):
+        best = np.minimum(best, pop[v ^ ((v << shift) & 0xFFFF)])
+        h = np.array(sorted(heads[shift]), dtype=np.int64)
+        w = (v[:, None] >> shift) | (h[None, :] << (N_BITS - shift))
+        best = np.minimum(best, pop[v[:, None] ^ w].min(axis=1))
+    return best

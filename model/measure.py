@@ -120,3 +120,26 @@ def latency_ns(pad_times, word_times):
     if np.any(d < 0):
         raise ValueError(f"word {int(np.argmin(d))} is out before its first bit reached the pad")
     return float(1e9 * d.max())
+
+
+def flight_delay(t, vdiff, bits, ui=500e-12, d_max=8e-9, d_step=1e-12):
+    """Delay from the TX's bit boundaries to a waveform, by the correlation of vdiff with the sent
+    NRZ pattern over delays 0..d_max in steps of d_step (bench/lane.py's method).
+
+    At a delay d each sample at t counts against bit floor((t - d) / ui); the sums over each
+    bit's samples come from one running sum, so all delays are tried at once. t, vdiff: the
+    waveform (s, V), t not decreasing; bits: the bits sent from t = 0 (0/1). Raises ValueError on
+    a missing or garbled input."""
+    t, v = _floats(t, "t"), _floats(vdiff, "vdiff")
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("t and vdiff must be two equal finite 1-D arrays")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise ValueError("t must be finite and not decreasing")
+    nrz = np.array(_bits(bits, "bits"), float) * 2 - 1
+    cum = np.concatenate([[0.0], np.cumsum(v)])
+    d = np.arange(0, d_max, d_step)
+    k = np.arange(nrz.size)
+    lo = np.searchsorted(t, k[None, :] * ui + d[:, None], side="left")
+    hi = np.searchsorted(t, (k[None, :] + 1) * ui + d[:, None], side="left")
+    corr = ((cum[hi] - cum[lo]) * nrz[None, :]).sum(axis=1)
+    return float(d[int(np.argmax(corr))])

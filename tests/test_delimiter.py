@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from model.rtl import delimiter as rtl_delimiter  # noqa: E402
 from model.delimiter import (bits_of, check, first_choice, line_order, min_distance, passes,
                              prbs7, transitions)
 
@@ -62,14 +63,19 @@ def test_passes_first_choice():
     assert c["transitions"] == 12 and c["min_distance"] == 4
 
 
-def test_rtl_holds_the_first_choice():
-    pkg = (Path(__file__).resolve().parent.parent / "rtl" / "ocapick_pkg.sv").read_text()
-    m = re.search(r"localparam logic \[15:0\] DELIM = 16'h([0-9A-Fa-f]{4});", pkg)
-    assert m, "no DELIM in rtl/ocapick_pkg.sv"
-    v = int(m.group(1), 16)
-    assert passes(v)
-    assert v == first_choice()
-    assert line_order(v) in pkg
+def test_rtl_holds_the_searched_choice():
+    # The word in the RTL is the one the model's search chose (doc/delimiter_search.txt), and it
+    # keeps the rules the search applied: bit 0 is 1, no exact match at another shift, and a
+    # Hamming distance of 3 or more from every other window of idle + delimiter + PRBS7.
+    root = Path(__file__).resolve().parent.parent
+    v = rtl_delimiter(root / "rtl" / "ocapick_pkg.sv")
+    report = (root / "doc" / "delimiter_search.txt").read_text()
+    m = re.search(r"^Choice: 0x([0-9A-Fa-f]{4}) ", report, re.M)
+    assert m, "no choice in doc/delimiter_search.txt"
+    assert v == int(m.group(1), 16)
+    c = check(v)
+    assert c["starts_with_one"] and c["no_false_match"] and c["min_distance"] >= 3
+    assert line_order(v) in (root / "rtl" / "ocapick_pkg.sv").read_text()
 
 
 def test_garbled_value_is_refused():

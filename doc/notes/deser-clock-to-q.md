@@ -1,7 +1,7 @@
 # deser4: clock-to-q too close to 400 ps at slow in the first cut
 
 **Seen:** bench/deser.sp at slow (by hand, first cut): deser outputs 365 ps from the ck pin to
-q0..q3 (10 fF load), the retimed strobe ldo 363 ps. The plan asks for well under 400 ps (architecture.md, Blocks: deser4 and div4 timing at slow).
+q0..q3 (10 fF load), the retimed strobe ldo 363 ps. The plan asks for well under 400 ps (the plan, section "Blocks, ports and budgets": deser4 and div4 timing at slow).
 A one-deser4 deck (ck pin to internal nodes, slow) split it: ck -> cb 100 ps, cb -> c 81 ps,
 c -> slave node 61 ps, slave node -> q 114 ps.
 
