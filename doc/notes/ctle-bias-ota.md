@@ -16,3 +16,7 @@ vdd-proportional reference alone accounts for +-40 mV of that spread.
 
 **Open.** The offset is still corner-dependent and mismatch is not yet simulated; a higher-gain
 OTA (cascoded mirror, or the OTA driving a PMOS into a diode that sets vbn) would remove it.
+
+**Closed.** The OTA was replaced by followers into a PMOS pair, which holds y within -0.8 to
++2.2 mV of tap1 at every corner and mix of supply and temperature
+(doc/notes/ctle-bias-hot-low-supply.md).
