@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `logic`: compiles rx_logic and bench/logic_tb.sv with Icarus, runs it, and prints
-
-    failures = N
-    cases = N
-    reset_unknown_outputs = N
-
-Works in $SIGNOFF_DIR (else build/work/logic). Exits non-zero when compiling or running fails,
-when the bench does not reach its end line, or when any line it prints can't be parsed: a check
-that can't run fails.
-"""
+# ------------------------------------------------------------------------------------------------
+# logic.py: the logic bench, rx_logic's Icarus cases and their tally
+# ------------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -17,24 +10,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# rx_logic's sources in compile order (the package first).
+# The package first: Icarus needs it ahead of every module that imports it.
 RTL_FILES = ["ocapick_pkg.sv", "rx_capture.sv", "rx_search.sv", "rx_picker.sv", "rx_align.sv",
-             "rx_wordout.sv", "rx_logic.sv"]
+             "rx_wordout.sv", "rx_trim.sv", "rx_offset.sv", "rx_prbs.sv", "rx_train.sv",
+             "rx_regs.sv", "rx_logic.sv"]
 
 
 def rtl_sources(root=ROOT):
     return [str(Path(root) / "rtl" / f) for f in RTL_FILES]
 
 
+# ------------------------------------------------------------------------------------ parsing
 CASE = re.compile(r"^case (\S+) (PASS|FAIL)\b")
 RESET = re.compile(r"^reset_unknown_outputs = (\d+)$")
 END = re.compile(r"^end cases = (\d+) failures = (\d+)$")
-# Diagnostic lines the bench prints before its tally (kept in the log, not counted).
-NOTE = re.compile(r"^unknown output at \d+: [01xz]+$")
+NOTE = re.compile(r"^unknown output at \d+: [01xz]+$")   # kept in the log, not counted
 
 
 def parse(text):
-    """(failures, cases, reset_unknown_outputs) from the bench's output; ValueError when a line
+    """(failures, cases, reset_unknown_outputs) of one part's output; ValueError when a line
     can't be parsed, a figure is missing, or the tallies disagree."""
     cases = fails = 0
     reset = end = None
@@ -55,6 +49,8 @@ def parse(text):
             continue
         m = END.match(line)
         if m:
+            if end is not None:
+                raise ValueError("end line printed twice")
             end = (int(m.group(1)), int(m.group(2)))
             continue
         if NOTE.match(line):
@@ -71,34 +67,44 @@ def parse(text):
     return fails, cases, reset
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic")
-    work.mkdir(parents=True, exist_ok=True)
+# -------------------------------------------------------------------------------------- parts
+def icarus_part(work):
+    """bench/logic_tb.sv in Icarus: (failures, cases, reset_unknown_outputs, output)."""
     vvp = work / "logic_tb.vvp"
     comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *rtl_sources(),
                            str(ROOT / "bench" / "logic_tb.sv")],
                           cwd=work, capture_output=True, text=True)
     (work / "compile.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
-        sys.stderr.write(comp.stdout + comp.stderr)
-        print("logic: compiling failed", file=sys.stderr)
-        return 1
+        raise RuntimeError("compiling failed:\n" + comp.stdout + comp.stderr)
     run = subprocess.run(["vvp", "-n", str(vvp)], cwd=work, capture_output=True, text=True,
                          timeout=600)
     (work / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        sys.stderr.write(run.stdout + run.stderr)
-        print(f"logic: vvp exited {run.returncode}", file=sys.stderr)
-        return 1
+        raise RuntimeError(f"vvp exited {run.returncode}:\n" + run.stdout + run.stderr)
     try:
-        fails, cases, reset = parse(run.stdout)
+        return (*parse(run.stdout), run.stdout)
     except ValueError as err:
-        sys.stderr.write(run.stdout)
-        print(f"logic: {err}", file=sys.stderr)
-        return 1
-    for line in run.stdout.splitlines():   # the cases to the log; the figures to stdout
-        if CASE.match(line):
-            print(line, file=sys.stderr)
+        raise RuntimeError(f"{err}\n" + run.stdout) from err
+
+
+PARTS = [("icarus", icarus_part)]
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic")
+    work.mkdir(parents=True, exist_ok=True)
+    fails = cases = reset = 0
+    for name, part in PARTS:
+        try:
+            f, c, r, out = part(work)
+        except (RuntimeError, subprocess.TimeoutExpired) as err:
+            print(f"logic: part {name}: {err}", file=sys.stderr)
+            return 1
+        for line in out.splitlines():   # the cases to the log, the figures to stdout
+            if CASE.match(line):
+                print(line, file=sys.stderr)
+        fails, cases, reset = fails + f, cases + c, reset + r
     print(f"failures = {fails}")
     print(f"cases = {cases}")
     print(f"reset_unknown_outputs = {reset}")

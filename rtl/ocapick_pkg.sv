@@ -1,56 +1,111 @@
-// ocapick_pkg: constants of the Ocapick receive logic, each in one place.
-//
-// Bit order everywhere: bit i of a line-ordered vector is the i-th bit on the line (bit 0 first),
-// as in the output word (word[0] = the first payload bit).
+// ================================================================================================
+// ocapick_pkg.sv: constants of the Ocapick receive logic
+// ================================================================================================
+// Bit i of a line-ordered vector is the i-th bit on the line (bit 0 first), as in the output word.
 package ocapick_pkg;
 
-  // Delimiter, line order 1011010101010001 (bit 0 first): starts with 1, 12 transitions, no exact
-  // match at any other shift of idle + itself + any PRBS7 payload phase, and a Hamming distance of
-  // 4 or more from every such window. First choice of model/delimiter.py; the model's crossing-time
-  // bracket (design-review.md, R4) may change it here.
-  localparam int          DW    = 16;
-  localparam logic [15:0] DELIM = 16'h8AAD;
-  // Transitions of the delimiter: TMASK[i] = 1 where bit i and bit i+1 differ.
-  localparam logic [14:0] TMASK = DELIM[14:0] ^ DELIM[15:1];
+  // ---------------------------------------------------------------------------------- delimiter
+  // Line order 1111011101011000, chosen on the model by bench/delimiter_search.py (its report:
+  // doc/delimiter_search.txt); TMASK and NTRANS follow from it.
+  localparam int          DW     = 16;
+  localparam logic [15:0] DELIM  = 16'h1AEF;
+  localparam logic [14:0] TMASK  = DELIM[14:0] ^ DELIM[15:1];   // bit i differs from bit i+1
   localparam int          NTRANS = $countones(TMASK);
 
-  // Samples a path delivers in one ck250 cycle (8 UI), and the history each path keeps: the
-  // delimiter (16) at any of the 8 alignments in the newest cycle (+7), its in-between samples,
-  // one cycle more for the odd path's counts and two cycles for the picker's decision before the
-  // aligner reads the first payload bit (design-review.md, R3).
-  localparam int NS   = 8;
+  // ------------------------------------------------------------------------------- data path
+  // The history holds the delimiter at any of the 8 alignments in the newest cycle (+7), its
+  // in-between samples, one cycle more for the odd path's counts and two for the pick
+  // (doc/design_review.rst, R3).
+  localparam int NS   = 8;                   // samples a path a ck250 cycle
   localparam int HIST = 40;
 
-  // Capture map: path sample k of a cycle (time order, k = 0 oldest) comes from bit SRC of the
-  // 32-bit vector {d of the previous cycle, d of this cycle}: 0..15 = this cycle's d[SRC],
-  // 16..31 = the previous cycle's d[SRC-16] (a nibble that a deser loads one slot late).
-  // d[4i+j] = deser i's qj, i: 0 = ck0, 1 = ck90, 2 = ck180, 3 = ck270; j: q0 the oldest.
-  // The order the transistor front end delivers (bench/deser.sp prints it at every corner; the
-  // lane_long run at tt read it back against the sent bits): a ck250 cycle's frame starts at a
-  // ck180 sample, so the even path is {s180[0], s0[0], s180[1], s0[1], ...} = {d8, d0, d9, d1,
-  // ...} and the odd path {s270[0], s90[0], ...} = {d12, d4, d13, d5, ...}; odd sample k lies half
-  // a UI after even sample k. All nibbles come from this cycle's d.
-  // Five bits per sample, listed from k = 7 down to k = 0 (k = 0 in bits 4:0).
+  // Capture map: path sample k of a cycle (k = 0 oldest) is bit SRC of {d previous, d this cycle};
+  // 0..15 this cycle's d[SRC], 16..31 the previous cycle's d[SRC-16]. d[4i+j] = deser i's qj
+  // (i: 0 ck0, 1 ck90, 2 ck180, 3 ck270; q0 the oldest). A frame starts at a ck180 sample, so
+  // even = {d8, d0, d9, d1, ...} and odd = {d12, d4, d13, d5, ...} (bench/deser.sp prints the
+  // order at every corner). Five bits a sample, k = 7 first.
   localparam logic [5*NS-1:0] EVEN_SRC = {5'd3, 5'd11, 5'd2, 5'd10, 5'd1, 5'd9,  5'd0, 5'd8};
   localparam logic [5*NS-1:0] ODD_SRC  = {5'd7, 5'd15, 5'd6, 5'd14, 5'd5, 5'd13, 5'd4, 5'd12};
 
-  // Zero-run counters saturate here (runmax is 8 bits).
-  localparam int RUNW = 9;
+  localparam int RUNW       = 9;             // zero-run counters saturate here
 
-  // Number of zeros at the oldest end of a cycle's samples (before the first 1); NS if all zero.
+  // A default-mode PRBS7 burst must survive its own runs of 6 zeros, and an arming run must not
+  // fit inside the delimiter (doc/registers.rst states the payload's rule).
+  localparam int RUNMAX_MIN = 8;
+
+  // ------------------------------------------------------------------------------ offset trim
+  // A code change reaches the captured d after the deserialiser and capture pipeline (about two
+  // cycles); TRIM_SETTLE waits for it.
+  localparam int TRIM_SETTLE  = 4;           // cycles after a code change
+  localparam int TRIM_VOTES   = 15;          // decisions a step
+  localparam int TRIM_GUARD   = 2;           // codes off either rail a result must keep
+  localparam int TRIM_CHECK   = 2;           // the check's distance from the result
+  localparam int TRIM_MAX     = 63;
+  localparam int TIMEOUT_UNIT = 64;          // cycles a step of the time-out register
+  localparam int TIMEOUT_MIN  = 2;           // one trim attempt (72 cycles) must fit
+
+  // ---------------------------------------------------------------------------- CTLE training
+  // A threshold or boost change reaches the checker's error flag through the deserialiser,
+  // capture, history and aligner: up to about 9 cycles.
+  localparam int TRAIN_SETTLE = 12;          // cycles after a code change
+  localparam int TRAIN_WINDOW = 32;          // cycles (256 bits) a margin test, 254 needed
+  localparam int TRAIN_STEPS  = 32;          // k = 0, 2 .. 62 trim LSBs
+  localparam int TRAIN_RUNMAX = 16;          // least zero run that ends a training burst
+  localparam logic [7:0] MARGIN_FAIL = 8'h80;   // errors at k = 0
+  localparam logic [7:0] MARGIN_NONE = 8'hFF;   // not measured
+
+  // -------------------------------------------------------------------------------- PRBS7
+  localparam logic [6:0] PRBS_SEED = 7'h7F;  // the seven bits before payload bit 0, all ones
+
+  // ----------------------------------------------------------------------------- register map
+  localparam logic [4:0] ADDR_CONTROL   = 5'h00;
+  localparam logic [4:0] ADDR_STATUS    = 5'h01;
+  localparam logic [4:0] ADDR_ERROR     = 5'h02;
+  localparam logic [4:0] ADDR_CAL_FAIL  = 5'h03;
+  localparam logic [4:0] ADDR_TERM      = 5'h04;
+  localparam logic [4:0] ADDR_CTLE      = 5'h05;
+  localparam logic [4:0] ADDR_TRIM0     = 5'h06;   // TRIM0..TRIM3 at 06..09
+  localparam logic [4:0] ADDR_RUNMAX    = 5'h0A;
+  localparam logic [4:0] ADDR_BURST_LEN = 5'h0B;
+  localparam logic [4:0] ADDR_TIMEOUT   = 5'h0C;
+  localparam logic [4:0] ADDR_ERRCNT_LO = 5'h0D;
+  localparam logic [4:0] ADDR_ERRCNT_HI = 5'h0E;
+  localparam logic [4:0] ADDR_TRAIN     = 5'h0F;
+  localparam logic [4:0] ADDR_MARGIN0   = 5'h10;   // MARGIN0..MARGIN7 at 10..17
+
+  // CONTROL bits
+  localparam int CTL_TRIM_START  = 0;
+  localparam int CTL_TRAIN_START = 1;
+  localparam int CTL_CHECK_EN    = 2;
+  localparam int CTL_CHECK_CLEAR = 3;
+
+  // ERROR bits, sticky
+  localparam int ERR_UNMAPPED = 0;
+  localparam int ERR_READONLY = 1;
+  localparam int ERR_VALUE    = 2;
+  localparam int ERR_BUSY     = 3;
+  localparam int ERR_OWNED    = 4;
+
+  // Reset values of the codes: the term bench's best code at tt, a middle boost, untrimmed.
+  localparam logic [2:0] TERM_RESET     = 3'd3;
+  localparam logic [2:0] CTLE_RESET     = 3'd3;
+  localparam logic [7:0] RUNMAX_RESET   = 8'd32;
+  localparam logic [7:0] TIMEOUT_RESET  = 8'd64;   // 4096 cycles
+
+  // --------------------------------------------------------------------------------- functions
+  // Zeros at the oldest end of a cycle's samples (before the first 1); NS if all zero.
   function automatic logic [3:0] lead_zeros(input logic [NS-1:0] s);
     lead_zeros = 4'(NS);
     for (int k = NS - 1; k >= 0; k--) if (s[k]) lead_zeros = 4'(k);
   endfunction
 
-  // Number of zeros at the newest end of a cycle's samples (after the last 1); NS if all zero.
+  // Zeros at the newest end of a cycle's samples (after the last 1); NS if all zero.
   function automatic logic [3:0] trail_zeros(input logic [NS-1:0] s);
     trail_zeros = 4'(NS);
     for (int k = 0; k < NS; k++) if (s[k]) trail_zeros = 4'(NS - 1 - k);
   endfunction
 
-  // Zero-run step: run is the count of zeros since the last 1 before this cycle (saturating).
-  // hit = a run of runmax zeros or more ends within this cycle or earlier; next = the new count.
+  // Zero-run step: run counts the zeros since the last 1 before this cycle (saturating).
   function automatic logic [RUNW-1:0] run_next(input logic [RUNW-1:0] run, input logic [NS-1:0] s);
     logic [RUNW:0] sum;
     sum = {1'b0, run} + (RUNW+1)'(NS);
@@ -58,9 +113,21 @@ package ocapick_pkg;
     else         run_next = sum[RUNW] ? '1 : sum[RUNW-1:0];
   endfunction
 
+  // A run of runmax zeros or more ends within this cycle or earlier.
   function automatic logic run_hit(input logic [RUNW-1:0] run, input logic [NS-1:0] s,
                                    input logic [7:0] runmax);
     run_hit = ({1'b0, run} + (RUNW+1)'(lead_zeros(s))) >= (RUNW+1)'(runmax);
+  endfunction
+
+  // Trim code (bit 6 the sign, 1 lowers the threshold) to and from its signed value.
+  function automatic logic signed [7:0] trim_value(input logic [6:0] code);
+    trim_value = code[6] ? -8'(code[5:0]) : 8'(code[5:0]);
+  endfunction
+
+  function automatic logic [6:0] trim_code(input logic signed [8:0] value);
+    logic signed [8:0] v;
+    v = (value > 9'sd63) ? 9'sd63 : (value < -9'sd63) ? -9'sd63 : value;
+    trim_code = v[8] ? {1'b1, 6'(-v)} : {1'b0, v[5:0]};
   endfunction
 
 endpackage

@@ -1,8 +1,6 @@
-// rx_align: streams the kept path's payload out of its history from the pick on, eight bits a
-// cycle, and assembles 16-bit words (word[0] = the first payload bit, the one right after the
-// delimiter's last bit). The burst ends after burst_len words, or with burst_len = 0 after the
-// word in which the payload stream reaches a run of runmax zeros (that word and the idle words
-// before it are delivered; the payload's own zero runs stay below runmax by the interface).
+// ================================================================================================
+// rx_align.sv: kept path's payload stream and 16-bit words
+// ================================================================================================
 module rx_align
   import ocapick_pkg::*;
 (
@@ -12,32 +10,42 @@ module rx_align
   input  logic            pick,        // first burst cycle: byte 0 is in the history now
   input  logic            keep_odd,
   input  logic [4:0]      sel,         // byte b of the payload at h[sel +: 8] b cycles after pick
-  input  logic [7:0]      burst_len,   // words; 0 = end on runmax zeros
-  input  logic [7:0]      runmax,
+  input  logic [7:0]      len_b,       // burst-local copies: words, 0 = end on runmax zeros
+  input  logic [7:0]      runmax_b,
+  input  logic            train_b,     // training burst: it ends when the picker's burst ends
+  input  logic            ended,       // pulse: the picker's burst ended
+  input  logic            abort,       // offset trim running
   output logic            streaming,   // a burst's words are being assembled (locked)
+  output logic [NS-1:0]   pbyte,       // payload byte, word[0] side first
+  output logic            pbyte_v,     // pbyte carries a payload byte this cycle
   output logic            done,        // pulse: the last word of the burst was completed
   output logic [15:0]     wd,          // completed word
   output logic            wd_v         // pulse: wd is new
 );
 
-  logic            on;                 // this cycle carries a payload byte
-  logic [NS-1:0]   byte_s;
+  logic            on;
   logic [HIST-1:0] hk;
   logic            half;               // the low byte of the word is held
   logic [7:0]      lo;
   logic [7:0]      nwords;
   logic [RUNW-1:0] arun;               // zeros since the last 1 in the payload stream
   logic            zseen;              // the payload stream reached runmax zeros
+  logic            eseen;              // the picker's burst has ended (training burst)
   logic            zhit, last;
 
-  assign on     = pick || streaming;
-  assign hk     = keep_odd ? h_o : h_e;
-  assign byte_s = hk[sel +: NS];
+  assign on      = (pick || streaming) && !abort;
+  assign hk      = keep_odd ? h_o : h_e;
+  assign pbyte   = hk[sel +: NS];
+  assign pbyte_v = on;
 
-  // With pick, the counts restart from this byte.
-  assign zhit = run_hit(pick ? '0 : arun, byte_s, runmax);
-  assign last = (burst_len != 8'd0) ? (nwords + 8'd1 == burst_len)
-                                    : (zseen || zhit);
+  // With pick, the counts restart from this byte. A burst of len_b words ends on the first word
+  // that reaches the count, so a register written mid-burst can neither cut nor stretch it
+  // (doc/design_review.rst, L4).
+  assign zhit = run_hit(pick ? '0 : arun, pbyte, runmax_b);
+  always_comb
+    if (len_b != 8'd0) last = (nwords + 8'd1 >= len_b);
+    else if (train_b)  last = eseen || ended;
+    else               last = zseen || zhit;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -48,21 +56,26 @@ module rx_align
       nwords    <= '0;
       arun      <= '0;
       zseen     <= 1'b0;
+      eseen     <= 1'b0;
       wd        <= '0;
       wd_v      <= 1'b0;
     end else begin
       done <= 1'b0;
       wd_v <= 1'b0;
-      if (on) begin
-        arun  <= run_next(pick ? '0 : arun, byte_s);
+      if (abort) begin
+        streaming <= 1'b0;
+        half      <= 1'b0;
+      end else if (on) begin
+        arun  <= run_next(pick ? '0 : arun, pbyte);
         zseen <= (pick ? 1'b0 : zseen) || zhit;
+        eseen <= (pick ? 1'b0 : eseen) || ended;
         if (pick || !half) begin
-          lo        <= byte_s;
+          lo        <= pbyte;
           half      <= 1'b1;
           streaming <= 1'b1;
           if (pick) nwords <= '0;
         end else begin
-          wd     <= {byte_s, lo};
+          wd     <= {pbyte, lo};
           wd_v   <= 1'b1;
           half   <= 1'b0;
           nwords <= nwords + 8'd1;

@@ -1,20 +1,6 @@
-// rx_picker: the window after the first delimiter match, each path's edge counts, the choice of
-// path, and the burst state that arms and disarms the searches.
-//
-// Timing, in ck250 cycles from the first match at cycle t (architecture.md, "Logic"):
-//   t, t+1   the window of one word (16 UI): a path matching in it is a candidate; its offset is
-//            latched at its match. Even's counts are taken at its match; odd's one cycle later,
-//            from the history aged by one cycle (design-review.md, R3).
-//   t+2      odd's counts for a match at t+1 are taken.
-//   t+3      pick: among the matched paths the smallest |early - late|; a full tie goes to even.
-//   t+4 ...  burst: the aligner streams the kept path's payload from the history.
-// Counts: at each delimiter transition i (bit i != bit i+1), the other path's in-between sample
-// equals the earlier bit (early) or the later bit (late). Between even samples n and n+1 lies odd
-// sample n; between odd samples n and n+1 lies even sample n+1.
-// The burst ends once burst_len words of payload have entered the kept path's history, or, with
-// burst_len = 0, on a run of runmax zeros on the kept path; both are seen on the newest samples,
-// ahead of the aligner, so the searches re-arm within a gap of runmax + 16 UI (the bench also
-// passes a gap of runmax alone at runmax 32).
+// ================================================================================================
+// rx_picker.sv: match window, edge counts, path choice, burst state
+// ================================================================================================
 module rx_picker
   import ocapick_pkg::*;
 (
@@ -24,9 +10,12 @@ module rx_picker
   input  logic            match_e, match_o,
   input  logic [2:0]      pos_e, pos_o,
   input  logic            run_end_e, run_end_o,
-  input  logic [7:0]      burst_len,        // words; 0 = end on runmax zeros
+  input  logic [7:0]      burst_len,        // register: words, 0 = end on runmax zeros
+  input  logic [7:0]      runmax,           // register
+  input  logic            abort,            // offset trim running: back to idle
+  input  logic            train_wait,       // the next burst is a training burst
   output logic            arm_en,           // idle: the searches may arm
-  output logic            arm_set_e,        // the burst ends on the zero run: arm the paths
+  output logic            arm_set_e,        // the burst ended on a zero run: arm the paths
   output logic            arm_set_o,        //   whose own run reached runmax
   output logic            arm_clr,          // a burst is taken: disarm both searches
   output logic            win_open,         // pulse: the first match of a burst (cycle t)
@@ -34,7 +23,13 @@ module rx_picker
   output logic            keep_odd,         // decision, valid with pick
   output logic [4:0]      sel,              // aligner's start index into the kept history
   output logic [3:0]      early_k, late_k,  // the kept path's counts, valid with pick
-  output logic [1:0]      matched           // {odd, even} matched in the window, valid with pick
+  output logic [1:0]      matched,          // {odd, even} matched in the window, valid with pick
+  output logic            in_burst,
+  output logic            ended,            // pulse: the burst ended
+  output logic [7:0]      len_b,            // burst-local copies, taken at the pick
+  output logic [7:0]      runmax_b,
+  output logic            train_b,          // this burst is a training burst
+  output logic [7:0]      runmax_s          // zero run for the searches
 );
 
   localparam int BASE = HIST - NS - (DW - 1);   // delimiter bit 0 at h[BASE + p] at its match
@@ -50,7 +45,9 @@ module rx_picker
   logic [3:0] ce_now, co_now;
   logic signed [12:0] rem;     // payload bits of the burst not yet in the history
   logic [4:0] sel_d;
+  logic [7:0] len_d;
 
+  // ------------------------------------------------------------------------------ edge counts
   // Even at its match: odd sample n0+i at h_o[BASE + p + i].
   always_comb begin
     ce_now = '0;
@@ -58,9 +55,9 @@ module rx_picker
       if (TMASK[i] && (h_o[BASE + pos_e + i] == DELIM[i])) ce_now = ce_now + 4'd1;
   end
 
-  // Odd one cycle after its match: even sample n0+i+1 at h_e[BASE + p + i + 1 - NS]. With the
-  // default capture map those samples are there at odd's match already; a cycle later they still
-  // are when a map takes the even nibbles a slot later than the odd ones.
+  // Odd one cycle after its match: even sample n0+i+1 at h_e[BASE + p + i + 1 - NS]. The odd
+  // path's last in-between sample may come in the next word, so its counts wait a cycle
+  // (doc/design_review.rst, R3).
   always_comb begin
     co_now = '0;
     for (int i = 0; i < DW - 1; i++)
@@ -72,7 +69,8 @@ module rx_picker
   assign take_e    = searching && match_e && !m_e;
   assign take_o    = searching && match_o && !m_o;
 
-  // The decision: distance of each path's counts from an even split, |2 early - NTRANS|.
+  // ---------------------------------------------------------------------------------- decision
+  // distance of a path's counts from an even split, |2 early - NTRANS|
   function automatic logic [4:0] spread(input logic [3:0] early);
     logic signed [5:0] v;
     v = 6'(2 * early) - 6'(NTRANS);
@@ -83,20 +81,38 @@ module rx_picker
   assign dec_odd = (m_e && m_o) ? (spread(co) < spread(ce)) : m_o;   // tie: even
 
   // Payload bit 0 lies at h[BASE + p + 16] at the match; the aligner reads from the first burst
-  // cycle, 4 cycles after the window opened, so 3 or 2 cycles after the kept path's match.
+  // cycle, 3 or 2 cycles after the kept path's match.
   assign sel_d = dec_odd ? 5'(BASE + DW - 3 * NS + p_o - (late_o ? 0 : NS))
                          : 5'(BASE + DW - 3 * NS + p_e - (late_e ? 0 : NS));
 
-  // A burst that ends on runmax zeros has just received the run that arms a search: a path
-  // whose own run has reached runmax is armed with the end, so the next delimiter may follow
-  // the run at once. After a burst of burst_len words, arming waits for runmax zeros.
-  logic end_on_run;
-  assign end_on_run = (state == S_BURST) && (burst_len == 8'd0) && (keep_odd ? run_end_o : run_end_e);
+  // A training burst ends on its zero run only (doc/registers.rst).
+  assign len_d = train_wait ? 8'd0 : burst_len;
+
+  // ---------------------------------------------------------------------------------- burst end
+  // A training burst's kept samplers are moved off their thresholds and may read long zero runs,
+  // so its end is taken on the other path, whose samplers keep their trimmed codes. That path
+  // may sample on the crossings, where PRBS7's runs of 6 zeros read as up to 8, so its run must
+  // reach TRAIN_RUNMAX at least. The floor starts with the window, because the run_end that the
+  // first burst cycle reads was registered before the pick (doc/notes/logic-training-burst-end.md).
+  logic [7:0] run_lim;
+  logic       train_run;
+  assign run_lim   = in_burst ? runmax_b : runmax;
+  assign train_run = in_burst ? train_b : (train_wait && state != S_IDLE);
+  assign runmax_s  = (train_run && run_lim < 8'(TRAIN_RUNMAX)) ? 8'(TRAIN_RUNMAX) : run_lim;
+
+  logic run_kept, run_other, end_on_run;
+  assign run_kept   = keep_odd ? run_end_o : run_end_e;
+  assign run_other  = keep_odd ? run_end_e : run_end_o;
+  assign end_on_run = (state == S_BURST) && (len_b == 8'd0) && (train_b ? run_other : run_kept);
+
+  // A path whose own run has reached runmax is armed with the end, so the next delimiter may
+  // follow the run at once. After a burst of len_b words, arming waits for runmax zeros.
   assign arm_set_e = end_on_run && run_end_e;
   assign arm_set_o = end_on_run && run_end_o;
-  assign arm_en  = (state == S_IDLE);
-  assign arm_clr = pick;
-  assign win_open = (state == S_IDLE) && (match_e || match_o);
+  assign arm_en    = (state == S_IDLE);
+  assign arm_clr   = pick;
+  assign win_open  = (state == S_IDLE) && (match_e || match_o) && !abort;
+  assign in_burst  = (state == S_BURST);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -107,13 +123,24 @@ module rx_picker
       pend_o   <= 1'b0;
       ce       <= '0;    co     <= '0;
       pick     <= 1'b0;
+      ended    <= 1'b0;
       keep_odd <= 1'b0;
       sel      <= '0;
       rem      <= '0;
       early_k  <= '0;    late_k <= '0;
       matched  <= '0;
+      len_b    <= '0;
+      runmax_b <= RUNMAX_RESET;
+      train_b  <= 1'b0;
+    end else if (abort) begin
+      state  <= S_IDLE;
+      m_e    <= 1'b0;  m_o <= 1'b0;
+      pend_o <= 1'b0;
+      pick   <= 1'b0;
+      ended  <= (state == S_BURST);
     end else begin
       pick   <= 1'b0;
+      ended  <= 1'b0;
       pend_o <= take_o;
       if (take_e) begin
         m_e <= 1'b1; p_e <= pos_e; late_e <= (state == S_WIN); ce <= ce_now;
@@ -132,8 +159,12 @@ module rx_picker
           pick     <= 1'b1;
           keep_odd <= dec_odd;
           sel      <= sel_d;
-          // In the first burst cycle the history holds payload bits sel .. HIST-1.
-          rem      <= 13'(16 * burst_len) - 13'(HIST) + 13'(sel_d);
+          // The copies end this burst; a register written from now on acts on the next one
+          // (doc/design_review.rst, L4). The history already holds payload bits sel .. HIST-1.
+          len_b    <= len_d;
+          runmax_b <= runmax;
+          train_b  <= train_wait;
+          rem      <= 13'(16 * len_d) - 13'(HIST) + 13'(sel_d);
           early_k  <= dec_odd ? co : ce;
           late_k   <= 4'(NTRANS) - (dec_odd ? co : ce);
           matched  <= {m_o, m_e};
@@ -141,7 +172,10 @@ module rx_picker
         end
         S_BURST: begin
           rem <= rem - 13'(NS);
-          if (burst_len != 8'd0 ? (rem <= 0) : end_on_run) state <= S_IDLE;
+          if (len_b != 8'd0 ? (rem <= 0) : end_on_run) begin
+            state <= S_IDLE;
+            ended <= 1'b1;
+          end
         end
         default: state <= S_IDLE;
       endcase

@@ -1,7 +1,6 @@
-// rx_wordout: ck125 = ck250 / 2, and the word interface on it. word and word_valid change only
-// on the ck250 edge on which ck125 falls, so both are steady across the ck125 rising edge in the
-// middle of the 8 ns word period. word_valid is high for the whole 125 MHz period that carries a
-// new word. A word completed on the other ck250 edge waits one cycle in a holding register.
+// ================================================================================================
+// rx_wordout.sv: ck125 and the word interface on it
+// ================================================================================================
 module rx_wordout (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,7 +23,9 @@ module rx_wordout (
       word_valid <= 1'b0;
     end else begin
       ck125 <= !ck125;
-      if (ck125) begin                       // ck125 falls on this edge: the output edge
+      // Word and word_valid change only as ck125 falls, so both are steady across its rising
+      // edge; a word completed on the other ck250 edge waits a cycle in hold.
+      if (ck125) begin
         word_valid <= wd_v || hold_v;
         if (wd_v)        word <= wd;
         else if (hold_v) word <= hold;
