@@ -196,6 +196,19 @@ def trim_bits(code):
 # ngspice in pipe mode
 # ==================================================================================================
 
+def spice_faults(lines):
+    """The lines of an ngspice log that void a measurement. A singular matrix at the first Newton
+    step that ngspice's own gmin stepping then resolves is no fault; one that no completed
+    stepping follows within five lines is."""
+    recovered = set()
+    for i, ln in enumerate(lines):
+        if "singular matrix" in ln.lower() and any(
+                "gmin stepping completed" in later.lower() for later in lines[i + 1:i + 6]):
+            recovered.add(i)
+    return [ln.strip() for i, ln in enumerate(lines)
+            if SPICE_FAULT.search(ln) and "->" not in ln and i not in recovered]
+
+
 class Spice:
     """One ngspice process holding one deck in its own folder; commands go in by pipe, and each
     batch's output is read up to an echoed mark."""
@@ -227,7 +240,7 @@ class Spice:
         else:
             self.close()
             raise MeasureError(f"ngspice stopped; see {self.folder / 'ngspice.log'}")
-        bad = [ln.strip() for ln in lines if SPICE_FAULT.search(ln) and "->" not in ln]
+        bad = spice_faults(lines)
         if bad:
             self.close()
             raise MeasureError(f"ngspice: {bad[0]} (see {self.folder / 'ngspice.log'})")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# crossed.py: crossed-corner runs of the block benches, and their table
+# crossed.py: crossed-corner runs of the block and model benches
 # ------------------------------------------------------------------------------------------------
 import argparse
 import datetime
@@ -37,9 +37,16 @@ NEAREST = {"ff_hot_lowv": "fast", "tt_bcs": "tt", "ss_bcs": "slow", "ff_wcs": "f
 
 # ---- Benches ------------------------------------------------------------------------------------
 
-# in the order they run
+# block benches in the order they run; the model bench runs last, in a section of its own
 BENCHES = ["term", "sampler_fn", "deser", "ctle", "sampler"]
+MODEL   = "model"
 SAMPLES = {"sampler": 4}
+
+# A command bench prints to command.log and reads files of the work tree as it runs, so those
+# files go into its design digest.
+LOGS    = {MODEL: "command.log"}
+SOURCES = {MODEL: ["bench/model.py", "bench/blocks.py", "model/*.py", "cells/ctle.spice",
+                   "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv"]}
 
 # Limits that are no signoff row: the plan's budgets, and the bench's own checks.
 # figure: (min, max, source)
@@ -84,47 +91,48 @@ TARGETS = {
     },
 }
 
+# The model bench's figures in its section, in order, and the plan's margin targets on them (the
+# plan, section Margin targets). Its rows' limits come from the configuration.
+MODEL_FIGURES = [
+    "long_code", "long_eye_width_ui", "long_eye_height_mv", "long_open_130ps_mv",
+    "long_worst_step_ber", "long_first_bit_error_mean", "long_first_bit_error_worst",
+    "long_kept_worst_ber",
+    "short_code", "short_eye_width_ui", "short_eye_height_mv", "short_open_130ps_mv",
+    "short_worst_step_ber", "short_first_bit_error_mean", "short_first_bit_error_worst",
+    "short_kept_worst_ber",
+    "noise_used_mv", "noise_fe_in_mv", "delimiter",
+]
+MODEL_TARGETS = {
+    "long_eye_width_ui":  (0.75, None, "plan target at slow"),
+    "long_open_130ps_mv": (17, None, "plan target at slow"),
+}
+
 # ---- Analyses ----------------------------------------------------------------------------------
 
 # (bench, figure): the design digest the analysis was written on, and its text: the cause read
 # from the runs and from operating points by hand, and what would mend it. A miss at a crossing
 # with no analysis, or with one written on another design, is printed so and fails the script.
 ANALYSES = {
-    ("ctle", "out_cm_v"): ("f1ae491d66", """
-The output CM reads 0.732 V at ``ff_hot_lowv``, 18 mV under the row's 0.75 V, against 0.826 V at
-``fast`` and 0.762 V at ``slow``. It is the only row on these benches that a crossing breaks. The
-bias sets the CM at its reference tap1, 0.665 of vdd (0.758 V at 1.14 V), so at the low supply only
-8 mV are left for the bias's own error. Operating points by hand (build/crossed/work/cm.CORNER and
-ota.CORNER) show where the rest goes. The bias OTA holds its replica node y 29.5 mV below tap1 at
-``ff_hot_lowv``, against 12.3 mV below at ``fast``, 20.9 mV below at ``ff_wcs``, 2.5 mV below at
-``tt`` and 4.0 mV above at ``slow``. Stage 2's tails carry 0.9 % less than the replica, which
-gives back 3 mV. The OTA's input device on the vbn side (MO2, W 1.5 um, L 2 um) is in triode at every ff
-corner and worst here: vbn sits at 0.47 V, only 0.17 V above the pair's common source, against a
-saturation voltage of 0.29 V. The OTA's gain at vbn falls to about 4, and its systematic offset
-(doc/notes/ctle-bias-ota.md, Open) grows with it.
-
-The locked fast corner run at 125 C and 1.14 V misses in the same way (0.739 V). The other locked
-corners hold at every combination of -40 and 125 C with 1.14 and 1.26 V, tt with the least margin
-(0.755 V at 125 C and 1.14 V). That sweep is ``signoff sim bench/crossed.toml ctle --corner
-tt,slow,fast,slow_cold --at vdd=1.14,1.26 --at temp=-40,125``. What would mend it is an OTA that keeps its gain at the lowest vbn,
-for example one whose inputs see y and tap1 through matched rppd dividers, so that the pair's
-common source sits well below vbn, or one that drives a PMOS whose diode sets vbn. The CM error
-must stay above -7 mV at 1.14 V and below +13 mV at 1.26 V. A row on ``ctle.out_cm_v`` with
-``at = {temp = [-40, 125], vdd = [1.14, 1.26]}`` would hold the fix at the locked corners
-(doc/notes/crossed-ctle-out-cm.md).
-"""),
-    ("ctle", "pole_s2_ghz"): ("f1ae491d66", """
-Stage 2's output pole reads 2.31 GHz at ``ff_wcs``, 7.6 % under the plan's 2.5 GHz, and
-2.32 GHz at ``slow``, where it already misses (doc/notes/ctle-output-pole.md). The crossing shows
+    ("ctle", "pole_s2_ghz"): ("63ab4fcc1c", """
+Stage 2's output pole reads 2.315 GHz at ``ff_wcs``, 7.4 % under the plan's 2.5 GHz, and
+2.316 GHz at ``slow``, where it already misses (doc/notes/ctle-output-pole.md). The crossing shows
 that the passives set it and the transistors hardly do: fast transistors at -40 C with
 worst-case passives give the slow corner's pole, and the pole follows the passive corner alone
-(3.16 GHz at ``tt_bcs`` and at ``fast``, 2.69 GHz at ``tt``, 2.66 GHz at ``ff_hot_lowv``). The
-load (rppd) and the capacitance on the output (the next stage's cap_cmim, and the sampler and
-wire estimates in cparasitic) each move 10 % with the passive corner, so the pole spreads by
-about +-20 % about its typical value. For 2.5 GHz with worst-case passives the typical pole must
-reach about 2.9 GHz. That takes R_L about 8 % lower at the same drop, so about 8 % more current
-in stage 2 (0.08 mA a side) with some margin for the larger devices, or as much less capacitance
-on its output (doc/notes/crossed-ctle-passives.md).
+(3.16 GHz at ``tt_bcs`` and at ``fast``, 3.20 GHz at ``ss_bcs``, 2.69 GHz at ``tt``, 2.66 GHz at
+``ff_hot_lowv``). The mended bias moved it by 0.005 GHz or less. The load (rppd) and the
+capacitance on the output (the next stage's cap_cmim, and the sampler and wire estimates in
+cparasitic) each move 10 % with the passive corner, so the pole spreads by about +-20 % about its
+typical value. For 2.5 GHz with worst-case passives the typical pole must reach about 2.9 GHz.
+That takes R_L about 8 % lower at the same drop, so about 8 % more current in stage 2 (0.08 mA a
+side) with some margin for the larger devices, or as much less capacitance on its output
+(doc/notes/crossed-ctle-passives.md).
+
+On the model (section 6) the long channel's eye width follows the same order: about 0.79 UI with
+best-case passives, 0.766 UI at ``tt``, 0.748 UI at ``ff_hot_lowv``, and 0.730 UI at ``ff_wcs``
+and 0.723 UI at ``slow`` with worst-case ones (``tt`` and ``slow`` by hand, section 6.1). The last
+three fall under the plan's 0.75 UI target. The opening at +-130 ps, which that target stands
+for, stays at 57 mV or more at every corner, so on the model the low pole costs width but no
+burst margin.
 """),
     ("sampler_fn", "clk_to_q_c63_ps"): ("0b4358c8ca", """
 At trim code +63, clock to q with 10 mV about that code's threshold exceeds the plan's 400 ps at
@@ -170,30 +178,60 @@ regenerating nodes once the decision starts (doc/notes/crossed-sampler-kickback.
 
 # Findings beyond the limits: bench, title, design digest, text.
 OBSERVATIONS = [
-    ("ctle", "boost with best-case passives on slow transistors", "f1ae491d66", """
-The boost falls short of the plan's range of about 0 to 14 dB at ``ss_bcs``: 11.4 dB at code 7,
-against 14.6 dB at ``slow`` and 14.8 dB at ``tt``, and 9.8 dB at code 5, the code the lane uses at
-every locked corner (13.3 dB at ``tt``). The two ss corners differ only in their passives. At bcs
-both R_S and C_S are 10 % low, so the degeneration zero 1/(R_S C_S) lies about 1.5 times higher
-than at ``slow``, and the product gm R_S, which sets how far the DC gain is pulled down, is
-smaller. ``tt_bcs`` loses 1.5 dB at code 7 (13.3 dB). No row holds the boost, and whether
-11.4 dB opens the long channel's eye at ``ss_bcs`` was not run here, since the lane benches were
-left out. A lane_long or model run at ``ss_bcs`` with code 7 would settle it. Should it fail, code
-7 needs about 3 dB more at that corner, for example from a larger C_S at the top codes
+    ("ctle", "output CM after the bias was mended", "63ab4fcc1c", """
+The first pass found the output CM at 0.732 V at ``ff_hot_lowv``, 18 mV under the row's 0.75 V,
+because the bias's first amplifier, an NMOS pair driving vbn, fell into triode at the ff corners.
+The bias now has a PMOS-pair amplifier fed through NMOS source followers (cells/bias.sch,
+doc/notes/ctle-bias-hot-low-supply.md), which keeps its gain at the lowest vbn. The output CM
+reads 0.759 V at ``ff_hot_lowv`` (0.732 V before), 0.800 V at ``tt_bcs`` (0.796 V), 0.762 V at
+``ss_bcs`` (0.767 V), 0.841 V at ``ff_wcs`` (0.819 V), 0.800 V at ``tt`` (0.795 V), 0.761 V at
+``slow`` (0.762 V) and 0.840 V at ``fast`` (0.826 V). The CM now follows the reference tap1,
+0.666 of vdd, within a few mV at every corner, so it sits near 0.76 V at 1.14 V and near 0.84 V at
+1.26 V, with about 9 mV to either limit.
+
+The row ctle_out_cm_supply_temp now holds the CM at every mix of -40 and 125 C with 1.14 and
+1.26 V at ``tt``, ``slow`` and ``fast``. Its runs here read 0.7588 V (``fast`` at 125 C and
+1.14 V) to 0.8407 V (``slow`` at -40 C and 1.26 V). signoff ran the same four mixes at each
+crossing, on the crossing's own process and passives, and they hold too (0.7591 to 0.8405 V).
+doc/notes/crossed-ctle-out-cm.md is closed.
+"""),
+    ("ctle", "boost with best-case passives on slow transistors", "63ab4fcc1c", """
+The boost falls short of the plan's range of about 0 to 14 dB at ``ss_bcs``: 11.2 dB at code 7,
+against 14.6 dB at ``slow`` and 14.8 dB at ``tt``, and 9.6 dB at code 5 (13.3 dB at ``tt``). The
+two ss corners differ only in their passives. At bcs both R_S and C_S are 10 % low, so the
+degeneration zero 1/(R_S C_S) lies about 1.5 times higher than at ``slow``, and the product
+gm R_S, which sets how far the DC gain is pulled down, is smaller. ``tt_bcs`` loses 1.5 dB at code 7
+(13.3 dB). The mended bias took another 0.2 dB at ``ss_bcs`` (11.4 dB before), because the
+stages' current now follows the replica (``idd_ma`` 3.93 to 4.00 mA). No row holds the boost.
+
+The model now answers whether the long channel still opens there (section 6). At ``ss_bcs`` the
+model picks code 7 for the long channel and reads 0.791 UI and 101.5 mV at 1e-12, 58.3 mV of
+opening at +-130 ps and an estimated path error rate of 5e-163 at the worst step, against
+0.723 UI, 118.3 mV, 66.8 mV and 1e-174 at ``slow``. The lower boost costs some height, and the
+higher stage-2 pole that the same passives bring widens the eye. On the model no more boost is
+needed at code 7. These are model estimates, from a run by hand while the model bench fails at
+``ss_bcs`` (section 6.1). A lane_long run on transistors at ``ss_bcs`` was not made
 (doc/notes/crossed-ctle-passives.md).
 """),
-    ("ctle", "stage 1's input pair in the idle at a 1.0 V pad CM", "f1ae491d66", """
+    ("ctle", "stage 1's input pair in the idle at a 1.0 V pad CM", "63ab4fcc1c", """
 With the idle's 0.39 V differential at the highest pad CM, 1.0 V, stage 1's conducting input
-device keeps 0.117 V of Vds at ``ff_hot_lowv`` (``pair_vds_idle_cm10_v``), against 0.17 to
-0.21 V at the other corners. An operating point by hand (build/crossed/work/sat.ff_hot_lowv) puts
-its saturation voltage at 0.256 V, so it is deep in triode, with gm over gds of 1.4 against about
-6 at ``tt`` and ``fast``, where it sits at the edge of saturation (doc/notes/ctle-idle-headroom.md,
-Open). This crossing is its worst case: the upper pad (1.195 V) stands above the 1.14 V supply,
-the lifts put that gate at 1.17 V, and the stage's output CM is low (0.722 V, through the bias
-error under the output CM miss above). No row holds the figure, and the stage then enters each
-burst from a compressed state. Mending the bias gives back about 30 mV of the 0.14 V shortfall.
-The rest needs a lift that rises less with the input CM, or more drain headroom in stage 1,
-which the divider alone cannot give (doc/notes/crossed-ctle-pair-idle.md).
+device keeps 0.132 V of Vds at ``ff_hot_lowv`` (``pair_vds_idle_cm10_v``, 0.117 V with the
+first bias), against 0.19 to 0.22 V at the other corners. An operating point by hand
+(build/crossed/work/sat.ff_hot_lowv) puts its saturation voltage at 0.247 V, so it is still deep
+in triode, with gm over gds of 1.9 (1.4 before). At ``tt``, ``fast`` and ``ff_wcs`` it sits within
+6 mV of the edge of saturation, with gm over gds of 6.5 to 7.0, and at ``slow`` 31 mV inside it
+(gm over gds 4.9) (doc/notes/ctle-idle-headroom.md, Open; sat.CORNER). This crossing is its worst
+case: the upper pad (1.195 V) stands above the 1.14 V supply, and the lifts put that gate at
+1.17 V.
+
+The mended bias raised stage 1's output CM by 32 mV there (0.722 to 0.754 V), as the first pass
+expected, but gave back only 14 mV of the device's Vds. The CTLE's current fell by 7 % with the
+old bias error gone (``idd_ma`` 3.83 to 3.58 mA), so the device's Vgs fell and its source rose by
+16 mV.
+The shortfall is now 0.116 V. No row holds the figure, and the stage then enters each burst from
+a compressed state, which the model does not see, since it takes the DC transfer at pad CMs of
+0.8 and 0.7 V. The rest needs a lift that rises less with the input CM, or more drain headroom in
+stage 1, which the divider alone cannot give (doc/notes/crossed-ctle-pair-idle.md).
 """),
     ("sampler_fn", "clock to q at code 0 at ss_bcs", "0b4358c8ca", """
 Clock to q at 5 mV reads 398 ps at ``ss_bcs``, inside the row's 400 ps by 2 ps, against 405 ps at
@@ -207,6 +245,59 @@ at 1.08 ns or more. The deser bench drives its four clocks through an inverter p
 not through clkbuf, so these runs cover div4 and deser4 only. clkbuf is exercised here only as
 the sampler's clock driver in sampler_fn. No bench measures clkbuf's duty cycle or the skew
 between the four phases (plan: 50 +- 3 %, 5 ps) at any corner.
+"""),
+]
+
+# The model section's findings: title, design digest, text.
+MODEL_FINDINGS = [
+    ("runs that gave no result", "071aa64119", """
+The model bench gives no result at ``ss_bcs``, ``tt``, ``slow`` and ``fast`` on this design.
+bench/blocks.py's termination deck computes an operating point from a cold start before each
+termination code's AC run. With the mended bias (commit 4f396a1) ngspice's first Newton step
+there meets a singular matrix (at n.xctle.xbias.xrb2.nr1#i1, an internal node of the bias's rppd
+RB2, and at xctle.l1n at ``slow``), which its dynamic gmin stepping then resolves. bench/blocks.py
+reads any line with "singular matrix" as a failed simulation and stops. The other three crossings
+meet no singular step. The run at ``slow`` is the sign-off configuration's own model bench at
+its locked corner, so the burst rows will have no value in a sign-off run either until
+bench/blocks.py is mended. That file is
+not this table's. It can accept a singular-matrix warning that a completed gmin stepping follows,
+or give the termination deck a nodeset for the bias, as its front-end deck has for vbn
+(doc/notes/crossed-model-singular-start.md).
+
+With the first of those changes in a copy of bench/blocks.py (build/crossed/work/blockfix,
+``run.sh CORNER``, the same header and leaf netlists as the runs above), the four corners run
+through. The long channel reads, at code 7 everywhere, 0.791 UI, 101.5 mV and 58.3 mV at +-130 ps
+at ``ss_bcs``, 0.766 UI, 108.8 mV and 73.5 mV at ``tt``, 0.723 UI, 118.3 mV and 66.8 mV at
+``slow``, and 0.793 UI, 94.1 mV and 68.4 mV at ``fast``. Its path error rate at the worst step is
+5e-163 or less and its first-bit error mean 4e-24 or less. The short channel reads a path error
+rate at the floor (1e-300), first-bit error means of 7.2e-6 (``ss_bcs``), 8.5e-6 (``tt``),
+7.3e-6 (``slow``) and 9.9e-6 (``fast``), and first-bit errors at the worst step of 6.3e-4 to
+9.2e-4. These are the figures that the table above will read once the runs go through.
+"""),
+    ("the long channel at the crossings", "071aa64119", """
+The long channel opens at every crossing, with the model's own choice of code 7. Its path error
+rate at the worst step is 2e-150 or less against the row's 1e-12, and its first-bit error mean
+3.5e-20 or less against 1e-4 (``ff_wcs`` the largest). The opening at +-130 ps from the centre,
+where the picker's worst step samples, is 57.5 mV or more against the plan's 17 mV. At
+``ss_bcs``, where the CTLE's boost at code 7 is 11.2 dB (section 5.2), the eye is about as open
+as at ``tt_bcs`` and wider than at ``slow`` (by hand, section 6.1).
+
+The eye width at 1e-12 is the one target missed: 0.730 UI at ``ff_wcs`` and 0.748 UI at
+``ff_hot_lowv``, against 0.75 UI, and 0.723 UI at the locked ``slow`` (by hand). It follows stage
+2's output pole across the corners (section 4.1), so the worst-case passives set it. Since the
+opening at +-130 ps, which the width target stands for, keeps three times its target, the miss
+costs no burst margin on the model.
+"""),
+    ("the short channel and the kept path", "071aa64119", """
+On the short channel the path error rate sits at the bench's floor at every corner, and the
+first-bit error mean is 6.8e-6 to 1.1e-5 against the row's 1e-4. The model picks a different code
+at each corner (4 at ``ff_hot_lowv`` and ``ff_wcs``, 6 at ``tt_bcs``). The first-bit error at the
+worst step, 6.6e-4 to 9.9e-4, misses the stretch row's 1e-9 at every crossing, as it does at the
+locked corners, and the kept path's worst step (about 1e-2 on the short channel, 4e-9 to 3e-7 on
+the long one) lies far above 1e-12 everywhere. Both come from the delimiter's crossing times
+against the payload's on the short channel and hardly depend on the corner
+(doc/notes/model-delimiter-first-bit.md). The runs read the delimiter 0x1AEF from
+rtl/ocapick_pkg.sv.
 """),
 ]
 
@@ -233,18 +324,37 @@ def now_utc():
 CORNER_LINE = re.compile(r"^(\.lib |\.temp |\.param vdd=|\.option seed=|\* run at )")
 
 
-def design_digest(bench, corner, folder):
+def source_digest(bench, root=ROOT):
+    """Hash of the work tree's files that a command bench reads as it runs."""
+    h = hashlib.sha256()
+    for pattern in SOURCES.get(bench, []):
+        paths = sorted(Path(root).glob(pattern))
+        if not paths:
+            raise FileNotFoundError(f"{bench}: no file {pattern}")
+        for path in paths:
+            h.update(str(path.relative_to(root)).encode() + b"\n" + path.read_bytes())
+    return h.hexdigest()
+
+
+def design_digest(bench, corner, folder, root=ROOT):
     """Hash of what a run simulated, less its corner: the deck as signoff wrote it (with the SPICE
-    levels it includes) and the leaf netlists, so that it is equal at every corner."""
+    levels it includes) and the leaf netlists, so that it is equal at every corner. A command
+    bench has no deck: its header, leaf netlists and source files stand in."""
     spec = folder / "spec" / bench
-    runs = sorted(spec.glob(f"{corner}/run.sp")) + sorted(spec.glob(f"{corner}_sample_*/run.sp"))
+    if bench in SOURCES:
+        runs = sorted(spec.glob(f"{corner}/header.spice"))
+    else:
+        runs = (sorted(spec.glob(f"{corner}/run.sp"))
+                + sorted(spec.glob(f"{corner}_sample_*/run.sp")))
     if not runs:
         return "none"
     h = hashlib.sha256()
     for line in runs[0].read_text(errors="replace").splitlines():
-        if not CORNER_LINE.match(line):
+        if not CORNER_LINE.match(line) and not (bench in SOURCES and line.startswith("*")):
             h.update(line.encode() + b"\n")
     h.update((runs[0].parent / "cells.spice").read_bytes())
+    if bench in SOURCES:
+        h.update(source_digest(bench, root).encode())
     return h.hexdigest()[:10]
 
 
@@ -267,6 +377,8 @@ def run_all(pairs, jobs):
             record = {"bench": bench, "corner": corner, "command": " ".join(command(bench, corner)),
                       "start": now_utc(), "git": git_state(),
                       "t0": datetime.datetime.now().timestamp()}
+            if bench in SOURCES:
+                record["sources"] = source_digest(bench)
             log = open(ROOT / "build" / "crossed" / f"{bench}.{corner}.out", "w")
             proc = subprocess.Popen(command(bench, corner), cwd=ROOT, env=env, stdout=log,
                                     stderr=subprocess.STDOUT)
@@ -284,6 +396,9 @@ def run_all(pairs, jobs):
         record["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
         record["exit"] = proc.returncode
         record["design"] = design_digest(record["bench"], record["corner"], folder)
+        # a source file edited while a command bench ran leaves no single design to name
+        if record.pop("sources", None) not in (None, source_digest(record["bench"])):
+            record["design"] = "changed"
         (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
         print(f"ended   {record['bench']} at {record['corner']}: exit {proc.returncode}, "
               f"{record['cpu_s']} CPU s", flush=True)
@@ -323,8 +438,9 @@ def parse_log(text):
 
 def read_figures(folder, bench, corner):
     """The figures of one run, over its mismatch samples where it has any."""
-    logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
-    single = folder / "spec" / bench / corner / "run.log"
+    name = LOGS.get(bench, "run.log")
+    logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/{name}"))
+    single = folder / "spec" / bench / corner / name
     if single.exists():
         logs.append(single)
     if not logs:
@@ -338,7 +454,8 @@ def read_figures(folder, bench, corner):
 
 
 def spec_rows():
-    """Row name -> (bench, figure, about, min, max), from the configuration and its includes."""
+    """Row name -> (bench, figure, about, min, max, stretch), from the configuration and its
+    includes."""
     rows = {}
     pending = [ROOT / CONFIG]
     while pending:
@@ -348,7 +465,7 @@ def spec_rows():
         for spec in data.get("spec", []):
             bench, _, figure = spec["figure"].partition(".")
             rows[spec["name"]] = (bench, figure, spec.get("about", ""), spec.get("min"),
-                                  spec.get("max"))
+                                  spec.get("max"), spec.get("stretch", False))
     return rows
 
 
@@ -365,6 +482,22 @@ def read_table(folder):
     return table
 
 
+def last_words(folder, bench, corner):
+    """A failed command bench's own last line, as ' (line)', or ''."""
+    log = folder / "spec" / bench / corner / LOGS.get(bench, "run.log")
+    if bench not in LOGS or not log.exists():
+        return ""
+    lines = [l.strip() for l in log.read_text(errors="replace").splitlines() if l.strip()]
+    if not lines:
+        return ""
+    return f" ({re.sub(r' [(]see [^)]*[)]', '', lines[-1])})"
+
+
+def model_missing(figures):
+    """The model section's figures that a run did not print."""
+    return [f for f in MODEL_FIGURES if f not in figures]
+
+
 def read_run(bench, corner, rows):
     """One run's record, figures and row verdicts; None where it was not run."""
     folder = run_dir(bench, corner)
@@ -376,18 +509,27 @@ def read_run(bench, corner, rows):
         run["figures"] = read_figures(folder, bench, corner)
         table = read_table(folder)
     except (ValueError, OSError) as err:
-        run["error"] = str(err)
+        run["error"] = str(err) + last_words(folder, bench, corner)
         return run
-    for name, (rbench, figure, about, low, high) in rows.items():
+    if bench == MODEL and model_missing(run["figures"]):
+        run["error"] = "no " + ", ".join(model_missing(run["figures"])) + " in the log"
+        return run
+    for name, (rbench, figure, about, low, high, _) in rows.items():
         if rbench != bench:
             continue
         status = table.get(about, "no value")
-        run["rows"][figure] = (name, limit_text(low, high), status, status.startswith("met"))
+        row = (name, limit_text(low, high), status, status.startswith("met"))
+        if figure in run["rows"]:           # two rows on one figure: both must hold
+            old = run["rows"][figure]
+            row = (f"{old[0]}, {name}", old[1], f"{old[2]}; {status}", old[3] and row[3])
+        run["rows"][figure] = row
     # signoff sim exits non-zero on a missed row too; any other cause voids the run
     missed = [r for r in run["rows"].values() if not r[3]]
     unread = [r for r in run["rows"].values() if r[2] == "no value"]
     if record["exit"] != 0 and (unread or not missed):
         run["error"] = f"signoff sim exited {record['exit']}"
+    if record["design"] in ("none", "changed"):
+        run["error"] = f"design digest {record['design']}"
     return run
 
 
@@ -424,13 +566,29 @@ def verdict(bench, run, figure):
     """(holds, limit, source) of one figure of a run; holds is None where nothing bounds it."""
     if figure in run["rows"]:
         name, limit, status, held = run["rows"][figure]
-        return held, limit, f"row {name}"
+        return held, limit, ("rows " if "," in name else "row ") + name
     if figure in BUDGETS.get(bench, {}):
         low, high, source = BUDGETS[bench][figure]
         return judge(run["figures"][figure], low, high), limit_text(low, high), source
     if figure in TARGETS.get(bench, {}):
         return None, TARGETS[bench][figure], "plan target"
     return None, "", ""
+
+
+def model_verdict(figure, value, rows):
+    """(holds, limit, source) of one model figure, read against the rows on it and the plan's
+    targets; holds is None where nothing bounds it. The rows are locked at slow only, so this is
+    a reading at any other corner, not signoff's verdict."""
+    bounds = [(low, high, ("row " + name + (" (stretch)" if stretch else "")))
+              for name, (bench, fig, _, low, high, stretch) in rows.items()
+              if bench == MODEL and fig == figure]
+    if figure in MODEL_TARGETS:
+        bounds.append(MODEL_TARGETS[figure])
+    if not bounds:
+        return None, "", ""
+    holds = all(judge(value, low, high) for low, high, _ in bounds)
+    return (holds, ", ".join(limit_text(low, high) for low, high, _ in bounds),
+            ", ".join(source for _, _, source in bounds))
 
 
 def show(value):
@@ -478,18 +636,21 @@ def stale(bench, digest, runs):
     return None
 
 
-def write_doc(runs):
+def write_doc(runs, rows):
     """Writes doc/crossed_corners.rst; returns the (bench, figure) misses that have no analysis."""
     corners = list(CROSSINGS) + list(LOCKED)
     doc = [".. Generated by bench/crossed.py from its runs under build/crossed/; edit that, not this.",
-           "", "Crossed corners", "===============", "",
-           "The block benches are run once, outside CI, at the crossings of supply, temperature and",
-           "passives that the specification's ranges allow but the four locked corners leave out. The",
-           "benches and their rows are the sign-off configuration's, reached through",
-           "``bench/crossed.toml``, which adds the crossed corners. Every figure is from the schematic",
-           "(xschem leaf netlists with junction areas and estimated wire loads). Best-case passives",
-           "(bcs) are the kit's low rppd and cap_cmim, each about 10 % under typical, and worst-case",
-           "passives (wcs) the high ones. The lane benches are not run here.", ""]
+           "", "Crossed corners", "===============", ""]
+    doc += paragraphs(
+        "The block benches are run once, outside CI, at the crossings of supply, temperature and "
+        "passives that the specification's ranges allow but the four locked corners leave out. "
+        "The benches and their rows are the sign-off configuration's, reached through "
+        "``bench/crossed.toml``, which adds the crossed corners. Every figure of sections 2 to 5 "
+        "is from the schematic (xschem leaf netlists with junction areas and estimated wire "
+        "loads). Best-case passives (bcs) are the kit's low rppd and cap_cmim, each about 10 % "
+        "under typical, and worst-case passives (wcs) the high ones. Section 6 adds the model "
+        "bench's estimates of the eyes and the burst resume at the same corners. The lane "
+        "benches are not run here.")
 
     doc += ["1. Corners", "----------", "",
             "The crossed corners are listed below with the locked corners they are compared with.", ""]
@@ -610,17 +771,73 @@ def write_doc(runs):
             doc += [problem, ""]
         doc += paragraphs(text)
 
+    # model
+    doc += ["6. Burst resume on the model", "----------------------------", "",
+            "The model bench (``bench/model.py``) measures the blocks on the schematic at the corner:",
+            "the termination, the CTLE's AC response per code with the sampler load and its DC",
+            "transfer, the front end's noise, and the sampler's aperture, regeneration and trim step.",
+            "Through them it builds the pulse responses of both channels, picks each channel's CTLE",
+            "code, and computes the statistical eye and the burst-resume scan over 128 phase steps",
+            "with the picker as built. Its figures are model estimates from schematic block",
+            "measurements, not a transistor-level lane, and the lane benches (lane_long, lane_short)",
+            "are not run at the crossings. The rows that the model feeds are locked at the slow",
+            "corner only, so at any other corner their limits are read beside the figure and not",
+            "judged. The plan's targets (the plan, section Margin targets) ask the long channel at",
+            "slow for 0.75 UI of width and 17 mVppd or more of opening at +-130 ps from the centre.",
+            "A value beyond a row's limit or short of a target is set in bold.", ""]
+    table = []
+    failed = []
+    for figure in MODEL_FIGURES:
+        limit, source = "", ""
+        cells = []
+        for corner in corners:
+            run = runs.get((MODEL, corner))
+            if not run or run["error"]:
+                cells.append("")
+                continue
+            value = run["figures"][figure]
+            holds, lim, src = model_verdict(figure, value, rows)
+            limit, source = limit or lim, source or src
+            text = f"0x{int(value[0]):04X}" if figure == "delimiter" else show(value)
+            cells.append(f"**{text}**" if holds is False else text)
+        table.append([f"``{figure}``", limit, *cells, source])
+    for corner in corners:
+        run = runs.get((MODEL, corner))
+        if run is None or run["error"]:
+            failed.append((corner, "not run" if run is None else run["error"]))
+    if len(failed) == len(corners):
+        doc += ["The model bench has no result yet.", ""]
+    else:
+        doc += ["The model bench's figures are listed below.", ""]
+        doc += rst_table(["figure", "limit", *[f"``{c}``" for c in corners], "limit from"], table)
+    for why in dict.fromkeys(why for _, why in failed):
+        where = [f"``{c}``" for c, w in failed if w == why]
+        listed = where[0] if len(where) == 1 else ", ".join(where[:-1]) + " and " + where[-1]
+        doc += paragraphs(f"The {'run' if len(where) == 1 else 'runs'} at {listed} gave no "
+                          f"result: {why}.")
+    for index, (title, digest, text) in enumerate(MODEL_FINDINGS, 1):
+        heading = f"6.{index} {title}"
+        doc += [heading, "~" * len(heading), ""]
+        problem = stale(MODEL, digest, runs)
+        if problem:
+            unanalysed.append((MODEL, title))
+            doc += [problem, ""]
+        doc += paragraphs(text)
+
     # runs
-    doc += ["6. Runs", "-------", "",
-            "Each run is one ``signoff sim`` of one bench at one corner, two at a time, each on one",
-            "core. The commit is the one checked out when the run started. The work tree held",
-            "changes beyond it, so the design each run read is named by a digest of what it",
-            "simulated: the deck as signoff wrote it, with the SPICE levels it includes and the leaf",
-            "netlists, less the corner's own lines. Runs of one bench with equal digests read the",
-            "same design.", ""]
+    doc += ["7. Runs", "-------", ""] + paragraphs(
+        "Each run is one ``signoff sim`` of one bench at one corner, two at a time, each on one "
+        "core. The commit is the one checked out when the run started. The work tree held "
+        "changes beyond it, so the design each run read is named by a digest of what it "
+        "simulated: the deck as signoff wrote it, with the SPICE levels it includes and the leaf "
+        "netlists, less the corner's own lines. The model bench has no deck, so its digest "
+        "covers its header, the leaf netlists and the files it reads from the work tree as it "
+        "runs (" + ", ".join(SOURCES[MODEL]) + "). Runs of one bench with equal digests read "
+        "the same design. The ctle runs take longer than the others because signoff runs the "
+        "row ctle_out_cm_supply_temp's four supply and temperature mixes at every corner.")
     table = []
     total = 0.0
-    for bench in BENCHES:
+    for bench in BENCHES + [MODEL]:
         for corner in corners:
             run = runs.get((bench, corner))
             if run is None:
@@ -640,28 +857,30 @@ def write_doc(runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="crossed-corner runs of the block benches")
-    parser.add_argument("--bench", action="append", choices=BENCHES, help="only these benches")
+    parser = argparse.ArgumentParser(
+        description="crossed-corner runs of the block and model benches")
+    parser.add_argument("--bench", action="append", choices=BENCHES + [MODEL],
+                        help="only these benches")
     parser.add_argument("--corner", action="append", choices=list(CROSSINGS) + list(LOCKED),
                         help="only these corners")
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time (default 2)")
     parser.add_argument("--table-only", action="store_true", help="write the table from past runs")
     args = parser.parse_args(argv)
 
-    benches = args.bench or BENCHES
+    benches = args.bench or BENCHES + [MODEL]
     corners = args.corner or list(CROSSINGS) + list(LOCKED)
     if not args.table_only:
-        run_all([(b, c) for b in BENCHES if b in benches for c in corners], args.jobs)
+        run_all([(b, c) for b in BENCHES + [MODEL] if b in benches for c in corners], args.jobs)
 
     rows = spec_rows()
     runs = {}
-    for bench in BENCHES:
+    for bench in BENCHES + [MODEL]:
         for corner in list(CROSSINGS) + list(LOCKED):
             run = read_run(bench, corner, rows)
             if run is not None:
                 runs[(bench, corner)] = run
-    unanalysed = write_doc(runs)
-    missing = [(b, c) for b in BENCHES for c in list(CROSSINGS) + list(LOCKED)
+    unanalysed = write_doc(runs, rows)
+    missing = [(b, c) for b in BENCHES + [MODEL] for c in list(CROSSINGS) + list(LOCKED)
                if (b, c) not in runs]
     for bench, corner in missing:
         print(f"no run of {bench} at {corner}", file=sys.stderr)

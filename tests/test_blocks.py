@@ -301,3 +301,17 @@ def test_spice_pipe_stopped_fails(tmp_path):
     spice = divider(tmp_path)
     with pytest.raises(MeasureError):
         spice.run(["quit"])
+
+
+def test_spice_faults_recovered_singular_matrix():
+    log = ["Warning: singular matrix:  check node n.xctle.xbias.xrb2.nr1#i1",
+           "Warning: Dynamic gmin stepping failed",
+           "Note: Starting true gmin stepping",
+           "Note: True gmin stepping completed"]
+    assert blocks.spice_faults(log) == []
+
+
+def test_spice_faults_unrecovered_singular_matrix():
+    log = ["Warning: singular matrix:  check node xctle.l1n", "doAnalyses: iteration limit reached"]
+    assert blocks.spice_faults(log) == log
+    assert blocks.spice_faults(["Error: no such vector v(x)"]) == ["Error: no such vector v(x)"]

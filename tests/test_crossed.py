@@ -175,3 +175,169 @@ def test_analysis_stale():
     assert crossed.stale("ctle", None, runs)
     runs[("ctle", "slow")] = {"record": {"design": "dddd"}}       # two designs among the runs
     assert crossed.stale("ctle", "aaaa", runs)
+
+
+# ---- The model bench ----------------------------------------------------------------------------
+
+MODEL_LOG = (CASES / "crossed_model_command.log").read_text()
+
+
+def test_model_log_known():
+    figures = crossed.parse_log(MODEL_LOG)
+    assert figures["long_worst_step_ber"] == (1.37588e-150, 1.37588e-150)
+    assert figures["long_eye_width_ui"] == (0.748047, 0.748047)
+    assert figures["short_worst_step_ber"] == (1e-300, 1e-300)
+    assert figures["short_first_bit_error_mean"] == (6.81537e-06, 6.81537e-06)
+    assert figures["delimiter"] == (6895.0, 6895.0)
+    assert crossed.model_missing(figures) == []
+
+
+def test_model_log_missing_figure():
+    text = "\n".join(l for l in MODEL_LOG.splitlines() if not l.startswith("long_open_130ps_mv"))
+    assert crossed.model_missing(crossed.parse_log(text)) == ["long_open_130ps_mv"]
+
+
+def write_model_run(out, corner, log, exit_code=0, design="abcdef0123"):
+    folder = out / f"model.{corner}"
+    (folder / "spec" / "model" / corner).mkdir(parents=True)
+    (folder / "spec" / "model" / corner / "command.log").write_text(log)
+    (folder / "spec" / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n")
+    (folder / "run.json").write_text(
+        '{"exit": %d, "design": "%s", "cpu_s": 40.0}' % (exit_code, design))
+    return folder
+
+
+def test_model_figures_from_command_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    folder = write_model_run(tmp_path, "ss_bcs", MODEL_LOG)
+    (folder / "spec" / "model" / "ss_bcs" / "run.log").write_text("long_code = 99\n")
+    run = crossed.read_run("model", "ss_bcs", {})
+    assert run["error"] is None
+    assert run["figures"]["long_code"] == (7.0, 7.0)
+
+
+def test_model_run_without_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    write_model_run(tmp_path, "slow", "model: block measurements: MeasureError: ngspice: Warning: "
+                    "singular matrix:  check node xctle.l1n (see /x/term/ngspice.log)\n", 1)
+    run = crossed.read_run("model", "slow", {})
+    assert run["error"].startswith("no figure in the log")
+    assert "check node xctle.l1n" in run["error"]
+    assert "/x/term" not in run["error"]
+
+
+def test_model_run_missing_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    text = "\n".join(l for l in MODEL_LOG.splitlines() if not l.startswith("delimiter"))
+    write_model_run(tmp_path, "tt", text)
+    assert crossed.read_run("model", "tt", {})["error"] == "no delimiter in the log"
+
+
+def test_model_run_changed_design(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    write_model_run(tmp_path, "tt", MODEL_LOG, design="changed")
+    assert crossed.read_run("model", "tt", {})["error"]
+
+
+MODEL_ROWS = {
+    "burst_long_path_ber":        ("model", "long_worst_step_ber", "", None, 1e-12, False),
+    "burst_long_first_bit_worst": ("model", "long_first_bit_error_worst", "", None, 1e-9, True),
+    "termination":                ("term", "rdiff_best_ohm", "", 90, 110, False),
+}
+
+
+def test_model_verdict_row():
+    holds, limit, source = crossed.model_verdict("long_worst_step_ber", (1e-150, 1e-150),
+                                                 MODEL_ROWS)
+    assert holds is True and limit == "<= 1e-12" and source == "row burst_long_path_ber"
+    assert crossed.model_verdict("long_worst_step_ber", (1e-11, 1e-11), MODEL_ROWS)[0] is False
+    assert crossed.model_verdict("long_worst_step_ber", (1e-13, 1e-11), MODEL_ROWS)[0] is False
+    assert crossed.model_verdict("long_worst_step_ber", (1e-11, 1e-13), MODEL_ROWS)[0] is False
+
+
+def test_model_verdict_stretch_and_unbounded():
+    assert crossed.model_verdict("long_first_bit_error_worst", (6e-4, 6e-4),
+                                 MODEL_ROWS)[2].endswith("(stretch)")
+    assert crossed.model_verdict("long_eye_height_mv", (90.0, 90.0), MODEL_ROWS)[0] is None
+
+
+def test_model_verdict_target():
+    assert crossed.model_verdict("long_eye_width_ui", (0.76, 0.76), MODEL_ROWS)[0] is True
+    assert crossed.model_verdict("long_eye_width_ui", (0.73, 0.73), MODEL_ROWS)[0] is False
+    assert crossed.model_verdict("long_open_130ps_mv", (57.5, 57.5), MODEL_ROWS)[0] is True
+    assert crossed.model_verdict("long_open_130ps_mv", (8.5, 8.5), MODEL_ROWS)[0] is False
+
+
+def test_model_rows_from_configuration():
+    rows = crossed.spec_rows()
+    assert rows["burst_long_path_ber"][:2] == ("model", "long_worst_step_ber")
+    assert rows["burst_long_path_ber"][4] == 1e-12
+    assert rows["burst_short_first_bit"][4] == 1e-4
+    assert rows["burst_short_first_bit_worst"][5] is True
+    assert rows["burst_short_first_bit"][5] is False
+
+
+# ---- Two rows on one figure ---------------------------------------------------------------------
+
+def test_two_rows_on_one_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    folder = tmp_path / "ctle.tt"
+    (folder / "spec" / "ctle" / "tt").mkdir(parents=True)
+    (folder / "spec" / "ctle" / "tt" / "run.log").write_text("out_cm_v = 0.74\n")
+    (folder / "spec" / "table.md").write_text(
+        "| Row | Limit | Status |\n|---|---|---|\n| cm | 0.75 to 0.85 | met on the schematic |\n"
+        "| cm mixes | 0.75 to 0.85 | missed on the schematic |\n")
+    (folder / "run.json").write_text('{"exit": 1, "design": "abcdef0123", "cpu_s": 1.0}')
+    rows = {"a": ("ctle", "out_cm_v", "cm", 0.75, 0.85, False),
+            "b": ("ctle", "out_cm_v", "cm mixes", 0.75, 0.85, False)}
+    run = crossed.read_run("ctle", "tt", rows)
+    assert run["error"] is None
+    held, limit, source = crossed.verdict("ctle", run, "out_cm_v")
+    assert held is False and source == "rows a, b"
+    rows = {"a": rows["b"], "b": rows["a"]}                     # the other order
+    assert crossed.verdict("ctle", crossed.read_run("ctle", "tt", rows), "out_cm_v")[0] is False
+
+
+# ---- A command bench's design digest ------------------------------------------------------------
+
+HEADER = """* {name}
+.lib /kit/cornerMOSlv.lib mos_{proc}
+.option seed=1
+.temp {temp}
+.param vdd={vdd}
+"""
+
+
+def write_sources(root):
+    for name in ["bench/model.py", "bench/blocks.py", "model/chain.py", "cells/ctle.spice",
+                 "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv"]:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"{name}\n")
+
+
+def write_header(folder, corner, proc, temp, vdd):
+    run = folder / "spec" / "model" / corner
+    run.mkdir(parents=True)
+    run.joinpath("header.spice").write_text(HEADER.format(name=corner, proc=proc, temp=temp,
+                                                          vdd=vdd))
+    run.joinpath("cells.spice").write_text(".subckt bias vbn pd vdd vss\n.ends\n")
+
+
+def test_command_digest(tmp_path):
+    root = tmp_path / "root"
+    write_sources(root)
+    write_header(tmp_path / "a", "tt", "tt", 27, 1.2)
+    write_header(tmp_path / "b", "ss_bcs", "ss", 125, 1.14)
+    a = crossed.design_digest("model", "tt", tmp_path / "a", root)
+    assert a == crossed.design_digest("model", "ss_bcs", tmp_path / "b", root)
+    (root / "rtl" / "ocapick_pkg.sv").write_text("localparam logic [15:0] DELIM = 16'h8AAD;\n")
+    assert a != crossed.design_digest("model", "tt", tmp_path / "a", root)
+    assert crossed.design_digest("model", "slow", tmp_path / "a", root) == "none"
+
+
+def test_command_digest_missing_source(tmp_path):
+    root = tmp_path / "root"
+    write_sources(root)
+    (root / "cells" / "ctle.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        crossed.source_digest("model", root)

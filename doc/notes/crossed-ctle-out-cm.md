@@ -1,4 +1,4 @@
-# ctle: output CM 18 mV under its row at ff, 125 C, 1.14 V (open)
+# ctle: output CM 18 mV under its row at ff, 125 C, 1.14 V (closed)
 
 **Seen.** bench/ctle.sp at the crossed corner ff_hot_lowv (ff, 1.14 V, 125 C, typical passives)
 reads out_cm_v = 0.732 V against the row ctle_out_cm's 0.75 V (bench/crossed.py, run in
@@ -20,3 +20,12 @@ at 1.14 V and below +13 mV at 1.26 V at every corner: its inputs fed from matche
 on y and tap1 so that the pair's source sits well below vbn, or the OTA driving a PMOS whose
 diode sets vbn (ctle-bias-ota.md, Open). A row on ctle.out_cm_v with
 at = {temp = [-40, 125], vdd = [1.14, 1.26]} would hold the fix at the locked corners.
+
+**Closed.** The bias's amplifier is now a PMOS pair fed through NMOS source followers (commit
+4f396a1, cells/bias.sch), as ctle-bias-hot-low-supply.md records with its loop figures. The
+crossed runs on it (bench/crossed.py, build/crossed/ctle.*) read out_cm_v = 0.759 V at ff_hot_lowv
+(0.732 V before), 0.800 V at tt_bcs (0.796), 0.762 V at ss_bcs (0.767), 0.841 V at ff_wcs
+(0.819), 0.800 V at tt (0.795), 0.761 V at slow (0.762) and 0.840 V at fast (0.826). The row
+ctle_out_cm_supply_temp, at = {temp = [-40, 125], vdd = [1.14, 1.26]} at tt, slow and fast, now
+holds the fix: 0.7588 V (fast, 125 C, 1.14 V) to 0.8407 V (slow, -40 C, 1.26 V) over its mixes,
+and 0.7591 to 0.8405 V over the same mixes at the crossed corners.

@@ -1,11 +1,12 @@
 # ctle: stage 2's pole and the top boost follow the passive corner (open)
 
-**Seen.** bench/ctle.sp at the crossed corners (bench/crossed.py, runs in build/crossed/ctle.*):
-stage 2's output pole is 2.31 GHz at ff_wcs (ff, 1.26 V, -40 C, worst passives), the same as the
-slow corner's 2.32 GHz, against the plan's 2.5 GHz. It is 3.16 GHz at tt_bcs and at fast, and
-2.69 GHz at tt. The boost at code 7 is 11.4 dB at ss_bcs (ss, 1.14 V, 125 C, best passives),
-against 14.6 dB at slow and 14.8 dB at tt. Code 5, the lane's code at every locked corner, gives
-9.8 dB there against 13.3 dB at tt.
+**Seen.** bench/ctle.sp at the crossed corners (bench/crossed.py, runs in build/crossed/ctle.*,
+bias of commit 4f396a1): stage 2's output pole is 2.315 GHz at ff_wcs (ff, 1.26 V, -40 C, worst
+passives), the same as the slow corner's 2.316 GHz, against the plan's 2.5 GHz. It is 3.16 GHz at
+tt_bcs and at fast, 3.20 GHz at ss_bcs and 2.69 GHz at tt. The boost at code 7 is 11.2 dB at
+ss_bcs (ss, 1.14 V, 125 C, best passives), against 14.6 dB at slow and 14.8 dB at tt, and code 5
+gives 9.6 dB there against 13.3 dB at tt. The first bias read 11.4 dB at ss_bcs, since the stages'
+current then strayed from the replica.
 
 **Cause.** Both follow the passives more than the transistors. The pole is R_L (rppd) over the
 output's capacitance (the next stage's cap_cmim and the cparasitic estimates of the sampler load
@@ -13,8 +14,16 @@ and wire), each of which moves 10 % with the passive corner, so the pole spreads
 The boost at 1 GHz depends on the degeneration zero 1/(R_S C_S), which lies about 1.5 times higher
 at best-case than at worst-case passives, and on gm R_S, which is smaller there.
 
-**What would mend it.** For the pole, a typical value of about 2.9 GHz: R_L about 8 % lower at the
-same drop (8 % more current in stage 2, about 0.08 mA a side), or as much less output capacitance.
-For the boost, a lane_long or model run at ss_bcs with code 7 shows whether 11.4 dB opens the long
-channel's eye. If it does not, code 7 needs about 3 dB more at that corner, for example a larger
-C_S at the top codes. Neither run was made here: the lane and model benches were left out.
+**On the model.** bench/model.py at the crossed corners (doc/crossed_corners.rst, section 6; at
+ss_bcs, tt, slow and fast by hand, see crossed-model-singular-start.md) answers the boost question.
+At ss_bcs the long channel opens with code 7: 0.791 UI and 101.5 mV at 1e-12, 58.3 mV at +-130 ps,
+path error rate 5e-163 at the worst step, against 0.723 UI, 118.3 mV, 66.8 mV and 1e-174 at slow.
+No more boost is needed at code 7 on the model. The pole shows instead in the width, which follows
+it: about 0.79 UI with best-case passives, 0.766 UI at tt, 0.748 UI at ff_hot_lowv, 0.730 UI at
+ff_wcs and 0.723 UI at slow, the last three under the plan's 0.75 UI target. The opening at
++-130 ps, which that target stands for, is 57 mV or more at every corner against 17 mV. These are
+model estimates from schematic block measurements. No lane run was made at a crossed corner.
+
+**What would mend it.** For the pole and the width, a typical pole of about 2.9 GHz: R_L about 8 %
+lower at the same drop (8 % more current in stage 2, about 0.08 mA a side), or as much less output
+capacitance. The boost needs no change on the model's reading.
