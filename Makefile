@@ -11,7 +11,7 @@ NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN   := build/signoff/ocapick.sim.lane_long/spec/lane_long/tt
 
-.PHONY: all netlist venv test lane clean
+.PHONY: all netlist venv test lane clean plots delimiter crossed
 
 all: netlist
 
@@ -52,3 +52,27 @@ lane: venv netlist
 	@test -s $(LANE_RUN)/figures.json || { echo "lane: the lane did not run (no figures.json)"; exit 1; }
 	cp $(LANE_RUN)/eye.png doc/plots/eye_long_tt.png
 	@echo "== lane_long at tt (schematic):"; cat $(LANE_RUN)/figures.json
+
+# ---------------------------------------------------------------- longer runs, outside CI
+# The plots of doc/plots/ that come from benches: the model's burst-resume scan and bathtub at
+# slow, and the training trace of bench logic (tt); each run prints its figures.
+MODEL_RUN  := build/signoff/ocapick.sim.model/spec/model/slow
+LOGIC_RUN  := build/signoff/ocapick.sim.logic/spec/logic/tt
+plots: venv netlist
+	-$(VENV_PATH) signoff sim signoff/ocapick.toml model --corner slow
+	@test -s $(MODEL_RUN)/burst_scan.png || { echo "plots: bench model wrote no burst_scan.png"; exit 1; }
+	cp $(MODEL_RUN)/burst_scan.png doc/plots/burst_scan_slow.png
+	cp $(MODEL_RUN)/bathtub.png doc/plots/bathtub_slow.png
+	-$(VENV_PATH) signoff sim signoff/ocapick.toml logic
+	@test -s $(LOGIC_RUN)/training_trace.png || { echo "plots: bench logic wrote no training_trace.png"; exit 1; }
+	cp $(LOGIC_RUN)/training_trace.png doc/plots/training_trace.png
+
+# The delimiter search on the model at slow (report: doc/delimiter_search.txt).
+delimiter: venv netlist
+	-$(VENV_PATH) signoff sim signoff/ocapick.toml model --corner slow
+	@test -s $(MODEL_RUN)/blocks.json || { echo "delimiter: bench model wrote no blocks.json"; exit 1; }
+	$(VENV_PATH) $(PY) bench/delimiter_search.py $(MODEL_RUN)/blocks.json
+
+# Each block's shortest bench at the crossed corners (report: doc/crossed_corners.rst).
+crossed: venv netlist
+	$(VENV_PATH) $(PY) bench/crossed.py

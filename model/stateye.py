@@ -14,7 +14,7 @@ SMALL_V    = 0.05e-3        # cursors below this enter as Gaussian variance
 BIN_V      = 0.02e-3        # lattice of the ISI distribution
 RJ_SPAN    = 10             # RJ weights out to 10 sigma
 LOG_HALF   = math.log(0.5)
-Z_SKIP     = 12.0           # a bin whose z exceeds the smallest by this adds < e^-70 of it
+Z_SKIP     = 12.0           # a bin whose z exceeds the smallest (or 0, if that is below) by this adds < e^-70
 
 
 def logsumexp(a, axis=None, b=None):
@@ -150,7 +150,7 @@ class StatEye:
         v = self.fe.compress(x)
         sig = np.sqrt(self.sigma_n ** 2 + self.fe.compress_slope(x) ** 2 * isi.var)
         z = sign * (v - thr) / sig
-        keep = z < z.min() + Z_SKIP
+        keep = z < max(z.min(), 0.0) + Z_SKIP
         lp = np.log(isi.pmf[keep], where=isi.pmf[keep] > 0, out=np.full(keep.sum(), -np.inf))
         return float(logsumexp(lp + log_perr(sign * (v[keep] - thr), sig[keep], self.v_meta)))
 
@@ -275,7 +275,7 @@ class StatEye:
             parts = []
             for s, v, lp, sig in prepared:
                 z = s * (v - thr) / sig
-                keep = z < z.min() + Z_SKIP
+                keep = z < max(z.min(), 0.0) + Z_SKIP
                 parts.append(logsumexp(lp[keep] + log_perr(s * (v[keep] - thr), sig[keep],
                                                            self.v_meta)))
             return LOG_HALF + np.logaddexp(*parts)

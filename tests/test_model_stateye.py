@@ -44,6 +44,19 @@ def test_two_tap_pulse():
     assert math.exp(eye.log_ber0(SPU // 2)) > 2 * Q(6.0)
 
 
+def test_shut_eye_counts_every_likely_error():
+    # main 1 mV, post-cursors 10 and 6 mV: the patterns put a 1 at 17, 5, -3 and -15 mV; the
+    # -15 mV pattern must not crowd out the -3 mV one, which is wrong just as surely
+    link = trapezoid_link(1e-3, ramp=40, post=10e-3)
+    extra = trapezoid_link(0.0, ramp=40, post=6e-3)
+    for name in ("sampled", "raw", "pad", "slope"):
+        setattr(link, name, getattr(link, name) + np.roll(getattr(extra, name), SPU))
+    link.dc += 6e-3
+    eye = StatEye(link, sigma_n=1e-3, rj_s=0.0, offset_v=0.0, v_meta=0.0)
+    want = 0.25 * (Q(17.0) + Q(5.0) + Q(-3.0) + Q(-15.0))
+    assert math.exp(eye.log_ber0(SPU // 2)) == pytest.approx(want, rel=1e-6)
+
+
 def test_width_on_linear_ramps():
     # |x| = 2 A |t| / ramp near a crossing: open at 1e-12 where |x| >= 7.034 sigma
     amp, ramp = 10e-3, 100
