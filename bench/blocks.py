@@ -197,14 +197,20 @@ def trim_bits(code):
 # ==================================================================================================
 
 def spice_faults(lines):
-    """The lines of an ngspice log that void a measurement. A singular matrix at the first Newton
-    step that ngspice's own gmin stepping then resolves is no fault; one that no completed
-    stepping follows within five lines is."""
+    """The lines of an ngspice log that void a measurement. A singular matrix that ngspice's own
+    gmin stepping then resolves, before the analysis gives its data, is no fault; one that no
+    completed stepping follows is."""
     recovered = set()
     for i, ln in enumerate(lines):
-        if "singular matrix" in ln.lower() and any(
-                "gmin stepping completed" in later.lower() for later in lines[i + 1:i + 6]):
-            recovered.add(i)
+        if "singular matrix" not in ln.lower():
+            continue
+        for later in lines[i + 1:]:
+            if "stepping completed" in later.lower():
+                recovered.add(i)
+                break
+            if "no. of data rows" in later.lower() or SPICE_FAULT.search(later) and \
+                    "singular matrix" not in later.lower():
+                break
     return [ln.strip() for i, ln in enumerate(lines)
             if SPICE_FAULT.search(ln) and "->" not in ln and i not in recovered]
 

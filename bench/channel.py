@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""Channel bench: writes the ngspice channels and checks them against the scikit-rf model.
-
-For each channel (long, short) it writes build/channel/chan_<name>.spice (model.channel.write_spice),
-then runs one ngspice deck on it: a TX pulse of one UI (500 ps, 50 ps edges, +-0.8 V EMF per leg:
-0.8 V differential on a matched load) from 50 ohm per leg, 200 fF at both ends of each leg, and a
-50 ohm load per leg; then an ac run at 1 GHz of the same deck with the pads set to 1 aF. The
-transient is compared with an FFT of the model's S21 under the same terminations
-(model.channel.pulse_response). Prints, per channel, as `name = number`:
-
-  <ch>_loss_db         line |S21| in 50 ohm at 1 GHz, model (pads excluded)
-  <ch>_link_loss_db    the same with both 200 fF pads, model
-  <ch>_spice_loss_db   line |S21| at 1 GHz of the written channel (ngspice ac, pads 1 aF)
-  <ch>_pulse_err_pct   largest |v_ngspice - v_model| over the first PULSE_WINDOW, over the peak
-  <ch>_delay_ns        pulse peak at the receiver pad - the TX pulse's centre (ngspice)
-  <ch>_flight_ns       the line's lossless time of flight, model
-  <ch>_pulse_peak_mv   differential peak at the receiver pad (ngspice); <ch>_model_peak_mv the model's
-  <ch>_segments, <ch>_elements   size of the written channel, per leg
-
-It also writes doc/plots/channel_loss.png (under signoff: channel_loss.png in $SIGNOFF_DIR). Exits non-zero when a run fails or gives no figure, or
-when a pulse error exceeds PULSE_ERR_MAX_PCT (the written channel no longer follows the model).
-"""
-
+# ------------------------------------------------------------------------------------------------
+# channel.py: the written ngspice channels against the scikit-rf model
+# ------------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -43,6 +24,8 @@ T_STEP = 2e-12               # s, the transient's largest step (a 50 ps edge in 
 PULSE_WINDOW = {"long": 20e-9, "short": 10e-9}
 PULSE_ERR_MAX_PCT = 2.0      # the written channel's acceptance against the model (a design bound)
 
+# TX pulse, 200 fF pads and 50 ohm ends, as in the model. The ac run sets the pads to 1 aF, so
+# that spice_loss is the line's own |S21|.
 DECK = """* Channel pulse and loss bench for chan_{name} (written by bench/channel.py)
 .include {subckt}
 * TX: +-0.8 V EMF per leg from 50 ohm: 0.8 V differential on a matched 100 ohm load
@@ -106,15 +89,15 @@ def run_channel(name):
     i_pk = int(np.argmax(v_sp))
     segments, elements = ch.ladder_elements(name)
     return {
-        "loss_db": ch.loss_db(ch.channel(name)),
-        "link_loss_db": ch.loss_db(ch.link(name)),
-        "spice_loss_db": float(m.group(1)),
-        "pulse_err_pct": 100 * float(np.max(np.abs(v_si - v_m))) / peak,
-        "delay_ns": (t_sp[i_pk] - centre) * 1e9,
-        "flight_ns": ch.line(name).flight * 1e9,
-        "pulse_peak_mv": 1e3 * float(v_sp[i_pk]),
+        "loss_db": ch.loss_db(ch.channel(name)),                          # line alone, model
+        "link_loss_db": ch.loss_db(ch.link(name)),                        # with both pads, model
+        "spice_loss_db": float(m.group(1)),                               # line alone, ngspice
+        "pulse_err_pct": 100 * float(np.max(np.abs(v_si - v_m))) / peak,  # of the model's peak
+        "delay_ns": (t_sp[i_pk] - centre) * 1e9,                          # peak less TX pulse centre
+        "flight_ns": ch.line(name).flight * 1e9,                          # lossless, model
+        "pulse_peak_mv": 1e3 * float(v_sp[i_pk]),                         # at the pad, ngspice
         "model_peak_mv": 1e3 * float(np.max(v_m)),
-        "segments": segments,
+        "segments": segments,                                             # per leg
         "elements": elements,
     }
 

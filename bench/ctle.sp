@@ -2,21 +2,19 @@ Ocapick ctle bench: output CM, tail headroom, boost per code, DC gain, poles, su
 * ================================================================================================
 * ctle.sp: CTLE block figures at one corner
 * ================================================================================================
-* The pads are driven by ideal sources (the TX's CM and differential at the pad); each output
-* drives four sampler inputs of 15 fF at most (cparasitic 60 fF) and 15 fF of wire to the quad,
-* the same estimates as rx_afe's.
 .include ../cells/ctle.spice
 
 .param cm=0.8 vid=0 b0=0 b1=0 b2=0
 Vsup vdd 0 DC {vdd} PWL(0 0 1u {vdd})
 Vgnd vss 0 0
+* pads: ideal sources at the TX's CM and differential
 Vip inp 0 DC {cm+vid/2} AC 0.5
 Vin inn 0 DC {cm-vid/2} AC -0.5
 Vcb0 cb0 0 {b0*vdd}
 Vcb1 cb1 0 {b1*vdd}
 Vcb2 cb2 0 {b2*vdd}
 xdut inp inn outp outn cb0 cb1 cb2 vdd vss ctle
-* four sampler inputs and the wire to them, each output
+* four sampler inputs of 15 fF at most and the wire to the quad, each output, as in rx_afe
 xcsp outp vss cparasitic C=60f
 xcsn outn vss cparasitic C=60f
 xcwp outp vss cparasitic C=15f

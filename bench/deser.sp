@@ -1,21 +1,7 @@
 Ocapick deser bench: div4 and four deser4 as in the lane, delivered bit order and ck250 capture margins
-* Clocks: the bench's 1 GHz quadrature sources, 0..vdd, 30 ps edges, through 50 ohm. Each phase then
-* passes an inverter pair written here as a stand-in for clkbuf (designed in parallel; it is not the
-* IP), loaded with an estimate of its sampler's clock input.
-* Data: each d input is a bench source standing in for its sampler's q: bit s<ph>[k] leaves the
-* source 200 ps after bench edge k of that phase and passes a copy of the stand-in buffer with the
-* same load, so it reaches d 200 ps after the buffered sampler edge at every corner, and holds for
-* one period. Bench edge k of phase ph is at 1 ns + k x 1 ns + ph/360 x 1 ns.
-* Strobe chain (design-review R10, hops of 500 ps or more): div4.ld -> deser0.ld, deser180.ld,
-* deser270.ld; deser180.ldo -> deser90.ld.
-* Outputs: dat[4i+j] = deser i's qj, i = 0:ck0 1:ck90 2:ck180 3:ck270 (rx_afe's d[15:0]); each
-* drives a logic input pin estimate of 5 fF (plus the 5 fF wire estimate inside deser4).
-* Prints: order_ok, order_code, setup_ns, hold_ns, window_ns, setup_tree_ns, hold_tree_ns (with
-* 0.6 ns of the logic's clock-tree delay after each ck250 edge), capture_margin_ns (the worst of
-* the four), the bit order in time order, and the
-* clock-to-output delays tcq_q_ns (deser outputs, from the falling edge of their ck pin, where the
-* output latches open), tcq_ld_ns, tcq_ldo_ns, tcq_ck250_ns (from ck0's rising edge), ck250_duty,
-* and power_mw: div4 and the four deser4 with their loads, over 8 words of random data.
+* ================================================================================================
+* deser.sp: div4 and four deser4, bit order and ck250 capture
+* ================================================================================================
 
 * div4 and deser4 hold state on dynamic nodes (no keepers where a node is rewritten every cycle):
 * with the clocks stopped those nodes have no DC path, and at slow_cold the operating point does not
@@ -57,6 +43,9 @@ Xb270 ci270 ck270 vdd vss sbuf
 Vrst rstb 0 PWL(0 0 2.285n 0 2.315n {vdd})
 
 * ---- sampler stand-ins: the known pattern of each phase (42 bits, seeded, see compose lines) ----
+* Bit k of a phase leaves its source 200 ps after that phase's bench edge k (1 ns + k x 1 ns +
+* ph/360 x 1 ns) and passes a copy of the stand-in buffer with the same load, so it reaches d
+* 200 ps after the buffered sampler edge at every corner. It holds for one period.
 Vd0 sd0 0 PWL(
 + 0 0 1.185n 0 1.215n {vdd} 4.185n {vdd} 4.215n 0 6.185n 0
 + 6.215n {vdd} 10.185n {vdd} 10.215n 0 11.185n 0 11.215n {vdd} 15.185n {vdd}
@@ -104,6 +93,9 @@ Xbd180 di180 d180 vdd vss sbuf
 Xbd270 di270 d270 vdd vss sbuf
 
 * ---- the lane's div4 and deser4 chain ----
+* The strobe hops by 500 ps or more (doc/design_review.rst, row R10): div4's ld feeds the ck0,
+* ck180 and ck270 deserialisers, and the ck180 one's ldo the ck90 one. dat[4i+j] is deser i's qj,
+* as rx_afe's d[4i+j].
 Xdiv  ck0 rstb ck250 ld vddc vss div4
 Xds0   d0   ck0   ld   dat0  dat1  dat2  dat3  ldo0   vddc vss deser4
 Xds90  d90  ck90  ldo180 dat4 dat5  dat6  dat7  ldo90  vddc vss deser4

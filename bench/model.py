@@ -30,6 +30,8 @@ CHANNELS  = ("long", "short")
 N_IDLE    = 48              # bench/lane.py's idle ahead of the delimiter: the time base of t_even
 R6_OFFSET = 130e-12         # design-review R6: the picker's worst step from the eye centre
 FLOOR     = 1e-300          # a rate above 0 but below this prints as this
+SEED      = {"long": 7201, "short": 7202}   # bring-up noise seeds, one a channel
+TRAIN_PHASE_UI = 0.0        # bring-up: even samples at the eye centre
 
 
 def fail(msg):
@@ -71,9 +73,18 @@ def blocks_at_corner(run):
         fail(f"block measurements: {type(err).__name__}: {err}")
 
 
-def channel_figures(fe, ch, word, run):
-    cm = ChannelModel(fe, ch)
-    code, table = cm.choose_code()
+def channel_figures(fe, ch, word, run, tc):
+    """The channel at the CTLE code that the logic's training finds on the model (bring-up:
+    trim, then training with the even samples at the eye centre), beside the model's own choice."""
+    import bringup
+    cm = ChannelModel(fe, ch, tc=tc)
+    code_model, table = cm.choose_code()
+    try:
+        got = bringup.run(run / f"bringup_{ch}", run / "blocks.json", ch, TRAIN_PHASE_UI,
+                          SEED[ch], tc=tc)
+    except Exception as err:            # a bring-up that can't run fails the bench
+        fail(f"{ch}: bring-up: {type(err).__name__}: {err}")
+    code = got["cb"]
     eye = cm.eye(code)
     eye.centre(fine=True)
     scan = BurstScan(Samples(eye), word, n_idle=N_IDLE)
@@ -83,6 +94,9 @@ def channel_figures(fe, ch, word, run):
     lb_min = scan.log_better.max()
     fig = {
         "code": code,
+        "code_model": code_model,
+        "train_fail": got["train_fail"],
+        "cal_fail": got["cal_fail"],
         "eye_width_ui": eye.width_ui(),
         "eye_height_mv": 1e3 * eye.height_v(),
         "open_130ps_mv": 1e3 * opening,
@@ -129,7 +143,7 @@ def main():
     figures, details, tubs = {}, {}, {}
     for ch in CHANNELS:
         try:
-            fig, detail, tub = channel_figures(fe, ch, word, run)
+            fig, detail, tub = channel_figures(fe, ch, word, run, int(blocks["term"]["best_code"]))
         except ValueError as err:
             fail(f"{ch}: {err}")
         figures.update({f"{ch}_{k}": v for k, v in fig.items()})

@@ -1,28 +1,7 @@
 Ocapick sampler bench: trim thresholds, clock-to-q, sensitivity, input capacitance, kickback
-* DUT: one sampler (leaf netlist supplied by signoff) with its clock through one clkbuf.
-* Input: a CTLE-like source, each leg an ideal bench source behind 500 ohm into a 50 fF node
-*   (the CTLE's load resistance and output node), CM 0.8 V; vid is the DC differential input.
-* Clock: 1 GHz bench source, 50 ohm, 30 ps edges, through clkbuf; the clock net also carries the
-*   deserialiser's clock pin and wire (20 fF estimate, as rx_afe has it). q and qb each 10 fF.
-* Prints:
-*   thr_c0_mv .. thr_cm63_mv  switching threshold (vid at which q flips, read before the third
-*                             evaluation) at codes 0, +1, -1, +31,
-*                             +32, +63, -63; a 13-step bisection of vid over +-400 mV each
-*   lsb_mv                    (thr(+1) - thr(-1)) / 2, the step the trim loop works with near zero
-*   lsb_avg_mv                (thr(+63) - thr(-63)) / 126
-*   carry_step_mv             thr(+32) - thr(+31): > 0 is monotonic at the largest carry
-*   range_pos_mv range_neg_mv thr(+63) - thr(0), thr(-63) - thr(0)
-*   min_input_mv              smallest overdrive about thr(0) that both ways still reaches vdd/2 at q
-*                             within 400 ps of clk at the sampler (the plan's regeneration budget)
-*   clk_to_q_ps               worst of q rise and q fall at 5 mV overdrive about thr(0), clk at the
-*                             sampler (vdd/2) to q (vdd/2), code 0
-*   clk_to_q_c63_ps           the same at code +63, 10 mV about thr(+63) (the trim's load on the core)
-*                             (1000 ps = no transition within the window, for either clock-to-q)
-*   cin_ff                    input capacitance of one leg, 1 GHz, larger of clk low and clk high
-*   hysteresis_mv             threshold after a decision of 1 less that after a 0 (+-50 mV before),
-*   hysteresis_c63_mv         at code 0 and at code +63
-*   kick_settle_ps            after each clk edge, the time until the differential input is back
-*                             within 1 mV of its settled value, worst of the rising and falling edge
+* ================================================================================================
+* sampler_fn.sp: one sampler's trim, timing and input figures
+* ================================================================================================
 .param vid=0 va=0 vb=0 ckl=0 ckh=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
@@ -30,6 +9,7 @@ Vgnd vss 0 0
 * (reset) phase so that each evaluation sees a settled input (vid = va = vb for a DC input)
 Vsp sp 0 DC {0.8+vid/2} PULSE({0.8+va/2} {0.8+vb/2} 1.3n 50p 50p 950p 2n) AC 0.5
 Vsn sn 0 DC {0.8-vid/2} PULSE({0.8-va/2} {0.8-vb/2} 1.3n 50p 50p 950p 2n) AC -0.5
+* the CTLE's load resistance and output node, each leg
 Rsp sp inp 500
 Rsn sn inn 500
 xcp inp vss cparasitic C=50f
@@ -41,6 +21,7 @@ Vmn inn inn_s 0
 Vck ckb 0 PULSE({ckl*vdd} {ckh*vdd} 0.5n 30p 30p 470p 1n)
 Rck ckb ckin 50
 xcb ckin clk vdd vss clkbuf
+* deserialiser's clock pin and wire (estimate, as in rx_afe)
 xck clk vss cparasitic C=20f
 * trim code
 Vt0 t0 0 {b0*vdd}
@@ -51,6 +32,7 @@ Vt4 t4 0 {b4*vdd}
 Vt5 t5 0 {b5*vdd}
 Vt6 t6 0 {b6*vdd}
 xdut inp_s inn_s clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss sampler
+* output loads
 xcq q vss cparasitic C=10f
 xcqb qb vss cparasitic C=10f
 
@@ -156,6 +138,7 @@ echo "thr_cp31_mv = $&tp31"
 echo "thr_cp32_mv = $&tp32"
 echo "thr_cp63_mv = $&tp63"
 echo "thr_cm63_mv = $&tm63"
+* trim steps: near zero (the trim loop's), averaged, and at the largest carry (> 0: monotonic)
 let lsb = (tp1 - tm1)/2
 let lsba = (tp63 - tm63)/126
 let carry = tp32 - tp31

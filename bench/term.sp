@@ -1,16 +1,7 @@
 Ocapick term bench: differential resistance at the 8 trim codes, line levels, pad capacitance
-* The corner header (models, .temp, .param vdd) and the cell netlist (term) come from signoff:
-*   signoff sim signoff/ocapick.toml term --corner tt|slow|fast|slow_cold
-* Figures (name = number):
-*   rdiff_c0 .. rdiff_c7   R_diff at codes 0..7, line CM 0.8 V (small signal, 1 kHz), ohm
-*   best_code, rdiff_best_ohm   the code closest to 100 ohm and its R_diff (row: termination)
-*   rdiff_best_cm06/07/10  R_diff at that code with the line CM at 0.6, 0.7 (spec min), 1.0 V
-*   rdiff_best_swing       large signal at that code: pads at 1.0 V and 0.6 V (800 mVppd TX)
-*   rdiff_step_max_pct     largest step between adjacent codes, per cent of 100 ohm
-*   esd_cap_ff             ESD pair alone at 0.8 V (diodevdd_2kv + diodevss_2kv), 1 GHz
-*   pad_cap_ff             pad node at the best code, 1 GHz, with the real CTLE on the pads
-*   pad_cap_min_ff/_max_ff the same over the 8 codes (off trim switches add drain capacitance)
-
+* ================================================================================================
+* term.sp: termination R_diff over codes and line CM, pad capacitance
+* ================================================================================================
 * supplies and trim bits (each bit is set to 0 or vdd below)
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -73,7 +64,7 @@ foreach b2 0 1
   end
  end
 end
-* the code closest to 100 ohm, and the largest step
+* the code closest to 100 ohm, and the largest step (in ohm, so per cent of 100 ohm)
 let err = abs(rd - 100)
 let best = 0
 let stepmax = 0
@@ -103,6 +94,7 @@ alter vtc0 dc = t0
 alter vtc1 dc = t1
 alter vtc2 dc = t2
 * capacitances at 1 GHz: pad (its leg and vcmt a virtual ground), ESD pair alone
+* The pad's spread over the codes comes from the off trim switches' drain capacitance.
 let val = cp[best]
 echo "pad_cap_ff = $&val"
 let val = vecmin(cp)

@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* ================================================================================================
+* ctle_stage.sch: one CTLE stage, degenerated pair with switched C_S boost
+* ================================================================================================
+}
 G {}
 K {}
 V {}

@@ -1,20 +1,12 @@
-* rx_afe: the Ocapick front end, pad to 16 deserialised bits and ck250 (hand-written SPICE, top).
-* Needs the leaf netlists (term, bias, ctle_stage, sampler, clkbuf, div4, deser4) and the SPICE
-* levels cells/ctle.spice and cells/sampler_quad.spice included before it.
-*
-* Supplies: vdda feeds the analog front end (termination switches, CTLE and bias, samplers);
-* vddc feeds the clock buffers, div4 and the deserialisers. They are separate pins so that the
-* energy figure can be split; both are 1.2 V +-5 %.
-*
-* Bit map to the logic: d[4i+j] = deserialiser i's qj, with i = 0 (ck0), 1 (ck90), 2 (ck180),
-* 3 (ck270) and q0 the oldest sample of the four.
-*
-* Strobe chain (design-review R10, hops of 500 ps or more): div4's ld (ck0 domain) feeds the ck0,
-* ck180 and ck270 deserialisers; the ck180 deserialiser's retimed strobe feeds the ck90 one.
+* ================================================================================================
+* rx_afe.spice: front end, pad to deserialised bits and ck250
+* ================================================================================================
 .subckt rx_afe padp padn ck0 ck90 ck180 ck270 rstb tc0 tc1 tc2 cb0 cb1 cb2
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13
 + tr14 tr15 tr16 tr17 tr18 tr19 tr20 tr21 tr22 tr23 tr24 tr25 tr26 tr27
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck250 vdda vddc vss
+* vdda feeds the term, CTLE, bias and samplers, vddc the clock buffers, div4 and deserialisers.
+* They are separate pins so that the energy figure can be split.
 
 * pad, ESD and trimmed 100 ohm termination; its centre tap floats on the cell's 2 pF
 xterm padp padn vcmt tc0 tc1 tc2 vdda vss term
@@ -44,7 +36,9 @@ xsq vp vn k0 k90 k180 k270 s0 s90 s180 s270 sb0 sb90 sb180 sb270
 * divider and load strobe, ck0 domain
 xdiv k0 rstb ck250 ld vddc vss div4
 
-* 1:4 deserialisers; the strobe hops ck0 -> ck0/ck180/ck270 and ck180 -> next ck90
+* 1:4 deserialisers, d[4i+j] = deserialiser i's qj, q0 the oldest sample of the four
+* The strobe hops by 500 ps or more (doc/design_review.rst, row R10): div4's ld (ck0 domain)
+* feeds the ck0, ck180 and ck270 deserialisers, and the ck180 one's retimed strobe the ck90 one.
 xds0 s0 k0 ld d0 d1 d2 d3 ld0 vddc vss deser4
 xds90 s90 k90 ld180 d4 d5 d6 d7 ld90 vddc vss deser4
 xds180 s180 k180 ld d8 d9 d10 d11 ld180 vddc vss deser4

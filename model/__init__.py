@@ -1,5 +1,3 @@
-"""Ocapick's Python model: channels, PRBS7 and the lane's measurements.
-
-The model's figures are estimates and say so; the channels are the project's own models and claim
-compliance with no standard.
-"""
+# ------------------------------------------------------------------------------------------------
+# model/__init__.py: Ocapick's Python model of the lane
+# ------------------------------------------------------------------------------------------------

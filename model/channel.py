@@ -1,43 +1,24 @@
-"""Ocapick's two channels: RLGC lines in scikit-rf, and their ngspice form.
-
-Each channel is a differential pair modelled per leg as a 50 ohm single-ended line (the odd mode of
-a 100 ohm pair). The two legs are identical and uncoupled, so the differential response is one
-leg's. Per unit length:
-
-    series  Z(f) = R_dc + R_s sqrt(f) (1 + j) + j w L      (w = 2 pi f)
-    shunt   Y(f) = G(f) + j w C(f),   G(f) = w C(f) tan_d(f)
-
-R(f) = R_dc + R_s sqrt(f) is the skin loss; a conductor's surface impedance has equal real and
-imaginary parts, so the skin term carries the internal reactance R_s sqrt(f) beside it (its causal
-companion). G(f) is the dielectric loss. A loss tangent constant over all frequencies with a
-constant C is not causal (its pulse response starts before the pulse), so the dielectric is the
-wideband Debye form (Djordjevic and Sarkar) whose tan_d is flat between DEBYE_F1 and DEBYE_F2:
-
-    C(f) - j C''(f) = C_inf + dC ln((F2 + j f)/(F1 + j f)) / ln(F2/F1),   tan_d(f) = C''/C
-
-with C_inf and dC set so that at 1 GHz C(f) = C and tan_d(f) = tan_d exactly; C(f) falls by about
-tan_d x 2/pi x ln(10) = 2.9 % a decade for tan_d = 0.02. L and C (at 1 GHz) give the lossless
-line Z0 = sqrt(L/C) = 50 ohm and v = 1/sqrt(LC) = c0/sqrt(eps_eff):
-
-    L = Z0 sqrt(eps_eff) / c0,   C = sqrt(eps_eff) / (Z0 c0)
-
-The line alone is what channel() returns: no pads, no source, no termination. R_s is solved so that
-the line's |S21| between 50 ohm ports is 4 dB (short) or 14 dB (long) at 1 GHz; the other
-constants are stated in CHANNELS. They are effective values, not a stack-up: the long channel folds
-a board trace, its vias and a connector into 0.25 m so that its flight time stays about 1.7 ns (the
-transistor lane simulates it), which makes its skin term several times a plain copper trace's.
-
-The terminated link, which the eye and the pulse helpers use, is: a 50 ohm source per leg (the
-TX), 200 fF of pad and ESD capacitance to ground at the TX end, the line, 200 fF at the receiver's
-pad, and a 50 ohm termination per leg. transfer() and pulse_response() include all four; link()
-is the same as a two-port between 50 ohm ports. In the lane, the bench adds the TX end's 200 fF
-and the receiver's pad node carries the other.
-
-write_spice() writes a line as `.subckt chan_<name> inp inn outp outn`: two legs to ground, each cut
-into segments of a lossless T line with a lumped loss section at its middle, the skin term as a
-chain of parallel R-L branches and the dielectric as series R-C branches to ground, fitted to Z(f)
-and Y(f) here (LTRA stalls in ngspice; TXL and CPL have no valid ac).
-"""
+# ------------------------------------------------------------------------------------------------
+# model/channel.py: the channels as RLGC lines, and their ngspice form
+# ------------------------------------------------------------------------------------------------
+# One leg of the differential pair is a 50 ohm line (the odd mode of a 100 ohm pair). The legs are
+# identical and uncoupled, so the differential response is one leg's. Per unit length:
+#
+#     Z(f)            = R_dc + R_s sqrt(f) (1 + j) + j w L                  w = 2 pi f
+#     Y(f)            = G(f) + j w C(f),   G(f) = w C(f) tan_d(f)
+#     C(f) - j C''(f) = C_inf + dC ln((F2 + j f)/(F1 + j f)) / ln(F2/F1),   tan_d(f) = C''/C
+#     L               = Z0 sqrt(eps_eff) / c0,   C = sqrt(eps_eff) / (Z0 c0)   at 1 GHz
+#
+# A conductor's surface impedance has equal real and imaginary parts, so the skin term carries its
+# internal reactance beside its loss. A loss tangent flat at all frequencies with a constant C is
+# not causal (the pulse response starts before the pulse), so the dielectric is the wideband Debye
+# form (Djordjevic and Sarkar), whose tan_d is flat between F1 = DEBYE_F1 and F2 = DEBYE_F2. C_inf
+# and dC are set so that C(f) = C and tan_d(f) = tan_d at 1 GHz. R_s is solved so that the line's
+# |S21| between 50 ohm ports is target_db at 1 GHz.
+#
+# channel() is the line alone. The terminated link of transfer() and the pulse helpers adds a
+# 50 ohm source per leg (the TX), C_PAD to ground at each end and a 50 ohm termination per leg. In
+# the lane, the bench adds the TX end's C_PAD and the receiver's pad node carries the other.
 
 from dataclasses import dataclass, replace
 from functools import lru_cache
@@ -87,7 +68,7 @@ class Line:
         return self.r_dc + self.r_s * np.sqrt(f) * (1 + 1j) + 1j * w * self.l_ext
 
     def c_complex(self, f):
-        """C(f) - j C''(f), F/m: the wideband Debye dielectric (see the module docstring)."""
+        """C(f) - j C''(f), F/m: the wideband Debye dielectric (equations at the top)."""
         f = np.asarray(f, dtype=float)
         u = lambda x: np.log((DEBYE_F2 + 1j * x) / (DEBYE_F1 + 1j * x)) / np.log(DEBYE_F2 / DEBYE_F1)
         d_c = -self.c * self.tan_d / u(F_LOSS).imag          # so that C''/C' = tan_d at F_LOSS
@@ -104,7 +85,10 @@ class Line:
         return np.sqrt(z * y), np.sqrt(z / y)
 
 
-# Constants other than r_s, which is solved for the stated loss (see the module docstring).
+# Constants other than r_s, which is solved for the stated loss. They are effective values, not a
+# stack-up: the long channel folds a board trace, its vias and a connector into 0.25 m, so that its
+# flight time stays about 1.7 ns for the transistor lane, and its skin term is then several times
+# a plain copper trace's.
 CHANNELS = {
     # package + trace: build-up dielectric, thin package trace (r_s solves to 0.02664)
     "short": Line("short", length=0.06, eps_eff=3.6, r_dc=40.0, tan_d=0.015, target_db=4.0),
@@ -244,6 +228,7 @@ def step_response(name_or_line, edge=EDGE, swing=SWING, t0=0.5e-9, t_stop=64e-9,
 
 # --- The ngspice channel --------------------------------------------------------------------------
 #
+# LTRA stalls in ngspice, and TXL and CPL have no valid ac, so the line is written as a ladder.
 # One leg is cut into n segments. Each is a lossless T line (ngspice T, rel=10) that carries L and
 # the dielectric's high-frequency capacitance C_inf, and at its middle a lumped loss section:
 # series R_dc dx and the skin branches (R_k dx || L_k dx), then shunt the dielectric branches

@@ -1,34 +1,16 @@
-"""The 16-bit burst delimiter: its rules, and the first-choice value.
-
-Bit order: bit i of a delimiter value is the i-th bit on the line (bit 0 is sent first), the
-same order as the logic's output word (word[0] = the first payload bit).
-
-The three rules (the plan, section "Logic"):
-  1. it starts with 1 (bit 0 = 1), since the idle line is a steady 0;
-  2. it has no exact match at any shift against idle + itself + a PRBS7 payload, for every one
-     of the 127 payload phases, other than at its own place;
-  3. it has 11 transitions or more between its 16 bits.
-The fourth rule, the bracket of the transitions' crossing times around the crossing into payload
-bit 0 (design-review R4), needs the channel's pulse response: bench/delimiter_search.py applies
-it through the model's burst scan, and there rule 3 gives way to the scan's figures
-(doc/delimiter_search.txt).
-
-First choice among the values that pass: the largest Hamming distance from every other 16-bit
-window of those streams (a single sampling error on either path can then not make a false match),
-then the most transitions, then the lowest value.
-
-PRBS7 (x^7 + x^6 + 1, r[n] = r[n-6] xor r[n-7]) comes from model/prbs.py; every one of its 127
-phases is tested, so the seed's convention does not matter here.
-"""
+# ------------------------------------------------------------------------------------------------
+# model/delimiter.py: the burst delimiter's rules and first-choice value
+# ------------------------------------------------------------------------------------------------
 from model.prbs import PERIOD, prbs7
 
-N_BITS = 16
+N_BITS          = 16
 MIN_TRANSITIONS = 11
-PRBS7_PERIOD = PERIOD
+PRBS7_PERIOD    = PERIOD
 
 
 def bits_of(value):
-    """The delimiter's bits in line order (bit 0 first)."""
+    """The delimiter's bits in line order: bit i is the i-th bit on the line (bit 0 is sent
+    first), the same order as the logic's output word (word[0] = the first payload bit)."""
     if not 0 <= value < (1 << N_BITS):
         raise ValueError("delimiter must be a 16-bit value")
     return [(value >> i) & 1 for i in range(N_BITS)]
@@ -42,7 +24,8 @@ def transitions(value):
 
 def payload_phases():
     """The 127 phases of the PRBS7 payload, each as one full period followed by its first 15 bits
-    again, so that every 16-bit window of the sequence appears."""
+    again, so that every 16-bit window of the sequence appears. Every phase is tested, so the
+    seed's convention does not matter here."""
     seq = prbs7(PRBS7_PERIOD)
     out = []
     for k in range(PRBS7_PERIOD):
@@ -92,7 +75,17 @@ def min_distance(value):
 
 
 def check(value):
-    """The three rules for one value: dict rule -> bool, plus the figures behind them."""
+    """The three rules for one value: dict rule -> bool, plus the figures behind them.
+
+    Rules (the plan, section Logic):
+        starts_with_one   bit 0 is 1, since the idle line is a steady 0
+        no_false_match    no exact match at any shift against idle + itself + a PRBS7 payload,
+                          for every payload phase, other than at its own place
+        transitions_ok    MIN_TRANSITIONS transitions or more between its 16 bits
+    The fourth rule, the bracket of the crossing times around payload bit 0 (doc/design_review.rst,
+    row R4), needs the pulse response. bench/delimiter_search.py applies it through the model's
+    burst scan, and there the transitions' rule gives way to the scan's figures.
+    """
     bits = bits_of(value)
     dist = min_distance(value)
     return {
@@ -110,8 +103,9 @@ def passes(value):
 
 
 def first_choice():
-    """The first-choice delimiter: largest distance to any other window, then most transitions,
-    then the lowest value."""
+    """The first-choice delimiter: largest distance to any other window (a single sampling error
+    on either path can then not make a false match), then most transitions, then the lowest
+    value."""
     best = None
     for value in range(1 << N_BITS):
         if not value & 1 or transitions(value) < MIN_TRANSITIONS:

@@ -1,10 +1,6 @@
-"""The lane bench's measurements: bit errors, eye, latency.
-
-Product code of bench/lane.py; each function checks its inputs and raises ValueError on a missing
-or garbled one, so that a bench that feeds it nothing fails rather than passes. The channel's loss
-(|S21| at 1 GHz) is model.channel.loss_db.
-"""
-
+# ------------------------------------------------------------------------------------------------
+# model/measure.py: the lane bench's bit errors, eye and latency
+# ------------------------------------------------------------------------------------------------
 import math
 from numbers import Integral, Real
 
@@ -12,6 +8,12 @@ import numpy as np
 
 WORD_BITS = 16
 
+
+# ------------------------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------------------------
+# Every measurement raises ValueError on a missing or garbled input, so that a bench that feeds
+# it nothing fails rather than passes.
 
 def _is_int(x):
     return isinstance(x, (Integral, np.integer)) and not isinstance(x, (bool, np.bool_))
@@ -36,6 +38,10 @@ def _floats(x, what):
     except (TypeError, ValueError) as err:
         raise ValueError(f"{what} is not numbers: {err}") from None
 
+
+# ------------------------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------------------------
 
 def compare_words(words, sent_bits):
     """Bit errors of the delivered words against the sent payload.

@@ -315,3 +315,19 @@ def test_spice_faults_unrecovered_singular_matrix():
     log = ["Warning: singular matrix:  check node xctle.l1n", "doAnalyses: iteration limit reached"]
     assert blocks.spice_faults(log) == log
     assert blocks.spice_faults(["Error: no such vector v(x)"]) == ["Error: no such vector v(x)"]
+
+
+def test_spice_faults_two_singular_steps_then_recovered():
+    log = ["Warning: singular matrix:  check node n.xctle.xbias.xrb2.nr1#i1", "",
+           "OSDI(debug) n.xctle.xs1.xr2p.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax",
+           "OSDI(debug) n.xctle.xs1.xr1p.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax",
+           "Warning: singular matrix:  check node n.xctle.xbias.xrb2.nr1#i1", "",
+           "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+           "No. of Data Rows : 265"]
+    assert blocks.spice_faults(log) == []
+
+
+def test_spice_faults_stepping_after_the_data_does_not_recover():
+    log = ["Warning: singular matrix:  check node x", "No. of Data Rows : 1",
+           "Note: Dynamic gmin stepping completed"]
+    assert blocks.spice_faults(log) == [log[0]]

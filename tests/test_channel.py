@@ -1,5 +1,6 @@
-"""Tests of the channel model and its ngspice form (model/channel.py)."""
-
+# ------------------------------------------------------------------------------------------------
+# test_channel.py: the channel model and its ngspice form
+# ------------------------------------------------------------------------------------------------
 import sys
 from dataclasses import replace
 from pathlib import Path

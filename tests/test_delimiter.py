@@ -1,4 +1,6 @@
-"""Tests of model/delimiter.py: one value failing each rule, one passing, the PRBS7 generator."""
+# ------------------------------------------------------------------------------------------------
+# test_delimiter.py: the delimiter's rules, first choice and PRBS7
+# ------------------------------------------------------------------------------------------------
 import re
 from pathlib import Path
 

@@ -1,5 +1,6 @@
-"""Tests of the lane's measurements (model/measure.py) and of PRBS7 (model/prbs.py)."""
-
+# ------------------------------------------------------------------------------------------------
+# test_measure.py: the lane's measurements and PRBS7
+# ------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 

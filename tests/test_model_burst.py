@@ -83,7 +83,8 @@ def test_odd_is_kept_when_even_sits_on_the_crossing(scan):
 
 
 def test_no_bracket_fails_the_first_bit_row(scan):
-    # design-review R4: every crossing at one instant, 3 ps RJ: the mean is about 2.6e-4
+    # every crossing at one instant (doc/design_review.rst, row R4), 3 ps RJ: the mean is
+    # about 2.6e-4
     assert scan.first_bit.mean() > 1e-4
     assert scan.first_bit.mean() < 1e-3
     worst = int(np.argmax(scan.first_bit))
