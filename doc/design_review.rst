@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed before design work (findings R1-R11, folded into the plan's revision 2), and
 a second reading of the plan and the specification raised four more cases (S1-S4; nothing was
-simulated in that reading). Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A part that is not built yet says so, and where it
-stands in ``signoff/pending``.
+simulated in that reading). The first lane was then reviewed from runs at other clock phases and
+from its netlists, decks and results (L1-L9, folded into the plan's revision 3). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it. A
+part that is not built yet says so, and where it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +31,11 @@ stands in ``signoff/pending``.
        0-6 are checked against delimiter bits and payload bit 0 is never checked.
      - blocks PRBS rows
      - The lane bench compares the delivered words with the sent bits, all 127 from payload
-       bit 0 (``model/measure.py: compare_words``); the RTL checker is not built yet.
+       bit 0 (``model/measure.py: compare_words``). The RTL checker (``rtl/rx_prbs.sv``) is
+       seeded with the state 7Fh at the delimiter, so it predicts every payload bit from bit 0.
      - ``tests/test_measure.py``: a known word stream with payload bit 0 flipped, and with the
-       last bit flipped.
+       last bit flipped; bench ``logic``: ``prbs_bit0_flipped`` (exactly one error),
+       ``prbs_last_bit_flipped``, ``prbs_clean``.
    * - R3
      - Picker counts read at the window's end from a 23-sample history: the delimiter's
        transitions are gone and payload bits are counted, so even a full tie can pick odd.
@@ -45,10 +48,14 @@ stands in ``signoff/pending``.
      - Both paths matching always ties and keeps even; with 3 ps RJ the first payload bit near
        even's crossing is wrong with a mean of about 2.6e-4 over the 128 steps.
      - blocks burst first-bit rows
-     - The picker rule stays; the delimiter is to be chosen by the model so that its crossing
-       times bracket the crossing into payload bit 0 by 4 sigma of RJ on both channels at slow.
-     - Not built: the model's burst bench (``signoff/pending``: ``model_bench``, the
-       ``burst_*`` rows).
+     - The picker rule stays. The model computes the burst exactly per step with the delimiter's
+       real crossing times after the idle, and the delimiter is chosen by the model's search
+       (``bench/delimiter_search.py``, report ``doc/delimiter_search.txt``): 0x1AEF (line order
+       1111011101011000), whose crossings bracket the first payload crossing on both channels.
+       The first word 0x8AAD read 9.3e-4 on the short channel at slow.
+     - Bench ``model`` at slow (rows ``burst_long_first_bit``, ``burst_short_first_bit``):
+       1.4e-24 and 7.3e-6, model estimates with 1 mV and 3 ps RJ;
+       ``tests/test_model_burst.py``: ``test_no_bracket_fails_the_first_bit_row``.
    * - R5
      - Under a constant-gm bias the CTLE's load drop moves x1.76 at slow and x0.5 at the cold
        corners, so the output CM leaves 0.75-0.9 V and stage 2 and the samplers lose headroom.
@@ -61,15 +68,20 @@ stands in ``signoff/pending``.
        not 1e-12.
      - blocks burst path-BER rows
      - Design targets at slow on the long channel: 0.75 UI, 60 mVppd, 17 mVppd open at +-130 ps.
-     - Not built: the model bench's printed opening (``signoff/pending``: ``model_bench``).
+     - Bench ``model`` prints the noiseless opening at +-130 ps (project row
+       ``model_open_130ps``, 17 mV or more at every corner): 66.8 mV at slow; the better path's
+       worst step reads 1.2e-174 at slow (row ``burst_long_path_ber``). The 0.75 UI target reads
+       0.72 UI at slow (stat eye at 1e-12).
    * - R7
      - A 6-bit trim leaves too little range for the training's threshold scan on the short
        channel: every code ties and about 7 dB of boost is picked for a 4 dB channel.
      - degrades margin
      - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps, ties to the smallest
-       boost.
+       boost (``rtl/rx_train.sv``).
      - The sampler has the 7-bit trim: ``sampler_fn`` prints 2.93 mV a code and +-172 mV at tt
-       (schematic); training not built (``signoff/pending``: ``ctle_training``).
+       (schematic). Bench ``logic``: ``model_train_short`` and ``model_train_long`` (training on
+       the model at tt, each code's margin beside the model's opening; short trains code 1
+       within 1.5 LSB of the model's best, long code 6 within 0.6 LSB).
    * - R8
      - A planted termination fault that swaps a trim leg leaves R_p + R_n unchanged: the best
        code still lands near 100 ohm and the fault is uncaught.
@@ -81,8 +93,12 @@ stands in ``signoff/pending``.
      - With data on the line the offset trim's final check passes half the time, so cal_fail is
        almost never set and the offset lands anywhere.
      - blocks logic bench
-     - 15/15 one way at c-2 and 15/15 the other way at c+2; a final code within 2 of a rail fails.
-     - Not built: offset trim (``signoff/pending``: ``offset_trim``).
+     - 15/15 one way at c-2 and 15/15 the other way at c+2; a final code within 2 of a rail fails
+       (``rtl/rx_trim.sv``, ``rtl/rx_offset.sv``).
+     - Bench ``logic``: ``model_cal_data`` and ``model_cal_stuck`` (on the model),
+       ``trim_data_on_line``, ``trim_stuck_sampler``, ``trim_rail_guard``, ``trim_steady_zero``
+       (stand-in sampler); ``model_trim_offsets``: worst residual 2.5 mV over 16 samplers with
+       offsets of 11.8 mV rms.
    * - R10
      - A 250 ps strobe hop misses at slow, where the kit's flops take 240-340 ps: the odd pairs
        swap at slow and not at fast.
@@ -101,25 +117,28 @@ stands in ``signoff/pending``.
      - Both paths match, the counts tie and even is kept while it samples 130-187 ps from the eye
        centre: its payload fails at about 6e-3 while every row passes.
      - blocks burst rows (in use: corrupted bursts)
-     - The model's burst bench must compute the kept path's payload error rate at every step and
-       the delimiter's crossings must bracket every payload crossing; rule written into the
-       pending row.
-     - Not built: ``signoff/pending``: ``model_bench`` (kept-path payload BER at every step).
+     - The model's burst scan computes the kept path's payload error rate at every step, and the
+       delimiter is chosen to widen the bracket (R4). The rate stays above 1e-12 on both channels
+       (L5); three attempts are recorded in ``doc/attempts/``.
+     - Bench ``model``: project rows ``burst_long_kept_ber`` (2.1e-8 at slow) and
+       ``burst_short_kept_ber`` (9.5e-3), both in ``signoff/pending``.
    * - S2
      - A burst ending during CTLE training leaves an all-zero idle that a self-synchronising PRBS7
        checker passes: a false margin wins and train_fail stays clear.
      - degrades margin
-     - Train with the delimiter-seeded checker; a burst end during training sets train_fail and
-       restores the register code; the interface states the minimum training burst length.
-     - Not built: ``signoff/pending``: ``ctle_training``.
+     - Training uses the delimiter-seeded checker; a burst end during training sets train_fail
+       and restores the register code; doc/registers.rst states the minimum training burst
+       (31,040 payload bits).
+     - Bench ``logic``: ``train_burst_ends``, ``model_train_burst_ends``, ``train_min_burst_even``,
+       ``train_min_burst_odd``.
    * - S3
      - After offset trim the samplers sit at threshold in electrical idle and their noise can
        match the delimiter, starting training on noise.
      - degrades margin
-     - The delimiter search is armed only after RUNMAX consecutive zeros (built); training that
-       finds no code passing at k = 0 sets train_fail and keeps the register code (not built).
-     - ``bench/logic_tb.sv``: a delimiter in idle noise before RUNMAX zeros is ignored;
-       training: ``signoff/pending``: ``ctle_training``.
+     - The delimiter search is armed only after RUNMAX consecutive zeros; training that finds no
+       code passing at k = 0 sets train_fail and keeps the register code.
+     - Bench ``logic``: ``idle_noise_false_delimiter``, ``train_no_code``,
+       ``model_train_no_code``, ``model_train_no_delimiter``, ``model_idle_after_trim``.
    * - S4
      - The capture edge between deserialiser and logic is undefined; with 0.6 ns of clock-tree
        delay in the routed logic, words are torn while Icarus (no tree delay) passes.
@@ -131,3 +150,82 @@ stands in ``signoff/pending``.
        ``capture_hold_tree_ns`` and their worst, project row ``capture_margin`` (0.98 ns or more
        at the four corners, schematic); the deser bench prints the same; flow:
        ``signoff/pending``: ``flow``.
+   * - L1
+     - Long channel, tt, a clock phase where the even samples sit on the crossings: both paths
+       matched, the counts tied and even was kept with about 1 mV of margin against the odd
+       path's 62 mV; the noiseless run counted no error.
+     - corrupts bursts in use
+     - The delimiter chosen by the model (R4). The lane now runs at the step that the model's
+       burst scan finds hardest for the picker and prints both paths' margins. At that step the
+       picker still keeps the path on the crossings: the margin it keeps is what L5 bounds, and
+       the row stays in ``signoff/pending``. Training runs at the eye centre, since at the
+       hardest step it measures the path kept on the crossings and picks a low boost (code 4 on
+       the long channel, 0 on the short, against the model's 7 and 5).
+     - ``lane_long`` at four corners and ``lane_short`` at tt: project rows ``lane_kept_margin``
+       and ``lane_short_kept_margin`` (kept margin less the 1e-12 need); at tt the long lane keeps
+       even with 1.3 mV against 16.7 mV needed, odd has 46.6 mV; 0 errors in 127 bits.
+   * - L2
+     - Stage 1's low-side tail falls to 0.103 V at slow_cold with the idle's 0.39 V differential
+       at a 0.7 V pad CM: the tail leaves saturation ahead of every delimiter.
+     - degrades margin at slow_cold
+     - A compensated lift ahead of stage 1 (``cells/ctle_lift.sch``) puts its gates at
+       in + 0.49 (vdd - in); it costs 2.3 dB of DC gain (doc/notes/ctle-idle-headroom.md).
+     - Bench ``ctle``: project row ``ctle_tail_vds_idle`` (0.15 V or more at every corner;
+       0.161 V at slow_cold). The model's compression curve comes from the block measurements
+       at the corner (``bench/blocks.py``).
+   * - L3
+     - After reset the searches may arm on the trim's own zero runs, and an armed path matches
+       the trimmed samplers' noise: a false burst at about one power-up in five.
+     - false bursts at power-up
+     - Both searches stay disarmed with their zero-run counters clear while the trim runs, and
+       for a four-cycle flush after it (doc/notes/logic-trim-flush.md).
+     - Bench ``logic``: ``trim_disarms_search``; ``model_idle_after_trim`` (electrical idle held
+       for the whole time-out after the trim on the model: no match, no pick).
+   * - L4
+     - burst_len and runmax read live: lowered mid-burst they stream idle as words or end a
+       burst inside its payload.
+     - loses data in use
+     - Both are copied into burst-local registers at the pick, every end test uses the copies,
+       and the aligner ends on nwords + 1 >= length.
+     - Bench ``logic``: ``l4_burst_len_8_to_2``, ``l4_burst_len_2_to_6``, ``l4_runmax_lowered``,
+       ``l4_runmax_raised``.
+   * - L5
+     - With the tie rule a path that matched lies beyond the delimiter's extreme crossing, so the
+       kept path's payload margin is bounded by the delimiter's crossing spread: on the short
+       channel every crossing lies within about 8 ps.
+     - bounds S1
+     - The model chooses the delimiter (R4) for transitions on both sides of the first payload
+       crossing and uses the runs after the idle (0x1AEF opens with four ones). The kept path
+       reaches 2.1e-8 on the long channel and 9.5e-3 on the short at slow; on the short channel no
+       16-bit word can pass about 1e-6.3 (doc/attempts/burst_short_kept_ber.md).
+     - ``doc/delimiter_search.txt`` (the floor per channel); bench ``model`` rows
+       ``burst_long_kept_ber`` and ``burst_short_kept_ber`` (listed).
+   * - L6
+     - CI took 142-150 CPU minutes, 86 of them in the sampler mismatch bench (43 s a sample).
+     - CI over time on 2 cores
+     - The mismatch bench runs 12 transients a sample (no code-0 offset bisection, the residual
+       at the kept code only, one operating point without the failing direct attempt):
+       about 11-15 s a sample (doc/notes/sampler-mismatch-cost.md).
+     - The README's stated CI cost.
+   * - L7
+     - sampler_fn reads 404 ps at slow and 474 ps at slow_cold from clock to q at 5 mV, against
+       400 ps, before any layout parasitic.
+     - blocks the quad's row
+     - Mended with the quad's layout (next step of the work).
+     - Project row ``sampler_clk_to_q`` (in ``signoff/pending``).
+   * - L8
+     - The CTLE's input dividers lose 3.7 dB a stage ahead of the pairs; the front end's own
+       noise was not known against the model's 1 mV.
+     - model agreement, burst rows
+     - A .noise run (without KLU) of term, CTLE and the sampler load at each corner and code
+       (``bench/blocks.py``). At the sampler input the front end's own noise is 0.50-0.72 mV rms,
+       under the 1 mV the model applies there (referred to the pads it is 0.37-2.16 mV); the model
+       uses the larger.
+     - Bench ``model`` prints ``noise_fe_out_mv``, ``noise_fe_in_mv`` and ``noise_used_mv``.
+   * - L9
+     - Project files cited the plan and the review by file name and opened with summaries of
+       ports and steps; the README's sections were not numbered.
+     - review quality
+     - One ruled banner a file, citations of doc/design_review.rst rows, numbered README
+       sections.
+     - Reading at the next review.
