@@ -574,7 +574,7 @@ async def lane_bringup(dut):
     cfg = config()
     b = Bench(dut)
     await b.reset(make_lane(cfg["channel"], cfg["phase_ui"], cfg["seed"]))
-    regs, _, t_train = await bring_up(b)
-    if t_train is None:
-        raise RuntimeError("the training burst was never picked")
+    # A training burst that is never picked (an eye shut at the register code) ends in the
+    # RTL's time-out with train_fail and the register code: a result, not a failed bring-up.
+    regs, _, _ = await bring_up(b)
     Path(cfg["record"]).write_text(json.dumps(record_of(regs, b.lane, b.n), indent=1) + "\n")

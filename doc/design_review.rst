@@ -55,7 +55,9 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        The first word 0x8AAD read 9.3e-4 on the short channel at slow.
      - Bench ``model`` at slow (rows ``burst_long_first_bit``, ``burst_short_first_bit``):
        1.4e-24 and 7.3e-6, model estimates with 1 mV and 3 ps RJ;
-       ``tests/test_model_burst.py``: ``test_no_bracket_fails_the_first_bit_row``.
+       ``tests/test_model_burst.py``: ``test_no_bracket_fails_the_first_bit_row``. Project rows
+       ``burst_long_first_bit_corners`` and ``burst_short_first_bit_corners`` hold the mean at
+       every corner: the short channel reads 5.1e-4 at fast at the trained code 3 (listed).
    * - R5
      - Under a constant-gm bias the CTLE's load drop moves x1.76 at slow and x0.5 at the cold
        corners, so the output CM leaves 0.75-0.9 V and stage 2 and the samplers lose headroom.

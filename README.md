@@ -2,18 +2,20 @@
 
 Ocapick is a 2 Gb/s NRZ burst-mode receiver slice in IHP SG13G2 1.2 V CMOS. It takes a DC-coupled
 differential line from the pad to 16-bit words at 125 MHz, and resumes after an idle with no
-preamble: four StrongARM samplers on 1 GHz quadrature clocks oversample each bit twice (an even
-and an odd path half a UI apart), both paths search for a 16-bit delimiter, and the logic keeps
-the path whose neighbour sits on the edge. The front end is transistors (xschem leaf cells and
-hand-written SPICE above them), the logic is SystemVerilog, and a Python model (scikit-rf) holds
-the channels and the lane's measurements.
+preamble: four StrongARM samplers on 1 GHz quadrature clocks oversample each bit twice (an even and
+an odd path half a UI apart), both paths search for a 16-bit delimiter, and the logic keeps the path
+whose neighbour sits on the edge. The logic trims the samplers' offsets at power-up and trains the
+CTLE's boost on a delimiter-seeded PRBS7 burst. The front end is transistors (xschem leaf cells and
+hand-written SPICE above them), the logic is SystemVerilog, and a Python model (scikit-rf) gives
+statistical eyes and burst-resume estimates from the blocks as simulated at each corner, and
+closes the logic's trim and training loops in cocotb.
 
-This is the first cut: the whole lane carries data at the typical corner on schematic
-transistors. Offset trim, CTLE training, the PRBS7 checker, the registers, the model's burst-resume
-estimates, the sampler layout and the OpenROAD flow are not built yet; every row they owe stands
-in `signoff/pending`.
+The whole lane carries PRBS7 error-free at every corner on schematic transistors, with the codes
+that the logic found on the model and at the clock phase that the model finds hardest for the
+picker. The sampler layout, the logic's OpenROAD flow and the datasheet are not built yet; every
+row they owe, and every row not met, stands in `signoff/pending`.
 
-## Block diagram
+## 1. Block diagram
 
 ```
         bench (not IP)                                Ocapick
@@ -21,83 +23,129 @@ in `signoff/pending`.
  50 ps edges, CM 0.8 V  ----->| term |-->|  ctle  |-->| sampler |-->| deser4  |-->| rx_logic |--> word[15:0]
  200 fF | channel | pad       | +ESD |   | 2 stg  |   |  quad   |   |  x4     |   |  250 MHz |    word_valid
                               +------+   +--------+   +---------+   +---------+   +----------+    ck125
-                                 ^ tc[2:0]  ^ cb[2:0]     ^ tr[27:0]      ^ ld chain     ^ d[15:0], ck250
+                                 ^ tc[2:0]  ^ cb[2:0]     ^ tr[27:0]      ^ ld chain   |  ^ bus, status
+                                 +----------+-------------+--------------------------+  (trim, training)
  ck0/90/180/270 (bench, 1 GHz CMOS, 50 ohm, 30 ps) -> clkbuf x4 -> samplers, deser4 x4; div4 (ck0) -> ck250, ld
 ```
+
+The blocks and their files are listed below.
 
 | block | file | what it is |
 |---|---|---|
 | term | cells/term.sch | pad, kit ESD diodes, 2 x 57 ohm rppd legs with a 3-bit parallel trim (transmission gates at the centre tap), 2 pF CM cap |
-| bias | cells/bias.sch | tail current = V_REF / R_B (rppd matched to R_L, V_REF = vdd/3 from an rppd divider, transistor OTA): the load drop and so the CTLE's output CM hold at every corner |
+| bias | cells/bias.sch | tail current = V_REF / R_B (rppd matched to R_L, V_REF a fixed fraction of vdd), held by a follower-fed PMOS-pair amplifier: the CTLE's output CM holds at every corner |
+| ctle_lift | cells/ctle_lift.sch | compensated series divider ahead of stage 1: its tails keep headroom in idle at a 0.7 V pad CM |
 | ctle_stage | cells/ctle_stage.sch | NMOS pair behind a compensated level-shift divider, two tails, R_S and a 3-bit switched C_S, rppd loads |
-| ctle | cells/ctle.spice | bias + two stages on one code |
+| ctle | cells/ctle.spice | bias, lift and two stages on one code |
 | sampler | cells/sampler.sch | StrongARM + SR latch, 7-bit signed offset trim |
 | sampler_quad | cells/sampler_quad.spice | four samplers on one input pair |
 | clkbuf | cells/clkbuf.sch | one phase's inverter chain |
 | div4 | cells/div4.sch | 1 GHz to 250 MHz and the one-in-four load strobe, synchronous reset release |
 | deser4 | cells/deser4.sch | 1:4 shift register, strobe retime, 4-bit output register |
 | rx_afe | cells/rx_afe.spice | the front end, pad to d[15:0] and ck250 |
-| rx_logic | rtl/*.sv | capture, delimiter search on both paths, picker, aligner, 16-bit words at 125 MHz |
-| model | model/*.py | channels (RLGC with skin and Debye dielectric, written to ngspice), PRBS7, delimiter rules, the lane's measurements |
+| rx_logic | rtl/*.sv | capture, delimiter search on both paths, picker, aligner, words at 125 MHz; offset trim with time-out, CTLE training, PRBS7 checker, register block (doc/registers.rst) |
+| model | model/*.py | channels (RLGC with skin and Debye dielectric), pulse responses through the measured CTLE, statistical eye and bathtub, exact burst-resume scan, bit-level lane for cocotb |
 
-## Results
+## 2. Results
 
-Lane on schematic transistors (term, CTLE with bias, four samplers, four clock buffers, div4, four
-deser4; the logic in Icarus on the deserialiser outputs), PRBS7 burst of 16 delimiter + 127
-payload bits through the project's channel models, codes set by hand (termination: the term
-bench's best code at each corner; CTLE boost 5 long, 1 short; sampler trims 0). Runs:
-bench lane_long at each corner and lane_short at tt, in `signoff run signoff/ocapick.toml` of a
-clean-clone `.ci/run` (the same figures as `signoff sim signoff/ocapick.toml lane_long --corner C`).
+Every figure names its run and its source: schematic (xschem netlists with junction areas and
+estimated wire loads, simulated in ngspice), model (estimates from the Python model, with 3 ps rms
+RJ and 1 mV rms noise at the sampler input, or the front end's own where larger, and a threshold
+offset of half a trim LSB) or extracted layout (none yet). A transistor lane simulates 217 UI and
+its devices are silent: an error count of 0 over 127 bits proves no error rate.
 
-| figure (schematic) | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
+### 2.1 The lane on transistors
+
+The lane runs bench `lane_long` at each corner and `lane_short` at tt (bench/lane.py): it measures
+the blocks at the corner, builds the model, runs the logic's trim and training on the model in
+cocotb (the lane's schematic has no mismatch), then the corner's transistor deck with the codes found,
+at the clock phase that the model's burst scan finds hardest for the picker, and the real RTL in
+Icarus on the captured deserialiser words. The figures below are from `signoff sim
+signoff/ocapick.toml lane_long --corner C` and `lane_short --corner tt` (schematic; model where
+named).
+
+| figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
 | payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
-| latency, pad to word (ns) | 44.5 | 44.7 | 44.5 | 44.7 | 45.9 | <= 64 |
-| eye width at the sampler input (UI) | 0.875 | 0.867 | 0.891 | 0.875 | 0.984 | >= 0.65 (slow, extracted) |
-| eye height at the sampler input (mV) | 152 | 165 | 131 | 198 | 180 | >= 60 (slow, extracted) |
-| energy, front end + clocks + deser (pJ/bit) | 2.89 | 2.37 | 3.54 | 2.41 | 2.88 | <= 13 at tt with the logic |
-| path the picker kept | odd | odd | even | odd | even | |
-| capture margin at ck250, 0-0.6 ns tree (ns) | 1.09 | 1.07 | 1.15 | 0.98 | 1.09 | >= 0.3 (project) |
+| codes found: term / CTLE / trims | 3 / 6 / 0,1,1,1 | 7 / 5 / 0,1,1,1 | 1 / 5 / 0,1,1,1 | 6 / 5 / 1,1,1,0 | 3 / 1 / 0,0,0,0 | |
+| latency, pad to word (ns) | 44.5 | 44.7 | 44.5 | 44.7 | 46.2 | <= 64 |
+| eye width at the sampler input (UI) | 0.859 | 0.867 | 0.906 | 0.875 | 0.984 | >= 0.65 (slow, extracted) |
+| eye height at the sampler input (mV) | 120.4 | 127.8 | 95.8 | 152.4 | 140.8 | >= 60 (slow, extracted) |
+| eye height, model on the same bits (mV) | 118.1 | 126.0 | 95.7 | 148.2 | 139.0 | |
+| model against transistors (%) | 1.9 | 1.4 | 0.1 | 2.8 | 1.3 | <= 20 |
+| path kept by the picker | even | odd | odd | odd | even | |
+| kept path's smallest margin / needed for 1e-12 (mV) | 1.3 / 16.7 | 49.2 / 8.5 | 33.3 / 8.5 | 57.9 / 8.4 | 15.7 / 41.4 | kept >= needed (project) |
+| other path's smallest margin (mV) | 46.6 | -1.6 | -1.0 | -3.1 | 62.1 | |
+| energy, front end + clocks + deser (pJ/bit) | 2.89 | 2.40 | 3.49 | 2.43 | 2.89 | <= 13 at tt with the logic |
+| capture margin at ck250, 0-0.6 ns tree (ns) | 1.10 | 1.08 | 1.15 | 0.98 | 1.09 | >= 0.3 (project) |
 
-The eye rows name the extracted sampler quad at slow; the figures above are from the schematic
-(the layout is not drawn yet). A transistor lane run simulates 217 UI: an error count of 0 over
-127 bits proves no error rate. Energy excludes the logic, whose power the OpenROAD flow (not built)
-reports.
+The eye rows name the extracted sampler quad at slow; the figures above are from the schematic.
+Energy excludes the logic, whose power the OpenROAD flow (not built) reports. The margin needed is
+7.03 sigma of the noise and of the RJ through the waveform's slope at the kept path's worst sample,
+plus half a trim LSB (doc/design_review.rst, L1). At tt on both channels the picker keeps the path
+that sits on the crossings (both paths match, the counts tie and the tie goes to even): the margin it
+keeps misses the need, as the model's kept-path rate predicts (section 2.2).
+
+### 2.2 Burst resume and eyes on the model
+
+Bench `model` measures the blocks at the corner (CTLE AC per code with the real sampler load, its DC
+transfer, the front end's noise, the sampler's aperture, regeneration and trim step), trains the
+CTLE with the logic's bring-up on the model, and scans burst resume over 128 steps of 1/128 UI with
+the delimiter 0x1AEF (line order 1111011101011000; chosen by the model's search,
+doc/delimiter_search.txt). The figures are model estimates from `signoff sim signoff/ocapick.toml
+model --corner C`.
+
+| figure (model) | tt | slow | fast | slow_cold | limit |
+|---|---|---|---|---|---|
+| CTLE code trained, long / short | 5 / 5 | 7 / 3 | 7 / 3 | 5 / 4 | |
+| eye at 1e-12, long: width (UI) / height (mV) | 0.81 / 99.3 | 0.72 / 118.3 | 0.79 / 94.1 | 0.80 / 135 | |
+| opening at +-130 ps, long (mV) | 71.8 | 66.8 | 68.4 | 90.1 | >= 17 (project, R6) |
+| better path, worst step, long | 7e-251 | 1e-174 | 2e-236 | < 1e-300 | <= 1e-12 at slow |
+| better path, worst step, short | < 1e-300 | < 1e-300 | < 1e-300 | < 1e-300 | <= 1e-12 at slow |
+| first-payload-bit error, mean over the steps, long | 4.7e-28 | 1.4e-24 | 1.0e-33 | 4.4e-30 | <= 1e-4 at slow |
+| first-payload-bit error, mean over the steps, short | 8.5e-6 | 7.3e-6 | 5.1e-4 | 5.8e-6 | <= 1e-4 at slow |
+| first-payload-bit error, worst step, short | 6.4e-4 | 6.3e-4 | 2.2e-2 | 4.9e-4 | <= 1e-9 (stretch) |
+| kept path's payload rate, worst step, long | 1.3e-7 | 2.1e-8 | 1.1e-7 | 5.5e-8 | <= 1e-12 (project) |
+| kept path's payload rate, worst step, short | 1.4e-2 | 9.5e-3 | 1.4e-2 | 1.2e-2 | <= 1e-12 (project) |
+| front end's own noise at the sampler input (mV rms) | 0.63 | 0.72 | 0.57 | 0.61 | model uses 1 mV |
+
+At fast on the short channel the logic trained code 3 (the model's own choice is 7) and the
+first-bit mean reads 5.1e-4 there: the delimiter was chosen at slow, where the locked row stands,
+and a project row that holds the first-bit mean at every corner is listed in `signoff/pending`.
+The kept-path rows are not met: when both paths match, the counts tie and even is kept whatever
+its margin, so the kept path's rate is bounded by how far the delimiter's crossings spread beyond
+the payload's. On the short channel no 16-bit word can do better than about 1e-6.3; on the long
+channel a code for each CTLE stage reaches 1.5e-13 on the model but changes the plan's CTLE
+(doc/attempts/). Plots: `doc/plots/burst_scan_slow.png` and `doc/plots/bathtub_slow.png`.
+
+### 2.3 Blocks
+
+The block benches run at every corner (schematic); the logic bench at tt.
 
 | block figure | tt | slow | fast | slow_cold | run | limit |
 |---|---|---|---|---|---|---|
-| termination at the best code (ohm) | 101.4 | 98.5 | 98.7 | 100.2 | bench term, schematic | 90-110 |
-| CTLE output CM (V) | 0.794 | 0.760 | 0.825 | 0.760 | bench ctle, schematic | 0.75-0.85 (project, R5) |
-| CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.256 | 0.244 | 0.281 | 0.173 | bench ctle, schematic | >= 0.15 (project, R5) |
-| CTLE boost at 1 GHz, codes 0..7 (dB) | 1.0..14.9 | 1.5..14.5 | 0.2..13.9 | 1.4..15.8 | bench ctle, schematic | about 0-14 (plan) |
-| sampler clock to q, 5 mV (ps) | 288 | 404 | 207 | 474 | bench sampler_fn, schematic | <= 400 (plan budget; pending) |
-| sampler trim LSB / range (mV) | 2.93 / +-172 | 2.78 / +179 -168 | 3.27 / +-191 | 2.34 / not valid | bench sampler_fn, schematic | 2.5 / +-157 (plan) |
-| residual offset after trim, worst of 30 mismatch samples (mV) | 1.88 | 2.13 | 1.88 | 4.13 | bench sampler, schematic (trim searched by the bench) | <= 10 |
-| deser bit order code, the same at every corner | 3210321043214321 | same | same | same | bench deser, schematic | R10 (project) |
-| logic bench failures / cases / unknown after reset | 0 / 34 / 0 | | | | bench logic, Icarus | 0, >= 6, 0 |
+| termination at the best code (ohm) | 101.4 | 98.5 | 98.7 | 100.2 | bench term | 90-110 |
+| CTLE output CM (V) | 0.800 | 0.761 | 0.840 | 0.762 | bench ctle | 0.75-0.85 (project, R5) |
+| CTLE output CM over 1.14/1.26 V and -40/125 C, tt, slow and fast (V) | 0.759-0.841 | | | | bench ctle, `at` | 0.75-0.85 (project) |
+| CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.311 | 0.272 | 0.350 | 0.204 | bench ctle | >= 0.15 (project, R5) |
+| the same with the idle's +-0.39 V on the pads (V) | 0.253 | 0.235 | 0.286 | 0.161 | bench ctle | >= 0.15 (project, L2) |
+| CTLE boost at 1 GHz, codes 0..7 (dB) | 1.2..14.8 | 1.8..14.6 | 0.2..13.6 | 1.7..15.7 | bench ctle | about 0-14 (plan) |
+| sampler clock to q, 5 mV (ps) | 288 | 405 | 208 | 474 | bench sampler_fn | <= 400 (plan budget; pending) |
+| residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 3.8 | 4.2 | 4.2 | bench sampler | <= 10 |
+| logic bench failures / cases / unknown after reset | 0 / 74 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
 
-Channels (model; bench channel, `bench/channel.py`): 14.00 dB (long) and 4.00 dB (short) at 1 GHz
-for the line, 14.09 and 4.00 dB for the written ngspice channel (ac); the ngspice channel's
-one-UI pulse matches an FFT of the model's S21 within 1.05 % and 0.52 % of the peak; flight
-2.01 ns and 0.61 ns to the pulse peak.
+The trim, training and calibration cases of bench logic run the RTL around the model's bit-level
+lane at tt: sampler offsets of 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the
+line end in cal_fail with the mid code, and training that can't succeed ends in train_fail with
+the register code (doc/design_review.rst, R9, S2, S3, L3). The training trace is
+`doc/plots/training_trace.png`.
 
-Not built, and so not figures yet: burst resume on the model (rows burst_*), model agreement,
-OpenROAD flow (slack, violations, logic power), the total energy goal, the sampler layout and the
-eye on its extraction. `signoff/pending` lists each with its reason.
+Channels (model; bench channel): 14.00 dB (long) and 4.00 dB (short) at 1 GHz for the line; the
+written ngspice channel's one-UI pulse matches an FFT of the model's S21 within 1.05 % and 0.52 % of
+the peak. The crossed corners (ff at 125 C and 1.14 V, passives against transistors) are run once
+outside CI: doc/crossed_corners.rst.
 
-Every figure names the run that made it and whether it comes from the schematic (transistor
-netlists from xschem, with junction areas and estimated wire loads), the model, or an extracted
-layout (none yet). A transistor run simulates a finite number of bits and ngspice's devices are
-silent in transient: an error count of 0 proves no low error rate, and each is given with its bit
-count.
-
-## Plots
-
-- `doc/plots/channel_loss.png`: |S21| of both channels (model; `bench/channel.py`).
-- `doc/plots/eye_long_tt.png`: the eye at the sampler input, long channel, tt (schematic;
-  `make lane`).
-
-## Tools the project needs
+## 3. Tools the project needs
 
 - `signoff`, the project's sign-off (installed on the machine; `signoff help`). It judges every
   row of `signoff/ocapick.toml`, which includes the locked limits in
@@ -105,33 +153,36 @@ count.
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
   list `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Icarus
-  Verilog 13, Yosys, GNU make, Python 3 with venv. Python packages (numpy, scipy, scikit-rf,
-  matplotlib, pytest, cocotb) go into the project's own `.venv`.
+  Verilog 13, Yosys, GNU make, Python 3 with venv. The Python packages, pinned in
+  `requirements.txt`, go into the project's own `.venv`.
 
-## Commands
+## 4. Commands
 
 On a fresh machine, from a clone of this repository, either command does all the set-up (the
 venv, the xschem netlists) first:
 
-    make lane     # the main job: the lane at tt on the long channel; writes doc/plots/eye_long_tt.png
+    make lane     # the main job: the lane at tt on the long channel; prints its figures and
+                  # writes doc/plots/eye_long_tt.png
     make test     # the tests: the measurement code's pytest, then `signoff run` on each
                   # configuration in signoff/, then prints signoff/pending
 
-`.ci/run` installs what is missing and runs `make test`. While designing, one bench at one corner:
+`.ci/run` installs what is missing and runs `make test`. Longer runs outside CI: `make plots` (the
+burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter search),
+`make crossed` (the crossed corners). While designing, one bench at one corner:
 `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
-deser, channel, logic, lane_long, lane_short), with the venv's bin first on PATH.
+deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
 
-## Cost
+## 5. Cost
 
-One lane run (217 UI, about 710 transistors of PSP model plus the channel) takes 5.0 CPU minutes
-at slow and slow_cold and 5.4 at tt (ngspice 45, one thread; about 30,000 Newton iterations over
-7,600 time points). The whole of `.ci/run` took 20.4 minutes of wall time and 142 CPU minutes
-on 8 cores in a clean clone (last line SIGNOFF OPEN: everything that failed is on the pending list), the sampler's 120 mismatch samples (about 43 s each) being the
-largest share; on 2 cores expect about 70 minutes.
+A lane run costs about 1 CPU minute for its chain (block measurements about 25 s, the model, the
+bring-up in cocotb about 12 s) and 5 to 6 CPU minutes for its transistor deck (217 UI, about 710
+transistors). Bench model takes about 1.7 CPU minutes a corner, bench logic 1.7, and a sampler
+mismatch sample about 12 s.
 
-## Layout of the repository
+## 6. Layout of the repository
 
 cells/ (xschem leaf cells and the SPICE above them), bench/ (ngspice decks and the scripts that
 run them), rtl/ (SystemVerilog, one module a file), model/ (the Python model), tests/ (tests of
-the measurement code), signoff/ (configuration, locked limits copy, pending list, fault patches),
-doc/ (design_review.rst, notes/ of design failures, attempts/, plots/).
+the measurement code), signoff/ (configuration, locked limits copies, pending list, fault patches),
+doc/ (design_review.rst, registers.rst, crossed_corners.rst, delimiter_search.txt, notes/ of design
+failures, attempts/, plots/).
