@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.special import ndtr
 
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
@@ -21,9 +20,6 @@ MARGIN_MAX     = 62           # MARGINn: 0 to 62, even
 MARGIN_FAIL    = 0x80         # errors at k = 0
 MARGIN_NONE    = 0xFF         # not measured
 AT_K0_FAILS    = -1           # MARGIN_FAIL as read back
-TARGET_BER     = 1e-12        # the model's openings, as its eyes
-GRID_POINTS    = 121
-EDGE_STEPS     = 40
 TIMESCALE      = ("1ns", "1ps")
 TOPLEVEL       = "rx_logic"
 TEST_MODULE    = "logic_cocotb"
@@ -132,66 +128,13 @@ def read_raw(path):
 # The model's opening at a fixed phase
 # ================================================================================================
 
-def _p_err(margin, sigma, v_meta):
-    """P(wrong decision) at a signed margin, an input below v_meta being a coin flip."""
-    return 0.5 * (ndtr(-(margin + v_meta) / sigma) + ndtr(-(margin - v_meta) / sigma))
-
-
-def opening_v(ones, zeros, v_meta=0.0, target=TARGET_BER):
-    """Span of thresholds at which the BER stays at or below target. ones and zeros are the
-    decision value's distributions for each bit, (values V, probabilities, rms noise V)."""
-    parts = []
-    for (v, p, s), sign in ((ones, 1.0), (zeros, -1.0)):
-        v, p, s = (np.asarray(a, dtype=float) for a in (v, p, s))
-        v, p, s = np.broadcast_arrays(v, p, s)
-        if v.ndim != 1 or v.size == 0 or np.any(s <= 0) or np.any(p < 0) \
-                or not np.all(np.isfinite(v)):
-            raise ValueError("a distribution needs finite values, probabilities >= 0, noise > 0")
-        parts.append((sign, v, p / p.sum(), s))
-
-    def ber(thr):
-        return 0.5 * sum(float(np.sum(p * _p_err(sign * (v - thr), s, v_meta)))
-                         for sign, v, p, s in parts)
-
-    top = float(parts[0][1].max())
-    bottom = float(parts[1][1].min())
-    if top <= bottom:
-        return 0.0
-    grid = np.linspace(bottom, top, GRID_POINTS)
-    bers = np.array([ber(t) for t in grid])
-    best = int(np.argmin(bers))
-    if bers[best] > target:
-        return 0.0
-    reach = 10 * max(float(s.max()) for _, _, _, s in parts)
-
-    def edge(open_thr, shut_thr):
-        for _ in range(EDGE_STEPS):
-            mid = 0.5 * (open_thr + shut_thr)
-            if ber(mid) <= target:
-                open_thr = mid
-            else:
-                shut_thr = mid
-        return open_thr
-
-    return edge(grid[best], top + reach) - edge(grid[best], bottom - reach)
-
-
 def model_openings(cm, q, noise_v=None):
-    """The model's vertical opening (V) at each CTLE code at grid phase q, with RJ. The eyes'
-    own height search is not used: it reads only its centre."""
+    """The model's vertical opening (V) at 1e-12 at each CTLE code at grid phase q, with RJ."""
     from model.stateye import StatEye
     fe, out = cm.fe, []
     for code in range(CODES):
         sigma = noise_v if noise_v is not None else fe.noise(code)[0]
-        eye = StatEye(cm.link(code), sigma, cm.rj_s)
-        dists = []
-        for sign in (1, -1):
-            x, pmf, var = eye.mixture(int(q), sign)
-            keep = pmf > 0
-            x = x[keep]
-            s = np.sqrt(sigma ** 2 + fe.compress_slope(x) ** 2 * var)
-            dists.append((fe.compress(x), pmf[keep], s))
-        out.append(opening_v(dists[0], dists[1], fe.v_meta()))
+        out.append(StatEye(cm.link(code), sigma, cm.rj_s).height_v(q))
     return out
 
 

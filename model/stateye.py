@@ -258,10 +258,10 @@ class StatEye:
             pmf[k - lo:k - lo + p.size] += p
         return (np.arange(hi - lo) + lo) * BIN_V, pmf, var
 
-    def height_v(self):
-        """Vertical opening at the centre at 1e-12: the span of thresholds at which the
-        RJ-averaged BER stays at or below 1e-12 (0 when shut)."""
-        c = self.centre()
+    def height_v(self, q=None):
+        """Vertical opening at 1e-12 at grid phase q (default: the centre): the span of
+        thresholds at which the RJ-averaged BER stays at or below 1e-12 (0 when shut)."""
+        c = self.centre() if q is None else int(q)
         mix = [self.mixture(c, s) for s in (1, -1)]
         prepared = []
         for (x, pmf, var), s in zip(mix, (1, -1)):

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.special import ndtri
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -119,45 +118,6 @@ def test_read_raw_refuses_a_missing_key_file_or_json(tmp_path):
     bad.write_text('{"ctle": 5,')
     with pytest.raises(ValueError):
         bringup.read_raw(bad)
-
-
-# ---------------------------------------------------------------------------- opening
-def _delta(v, sigma):
-    return (np.array([v]), np.array([1.0]), np.array([sigma]))
-
-
-def test_opening_of_two_lines_with_noise():
-    # the edge lies where one side's Q alone reaches twice the target BER
-    z = ndtri(1 - 2e-12)
-    got = bringup.opening_v(_delta(0.05, 2e-3), _delta(-0.05, 2e-3))
-    assert got == pytest.approx(0.1 - 2 * z * 2e-3, rel=1e-3)
-
-
-def test_opening_of_an_offset_eye_in_both_orders():
-    z = ndtri(1 - 2e-12)
-    ones, zeros = _delta(0.06, 1e-3), _delta(-0.04, 1e-3)
-    assert bringup.opening_v(ones, zeros) == pytest.approx(0.1 - 2 * z * 1e-3, rel=1e-3)
-    assert bringup.opening_v(zeros, ones) == 0.0
-
-
-def test_opening_counts_every_pattern():
-    # 30 % of the ones fall below 30 % of the zeros: shut, however far the rest lie
-    ones = (np.array([0.2, -0.01]), np.array([0.7, 0.3]), np.array([1e-3, 1e-3]))
-    zeros = (np.array([-0.2, 0.01]), np.array([0.7, 0.3]), np.array([1e-3, 1e-3]))
-    assert bringup.opening_v(ones, zeros) == 0.0
-    # a rare pattern at 1e-15 closes it no more than its own noise allows
-    ones = (np.array([0.05, 0.02]), np.array([1 - 1e-15, 1e-15]), np.array([1e-3, 1e-3]))
-    assert bringup.opening_v(ones, _delta(-0.05, 1e-3)) > 0.05 + 0.02
-
-
-@pytest.mark.parametrize("bad", [
-    (np.array([]), np.array([]), np.array([])),
-    (np.array([0.05]), np.array([1.0]), np.array([0.0])),
-    (np.array([np.nan]), np.array([1.0]), np.array([1e-3])),
-    (np.array([0.05]), np.array([-1.0]), np.array([1e-3]))])
-def test_opening_refuses_garbled_distributions(bad):
-    with pytest.raises(ValueError):
-        bringup.opening_v(bad, _delta(-0.05, 1e-3))
 
 
 # ---------------------------------------------------------------------------- trace

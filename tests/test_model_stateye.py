@@ -57,6 +57,16 @@ def test_shut_eye_counts_every_likely_error():
     assert math.exp(eye.log_ber0(SPU // 2)) == pytest.approx(want, rel=1e-6)
 
 
+def test_height_at_a_phase_off_the_centre():
+    # 40 grid points before a boundary the ramps give 0.9 A - 0.1 A = 0.8 A for a 1 followed by a
+    # 0 and A for two 1s: the worse quarter of the patterns sets each edge
+    amp, ramp, sigma = 10e-3, 100, 0.5e-3
+    eye = StatEye(trapezoid_link(amp, ramp), sigma, rj_s=0.0, offset_v=0.0, v_meta=0.0)
+    want = 2 * (0.8 * amp - norm.isf(4e-12) * sigma)
+    assert eye.height_v(SPU - 40) == pytest.approx(want, abs=2e-4)
+    assert eye.height_v() == pytest.approx(2 * (amp - norm.isf(2e-12) * sigma), abs=2e-4)
+
+
 def test_width_on_linear_ramps():
     # |x| = 2 A |t| / ramp near a crossing: open at 1e-12 where |x| >= 7.034 sigma
     amp, ramp = 10e-3, 100
