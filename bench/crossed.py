@@ -3,6 +3,7 @@
 # crossed.py: crossed-corner runs of the block and model benches
 # ------------------------------------------------------------------------------------------------
 import argparse
+import ast
 import datetime
 import hashlib
 import json
@@ -35,6 +36,12 @@ LOCKED = {
 }
 NEAREST = {"ff_hot_lowv": "fast", "tt_bcs": "tt", "ss_bcs": "slow", "ff_wcs": "fast"}
 
+# slow_cold is nearest to no crossing, so only the model bench runs there: the project's burst
+# rows hold at every corner.
+LOCKED_MODEL = {
+    "slow_cold": ("ss", 1.14, -40, "worst (wcs)"),
+}
+
 # ---- Benches ------------------------------------------------------------------------------------
 
 # block benches in the order they run; the model bench runs last, in a section of its own
@@ -45,8 +52,14 @@ SAMPLES = {"sampler": 4}
 # A command bench prints to command.log and reads files of the work tree as it runs, so those
 # files go into its design digest.
 LOGS    = {MODEL: "command.log"}
-SOURCES = {MODEL: ["bench/model.py", "bench/blocks.py", "model/*.py", "cells/ctle.spice",
-                   "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv"]}
+SOURCES = {MODEL: ["bench/model.py", "bench/blocks.py", "bench/bringup.py", "bench/logic.py",
+                   "bench/logic_cocotb.py", "model/*.py", "cells/ctle.spice",
+                   "cells/sampler_quad.spice", "rtl/*.sv"]}
+
+
+def corners_of(bench):
+    """The corners a bench runs at, in the table's order."""
+    return list(CROSSINGS) + list(LOCKED) + (list(LOCKED_MODEL) if bench == MODEL else [])
 
 # Limits that are no signoff row: the plan's budgets, and the bench's own checks.
 # figure: (min, max, source)
@@ -94,12 +107,12 @@ TARGETS = {
 # The model bench's figures in its section, in order, and the plan's margin targets on them (the
 # plan, section Margin targets). Its rows' limits come from the configuration.
 MODEL_FIGURES = [
-    "long_code", "long_eye_width_ui", "long_eye_height_mv", "long_open_130ps_mv",
-    "long_worst_step_ber", "long_first_bit_error_mean", "long_first_bit_error_worst",
-    "long_kept_worst_ber",
-    "short_code", "short_eye_width_ui", "short_eye_height_mv", "short_open_130ps_mv",
-    "short_worst_step_ber", "short_first_bit_error_mean", "short_first_bit_error_worst",
-    "short_kept_worst_ber",
+    "long_code", "long_code_model", "long_train_fail", "long_eye_width_ui", "long_eye_height_mv",
+    "long_open_130ps_mv", "long_worst_step_ber", "long_first_bit_error_mean",
+    "long_first_bit_error_worst", "long_kept_worst_ber",
+    "short_code", "short_code_model", "short_train_fail", "short_eye_width_ui",
+    "short_eye_height_mv", "short_open_130ps_mv", "short_worst_step_ber",
+    "short_first_bit_error_mean", "short_first_bit_error_worst", "short_kept_worst_ber",
     "noise_used_mv", "noise_fe_in_mv", "delimiter",
 ]
 MODEL_TARGETS = {
@@ -127,12 +140,13 @@ That takes R_L about 8 % lower at the same drop, so about 8 % more current in st
 side) with some margin for the larger devices, or as much less capacitance on its output
 (doc/notes/crossed-ctle-passives.md).
 
-On the model (section 6) the long channel's eye width follows the same order: about 0.79 UI with
-best-case passives, 0.766 UI at ``tt``, 0.748 UI at ``ff_hot_lowv``, and 0.730 UI at ``ff_wcs``
-and 0.723 UI at ``slow`` with worst-case ones (``tt`` and ``slow`` by hand, section 6.1). The last
-three fall under the plan's 0.75 UI target. The opening at +-130 ps, which that target stands
-for, stays at 57 mV or more at every corner, so on the model the low pole costs width but no
-burst margin.
+On the model (section 6) the long channel's eye width at 1e-12 reads 0.723 UI at ``slow``, under
+the plan's 0.75 UI target, at code 7, which the training and the model's rule both pick there. At
+the same code it reads 0.793 UI at ``tt_bcs`` and ``fast`` with best-case passives. Elsewhere
+the training picks codes 5 and 6 (section 6.1), and the width reads 0.770 UI at ``ff_hot_lowv``
+and 0.787 to 0.811 UI at the other corners. The opening at +-130 ps, which that target stands
+for, stays at 51 mV or more at every corner, so on the model the low pole costs width at
+``slow`` but no burst margin.
 """),
     ("sampler_fn", "clk_to_q_c63_ps"): ("0b4358c8ca", """
 At trim code +63, clock to q with 10 mV about that code's threshold exceeds the plan's 400 ps at
@@ -204,13 +218,14 @@ gm R_S, which sets how far the DC gain is pulled down, is smaller. ``tt_bcs`` lo
 (13.3 dB). The mended bias took another 0.2 dB at ``ss_bcs`` (11.4 dB before), because the
 stages' current now follows the replica (``idd_ma`` 3.93 to 4.00 mA). No row holds the boost.
 
-The model now answers whether the long channel still opens there (section 6). At ``ss_bcs`` the
-model picks code 7 for the long channel and reads 0.791 UI and 101.5 mV at 1e-12, 58.3 mV of
-opening at +-130 ps and an estimated path error rate of 5e-163 at the worst step, against
-0.723 UI, 118.3 mV, 66.8 mV and 1e-174 at ``slow``. The lower boost costs some height, and the
-higher stage-2 pole that the same passives bring widens the eye. On the model no more boost is
-needed at code 7. These are model estimates, from a run by hand while the model bench fails at
-``ss_bcs`` (section 6.1). A lane_long run on transistors at ``ss_bcs`` was not made
+The model answers whether the long channel still opens there (section 6). At ``ss_bcs`` the
+training picks code 6 for the long channel (the model's rule code 7), and the bench reads
+0.787 UI and 95.7 mV at 1e-12, 51.3 mV of opening at +-130 ps and an estimated better-path error
+rate of 7e-139 at the worst step, against 0.723 UI, 118.3 mV, 66.8 mV and 1e-174 at ``slow`` at
+code 7. The lower boost costs height, and the opening at +-130 ps is the least of all corners but
+three times the plan's 17 mV. The higher stage-2 pole that the same passives bring widens the
+eye. On the model no more boost is needed. These are model estimates from schematic block
+measurements. A lane_long run on transistors at ``ss_bcs`` was not made
 (doc/notes/crossed-ctle-passives.md).
 """),
     ("ctle", "stage 1's input pair in the idle at a 1.0 V pad CM", "63ab4fcc1c", """
@@ -250,54 +265,75 @@ between the four phases (plan: 50 +- 3 %, 5 ps) at any corner.
 
 # The model section's findings: title, design digest, text.
 MODEL_FINDINGS = [
-    ("runs that gave no result", "071aa64119", """
-The model bench gives no result at ``ss_bcs``, ``tt``, ``slow`` and ``fast`` on this design.
-bench/blocks.py's termination deck computes an operating point from a cold start before each
-termination code's AC run. With the mended bias (commit 4f396a1) ngspice's first Newton step
-there meets a singular matrix (at n.xctle.xbias.xrb2.nr1#i1, an internal node of the bias's rppd
-RB2, and at xctle.l1n at ``slow``), which its dynamic gmin stepping then resolves. bench/blocks.py
-reads any line with "singular matrix" as a failed simulation and stops. The other three crossings
-meet no singular step. The run at ``slow`` is the sign-off configuration's own model bench at
-its locked corner, so the burst rows will have no value in a sign-off run either until
-bench/blocks.py is mended. That file is
-not this table's. It can accept a singular-matrix warning that a completed gmin stepping follows,
-or give the termination deck a nodeset for the bias, as its front-end deck has for vbn
-(doc/notes/crossed-model-singular-start.md).
+    ("trained codes against the model's", "02515d1402", """
+The logic's bring-up trims the offsets and trains the CTLE at every corner without a failure
+(``train_fail`` and the bring-up's ``cal_fail`` are 0 on both channels everywhere). The trained
+code often differs from the model's own. On the long channel the model's rule picks code 7 at
+every corner, and the training picks 7 at ``tt_bcs``, ``slow`` and ``fast``, 6 at ``ff_hot_lowv``
+and ``ss_bcs``, and 5 at ``ff_wcs``, ``tt`` and ``slow_cold``. On the short channel the two agree
+except at ``ss_bcs`` (6 against 7), ``ff_wcs`` (1 against 4) and ``fast`` (3 against 7).
 
-With the first of those changes in a copy of bench/blocks.py (build/crossed/work/blockfix,
-``run.sh CORNER``, the same header and leaf netlists as the runs above), the four corners run
-through. The long channel reads, at code 7 everywhere, 0.791 UI, 101.5 mV and 58.3 mV at +-130 ps
-at ``ss_bcs``, 0.766 UI, 108.8 mV and 73.5 mV at ``tt``, 0.723 UI, 118.3 mV and 66.8 mV at
-``slow``, and 0.793 UI, 94.1 mV and 68.4 mV at ``fast``. Its path error rate at the worst step is
-5e-163 or less and its first-bit error mean 4e-24 or less. The short channel reads a path error
-rate at the floor (1e-300), first-bit error means of 7.2e-6 (``ss_bcs``), 8.5e-6 (``tt``),
-7.3e-6 (``slow``) and 9.9e-6 (``fast``), and first-bit errors at the worst step of 6.3e-4 to
-9.2e-4. These are the figures that the table above will read once the runs go through.
+Both follow from the training's resolution. It reads each code's margin, a threshold shift of
+about half the opening, in steps of 2 trim LSBs (about 6 mV) over 256 bits of the training
+burst, and a tie goes to the smaller code (rtl/rx_train.sv). The model's rule compares the heights
+at 1e-12, which tie only within 1 uV. From code 5 up on the long channel and from code 1 up on
+the short one the heights differ by 20 mV or less, which moves a margin by a step or two. At
+``ff_wcs`` the short channel's margins read 24, 30, 30, 28, 30, 28, 28 and 28 LSBs for codes 0
+to 7, over heights of 119.8 to 142.6 mV, so code 1 is the first of the best
+(build/crossed/model.CORNER/spec/model/CORNER/bringup_short/bringup.json).
 """),
-    ("the long channel at the crossings", "071aa64119", """
-The long channel opens at every crossing, with the model's own choice of code 7. Its path error
-rate at the worst step is 2e-150 or less against the row's 1e-12, and its first-bit error mean
-3.5e-20 or less against 1e-4 (``ff_wcs`` the largest). The opening at +-130 ps from the centre,
-where the picker's worst step samples, is 57.5 mV or more against the plan's 17 mV. At
-``ss_bcs``, where the CTLE's boost at code 7 is 11.2 dB (section 5.2), the eye is about as open
-as at ``tt_bcs`` and wider than at ``slow`` (by hand, section 6.1).
+    ("the long channel", "02515d1402", """
+At its trained code the long channel meets the locked burst rows and the project's first-bit row
+at every corner. The better path's
+error rate at the worst step is 7e-139 or less against the locked 1e-12 (``ss_bcs`` the largest,
+``ff_wcs`` and ``slow_cold`` at the floor of 1e-300). The first-bit error mean is 6.6e-15 or less
+against 1e-4, and the first-bit error at the worst step 6.0e-13 or less against the stretch row's
+1e-9, both largest at ``ss_bcs`` (code 6) and 1.4e-22 or less elsewhere. Of the plan's targets,
+the opening at +-130 ps from the centre reads 51.3 mV (``ss_bcs``) to 90.1 mV (``slow_cold``)
+against 17 mV. The eye width at 1e-12 reads 0.770 UI (``ff_hot_lowv``) or more at every crossing
+against 0.75 UI, and falls short only at the locked ``slow``, with 0.723 UI at code 7
+(section 4.1).
 
-The eye width at 1e-12 is the one target missed: 0.730 UI at ``ff_wcs`` and 0.748 UI at
-``ff_hot_lowv``, against 0.75 UI, and 0.723 UI at the locked ``slow`` (by hand). It follows stage
-2's output pole across the corners (section 4.1), so the worst-case passives set it. Since the
-opening at +-130 ps, which the width target stands for, keeps three times its target, the miss
-costs no burst margin on the model.
+The kept path's rate at the worst step, 1.3e-8 to 2.5e-7 (``ff_wcs`` the worst), misses the
+project's row burst_long_kept_ber (1e-12) at every corner. The crossings add nothing new to that
+miss, which stands at ``slow`` with 2.1e-8 and is on the pending list after three attempts
+(doc/attempts/burst_long_kept_ber.md).
 """),
-    ("the short channel and the kept path", "071aa64119", """
-On the short channel the path error rate sits at the bench's floor at every corner, and the
-first-bit error mean is 6.8e-6 to 1.1e-5 against the row's 1e-4. The model picks a different code
-at each corner (4 at ``ff_hot_lowv`` and ``ff_wcs``, 6 at ``tt_bcs``). The first-bit error at the
-worst step, 6.6e-4 to 9.9e-4, misses the stretch row's 1e-9 at every crossing, as it does at the
-locked corners, and the kept path's worst step (about 1e-2 on the short channel, 4e-9 to 3e-7 on
-the long one) lies far above 1e-12 everywhere. Both come from the delimiter's crossing times
-against the payload's on the short channel and hardly depend on the corner
-(doc/notes/model-delimiter-first-bit.md). The runs read the delimiter 0x1AEF from
-rtl/ocapick_pkg.sv.
+    ("the short channel's first bit at the trained code", "02515d1402", """
+The short channel's first-bit error mean exceeds 1e-4 at the crossing ``ff_wcs``, 8.8e-4 at the
+trained code 1, and at the locked ``fast``, 5.1e-4 at the trained code 3. Both miss the project's
+row burst_short_first_bit_corners. The locked row burst_short_first_bit, judged at ``slow`` only,
+reads 7.3e-6 there, and the other corners read 5.1e-6 to 8.8e-6. The better path stays at the
+floor everywhere, so the errors are the picker's. On the short channel the delimiter's crossings
+after the idle spread about the payload's first crossing, a path a few ps beyond it ties and is
+kept, and the first bit is then wrong with the RJ's tail (doc/notes/model-delimiter-first-bit.md).
+Less boost spreads those crossings further.
+
+Scanned by hand at every code on the runs' own block measurements (build/crossed/work/codes,
+the bench's scan at each code), the mean falls steeply as the boost rises. At ``fast`` it reads
+1.7e-3 at code 0, 5.1e-4 at code 3, 1.6e-4 at code 4 and 1.8e-5 at code 5. At ``ff_wcs`` it reads
+8.8e-4 at code 1, 3.4e-4 at code 2 and 2.0e-5 at code 3. The least code that holds 1e-4 is 2 at
+``slow``, 3 at ``ff_hot_lowv``, ``ff_wcs``, ``tt`` and ``slow_cold``, 4 at ``tt_bcs`` and
+``ss_bcs``, and 5 at ``fast``. Codes 5 to 7 hold at every corner (4.5e-5 or less, ``slow`` at code
+7 the largest). The model's own codes hold at both corners that miss (9.9e-6 at code 7 at
+``fast``, 1.1e-5 at code 4 at ``ff_wcs``), but the training's margins cannot tell those codes
+from the low ones.
+
+What would mend it lies outside this table. The training could give a tie to the larger code,
+which on the margins read here picks codes 4 to 7 and keeps the mean at 4.5e-5 or less at every
+corner, or hold the short channel's code at 5 or more. The delimiter search judged at every corner,
+which signoff/pending names as the next attempt, is the third way. That entry names ``fast``
+only, and ``ff_wcs`` misses too (doc/notes/crossed-model-short-first-bit.md).
+"""),
+    ("the short channel's kept path", "02515d1402", """
+On the short channel the kept path's rate at the worst step, 9.5e-3 to 1.7e-2, misses the
+project's row burst_short_kept_ber (1e-12) at every corner. The miss stands at ``slow`` too and is
+on the pending list, since no 16-bit delimiter reaches 1e-12 on the kept path under the picker's
+tie rule (doc/attempts/burst_short_kept_ber.md, doc/design_review.rst, L5). The crossings change
+the figure by less than a factor of two. The first-bit error at the worst step misses the locked
+stretch row's 1e-9 at every corner, with 4.4e-4 to 9.3e-4, and with 3.7e-2 at ``ff_wcs`` and
+2.2e-2 at ``fast``, where it follows the mean (section 6.3). The runs read the delimiter 0x1AEF
+from rtl/ocapick_pkg.sv.
 """),
 ]
 
@@ -324,22 +360,83 @@ def now_utc():
 CORNER_LINE = re.compile(r"^(\.lib |\.temp |\.param vdd=|\.option seed=|\* run at )")
 
 
+SV_TOKEN = re.compile(r'(?P<text>"(?:\\.|[^"\\\n])*")|(?P<comment>//[^\n]*|/\*.*?\*/)'
+                      r'|(?P<newline>\n)|(?P<blank>[ \t\r\f\v]+)|(?P<code>[^"/\s]+|/|")', re.S)
+
+
+def python_code(text):
+    """A Python source's syntax tree less its docstrings, so that comments, docstrings and layout
+    leave it unchanged."""
+    tree = ast.parse(text)
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)):
+            first = node.body[0] if node.body else None
+            if (isinstance(first, ast.Expr) and isinstance(first.value, ast.Constant)
+                    and isinstance(first.value.value, str)):
+                node.body = node.body[1:]
+    return ast.dump(tree)
+
+
+def spice_code(text):
+    """A SPICE netlist less its comment lines, inline comments and blank runs."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split(";", 1)[0].split()
+        if words and not words[0].startswith("*"):
+            lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def sv_code(text):
+    """A SystemVerilog source less its comments and blank runs; string literals are kept whole."""
+    lines, words, blank = [], [], False
+    for m in SV_TOKEN.finditer(text + "\n"):
+        kind = m.lastgroup
+        if kind == "newline":
+            if words:
+                lines.append("".join(words))
+            words, blank = [], False
+        elif kind in ("comment", "blank"):
+            blank = True
+        else:
+            words.append((" " if blank and words else "") + m.group())
+            blank = False
+    return "\n".join(lines)
+
+
+CODE = {".py": python_code, ".spice": spice_code, ".sp": spice_code, ".sv": sv_code}
+
+
+def code_text(path):
+    """The code of a source file, less comments and docstrings. A Python file that does not parse
+    is taken whole, so that the digest still moves with it."""
+    text = Path(path).read_text(errors="replace")
+    reader = CODE.get(Path(path).suffix)
+    if reader is None:
+        return text
+    try:
+        return reader(text)
+    except SyntaxError:
+        return text
+
+
 def source_digest(bench, root=ROOT):
-    """Hash of the work tree's files that a command bench reads as it runs."""
+    """Hash of the code of the work tree's files that a command bench reads as it runs."""
     h = hashlib.sha256()
     for pattern in SOURCES.get(bench, []):
         paths = sorted(Path(root).glob(pattern))
         if not paths:
             raise FileNotFoundError(f"{bench}: no file {pattern}")
         for path in paths:
-            h.update(str(path.relative_to(root)).encode() + b"\n" + path.read_bytes())
+            h.update(str(path.relative_to(root)).encode() + b"\n" + code_text(path).encode()
+                     + b"\n")
     return h.hexdigest()
 
 
 def design_digest(bench, corner, folder, root=ROOT):
     """Hash of what a run simulated, less its corner: the deck as signoff wrote it (with the SPICE
     levels it includes) and the leaf netlists, so that it is equal at every corner. A command
-    bench has no deck: its header, leaf netlists and source files stand in."""
+    bench has no deck: its header, leaf netlists and the code of its source files stand in."""
     spec = folder / "spec" / bench
     if bench in SOURCES:
         runs = sorted(spec.glob(f"{corner}/header.spice"))
@@ -349,12 +446,17 @@ def design_digest(bench, corner, folder, root=ROOT):
     if not runs:
         return "none"
     h = hashlib.sha256()
-    for line in runs[0].read_text(errors="replace").splitlines():
-        if not CORNER_LINE.match(line) and not (bench in SOURCES and line.startswith("*")):
-            h.update(line.encode() + b"\n")
-    h.update((runs[0].parent / "cells.spice").read_bytes())
     if bench in SOURCES:
+        header = [l for l in runs[0].read_text(errors="replace").splitlines()
+                  if not CORNER_LINE.match(l)]
+        h.update(spice_code("\n".join(header)).encode() + b"\n")
+        h.update(spice_code((runs[0].parent / "cells.spice").read_text(errors="replace")).encode())
         h.update(source_digest(bench, root).encode())
+    else:
+        for line in runs[0].read_text(errors="replace").splitlines():
+            if not CORNER_LINE.match(line):
+                h.update(line.encode() + b"\n")
+        h.update((runs[0].parent / "cells.spice").read_bytes())
     return h.hexdigest()[:10]
 
 
@@ -454,8 +556,8 @@ def read_figures(folder, bench, corner):
 
 
 def spec_rows():
-    """Row name -> (bench, figure, about, min, max, stretch), from the configuration and its
-    includes."""
+    """Row name -> (bench, figure, about, min, max, stretch, corners), from the configuration and
+    its includes; corners is () for a row held at every corner."""
     rows = {}
     pending = [ROOT / CONFIG]
     while pending:
@@ -465,7 +567,8 @@ def spec_rows():
         for spec in data.get("spec", []):
             bench, _, figure = spec["figure"].partition(".")
             rows[spec["name"]] = (bench, figure, spec.get("about", ""), spec.get("min"),
-                                  spec.get("max"), spec.get("stretch", False))
+                                  spec.get("max"), spec.get("stretch", False),
+                                  tuple(spec.get("corners", ())))
     return rows
 
 
@@ -514,7 +617,7 @@ def read_run(bench, corner, rows):
     if bench == MODEL and model_missing(run["figures"]):
         run["error"] = "no " + ", ".join(model_missing(run["figures"])) + " in the log"
         return run
-    for name, (rbench, figure, about, low, high, _) in rows.items():
+    for name, (rbench, figure, about, low, high, *_) in rows.items():
         if rbench != bench:
             continue
         status = table.get(about, "no value")
@@ -577,18 +680,21 @@ def verdict(bench, run, figure):
 
 def model_verdict(figure, value, rows):
     """(holds, limit, source) of one model figure, read against the rows on it and the plan's
-    targets; holds is None where nothing bounds it. The rows are locked at slow only, so this is
-    a reading at any other corner, not signoff's verdict."""
-    bounds = [(low, high, ("row " + name + (" (stretch)" if stretch else "")))
-              for name, (bench, fig, _, low, high, stretch) in rows.items()
-              if bench == MODEL and fig == figure]
+    targets; holds is None where nothing bounds it. The locked burst rows hold at slow only, so
+    at any other corner this is a reading, not signoff's verdict."""
+    bounds = []
+    for name, (bench, fig, _, low, high, stretch, *where) in rows.items():
+        if bench != MODEL or fig != figure:
+            continue
+        tags = (["stretch"] if stretch else []) + [f"at {', '.join(c)}" for c in where if c]
+        bounds.append((low, high, "row " + name + (f" ({', '.join(tags)})" if tags else "")))
     if figure in MODEL_TARGETS:
         bounds.append(MODEL_TARGETS[figure])
     if not bounds:
         return None, "", ""
     holds = all(judge(value, low, high) for low, high, _ in bounds)
-    return (holds, ", ".join(limit_text(low, high) for low, high, _ in bounds),
-            ", ".join(source for _, _, source in bounds))
+    limits = dict.fromkeys(limit_text(low, high) for low, high, _ in bounds)
+    return holds, ", ".join(limits), ", ".join(source for _, _, source in bounds)
 
 
 def show(value):
@@ -597,6 +703,12 @@ def show(value):
 
 
 # ---- The table ----------------------------------------------------------------------------------
+
+
+def series(items):
+    """Items as a list in a sentence: a, b and c."""
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def paragraphs(text):
@@ -621,7 +733,7 @@ def rst_table(header, rows):
 
 
 def corner_text(corner):
-    process, vdd, temp, passives = {**CROSSINGS, **LOCKED}[corner]
+    process, vdd, temp, passives = {**CROSSINGS, **LOCKED, **LOCKED_MODEL}[corner]
     return process, f"{vdd:.2f}", f"{temp}", passives
 
 
@@ -649,14 +761,17 @@ def write_doc(runs, rows):
         "is from the schematic (xschem leaf netlists with junction areas and estimated wire "
         "loads). Best-case passives (bcs) are the kit's low rppd and cap_cmim, each about 10 % "
         "under typical, and worst-case passives (wcs) the high ones. Section 6 adds the model "
-        "bench's estimates of the eyes and the burst resume at the same corners. The lane "
-        "benches are not run here.")
+        "bench's estimates of the eyes and the burst resume at the same corners and at the locked "
+        "``slow_cold``. The lane benches are not run here.")
 
     doc += ["1. Corners", "----------", "",
-            "The crossed corners are listed below with the locked corners they are compared with.", ""]
+            "The crossed corners are listed below with the locked corners they are compared with.",
+            "The locked ``slow_cold`` is nearest to no crossing and is run on the model bench",
+            "only.", ""]
     table = []
-    for corner in corners:
-        kind = "crossed" if corner in CROSSINGS else "locked"
+    for corner in corners_of(MODEL):
+        kind = ("crossed" if corner in CROSSINGS else "locked" if corner in LOCKED
+                else "locked, model only")
         near = NEAREST.get(corner, "")
         table.append([f"``{corner}``", kind, *corner_text(corner), near])
     doc += rst_table(["corner", "kind", "process", "vdd (V)", "temp (C)", "passives",
@@ -772,25 +887,36 @@ def write_doc(runs, rows):
         doc += paragraphs(text)
 
     # model
-    doc += ["6. Burst resume on the model", "----------------------------", "",
-            "The model bench (``bench/model.py``) measures the blocks on the schematic at the corner:",
-            "the termination, the CTLE's AC response per code with the sampler load and its DC",
-            "transfer, the front end's noise, and the sampler's aperture, regeneration and trim step.",
-            "Through them it builds the pulse responses of both channels, picks each channel's CTLE",
-            "code, and computes the statistical eye and the burst-resume scan over 128 phase steps",
-            "with the picker as built. Its figures are model estimates from schematic block",
-            "measurements, not a transistor-level lane, and the lane benches (lane_long, lane_short)",
-            "are not run at the crossings. The rows that the model feeds are locked at the slow",
-            "corner only, so at any other corner their limits are read beside the figure and not",
-            "judged. The plan's targets (the plan, section Margin targets) ask the long channel at",
-            "slow for 0.75 UI of width and 17 mVppd or more of opening at +-130 ps from the centre.",
-            "A value beyond a row's limit or short of a target is set in bold.", ""]
+    model_corners = corners_of(MODEL)
+    everywhere = [name for name, (bench, _, _, _, _, _, where) in rows.items()
+                  if bench == MODEL and not where]
+    doc += ["6. Burst resume on the model", "----------------------------", ""]
+    doc += paragraphs(
+        "The model bench (``bench/model.py``) measures the blocks on the schematic at the corner: "
+        "the termination, the CTLE's AC response per code with the sampler load and its DC "
+        "transfer, the front end's noise, and the sampler's aperture, regeneration and trim step. "
+        "Through them it builds the pulse responses of both channels. The logic's bring-up "
+        "(``bench/bringup.py``, rx_logic under cocotb on the model) then trims the offsets and "
+        "trains the CTLE on each channel with the even samples at the eye centre, and the bench "
+        "computes the statistical eye and the burst-resume scan over 128 phase steps, with the "
+        "picker as built, at the trained code (``long_code``, ``short_code``). The code of the "
+        "model's own rule, the largest opening at 1e-12 at the centre, is printed beside it "
+        "(``long_code_model``, ``short_code_model``). Every figure of this section is a model "
+        "estimate from schematic block measurements, not a transistor-level lane, and the lane "
+        "benches (lane_long, lane_short) are not run here.\n\n"
+        "The locked burst rows, marked \"at slow\" in the table, hold at the slow corner only, so "
+        "at any other corner their limits are read beside the figure and not judged. "
+        + (f"The project's own {'row' if len(everywhere) == 1 else 'rows'} {series(everywhere)} "
+           f"{'holds' if len(everywhere) == 1 else 'hold'} at every corner. " if everywhere else "")
+        + "The plan's targets (the plan, section Margin targets) ask the long channel at slow for "
+        "0.75 UI of width and 17 mVppd or more of opening at +-130 ps from the centre. A value "
+        "beyond a row's limit or short of a target is set in bold.")
     table = []
     failed = []
     for figure in MODEL_FIGURES:
         limit, source = "", ""
         cells = []
-        for corner in corners:
+        for corner in model_corners:
             run = runs.get((MODEL, corner))
             if not run or run["error"]:
                 cells.append("")
@@ -801,19 +927,19 @@ def write_doc(runs, rows):
             text = f"0x{int(value[0]):04X}" if figure == "delimiter" else show(value)
             cells.append(f"**{text}**" if holds is False else text)
         table.append([f"``{figure}``", limit, *cells, source])
-    for corner in corners:
+    for corner in model_corners:
         run = runs.get((MODEL, corner))
         if run is None or run["error"]:
             failed.append((corner, "not run" if run is None else run["error"]))
-    if len(failed) == len(corners):
+    if len(failed) == len(model_corners):
         doc += ["The model bench has no result yet.", ""]
     else:
         doc += ["The model bench's figures are listed below.", ""]
-        doc += rst_table(["figure", "limit", *[f"``{c}``" for c in corners], "limit from"], table)
+        doc += rst_table(["figure", "limit", *[f"``{c}``" for c in model_corners],
+                          "limit from"], table)
     for why in dict.fromkeys(why for _, why in failed):
         where = [f"``{c}``" for c, w in failed if w == why]
-        listed = where[0] if len(where) == 1 else ", ".join(where[:-1]) + " and " + where[-1]
-        doc += paragraphs(f"The {'run' if len(where) == 1 else 'runs'} at {listed} gave no "
+        doc += paragraphs(f"The {'run' if len(where) == 1 else 'runs'} at {series(where)} gave no "
                           f"result: {why}.")
     for index, (title, digest, text) in enumerate(MODEL_FINDINGS, 1):
         heading = f"6.{index} {title}"
@@ -832,13 +958,15 @@ def write_doc(runs, rows):
         "simulated: the deck as signoff wrote it, with the SPICE levels it includes and the leaf "
         "netlists, less the corner's own lines. The model bench has no deck, so its digest "
         "covers its header, the leaf netlists and the files it reads from the work tree as it "
-        "runs (" + ", ".join(SOURCES[MODEL]) + "). Runs of one bench with equal digests read "
-        "the same design. The ctle runs take longer than the others because signoff runs the "
-        "row ctle_out_cm_supply_temp's four supply and temperature mixes at every corner.")
+        "runs (" + ", ".join(SOURCES[MODEL]) + "), each less its comments (and a Python file's "
+        "docstrings and layout), so that an edit of a comment leaves it unchanged. Runs of one "
+        "bench with equal digests read the same design. The ctle runs take longer than the "
+        "others because signoff runs the row ctle_out_cm_supply_temp's four supply and "
+        "temperature mixes at every corner.")
     table = []
     total = 0.0
     for bench in BENCHES + [MODEL]:
-        for corner in corners:
+        for corner in corners_of(bench):
             run = runs.get((bench, corner))
             if run is None:
                 continue
@@ -861,26 +989,27 @@ def main(argv=None):
         description="crossed-corner runs of the block and model benches")
     parser.add_argument("--bench", action="append", choices=BENCHES + [MODEL],
                         help="only these benches")
-    parser.add_argument("--corner", action="append", choices=list(CROSSINGS) + list(LOCKED),
+    parser.add_argument("--corner", action="append", choices=corners_of(MODEL),
                         help="only these corners")
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time (default 2)")
     parser.add_argument("--table-only", action="store_true", help="write the table from past runs")
     args = parser.parse_args(argv)
 
     benches = args.bench or BENCHES + [MODEL]
-    corners = args.corner or list(CROSSINGS) + list(LOCKED)
+    corners = args.corner or corners_of(MODEL)
     if not args.table_only:
-        run_all([(b, c) for b in BENCHES + [MODEL] if b in benches for c in corners], args.jobs)
+        run_all([(b, c) for b in BENCHES + [MODEL] if b in benches for c in corners_of(b)
+                 if c in corners], args.jobs)
 
     rows = spec_rows()
     runs = {}
     for bench in BENCHES + [MODEL]:
-        for corner in list(CROSSINGS) + list(LOCKED):
+        for corner in corners_of(bench):
             run = read_run(bench, corner, rows)
             if run is not None:
                 runs[(bench, corner)] = run
     unanalysed = write_doc(runs, rows)
-    missing = [(b, c) for b in BENCHES + [MODEL] for c in list(CROSSINGS) + list(LOCKED)
+    missing = [(b, c) for b in BENCHES + [MODEL] for c in corners_of(b)
                if (b, c) not in runs]
     for bench, corner in missing:
         print(f"no run of {bench} at {corner}", file=sys.stderr)

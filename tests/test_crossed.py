@@ -184,10 +184,12 @@ MODEL_LOG = (CASES / "crossed_model_command.log").read_text()
 
 def test_model_log_known():
     figures = crossed.parse_log(MODEL_LOG)
-    assert figures["long_worst_step_ber"] == (1.37588e-150, 1.37588e-150)
-    assert figures["long_eye_width_ui"] == (0.748047, 0.748047)
+    assert figures["long_worst_step_ber"] == (1.89891e-236, 1.89891e-236)
+    assert figures["long_eye_width_ui"] == (0.792969, 0.792969)
     assert figures["short_worst_step_ber"] == (1e-300, 1e-300)
-    assert figures["short_first_bit_error_mean"] == (6.81537e-06, 6.81537e-06)
+    assert figures["short_first_bit_error_mean"] == (0.000510187, 0.000510187)
+    assert figures["short_code"] == (3.0, 3.0)
+    assert figures["short_code_model"] == (7.0, 7.0)
     assert figures["delimiter"] == (6895.0, 6895.0)
     assert crossed.model_missing(figures) == []
 
@@ -228,9 +230,11 @@ def test_model_run_without_figures(tmp_path, monkeypatch):
 
 def test_model_run_missing_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
-    text = "\n".join(l for l in MODEL_LOG.splitlines() if not l.startswith("delimiter"))
+    text = "\n".join(l for l in MODEL_LOG.splitlines()
+                     if not l.startswith(("delimiter", "short_code_model")))
     write_model_run(tmp_path, "tt", text)
-    assert crossed.read_run("model", "tt", {})["error"] == "no delimiter in the log"
+    assert crossed.read_run("model", "tt", {})["error"] == \
+        "no short_code_model, delimiter in the log"
 
 
 def test_model_run_changed_design(tmp_path, monkeypatch):
@@ -309,8 +313,9 @@ HEADER = """* {name}
 
 
 def write_sources(root):
-    for name in ["bench/model.py", "bench/blocks.py", "model/chain.py", "cells/ctle.spice",
-                 "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv"]:
+    for name in ["bench/model.py", "bench/blocks.py", "bench/bringup.py", "bench/logic.py",
+                 "bench/logic_cocotb.py", "model/chain.py", "cells/ctle.spice",
+                 "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv", "rtl/rx_train.sv"]:
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(f"{name}\n")
 
@@ -341,3 +346,144 @@ def test_command_digest_missing_source(tmp_path):
     (root / "cells" / "ctle.spice").unlink()
     with pytest.raises(FileNotFoundError):
         crossed.source_digest("model", root)
+
+
+def test_command_digest_reads_the_bring_up(tmp_path):
+    root = tmp_path / "root"
+    write_sources(root)
+    write_header(tmp_path / "a", "tt", "tt", 27, 1.2)
+    a = crossed.design_digest("model", "tt", tmp_path / "a", root)
+    (root / "rtl" / "rx_train.sv").write_text("module rx_train; endmodule\n")
+    b = crossed.design_digest("model", "tt", tmp_path / "a", root)
+    (root / "bench" / "bringup.py").write_text("TRAIN_MIN_BITS = 31040\n")
+    assert len({a, b, crossed.design_digest("model", "tt", tmp_path / "a", root)}) == 3
+
+
+# ---- Code less its comments ---------------------------------------------------------------------
+
+PYTHON = '''"""Module docstring."""
+import math
+
+
+def rate(log_e):
+    """A rate from its natural log."""
+    return max(math.exp(log_e), 1e-300)     # floor
+'''
+
+PYTHON_COMMENTED = '''# --------------------------------------------------------------------
+# model.py: another banner
+# --------------------------------------------------------------------
+"""Another module docstring,
+over two lines."""
+import math
+
+# rates
+def rate(log_e):
+    """Another docstring."""
+
+    # floor at 1e-300
+    return max(math.exp(log_e),
+               1e-300)
+'''
+
+
+def test_python_code_less_comments():
+    assert crossed.python_code(PYTHON) == crossed.python_code(PYTHON_COMMENTED)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("1e-300)", "1e-200)"),                     # a value
+    ("math.exp", "math.expm1"),                 # a call
+    ("import math\n", "import math\nFLOOR = 1\n"),  # a statement
+    ("    return", "    x = 'text'\n    return"),     # a string that is no docstring
+])
+def test_python_code_sees_code(old, new):
+    assert crossed.python_code(PYTHON) != crossed.python_code(PYTHON.replace(old, new, 1))
+
+
+def test_python_code_bare_string_after_docstring():
+    a = crossed.python_code('def f():\n    """doc"""\n    return 1\n')
+    b = crossed.python_code('def f():\n    """doc"""\n    "more"\n    return 1\n')
+    assert a != b
+
+
+def test_code_text_unparsed_python(tmp_path):
+    path = tmp_path / "broken.py"
+    path.write_text("def f(:\n    # comment\n")
+    assert crossed.code_text(path) == path.read_text()
+
+
+SPICE = """* ===================
+* ctle.spice: two-stage CTLE
+* ===================
+.subckt ctle inp inn outp outn vdd vss
+* vbn to both stages' tails
+xcwvbn  vbn  vss  cparasitic C=15f
+.ends ctle
+"""
+
+
+def test_spice_code():
+    commented = (SPICE.replace("* vbn to both stages' tails", "* another comment\n   * indented")
+                 .replace("C=15f", "C=15f    ; wire estimate").replace("xcwvbn  vbn", "xcwvbn vbn"))
+    assert crossed.spice_code(SPICE) == crossed.spice_code(commented)
+    assert crossed.spice_code(SPICE) != crossed.spice_code(SPICE.replace("C=15f", "C=16f"))
+    assert "ctle.spice" not in crossed.spice_code(SPICE)
+
+
+SV = """// ==========
+// ocapick_pkg.sv: constants
+// ==========
+package ocapick_pkg;
+  localparam logic [15:0] DELIM  = 16'h1AEF;   // delimiter
+  /* a block
+     comment */
+  localparam string NAME = "a // b";
+endpackage
+"""
+
+
+def test_sv_code():
+    commented = SV.replace("// delimiter", "// another").replace("a block", "one more") \
+        .replace("DELIM  =", "DELIM =")
+    assert crossed.sv_code(SV) == crossed.sv_code(commented)
+    assert crossed.sv_code(SV) != crossed.sv_code(SV.replace("1AEF", "8AAD"))
+    assert crossed.sv_code(SV) != crossed.sv_code(SV.replace('"a // b"', '"a // c"'))
+    assert "// b" in crossed.sv_code(SV) and "delimiter" not in crossed.sv_code(SV)
+
+
+def test_command_digest_ignores_comments(tmp_path):
+    root = tmp_path / "root"
+    write_sources(root)
+    (root / "bench" / "model.py").write_text(PYTHON)
+    (root / "cells" / "ctle.spice").write_text(SPICE)
+    (root / "rtl" / "ocapick_pkg.sv").write_text(SV)
+    write_header(tmp_path / "a", "tt", "tt", 27, 1.2)
+    a = crossed.design_digest("model", "tt", tmp_path / "a", root)
+    (root / "bench" / "model.py").write_text(PYTHON_COMMENTED)
+    (root / "cells" / "ctle.spice").write_text(SPICE.replace("tails", "tails, 100 um of M2"))
+    (root / "rtl" / "ocapick_pkg.sv").write_text(SV.replace("// delimiter", "// line order"))
+    cells = tmp_path / "a" / "spec" / "model" / "tt" / "cells.spice"
+    cells.write_text("* leaf netlists\n" + cells.read_text())
+    assert crossed.design_digest("model", "tt", tmp_path / "a", root) == a
+    (root / "bench" / "model.py").write_text(PYTHON.replace("1e-300", "1e-200"))
+    assert crossed.design_digest("model", "tt", tmp_path / "a", root) != a
+
+
+# ---- Corners ------------------------------------------------------------------------------------
+
+def test_corners_of():
+    assert crossed.corners_of("model")[-1] == "slow_cold"
+    assert "slow_cold" not in crossed.corners_of("ctle")
+    assert crossed.corners_of("ctle") == list(crossed.CROSSINGS) + list(crossed.LOCKED)
+
+
+def test_model_verdict_locked_row_and_shared_limit():
+    rows = {"burst_long_first_bit": ("model", "long_first_bit_error_mean", "", None, 1e-4, False,
+                                     ("slow",)),
+            "burst_long_first_bit_corners": ("model", "long_first_bit_error_mean", "", None, 1e-4,
+                                             False, ())}
+    holds, limit, source = crossed.model_verdict("long_first_bit_error_mean", (5.1e-4, 5.1e-4),
+                                                 rows)
+    assert holds is False and limit == "<= 0.0001"
+    assert source == "row burst_long_first_bit (at slow), row burst_long_first_bit_corners"

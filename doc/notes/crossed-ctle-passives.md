@@ -14,15 +14,16 @@ and wire), each of which moves 10 % with the passive corner, so the pole spreads
 The boost at 1 GHz depends on the degeneration zero 1/(R_S C_S), which lies about 1.5 times higher
 at best-case than at worst-case passives, and on gm R_S, which is smaller there.
 
-**On the model.** bench/model.py at the crossed corners (doc/crossed_corners.rst, section 6; at
-ss_bcs, tt, slow and fast by hand, see crossed-model-singular-start.md) answers the boost question.
-At ss_bcs the long channel opens with code 7: 0.791 UI and 101.5 mV at 1e-12, 58.3 mV at +-130 ps,
-path error rate 5e-163 at the worst step, against 0.723 UI, 118.3 mV, 66.8 mV and 1e-174 at slow.
-No more boost is needed at code 7 on the model. The pole shows instead in the width, which follows
-it: about 0.79 UI with best-case passives, 0.766 UI at tt, 0.748 UI at ff_hot_lowv, 0.730 UI at
-ff_wcs and 0.723 UI at slow, the last three under the plan's 0.75 UI target. The opening at
-+-130 ps, which that target stands for, is 57 mV or more at every corner against 17 mV. These are
-model estimates from schematic block measurements. No lane run was made at a crossed corner.
+**On the model.** bench/model.py at the crossed corners (doc/crossed_corners.rst, section 6)
+answers the boost question. At ss_bcs the logic's training picks code 6 on the long channel (the
+model's rule code 7) and the long channel opens: 0.787 UI and 95.7 mV at 1e-12, 51.3 mV at
++-130 ps, better-path error rate 7e-139 at the worst step, against 0.723 UI, 118.3 mV, 66.8 mV and
+1e-174 at slow at code 7. No more boost is needed on the model. The pole shows instead in the
+width at code 7: 0.793 UI at tt_bcs and fast with best-case passives, 0.723 UI at slow with
+worst-case ones, under the plan's 0.75 UI target. At the corners where the training picks codes 5
+and 6 the width reads 0.770 UI (ff_hot_lowv) to 0.811 UI (tt). The opening at +-130 ps, which the
+width target stands for, is 51 mV or more at every corner against 17 mV. These are model
+estimates from schematic block measurements. No lane run was made at a crossed corner.
 
 **What would mend it.** For the pole and the width, a typical pole of about 2.9 GHz: R_L about 8 %
 lower at the same drop (8 % more current in stage 2, about 0.08 mA a side), or as much less output
