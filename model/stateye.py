@@ -199,23 +199,28 @@ class StatEye:
         return self._centres[key]
 
     def _fine_centre(self):
-        """The coarse centre's interval found again on every grid point: each edge bisected
-        between the coarse centre (open) and a UI away (shut)."""
+        """The coarse centre's open interval found again on every grid point."""
         c0 = self.centre(False)
         if self.log_ber(c0) > LOG_TARGET:
             qs = c0 + np.arange(-16, 17)
             return _middle(qs, self.log_ber(qs))
-        edges = []
+        before, after = self._open_reach(c0)
+        return int(round((c0 - before + c0 + after) / 2))
+
+    def _open_reach(self, c):
+        """How far the BER stays at or below 1e-12 before and after an open phase c, grid
+        points: each edge bisected between c (open) and a UI away (shut)."""
+        reach = []
         for step in (-1, 1):
             lo, hi = 0, SPU
             while hi - lo > 1:
                 mid = (lo + hi) // 2
-                if self.log_ber(c0 + step * mid) <= LOG_TARGET:
+                if self.log_ber(c + step * mid) <= LOG_TARGET:
                     lo = mid
                 else:
                     hi = mid
-            edges.append(c0 + step * lo)
-        return int(round((edges[0] + edges[1]) / 2))
+            reach.append(lo)
+        return tuple(reach)
 
     def _log_ber_coarse(self, qs, coarse):
         """RJ-averaged log BER from BER0 on every coarse-th grid point, linear in log between."""
@@ -230,17 +235,8 @@ class StatEye:
         c = self.centre()
         if self.log_ber(c) > LOG_TARGET:
             return 0.0
-        edges = []
-        for step in (-1, 1):
-            lo, hi = 0, SPU          # BER at c + step*lo is open, at c + step*hi closed
-            while hi - lo > 1:
-                mid = (lo + hi) // 2
-                if self.log_ber(c + step * mid) <= LOG_TARGET:
-                    lo = mid
-                else:
-                    hi = mid
-            edges.append(lo)
-        return (edges[0] + edges[1] + 1) / SPU
+        before, after = self._open_reach(c)
+        return (before + after + 1) / SPU
 
     def mixture(self, q, sign):
         """The RJ-weighted distribution of the linear value of a bit `sign` at phase q:
