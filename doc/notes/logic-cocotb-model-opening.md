@@ -17,11 +17,11 @@ the threshold (log10 BER -1.29 against -0.60 summed in full). In height_v, whose
 spreads the values further, the band kept held only the rarest patterns, and the BER read
 10^-17.6 at every threshold. At the centre both ways agree.
 
-**Fix.** bench/bringup.py computes the trace's opening itself (model_openings, opening_v) from
-the model's RJ mixture, summing every value's error probability in linear terms, which reach
-1e-12 far above the floating-point floor. At the centre its openings match height_v's at all eight
-codes (0 to 108.8 mV, within 0.05 mV). The model's own sums would keep z < max(z_min, 0) +
-Z_SKIP. model/ is left unchanged here, and the fix is reported to its owner.
+**Fix.** model/stateye.py keeps z < max(z_min, 0) + Z_SKIP in both sums, so a shut eye counts
+every likely error, and height_v takes a phase. bench/bringup.py, which first computed the trace's
+opening with a threshold search of its own, now reads StatEye.height_v at the kept path's phase;
+the training trace's openings are unchanged (0 to 108.8 mV at tt, long channel).
 
-**Covered by.** tests/test_bringup.py: openings of two noisy lines against the closed form, an
-offset eye in both orders, and an eye shut by 30 % of its patterns.
+**Covered by.** tests/test_model_stateye.py: test_shut_eye_counts_every_likely_error (three cursors
+where the worst pattern used to crowd out a wrong one; fails with the old band) and
+test_height_at_a_phase_off_the_centre.
