@@ -175,8 +175,8 @@ deser, channel, logic, model, lane_long, lane_short), with the venv's bin first 
 ## 5. Cost
 
 These figures are from a clean-clone `.ci/run` on 8 cores with an empty HOME (last line
-SIGNOFF OPEN: everything that failed is on the pending list): 21.7 minutes of wall time and 120 CPU
-minutes in all; on 2 cores expect about 65 minutes. A lane run costs 45-56 CPU s for its chain
+SIGNOFF OPEN: everything that failed is on the pending list): 17.5 minutes of wall time and 112 CPU
+minutes in all; on 2 cores expect about 60 minutes. A lane run costs 45-56 CPU s for its chain
 (block measurements about 25 s, the model, the bring-up in cocotb about 12 s) and 5.2 CPU minutes
 for its transistor deck at tt when run alone (217 UI, about 710 transistors; 5-8 minutes under
 CI's load). Bench model takes 79-106 CPU s a corner, bench logic about 100 s (its block
