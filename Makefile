@@ -4,6 +4,8 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PY         := .venv/bin/python
 VENV_PATH  := PATH=$(CURDIR)/.venv/bin:$$PATH
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -11,7 +13,7 @@ NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN   := build/signoff/ocapick.sim.lane_long/spec/lane_long/tt
 
-.PHONY: all netlist venv test lane clean plots delimiter crossed
+.PHONY: all netlist venv test lane clean plots delimiter crossed layout layout-plot
 
 all: netlist
 
@@ -23,7 +25,25 @@ build/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-netlist: $(NETLISTS)
+# The quad's schematic for LVS: the sampler's netlist, then the quad's own subcircuit.
+build/netlist/sampler_quad.spice: build/netlist/sampler.spice cells/sampler_quad.spice
+	cat $^ > $@
+
+netlist: $(NETLISTS) build/netlist/sampler_quad.spice
+
+# ---------------------------------------------------------------- layout
+# The sampler quad, drawn by a Magic script (build/layout/sampler_quad.log). Magic writes rppd
+# without its EXTBlock layer, which the kit's decks need: a KLayout step adds it.
+layout: build/layout/sampler_quad.gds
+build/layout/sampler_quad.gds: cells/sampler_quad.tcl cells/sampler_quad_gds.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) cells/sampler_quad.tcl < /dev/null > build/layout/sampler_quad.log 2>&1
+	@test -s $@ || { tail -20 build/layout/sampler_quad.log; echo "layout: no $@"; exit 1; }
+	$(KLAYOUT_PY) cells/sampler_quad_gds.py extblock $@
+
+layout-plot: build/layout/sampler_quad.gds
+	$(KLAYOUT_PY) cells/sampler_quad_gds.py plot $< doc/plots/sampler_quad_layout.png
 
 # ---------------------------------------------------------------- python venv
 venv: .venv/installed
@@ -38,7 +58,7 @@ clean:
 # ---------------------------------------------------------------- test command
 # The measurement code's tests, then `signoff run` whole on each configuration in signoff/, then the
 # pending list. Only a last line SIGNOFF PASS is signed off.
-test: venv netlist
+test: venv netlist layout
 	$(VENV_PATH) $(PY) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; $(VENV_PATH) signoff run $$c; done

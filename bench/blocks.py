@@ -369,7 +369,7 @@ def measure_ctle_dc(spice, folder):
 def front_end_deck(header, netlist, root, tc, vbn):
     tr = " ".join(["0"] * 28)
     return "\n".join(deck_head("blocks: front end per code, AC and noise", header, netlist,
-                               root, ["ctle.spice", "sampler_quad.spice"]) + [
+                               root, ["ctle.spice"]) + [
         "* The bias's OTA needs gmin stepping from a cold start (300 Newton iterations on the quad);",
         "* its output from the term deck's OP at this corner lets each OP converge directly.",
         f".nodeset v({CTLE_BIAS_NODE})={vbn:.5f}",
@@ -468,15 +468,15 @@ def measure_front_end(spice, folder, vdd, ctle, noise):
 # ==================================================================================================
 
 def sampler_lines(cm, extra):
-    """The sampler with its clock path; extra holds the clock and q loads."""
+    """Sampler 0 of the quad with its clock path; extra holds the clock and q loads."""
+    idle_trims = " ".join(["0"] * 21)
     return [
         "vsup   vdd  0    {vdd}",
         "* bench clock: 0 to vdd, 30 ps edges, behind 50 ohm, through clkbuf",
         f"vck    ckb  0    PULSE(0 {{vdd}} {T_CLOCK} 30p 30p {{tw}} {{per}})",
         "rck    ckb  ckin 50",
         "xcb    ckin clk  vdd 0 clkbuf",
-        "* clock net in rx_afe: the quad's clock wire and the 10 fF div4 or dummy load",
-        "xcw    clk  0    cparasitic C=3f",
+        "* clock net in rx_afe beyond the quad: the 10 fF div4 or dummy load",
         "xcd    clk  0    cparasitic C=10f",
     ] + extra + [
         "",
@@ -489,11 +489,15 @@ def sampler_lines(cm, extra):
         f"xcn    inn  0    cparasitic C={C_SOURCE}",
         "vt0    t0   0    0", "vt1    t1   0    0", "vt2    t2   0    0", "vt3    t3   0    0",
         "vt4    t4   0    0", "vt5    t5   0    0", "vt6    t6   0    0",
-        "xdut   inp  inn  clk q qb t0 t1 t2 t3 t4 t5 t6 vdd 0 sampler",
+        "* the quad: sampler 0 measured, samplers 1 to 3 in reset (clocks and trims at 0)",
+        "xdut   inp  inn  clk 0 0 0 q q1 q2 q3 qb qb1 qb2 qb3",
+        f"+ t0 t1 t2 t3 t4 t5 t6 {idle_trims} vdd 0 sampler_quad",
         "",
-        "* q starts low (qi = 0), so that a decision of 1 is a rising edge",
+        "* q starts low (qi = 0), so that a decision of 1 is a rising edge. The idle samplers'",
+        "* outputs start low too: left to the OP, their keepers sit at the metastable point.",
         ".param qi=0",
         ".ic v(q)={qi*vdd} v(qb)={(1-qi)*vdd}",
+        ".ic v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}",
     ]
 
 

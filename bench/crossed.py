@@ -53,8 +53,7 @@ SAMPLES = {"sampler": 4}
 # files go into its design digest.
 LOGS    = {MODEL: "command.log"}
 SOURCES = {MODEL: ["bench/model.py", "bench/blocks.py", "bench/bringup.py", "bench/logic.py",
-                   "bench/logic_cocotb.py", "model/*.py", "cells/ctle.spice",
-                   "cells/sampler_quad.spice", "rtl/*.sv"]}
+                   "bench/logic_cocotb.py", "model/*.py", "cells/ctle.spice", "rtl/*.sv"]}
 
 
 def corners_of(bench):

@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -61,6 +62,16 @@ def cpu_s():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
+def quad_view(netlist):
+    """'schematic' where the listed sampler_quad instantiates the sampler cell, else 'extracted
+    quad' (the layout's netlist is flat)."""
+    text = Path(netlist).read_text(errors="replace")
+    m = re.search(r"^\.subckt\s+sampler_quad\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        fail(f"{netlist} holds no sampler_quad")
+    return "schematic" if re.search(r"^x.*\ssampler\s*$", m.group(1), re.M | re.I) else "extracted quad"
+
+
 def bits_sent():
     """Idle zeros, the delimiter (bit 0 first), the PRBS7 payload, and a flush that carries on the
     PRBS so the channel stays busy."""
@@ -85,7 +96,6 @@ def deck(ch, bits, tstop, header, netlist, chan_file, codes, t_clock):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/ctle.spice",
-        f".include {ROOT}/cells/sampler_quad.spice",
         f".include {ROOT}/cells/rx_afe.spice",
         f".include {chan_file}",
         "vdda vdda 0 {vdd}",
@@ -100,9 +110,12 @@ def deck(ch, bits, tstop, header, netlist, chan_file, codes, t_clock):
         f"xch txp txn padp padn chan_{ch}",
         "* quadrature 1 GHz CMOS clocks from 50 ohm with 30 ps edges",
     ]
+    # Each phase's delay on one 10 fs grid, so that ck90's falling edge and ck270's rising edge
+    # give one breakpoint: two 10 fs apart restart the step from 1 fs at every edge and cost 45 %
+    # more CPU (doc/notes/lane-clock-breakpoints.md).
+    t0_ps = round(t_clock * 1e12, 2)
     for k, ph in enumerate((0, 90, 180, 270)):
-        td = t_clock + k * 250e-12
-        lines.append(f"vck{ph} cks{ph} 0 PULSE(0 {{vdd}} {td:.4e} 30p 30p 470p 1n)")
+        lines.append(f"vck{ph} cks{ph} 0 PULSE(0 {{vdd}} {t0_ps + 250 * k:.2f}p 30p 30p 470p 1n)")
         lines.append(f"rck{ph} cks{ph} ck{ph} 50")
     lines.append(f"vrstb rstb 0 PWL(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {{vdd}})")
     for i in range(3):
@@ -405,7 +418,7 @@ def main():
     })
     (run / "figures.json").write_text(json.dumps(figures, indent=1))
     plot_eye(t, vin, t_eye0, last - first, run / "eye.png",
-             f"lane_{ch} at {corner}: sampler input, schematic transistor run\n"
+             f"lane_{ch} at {corner}: sampler input, transistor run ({quad_view(netlist)})\n"
              f"{last - first} bits; width {width_ui:.3f} UI, height {height_mv:.1f} mV")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")

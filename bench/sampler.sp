@@ -5,24 +5,35 @@ Ocapick sampler mismatch bench: trim codes and residual offsets of four samplers
 * One run is one mismatch sample: signoff selects the kit's mismatch models and the seed, and the
 * run keeps its mismatch while the inputs and trim bits change by alter.
 
-* ---------------------------------------------------------------------------------- supply, clock
+* ---------------------------------------------------------------------------------- supply, clocks
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-* The clock rises first at 0.1 ns; q is read at 0.75 ns, after the first evaluation.
-Vck ckb 0 PULSE(0 {vdd} 0.1n 30p 30p 470p 1n)
-Rck ckb ckin 50
-xcb ckin clk vdd vss clkbuf
+* Each sampler's clock rises once, 500 ps after the one before (0.1 ns for ck0), and stays high,
+* so that each sampler evaluates once and no reset edge kicks the shared input. At the quad's own
+* 250 ps a sampler still regenerating near its threshold kicked the next one's input by up to 1 mV
+* at slow_cold (doc/notes/sampler-quad-mismatch-bench.md). Each clock comes from 50 ohm through a
+* clkbuf with the deserialiser's clock pin and wire (estimate, as in rx_afe).
+* clkbuf 0 is placed first and the other three after the quad, so the mismatch draws fall on the
+* samplers in the order of the four-pair bench that this one replaced.
+Vck0 ckb0 0 PULSE(0 {vdd} 0.10n 30p 30p 10n 20n)
+Rck0 ckb0 ckin0 50
+xcb0 ckin0 ck0 vdd vss clkbuf
+xcl0 ck0 vss cparasitic C=20f
 
 * ------------------------------------------------------------------------------------ samplers
-* Each sampler has its own CTLE-like input (500 ohm into 50 fF, CM 0.8 V) and its own trim bits,
-* so the four searches run side by side in one transient.
-* sampler 0
-Vp0 sp0 0 0.8
-Vn0 sn0 0 0.8
-Rp0 sp0 inp0 500
-Rn0 sn0 inn0 500
-xcp0 inp0 vss cparasitic C=50f
-xcn0 inn0 vss cparasitic C=50f
+* The quad on one CTLE-like input (500 ohm into 50 fF a leg, CM 0.8 V). The source holds level li
+* over sampler i's evaluation and steps to the next level 300 ps after clock i, once sampler i's
+* aperture has passed and about 9 time constants (36 ps) before the next sampler's.
+Vsp sp 0 PWL(0 0.8 1n 0.8)
+Vsn sn 0 PWL(0 0.8 1n 0.8)
+Rsp sp inp 500
+Rsn sn inn 500
+xcp inp vss cparasitic C=50f
+xcn inn vss cparasitic C=50f
+xsq inp inn ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3
++ t00 t01 t02 t03 t04 t05 t06 t10 t11 t12 t13 t14 t15 t16
++ t20 t21 t22 t23 t24 t25 t26 t30 t31 t32 t33 t34 t35 t36 vdd vss sampler_quad
+* trim bits, sampler i's on ti0..ti6
 Vt00 t00 0 0
 Vt01 t01 0 0
 Vt02 t02 0 0
@@ -30,16 +41,6 @@ Vt03 t03 0 0
 Vt04 t04 0 0
 Vt05 t05 0 0
 Vt06 t06 0 0
-xs0 inp0 inn0 clk q0 qb0 t00 t01 t02 t03 t04 t05 t06 vdd vss sampler
-xcq0 q0 vss cparasitic C=10f
-xcqb0 qb0 vss cparasitic C=10f
-* sampler 1
-Vp1 sp1 0 0.8
-Vn1 sn1 0 0.8
-Rp1 sp1 inp1 500
-Rn1 sn1 inn1 500
-xcp1 inp1 vss cparasitic C=50f
-xcn1 inn1 vss cparasitic C=50f
 Vt10 t10 0 0
 Vt11 t11 0 0
 Vt12 t12 0 0
@@ -47,16 +48,6 @@ Vt13 t13 0 0
 Vt14 t14 0 0
 Vt15 t15 0 0
 Vt16 t16 0 0
-xs1 inp1 inn1 clk q1 qb1 t10 t11 t12 t13 t14 t15 t16 vdd vss sampler
-xcq1 q1 vss cparasitic C=10f
-xcqb1 qb1 vss cparasitic C=10f
-* sampler 2
-Vp2 sp2 0 0.8
-Vn2 sn2 0 0.8
-Rp2 sp2 inp2 500
-Rn2 sn2 inn2 500
-xcp2 inp2 vss cparasitic C=50f
-xcn2 inn2 vss cparasitic C=50f
 Vt20 t20 0 0
 Vt21 t21 0 0
 Vt22 t22 0 0
@@ -64,16 +55,6 @@ Vt23 t23 0 0
 Vt24 t24 0 0
 Vt25 t25 0 0
 Vt26 t26 0 0
-xs2 inp2 inn2 clk q2 qb2 t20 t21 t22 t23 t24 t25 t26 vdd vss sampler
-xcq2 q2 vss cparasitic C=10f
-xcqb2 qb2 vss cparasitic C=10f
-* sampler 3
-Vp3 sp3 0 0.8
-Vn3 sn3 0 0.8
-Rp3 sp3 inp3 500
-Rn3 sn3 inn3 500
-xcp3 inp3 vss cparasitic C=50f
-xcn3 inn3 vss cparasitic C=50f
 Vt30 t30 0 0
 Vt31 t31 0 0
 Vt32 t32 0 0
@@ -81,9 +62,29 @@ Vt33 t33 0 0
 Vt34 t34 0 0
 Vt35 t35 0 0
 Vt36 t36 0 0
-xs3 inp3 inn3 clk q3 qb3 t30 t31 t32 t33 t34 t35 t36 vdd vss sampler
+* output loads
+xcq0 q0 vss cparasitic C=10f
+xcqb0 qb0 vss cparasitic C=10f
+xcq1 q1 vss cparasitic C=10f
+xcqb1 qb1 vss cparasitic C=10f
+xcq2 q2 vss cparasitic C=10f
+xcqb2 qb2 vss cparasitic C=10f
 xcq3 q3 vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
+
+* clocks of samplers 1 to 3
+Vck90 ckb90 0 PULSE(0 {vdd} 0.60n 30p 30p 10n 20n)
+Rck90 ckb90 ckin90 50
+xcb90 ckin90 ck90 vdd vss clkbuf
+xcl90 ck90 vss cparasitic C=20f
+Vck180 ckb180 0 PULSE(0 {vdd} 1.10n 30p 30p 10n 20n)
+Rck180 ckb180 ckin180 50
+xcb180 ckin180 ck180 vdd vss clkbuf
+xcl180 ck180 vss cparasitic C=20f
+Vck270 ckb270 0 PULSE(0 {vdd} 1.60n 30p 30p 10n 20n)
+Rck270 ckb270 ckin270 50
+xcb270 ckin270 ck270 vdd vss clkbuf
+xcl270 ck270 vss cparasitic C=20f
 
 * Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
 * on the output keepers' metastable state after 100 iterations; noopiter skips that attempt.
@@ -110,6 +111,10 @@ let c   = 0
 let bit = 0
 let vv  = 0
 let a   = 0
+let a0  = 0.8
+let a1  = 0.8
+let a2  = 0.8
+let a3  = 0.8
 * the supply from its source, since no analysis has run yet
 let vdv = @vsup[dc]
 let vh  = vdv/2
@@ -117,8 +122,9 @@ let vh  = vdv/2
 * ------------------------------------------------------------ trim: successive approximation
 * As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
 * decision at zero input is 0 (threshold above zero), 7 steps over -64..64. A 25 ps maximum step
-* lets the simulator's own step grow outside the evaluation; at 50 ps the thresholds moved by
-* several mV and one transient stopped on too small a step.
+* lets the simulator's own step grow outside the evaluations; at 50 ps the thresholds moved by
+* several mV and one transient stopped on too small a step. Each q is read at the end, 0.65 ns
+* after the last clock edge, and holds its first decision because its clock stays high.
 let lo = lo*0 - 64
 let hi = hi*0 + 64
 let k = 0
@@ -139,7 +145,7 @@ while k < 7
     alter vt{$&i}6 dc = $&vv
     let i = i + 1
   end
-  tran 10p 0.75n 0 25p
+  tran 10p 2.25n 0 25p
   let qv[0] = v(q0)[length(v(q0))-1]
   let qv[1] = v(q1)[length(v(q1))-1]
   let qv[2] = v(q2)[length(v(q2))-1]
@@ -162,8 +168,9 @@ let code = (1 - fail)*hi + 0
 let sgn  = 1 - 2*fail*first
 
 * ------------------------------------------------------------------ residual at the kept code
-* thr(c) by a 5-step bisection of each input over 0..12.8 mV on its known side (0.4 mV): the range
-* reaches past the row's 10 mV, so that a sampler beyond it reads as one.
+* thr(c) by a 5-step bisection of each sampler's level over 0..12.8 mV on its known side (0.4 mV):
+* the range reaches past the row's 10 mV, so that a sampler beyond it reads as one.
+* shared input levels, sampler i's from 0.1 + 0.5 i ns
 let i = 0
 while i < 4
   let c = abs(code[i])
@@ -184,15 +191,17 @@ let hi = (sgn gt 0)*0.0128
 let k = 0
 while k < 5
   let mid = (lo + hi)/2
-  let i = 0
-  while i < 4
-    let vv = 0.8 + mid[i]/2
-    alter vp{$&i} dc = $&vv
-    let vv = 0.8 - mid[i]/2
-    alter vn{$&i} dc = $&vv
-    let i = i + 1
-  end
-  tran 10p 0.75n 0 25p
+  let a0 = 0.8 + mid[0]/2
+  let a1 = 0.8 + mid[1]/2
+  let a2 = 0.8 + mid[2]/2
+  let a3 = 0.8 + mid[3]/2
+  alter vsp pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
+  let a0 = 0.8 - mid[0]/2
+  let a1 = 0.8 - mid[1]/2
+  let a2 = 0.8 - mid[2]/2
+  let a3 = 0.8 - mid[3]/2
+  alter vsn pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
+  tran 10p 2.25n 0 25p
   let qv[0] = v(q0)[length(v(q0))-1]
   let qv[1] = v(q1)[length(v(q1))-1]
   let qv[2] = v(q2)[length(v(q2))-1]

@@ -1,136 +1,291 @@
 Ocapick sampler bench: trim thresholds, clock-to-q, sensitivity, input capacitance, kickback
 * ================================================================================================
-* sampler_fn.sp: one sampler's trim, timing and input figures
+* sampler_fn.sp: the quad's sampler trim, timing and input figures
 * ================================================================================================
-.param vid=0 va=0 vb=0 ckl=0 ckh=1 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+* The thresholds and the memory runs take the quad's samplers in turn within one transient, each
+* bisecting its own level. Every other figure is sampler 0's, with samplers 1 to 3 in reset.
+
+* ---------------------------------------------------------------------------------- supply, input
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-* CTLE-like source: va until 1.3 ns, then vb and va by turns each ns, changing in the middle of the clock's low
-* (reset) phase so that each evaluation sees a settled input (vid = va = vb for a DC input)
-Vsp sp 0 DC {0.8+vid/2} PULSE({0.8+va/2} {0.8+vb/2} 1.3n 50p 50p 950p 2n) AC 0.5
-Vsn sn 0 DC {0.8-vid/2} PULSE({0.8-va/2} {0.8-vb/2} 1.3n 50p 50p 950p 2n) AC -0.5
-* the CTLE's load resistance and output node, each leg
+* CTLE-like source, 500 ohm into 50 fF a leg about a 0.8 V common mode. The PWL parts carry half
+* the differential level each and are set by alter for each run. They have no DC value, because
+* ngspice would take it for the transient's operating point in place of the PWL's first value.
+Vcm cm 0 0.8
+Vsp sp cm AC 0.5 PWL(0 0 1n 0)
+Vsn sn cm AC -0.5 PWL(0 0 1n 0)
 Rsp sp inp 500
 Rsn sn inn 500
 xcp inp vss cparasitic C=50f
 xcn inn vss cparasitic C=50f
-* zero-volt probes into the sampler pins (for the input admittance)
+* zero-volt probes into the quad's input pins (for the input admittance)
 Vmp inp inp_s 0
 Vmn inn inn_s 0
-* clock: 50 ohm, 30 ps edges, 1 GHz; ckl/ckh hold it at DC for the input-capacitance runs
-Vck ckb 0 PULSE({ckl*vdd} {ckh*vdd} 0.5n 30p 30p 470p 1n)
-Rck ckb ckin 50
-xcb ckin clk vdd vss clkbuf
-* deserialiser's clock pin and wire (estimate, as in rx_afe)
-xck clk vss cparasitic C=20f
-* trim code
-Vt0 t0 0 {b0*vdd}
-Vt1 t1 0 {b1*vdd}
-Vt2 t2 0 {b2*vdd}
-Vt3 t3 0 {b3*vdd}
-Vt4 t4 0 {b4*vdd}
-Vt5 t5 0 {b5*vdd}
-Vt6 t6 0 {b6*vdd}
-xdut inp_s inn_s clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss sampler
+
+* ------------------------------------------------------------------------------------------ clocks
+* Sampler i's clock from 50 ohm with 30 ps edges through a clkbuf, with the deserialiser's clock
+* pin and wire (estimate, as in rx_afe). Each PWL is set by alter for each run.
+Vck0 ckb0 0 PWL(0 0 1n 0)
+Rck0 ckb0 ckin0 50
+xcb0 ckin0 ck0 vdd vss clkbuf
+xcl0 ck0 vss cparasitic C=20f
+Vck1 ckb1 0 PWL(0 0 1n 0)
+Rck1 ckb1 ckin1 50
+xcb1 ckin1 ck1 vdd vss clkbuf
+xcl1 ck1 vss cparasitic C=20f
+Vck2 ckb2 0 PWL(0 0 1n 0)
+Rck2 ckb2 ckin2 50
+xcb2 ckin2 ck2 vdd vss clkbuf
+xcl2 ck2 vss cparasitic C=20f
+Vck3 ckb3 0 PWL(0 0 1n 0)
+Rck3 ckb3 ckin3 50
+xcb3 ckin3 ck3 vdd vss clkbuf
+xcl3 ck3 vss cparasitic C=20f
+
+* ---------------------------------------------------------------------------------------- samplers
+xdut inp_s inn_s ck0 ck1 ck2 ck3 q0 q1 q2 q3 qb0 qb1 qb2 qb3
++ t00 t01 t02 t03 t04 t05 t06 t10 t11 t12 t13 t14 t15 t16
++ t20 t21 t22 t23 t24 t25 t26 t30 t31 t32 t33 t34 t35 t36 vdd vss sampler_quad
+* trim bits, sampler i's on ti0..ti6
+Vt00 t00 0 0
+Vt01 t01 0 0
+Vt02 t02 0 0
+Vt03 t03 0 0
+Vt04 t04 0 0
+Vt05 t05 0 0
+Vt06 t06 0 0
+Vt10 t10 0 0
+Vt11 t11 0 0
+Vt12 t12 0 0
+Vt13 t13 0 0
+Vt14 t14 0 0
+Vt15 t15 0 0
+Vt16 t16 0 0
+Vt20 t20 0 0
+Vt21 t21 0 0
+Vt22 t22 0 0
+Vt23 t23 0 0
+Vt24 t24 0 0
+Vt25 t25 0 0
+Vt26 t26 0 0
+Vt30 t30 0 0
+Vt31 t31 0 0
+Vt32 t32 0 0
+Vt33 t33 0 0
+Vt34 t34 0 0
+Vt35 t35 0 0
+Vt36 t36 0 0
 * output loads
-xcq q vss cparasitic C=10f
-xcqb qb vss cparasitic C=10f
+xcq0  q0  vss cparasitic C=10f
+xcqb0 qb0 vss cparasitic C=10f
+xcq1  q1  vss cparasitic C=10f
+xcqb1 qb1 vss cparasitic C=10f
+xcq2  q2  vss cparasitic C=10f
+xcqb2 qb2 vss cparasitic C=10f
+xcq3  q3  vss cparasitic C=10f
+xcqb3 qb3 vss cparasitic C=10f
+
+* Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
+* on the output keepers' metastable state after 100 iterations; noopiter skips that attempt.
+.option noopiter noinit
 
 .control
 set num_threads=1
-* vectors that live across analyses are made here, before the first one (the const plot)
-let c = 0
-let s = 0
-let bb = 0
-let bit = 0
-let lo = 0
-let hi = 0
-let mid = 0
-let k = 0
-let qq = 0
-let vh = 0
-let tcur = 0
-let ci = 0
-let t0v = 0
-let tp1 = 0
-let tm1 = 0
+
+* vectors made before the first analysis live in the const plot, across analyses
+let code = vector(4)*0
+let slot = vector(4)*0
+let nst  = vector(4)*0
+let act  = vector(4)*0
+let pos  = vector(4)*0
+let lo   = vector(4)*0
+let hi   = vector(4)*0
+let mid  = vector(4)*0
+let qv   = vector(4)*0
+let up   = vector(4)*0
+let thr  = vector(8)*0
+let hv   = vector(4)*0
+let mem  = vector(4)*0
+let k    = 0
+let i    = 0
+let b    = 0
+let c    = 0
+let n    = 0
+let rd   = 0
+let bit  = 0
+let vv   = 0
+let tw   = 0
+let tend = 0
+let w0   = 0
+let w1   = 0
+let w2   = 0
+let w3   = 0
+let w4   = 0
+let w5   = 0
+let w6   = 0
+let w7   = 0
+let a0   = 0
+let a1   = 0
+let a2   = 0
+let a3   = 0
+let a4   = 0
+let a5   = 0
+let a6   = 0
+let a7   = 0
+let t0v  = 0
+let tp1  = 0
+let tm1  = 0
 let tp31 = 0
 let tp32 = 0
 let tp63 = 0
 let tm63 = 0
-let x = 0
-let y = 0
-let llo = 0
-let lhi = 0
-let lm = 0
-let od = 0
-let a1 = 0
-let a2 = 0
-let c2q = 0
-let ks = 0
-let j = 0
-let m = 0
-let clo = 0
-let chi = 0
-* --- thresholds: for each code, a bisection of the DC input; q read after the second evaluation ---
-foreach code 0 1 -1 31 32 63 -63
-  let c = $code
-  let s = 0
-  if c < 0
-    let s = 1
-    let c = -c
+let t0s3 = 0
+let x    = 0
+let y    = 0
+let llo  = 0
+let lhi  = 0
+let lm   = 0
+let od   = 0
+let c2q  = 0
+let ks   = 0
+let clo  = 0
+let chi  = 0
+* the supply from its source, since no analysis has run yet
+let vdv = @vsup[dc]
+let vh  = vdv/2
+
+* ------------------------------------------------------------------------- thresholds: two rounds
+* A threshold is that of the second of two evaluations 1 ns apart at the same DC level, the clock
+* falling 500 ps after each, with q read after the second's reset. Both matter: a first
+* evaluation from reset reads +-63 about 4 % nearer zero, and a clock held high past 500 ps lets
+* a slow decision finish that the reset would cut (doc/notes/sampler-fn-cost.md).
+* The samplers therefore run in turn, slot p's first clock at 0.1 + 1.75 p ns, and the level steps
+* 50 ps after each sampler's last reset. No sampler's edge or step then falls within 250 ps of
+* another's evaluation, nor within 500 ps after its second one.
+* Round 0 gives sampler 0 code 0, sampler 1 code +1, sampler 2 code +31 and sampler 3 code -63.
+* Round 1 gives sampler 0 code +63, sampler 1 code -1, sampler 2 code +32 and sampler 3 code 0.
+* Each round runs in the order of the levels, so that the codes near zero follow small steps.
+* Each difference figure but lsb_avg_mv is taken within one sampler.
+* Bisections: codes 0 and +-1 over +-50 mV in 10 steps, the other codes over 0 to +-400 mV on
+* their own side, +-31 and +32 in 12 steps, +-63 in 11. Steps are 0.098 mV, the grid of the
+* single-sampler bench's 13 steps over +-400 mV, and 0.195 mV at +-63.
+* A 20 ps maximum step reads within 0.2 mV of 10 ps at tt and slow_cold.
+let rd = 0
+while rd < 2
+  if rd = 0
+    let code[0] = 0
+    let code[1] = 1
+    let code[2] = 31
+    let code[3] = -63
+    let slot[0] = 1
+    let slot[1] = 2
+    let slot[2] = 3
+    let slot[3] = 0
+  else
+    let code[0] = 63
+    let code[1] = -1
+    let code[2] = 32
+    let code[3] = 0
+    let slot[0] = 3
+    let slot[1] = 0
+    let slot[2] = 2
+    let slot[3] = 1
   end
-  let bb = 0
-  while bb < 6
-    let bit = c - 2*floor(c/2)
-    let c = floor(c/2)
-    alterparam b{$&bb} = $&bit
-    let bb = bb + 1
-  end
-  alterparam b6 = $&s
-  let lo = -0.4
-  let hi = 0.4
-  let k = 0
-  while k < 13
-    let mid = (lo + hi)/2
-    alterparam vid = $&mid
-    alterparam va = $&mid
-    alterparam vb = $&mid
-    reset
-    tran 5p 2.4n
-    let qq = v(q)[length(v(q))-1]
-    let vh = v(vdd)[0]/2
-    if qq > vh
-      let hi = mid
-    else
-      let lo = mid
+
+  * trim codes and bisection windows
+  let i = 0
+  while i < 4
+    let c = abs(code[i])
+    let b = 0
+    while b < 6
+      let bit = c - 2*floor(c/2)
+      let c = floor(c/2)
+      let vv = bit*vdv
+      alter vt{$&i}{$&b} dc = $&vv
+      let b = b + 1
     end
+    let vv = (code[i] lt 0)*vdv
+    alter vt{$&i}6 dc = $&vv
+    let c = abs(code[i])
+    if c < 2
+      let lo[i] = -0.05
+      let hi[i] = 0.05
+      let nst[i] = 10
+    else
+      let lo[i] = (code[i] lt 0)*(-0.4)
+      let hi[i] = (code[i] gt 0)*0.4
+      let nst[i] = 12 - (c gt 62)
+    end
+    let i = i + 1
+  end
+
+  let k = 0
+  while k < 12
+    * samplers still bisecting, and their places in the transient
+    let act = nst gt k
+    let n = mean(act)*4
+    let mid = (lo + hi)/2
+    let i = 0
+    while i < 4
+      let pos[i] = mean(act*(slot lt slot[i]))*4
+      if act[i] > 0
+        let tw = 0.1e-9 + 1.75e-9*pos[i]
+        let w0 = tw
+        let w1 = tw + 0.03e-9
+        let w2 = tw + 0.5e-9
+        let w3 = tw + 0.53e-9
+        let w4 = tw + 1.0e-9
+        let w5 = tw + 1.03e-9
+        let w6 = tw + 1.5e-9
+        let w7 = tw + 1.53e-9
+        alter vck{$&i} pwl = [ 0 0 $&w0 0 $&w1 $&vdv $&w2 $&vdv $&w3 0 $&w4 0 $&w5 $&vdv
++ $&w6 $&vdv $&w7 0 ]
+      else
+        alter vck{$&i} pwl = [ 0 0 1e-9 0 ]
+      end
+      let i = i + 1
+    end
+    let a0 = mean(act*(pos eq 0)*mid)*2
+    let a1 = mean(act*(pos eq 1)*mid)*2
+    let a2 = mean(act*(pos eq 2)*mid)*2
+    let a3 = mean(act*(pos eq 3)*mid)*2
+    alter vsp pwl = [ 0 $&a0 1.65e-9 $&a0 1.66e-9 $&a1 3.40e-9 $&a1 3.41e-9 $&a2 5.15e-9 $&a2
++ 5.16e-9 $&a3 ]
+    let a0 = -a0
+    let a1 = -a1
+    let a2 = -a2
+    let a3 = -a3
+    alter vsn pwl = [ 0 $&a0 1.65e-9 $&a0 1.66e-9 $&a1 3.40e-9 $&a1 3.41e-9 $&a2 5.15e-9 $&a2
++ 5.16e-9 $&a3 ]
+    let tend = 0.25e-9 + 1.75e-9*n
+    tran 20p $&tend
+    let qv[0] = v(q0)[length(v(q0))-1]
+    let qv[1] = v(q1)[length(v(q1))-1]
+    let qv[2] = v(q2)[length(v(q2))-1]
+    let qv[3] = v(q3)[length(v(q3))-1]
+    * q = 1: threshold below the level
+    let up = act*(qv gt vh)
+    let hi = up*mid + (1 - up)*hi
+    let up = act*(qv le vh)
+    let lo = up*mid + (1 - up)*lo
     let k = k + 1
   end
-  let tcur = 1000*(lo + hi)/2
-  if ci = 0
-    let t0v = tcur
+  let i = 0
+  while i < 4
+    let c = 4*rd + i
+    let thr[c] = 1000*(lo[i] + hi[i])/2
+    let i = i + 1
   end
-  if ci = 1
-    let tp1 = tcur
-  end
-  if ci = 2
-    let tm1 = tcur
-  end
-  if ci = 3
-    let tp31 = tcur
-  end
-  if ci = 4
-    let tp32 = tcur
-  end
-  if ci = 5
-    let tp63 = tcur
-  end
-  if ci = 6
-    let tm63 = tcur
-  end
-  let ci = ci + 1
+  let rd = rd + 1
 end
+let t0v  = thr[0]
+let tp1  = thr[1]
+let tp31 = thr[2]
+let tm63 = thr[3]
+let tp63 = thr[4]
+let tm1  = thr[5]
+let tp32 = thr[6]
+let t0s3 = thr[7]
 echo "thr_c0_mv = $&t0v"
 echo "thr_cp1_mv = $&tp1"
 echo "thr_cm1_mv = $&tm1"
@@ -139,54 +294,69 @@ echo "thr_cp32_mv = $&tp32"
 echo "thr_cp63_mv = $&tp63"
 echo "thr_cm63_mv = $&tm63"
 * trim steps: near zero (the trim loop's), averaged, and at the largest carry (> 0: monotonic)
-let lsb = (tp1 - tm1)/2
-let lsba = (tp63 - tm63)/126
+let lsb   = (tp1 - tm1)/2
+let lsba  = (tp63 - tm63)/126
 let carry = tp32 - tp31
-let rpos = tp63 - t0v
-let rneg = tm63 - t0v
+let rpos  = tp63 - t0v
+let rneg  = tm63 - t0s3
 echo "lsb_mv = $&lsb"
 echo "lsb_avg_mv = $&lsba"
 echo "carry_step_mv = $&carry"
 echo "range_pos_mv = $&rpos"
 echo "range_neg_mv = $&rneg"
 
-* --- clock-to-q at 5 mV overdrive, code 0: q rises at the eval near 2.55 ns, falls near 3.55 ns ---
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 0
-alterparam b5 = 0
-alterparam b6 = 0
-let x = (t0v + 5)/1000
-let y = (t0v - 5)/1000
-alterparam vid = $&x
-alterparam va = $&x
-alterparam vb = $&y
-reset
+* ------------------------------------------------------------- sampler 0 alone at 1 GHz, code 0
+* Samplers 1 to 3 in reset at code 0. Sampler 0's clock rises at 0.5 ns and each ns after; the
+* input is va until 1.3 ns, then vb and va by turns each ns, changing in the middle of the clock's
+* low (reset) phase.
+let i = 0
+while i < 4
+  let b = 0
+  while b < 7
+    alter vt{$&i}{$&b} dc = 0
+    let b = b + 1
+  end
+  let i = i + 1
+end
+alter vck1 pwl = [ 0 0 1e-9 0 ]
+alter vck2 pwl = [ 0 0 1e-9 0 ]
+alter vck3 pwl = [ 0 0 1e-9 0 ]
+alter vck0 pwl = [ 0 0 0.5e-9 0 0.53e-9 $&vdv 1.0e-9 $&vdv 1.03e-9 0 1.5e-9 0 1.53e-9 $&vdv
++ 2.0e-9 $&vdv 2.03e-9 0 2.5e-9 0 2.53e-9 $&vdv 3.0e-9 $&vdv 3.03e-9 0 3.5e-9 0 3.53e-9 $&vdv
++ 4.0e-9 $&vdv 4.03e-9 0 ]
+
+* clock-to-q at 5 mV overdrive: q rises at the evaluation near 2.55 ns, falls near 3.55 ns
+let x = (t0v + 5)/2000
+let y = (t0v - 5)/2000
+alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
+let x = -x
+let y = -y
+alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
 tran 1p 4.5n
-let vh = v(vdd)[0]/2
-meas tran tck1 when v(clk)=$&vh rise=3
-meas tran tck2 when v(clk)=$&vh rise=4
+meas tran tck1 when v(ck0)=$&vh rise=3
+meas tran tck2 when v(ck0)=$&vh rise=4
 * first time after each clock edge that q is past vdd/2 (no meas, so a missing transition cannot
 * void the run: it reads as 1000 ps, the end of the window)
-let hiq = v(q) gt vh
+let hiq = v(q0) gt vh
 let tqr = vecmin(hiq*(time gt tck1)*time + (1 - hiq*(time gt tck1)))
 let tqf = vecmin((1 - hiq)*(time gt tck2)*time + (1 - (1 - hiq)*(time gt tck2)))
-meas tran qa find v(q) at=$&tck1
-meas tran qb2 find v(q) at=$&tck2
-let dr = min((tqr - tck1)*1e12, 1000) + 1000*(qa gt vh)
-let df = min((tqf - tck2)*1e12, 1000) + 1000*(qb2 lt vh)
+meas tran qra find v(q0) at=$&tck1
+meas tran qfa find v(q0) at=$&tck2
+let dr = min((tqr - tck1)*1e12, 1000) + 1000*(qra gt vh)
+let df = min((tqf - tck2)*1e12, 1000) + 1000*(qfa lt vh)
 let dr = min(dr, 1000)
 let df = min(df, 1000)
 let c2q = max(dr, df)
 echo "clk_to_q_rise_ps = $&dr"
 echo "clk_to_q_fall_ps = $&df"
 echo "clk_to_q_ps = $&c2q"
-* kickback: after the rising edge at tck1 (evaluation) and the falling edge that follows (reset),
+
+* Kickback: after the rising edge at tck1 (evaluation) and the falling edge that follows (reset),
 * the last time the differential input is more than 1 mV from its value at the end of that window
-* (the next clock edge, or the input's next change at 3.3 ns)
-meas tran tckf when v(clk)=$&vh fall=3
+* (the next clock edge, or the input's next change at 3.3 ns).
+meas tran tckf when v(ck0)=$&vh fall=3
 let vd = v(inp) - v(inn)
 let a1 = tckf - 5p
 meas tran vfr find vd at=$&a1
@@ -212,28 +382,31 @@ echo "kick_settle_fall_ps = $&ksf"
 let ks = max(ksr, ksf)
 echo "kick_settle_ps = $&ks"
 
-* --- sensitivity: bisection of log10(overdrive) between 1 uV and 50 mV; pass = q at vdd/2 within 400 ps both ways ---
+* Sensitivity: bisection of log10(overdrive) between 1 uV and 50 mV, pass = q at vdd/2 within
+* 400 ps both ways. A 5 ps maximum step and a stop at 4.05 ns read the same as 2 ps and 4.5 ns
+* at tt and slow_cold.
 let llo = -6
 let lhi = log10(50e-3)
 let k = 0
 while k < 10
   let lm = (llo + lhi)/2
   let od = 10^lm
-  let x = t0v/1000 + od
-  let y = t0v/1000 - od
-  alterparam vid = $&x
-  alterparam va = $&x
-  alterparam vb = $&y
-  reset
-  tran 2p 4.5n
-  let vh = v(vdd)[0]/2
-  meas tran tc1 when v(clk)=$&vh rise=3
-  meas tran tc2 when v(clk)=$&vh rise=4
+  let x = (t0v/1000 + od)/2
+  let y = (t0v/1000 - od)/2
+  alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
+  let x = -x
+  let y = -y
+  alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
+  tran 5p 4.05n
+  meas tran tc1 when v(ck0)=$&vh rise=3
+  meas tran tc2 when v(ck0)=$&vh rise=4
   let a1 = tc1 + 400p
   let a2 = tc2 + 400p
-  meas tran q1 find v(q) at=$&a1
-  meas tran q2 find v(q) at=$&a2
-  if (q1 > vh) & (q2 < vh)
+  meas tran qs1 find v(q0) at=$&a1
+  meas tran qs2 find v(q0) at=$&a2
+  if (qs1 > vh) & (qs2 < vh)
     let lhi = lm
   else
     let llo = lm
@@ -243,108 +416,167 @@ end
 let mi = 1000*10^lhi
 echo "min_input_mv = $&mi"
 
-* --- memory: threshold of the evaluation near 2.6 ns when the one before (1.6 ns) saw the
-* threshold + 50 mV (decided 1) and - 50 mV (decided 0), at code 0 and at code +63;
-* hysteresis = threshold after a 1 less threshold after a 0 ---
-let m = 0
-while m < 2
-  let bit = m
-  alterparam b0 = $&bit
-  alterparam b1 = $&bit
-  alterparam b2 = $&bit
-  alterparam b3 = $&bit
-  alterparam b4 = $&bit
-  alterparam b5 = $&bit
-  alterparam b6 = 0
-  let tcur = (1 - m)*t0v + m*tp63
-  let j = 0
-  while j < 2
-    let lo = tcur/1000 - 0.01
-    let hi = tcur/1000 + 0.01
-    let k = 0
-    while k < 10
-      let mid = (lo + hi)/2
-      let x = tcur/1000 + 0.05*(1 - 2*j)
-      alterparam vid = $&mid
-      alterparam va = $&mid
-      alterparam vb = $&x
-      reset
-      tran 5p 3.5n
-      let qq = v(q)[length(v(q))-1]
-      let vh = v(vdd)[0]/2
-      if qq > vh
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let k = k + 1
-    end
-    if j = 0
-      let y = 1000*(lo + hi)/2
-    else
-      let x = 1000*(lo + hi)/2
-    end
-    let j = j + 1
-  end
-  let hys = y - x
-  if m = 0
-    echo "thr_after_1_mv = $&y"
-    echo "thr_after_0_mv = $&x"
-    echo "hysteresis_mv = $&hys"
-  else
-    echo "thr_c63_after_1_mv = $&y"
-    echo "thr_c63_after_0_mv = $&x"
-    echo "hysteresis_c63_mv = $&hys"
-  end
-  let m = m + 1
+* ---------------------------------------------------------------------------------------- memory
+* Threshold of an evaluation after one that saw the threshold + 50 mV (decided 1) and after one
+* that saw - 50 mV (decided 0), at code +63 and at code 0. As in the single-sampler bench, each is
+* the third of three evaluations 1 ns apart (the level, +-50 mV, the level) on a sampler fresh
+* from reset, the clock falling 500 ps after each, and q is read 400 ps after the last reset.
+* The four run in turn, 3 ns apart: at +63 sampler 1 after a 1 and sampler 2 after a 0, about
+* sampler 0's threshold, then at code 0 sampler 0 after a 1 and sampler 3 after a 0, each about
+* its own. Each hysteresis is thus the difference of two samplers' thresholds, which on an
+* extracted quad includes their offsets' difference. A second run on the same sampler 1 ns after
+* its first read up to 3 mV away at +63 (doc/notes/sampler-fn-cost.md).
+* Bisections at 0.02 mV: +63 over its threshold +-10 mV in 10 steps, code 0 over +-2.5 mV in 8.
+let b = 0
+while b < 6
+  alter vt1{$&b} dc = $&vdv
+  alter vt2{$&b} dc = $&vdv
+  let b = b + 1
 end
+let lo[0] = tp63/1000 - 0.01
+let lo[1] = tp63/1000 - 0.01
+let lo[2] = t0v/1000 - 0.0025
+let lo[3] = t0s3/1000 - 0.0025
+let hi[0] = lo[0] + 0.02
+let hi[1] = lo[1] + 0.02
+let hi[2] = lo[2] + 0.005
+let hi[3] = lo[3] + 0.005
+let hv = (lo + hi)/2
+let hv[0] = (hv[0] + 0.05)/2
+let hv[1] = (hv[1] - 0.05)/2
+let hv[2] = (hv[2] + 0.05)/2
+let hv[3] = (hv[3] - 0.05)/2
+alter vck1 pwl = [ 0 0 0.1e-9 0 0.13e-9 $&vdv 0.6e-9 $&vdv 0.63e-9 0 1.1e-9 0 1.13e-9 $&vdv
++ 1.6e-9 $&vdv 1.63e-9 0 2.1e-9 0 2.13e-9 $&vdv 2.6e-9 $&vdv 2.63e-9 0 ]
+alter vck2 pwl = [ 0 0 3.1e-9 0 3.13e-9 $&vdv 3.6e-9 $&vdv 3.63e-9 0 4.1e-9 0 4.13e-9 $&vdv
++ 4.6e-9 $&vdv 4.63e-9 0 5.1e-9 0 5.13e-9 $&vdv 5.6e-9 $&vdv 5.63e-9 0 ]
+let k = 0
+while k < 10
+  * the code-0 runs, last in the transient, end after 8 steps
+  if k < 8
+    alter vck0 pwl = [ 0 0 6.1e-9 0 6.13e-9 $&vdv 6.6e-9 $&vdv 6.63e-9 0 7.1e-9 0 7.13e-9 $&vdv
++ 7.6e-9 $&vdv 7.63e-9 0 8.1e-9 0 8.13e-9 $&vdv 8.6e-9 $&vdv 8.63e-9 0 ]
+    alter vck3 pwl = [ 0 0 9.1e-9 0 9.13e-9 $&vdv 9.6e-9 $&vdv 9.63e-9 0 10.1e-9 0 10.13e-9 $&vdv
++ 10.6e-9 $&vdv 10.63e-9 0 11.1e-9 0 11.13e-9 $&vdv 11.6e-9 $&vdv 11.63e-9 0 ]
+    let tend = 12e-9
+  else
+    alter vck0 pwl = [ 0 0 1e-9 0 ]
+    alter vck3 pwl = [ 0 0 1e-9 0 ]
+    let tend = 6.05e-9
+  end
+  let act = vector(4)*0 + 1
+  let act[2] = k lt 8
+  let act[3] = k lt 8
+  let mid = (lo + hi)/2
+  let a0 = mid[0]/2
+  let a1 = mid[1]/2
+  let a2 = mid[2]/2
+  let a3 = mid[3]/2
+  let a4 = hv[0]
+  let a5 = hv[1]
+  let a6 = hv[2]
+  let a7 = hv[3]
+  alter vsp pwl = [ 0 $&a0 0.9e-9 $&a0 0.95e-9 $&a4 1.9e-9 $&a4 1.95e-9 $&a0
++ 2.65e-9 $&a0 2.7e-9 $&a1 3.9e-9 $&a1 3.95e-9 $&a5 4.9e-9 $&a5 4.95e-9 $&a1
++ 5.65e-9 $&a1 5.7e-9 $&a2 6.9e-9 $&a2 6.95e-9 $&a6 7.9e-9 $&a6 7.95e-9 $&a2
++ 8.65e-9 $&a2 8.7e-9 $&a3 9.9e-9 $&a3 9.95e-9 $&a7 10.9e-9 $&a7 10.95e-9 $&a3 ]
+  let a0 = -a0
+  let a1 = -a1
+  let a2 = -a2
+  let a3 = -a3
+  let a4 = -a4
+  let a5 = -a5
+  let a6 = -a6
+  let a7 = -a7
+  alter vsn pwl = [ 0 $&a0 0.9e-9 $&a0 0.95e-9 $&a4 1.9e-9 $&a4 1.95e-9 $&a0
++ 2.65e-9 $&a0 2.7e-9 $&a1 3.9e-9 $&a1 3.95e-9 $&a5 4.9e-9 $&a5 4.95e-9 $&a1
++ 5.65e-9 $&a1 5.7e-9 $&a2 6.9e-9 $&a2 6.95e-9 $&a6 7.9e-9 $&a6 7.95e-9 $&a2
++ 8.65e-9 $&a2 8.7e-9 $&a3 9.9e-9 $&a3 9.95e-9 $&a7 10.9e-9 $&a7 10.95e-9 $&a3 ]
+  tran 10p $&tend
+  meas tran m1 find v(q1) at=3.0n
+  meas tran m2 find v(q2) at=6.0n
+  let qv[0] = m1
+  let qv[1] = m2
+  if k < 8
+    meas tran m3 find v(q0) at=9.0n
+    let qv[2] = m3
+    let qv[3] = v(q3)[length(v(q3))-1]
+  end
+  let up = act*(qv gt vh)
+  let hi = up*mid + (1 - up)*hi
+  let up = act*(qv le vh)
+  let lo = up*mid + (1 - up)*lo
+  let k = k + 1
+end
+let mem = 1000*(lo + hi)/2
+let y = mem[2]
+let x = mem[3]
+let hys = y - x
+echo "thr_after_1_mv = $&y"
+echo "thr_after_0_mv = $&x"
+echo "hysteresis_mv = $&hys"
+let y = mem[0]
+let x = mem[1]
+let hys = y - x
+echo "thr_c63_after_1_mv = $&y"
+echo "thr_c63_after_0_mv = $&x"
+echo "hysteresis_c63_mv = $&hys"
 
-* --- clock-to-q at code +63, 10 mV about its threshold (5 mV is inside its memory, hysteresis_c63_mv):
-* the trim's capacitance on the core ---
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
-alterparam b3 = 1
-alterparam b4 = 1
-alterparam b5 = 1
-alterparam b6 = 0
-let x = (tp63 + 10)/1000
-let y = (tp63 - 10)/1000
-alterparam vid = $&x
-alterparam va = $&x
-alterparam vb = $&y
-reset
+* -------------------------------------------------------- sampler 0 alone at 1 GHz, code +63
+* Clock-to-q 10 mV about its threshold (5 mV is inside its memory, hysteresis_c63_mv): the trim's
+* capacitance on the core. Samplers 1 to 3 at code 0, in reset.
+let b = 0
+while b < 6
+  alter vt1{$&b} dc = 0
+  alter vt2{$&b} dc = 0
+  alter vt0{$&b} dc = $&vdv
+  let b = b + 1
+end
+alter vck1 pwl = [ 0 0 1e-9 0 ]
+alter vck2 pwl = [ 0 0 1e-9 0 ]
+alter vck3 pwl = [ 0 0 1e-9 0 ]
+alter vck0 pwl = [ 0 0 0.5e-9 0 0.53e-9 $&vdv 1.0e-9 $&vdv 1.03e-9 0 1.5e-9 0 1.53e-9 $&vdv
++ 2.0e-9 $&vdv 2.03e-9 0 2.5e-9 0 2.53e-9 $&vdv 3.0e-9 $&vdv 3.03e-9 0 3.5e-9 0 3.53e-9 $&vdv
++ 4.0e-9 $&vdv 4.03e-9 0 ]
+let x = (tp63 + 10)/2000
+let y = (tp63 - 10)/2000
+alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
+let x = -x
+let y = -y
+alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
++ 4.3e-9 $&y 4.35e-9 $&x ]
 tran 2p 4.5n
-let vh = v(vdd)[0]/2
-meas tran tc1 when v(clk)=$&vh rise=3
-meas tran tc2 when v(clk)=$&vh rise=4
-let hiq = v(q) gt vh
+meas tran tc1 when v(ck0)=$&vh rise=3
+meas tran tc2 when v(ck0)=$&vh rise=4
+let hiq = v(q0) gt vh
 let tqr6 = vecmin(hiq*(time gt tc1)*time + (1 - hiq*(time gt tc1)))
 let tqf6 = vecmin((1 - hiq)*(time gt tc2)*time + (1 - (1 - hiq)*(time gt tc2)))
-meas tran qa find v(q) at=$&tc1
-meas tran qb2 find v(q) at=$&tc2
-let d63 = max(tqr6 - tc1, tqf6 - tc2)*1e12 + 1000*(qa gt vh) + 1000*(qb2 lt vh)
+meas tran qra find v(q0) at=$&tc1
+meas tran qfa find v(q0) at=$&tc2
+let d63 = max(tqr6 - tc1, tqf6 - tc2)*1e12 + 1000*(qra gt vh) + 1000*(qfa lt vh)
 let d63 = min(d63, 1000)
 echo "clk_to_q_c63_ps = $&d63"
 
-* --- input capacitance: clock held low (reset) and high (evaluating), code 0, input 5 mV ---
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 0
-alterparam b5 = 0
-alterparam vid = 0.005
-alterparam ckl = 0
-alterparam ckh = 0
-reset
+* -------------------------------------------------------------------------- input capacitance
+* One sampler's share: the quad's over four, all four clocks held low (reset) and high
+* (evaluating), code 0, input 5 mV.
+let b = 0
+while b < 7
+  alter vt0{$&b} dc = 0
+  let b = b + 1
+end
+alter vsp pwl = [ 0 0.0025 1e-9 0.0025 ]
+alter vsn pwl = [ 0 -0.0025 1e-9 -0.0025 ]
+alter vck0 pwl = [ 0 0 1e-9 0 ]
 ac lin 1 1e9 1e9
-let clo = imag(i(vmp)/v(inp_s))/(2*pi*1e9)*1e15
-alterparam ckl = 1
-alterparam ckh = 1
-reset
+let clo = imag(i(vmp)/v(inp_s))/(2*pi*1e9)*1e15/4
+alter vck0 pwl = [ 0 $&vdv 1e-9 $&vdv ]
+alter vck1 pwl = [ 0 $&vdv 1e-9 $&vdv ]
+alter vck2 pwl = [ 0 $&vdv 1e-9 $&vdv ]
+alter vck3 pwl = [ 0 $&vdv 1e-9 $&vdv ]
 ac lin 1 1e9 1e9
-let chi = imag(i(vmp)/v(inp_s))/(2*pi*1e9)*1e15
+let chi = imag(i(vmp)/v(inp_s))/(2*pi*1e9)*1e15/4
 let cin = max(abs(clo), abs(chi))
 echo "cin_clk_low_ff = $&clo"
 echo "cin_clk_high_ff = $&chi"

@@ -13,7 +13,7 @@ xterm padp padn vcmt tc0 tc1 tc2 vdda vss term
 
 * two-stage CTLE with its bias; both stages take the boost code cb[2:0]
 xctle padp padn vp vn cb0 cb1 cb2 vdda vss ctle
-* CTLE output to the four sampler inputs: about 150 um of M3 pair across the sampler quad
+* CTLE output to the quad's input pins, outside the quad: about 150 um of M3 pair (estimate)
 xcwvp vp vss cparasitic C=15f
 xcwvn vn vss cparasitic C=15f
 

@@ -20,25 +20,25 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p14 lab=vss}
 T {sampler: StrongARM (evaluates on clk high) + driven output with keeper + 7-bit signed offset trim} -400 -900 0 0 0.3 0.3 {}
 T {q = 1 when inp - inn > threshold at the rising clk edge; threshold = +mag x LSB for tr6 = 0, -mag x LSB for tr6 = 1 (mag = tr5..tr0, LSB about 2.5 mV); code 0 = the untrimmed comparator} -400 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.68p ps=9.36u pd=0.68u}
+as=2.04p ad=1.36p ps=10.04u pd=1.36u}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {tail: pulls tail to ~0.1 V within 30 ps so the pair integrates at full Vgs} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {tail: 8 um; after integration it is the latch NMOS path to vss, and its drop slows regeneration} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=M1 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.51p ps=7.36u pd=0.68u}
+as=1.53p ad=1.02p ps=8.04u pd=1.36u}
 C {devices/lab_pin.sym} -180 -180 0 0 {name=l19 sig_type=std_logic lab=dip}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l20 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -180 -120 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -150 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {input pair: 3 um sets gm for ~25 uV noise-free resolution; gate cap ~7 fF < 15 fF} -160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {input pair: 6 um, the current and integration gain that regeneration needs; cin ~10 fF < 15 fF} -160 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=M2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.51p ps=7.36u pd=0.68u}
+as=1.53p ad=1.02p ps=8.04u pd=1.36u}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l23 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l24 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l25 sig_type=std_logic lab=tail}
@@ -58,17 +58,17 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l31 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l32 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l33 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=M5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} -180 -420 0 0 {name=l35 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l36 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -180 -480 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 -450 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS: restores the losing output to vdd} -160 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {cross-coupled PMOS: 0.3 um, only restores the loser to vdd; wider ones load rp/rn and lower their common level} -160 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 220 -420 0 0 {name=l39 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l40 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l41 sig_type=std_logic lab=vdd}
@@ -80,6 +80,21 @@ C {devices/lab_pin.sym} -380 -420 0 0 {name=l43 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -420 -450 0 0 {name=l44 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -380 -480 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -380 -450 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -450 0 0 {name=MLp l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} -980 -420 0 0 {name=l1 sig_type=std_logic lab=rp}
+C {devices/lab_pin.sym} -1020 -450 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -980 -480 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -980 -450 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=MLn l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} -980 -270 0 0 {name=l5 sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} -1020 -300 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -980 -330 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -980 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {latch bias: 4 trim units (23 uA at tt) into rp and rn hold their common level at 0.6-0.7 V while they part, where the NMOS has gm; at the CMOS midpoint (0.55 V) slow_cold left 3 uA a device. No current in reset (Vsd = 0). doc/notes/sampler-regeneration.md} -1000 -560 0 0 0.2 0.2 {}
 T {reset PMOS: outputs and integration nodes back to vdd in the 500 ps low phase (no memory)} -360 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -104,62 +119,62 @@ C {devices/lab_pin.sym} 420 -330 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {Output: inverters on rp/rn (same state, low, at every evaluation start, so their load on rp/rn carries no memory of the last decision), then q and qb driven straight from them and held by a weak keeper through the reset phase.} 800 -730 0 0 0.2 0.2 {}
 T {Set: sp rises -> qb pulled down by MQBN, and spb = NOT sp pulls q up by MQP; reset likewise from sn. In reset sp = sn = 0, every driver is off and the keeper holds q. One gate after sp instead of the two of an SR latch, whose stacked PMOS rise made q 180 ps late after sp (doc/notes/sampler-clk-to-q.md).} 800 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {devices/lab_pin.sym} 770 -520 0 0 {name=l59 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -550 0 0 {name=l60 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -580 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 -550 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {sp = NOT rp: rises when inp wins; trip ~0.55 V, below the rp/rn common level} 790 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {sp = NOT rp: rises when inp wins; PMOS-heavy (only the rise is timed), trip 0.61-0.71 V, below the common level the latch bias holds} 790 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 770 -480 0 0 {name=l63 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -450 0 0 {name=l64 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -420 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 -450 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {devices/lab_pin.sym} 1920 -520 0 0 {name=l67 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -550 0 0 {name=l68 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -580 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 -550 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {sn = NOT rn} 1940 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1920 -480 0 0 {name=l71 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -450 0 0 {name=l72 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -420 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -450 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l75 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -550 0 0 {name=l76 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -580 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {spb = NOT sp, drives MQP} 1040 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {spb = NOT sp, drives MQP; NMOS-heavy, only its fall is timed} 1040 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l79 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l80 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -420 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 2170 -520 0 0 {name=l83 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -550 0 0 {name=l84 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -580 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2170 -550 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {snb = NOT sn, drives MQBP} 2190 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 2170 -480 0 0 {name=l87 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -450 0 0 {name=l88 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -420 0 0 {name=l89 sig_type=std_logic lab=vss}
@@ -234,14 +249,14 @@ C {devices/lab_pin.sym} -420 300 0 0 {name=l124 sig_type=std_logic lab=trb0}
 C {devices/lab_pin.sym} -380 270 0 0 {name=l125 sig_type=std_logic lab=yp0}
 C {devices/lab_pin.sym} -380 300 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {bit 0 switch, 0.15/0.18 um: longer, about the drop per unit of the others} -360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 400 0 0 {name=MUp0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 400 0 0 {name=MUp0 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -380 430 0 0 {name=l127 sig_type=std_logic lab=yp0}
 C {devices/lab_pin.sym} -420 400 0 0 {name=l128 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} -380 370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -380 400 0 0 {name=l130 sig_type=std_logic lab=vdd}
-T {1 x unit (0.3/0.5): ~3 uA at Vsg 0.69 V; L 0.5 for matching (sigma Vt ~6 mV a unit) and a short triode channel} -360 380 0 0 0.2 0.2 {}
+T {1 x unit (0.6/0.5): ~6 uA at Vsg 0.68 V, for a 3 mV LSB against the 6 um pair; L 0.5 for matching and a short triode channel} -360 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -70 300 0 0 {name=MSp1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -250,9 +265,9 @@ C {devices/lab_pin.sym} -90 300 0 0 {name=l132 sig_type=std_logic lab=trb1}
 C {devices/lab_pin.sym} -50 270 0 0 {name=l133 sig_type=std_logic lab=yp1}
 C {devices/lab_pin.sym} -50 300 0 0 {name=l134 sig_type=std_logic lab=vdd}
 T {bit 1 switch, 0.15/0.13 um} -30 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -70 400 0 0 {name=MUp1 l=0.5u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -70 400 0 0 {name=MUp1 l=0.5u w=0.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -50 430 0 0 {name=l135 sig_type=std_logic lab=yp1}
 C {devices/lab_pin.sym} -90 400 0 0 {name=l136 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} -50 370 0 0 {name=l137 sig_type=std_logic lab=vdd}
@@ -266,9 +281,9 @@ C {devices/lab_pin.sym} 240 300 0 0 {name=l140 sig_type=std_logic lab=trb2}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l141 sig_type=std_logic lab=yp2}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {bit 2 switch, 0.3/0.13 um} 300 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=MUp2 l=0.5u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=MUp2 l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 280 430 0 0 {name=l143 sig_type=std_logic lab=yp2}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l144 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 280 370 0 0 {name=l145 sig_type=std_logic lab=vdd}
@@ -282,9 +297,9 @@ C {devices/lab_pin.sym} 570 300 0 0 {name=l148 sig_type=std_logic lab=trb3}
 C {devices/lab_pin.sym} 610 270 0 0 {name=l149 sig_type=std_logic lab=yp3}
 C {devices/lab_pin.sym} 610 300 0 0 {name=l150 sig_type=std_logic lab=vdd}
 T {bit 3 switch, 0.6/0.13 um} 630 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 590 400 0 0 {name=MUp3 l=0.5u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 400 0 0 {name=MUp3 l=0.5u w=0.6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 610 430 0 0 {name=l151 sig_type=std_logic lab=yp3}
 C {devices/lab_pin.sym} 570 400 0 0 {name=l152 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 610 370 0 0 {name=l153 sig_type=std_logic lab=vdd}
@@ -298,9 +313,9 @@ C {devices/lab_pin.sym} 900 300 0 0 {name=l156 sig_type=std_logic lab=trb4}
 C {devices/lab_pin.sym} 940 270 0 0 {name=l157 sig_type=std_logic lab=yp4}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {bit 4 switch, 1.2/0.13 um} 960 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 400 0 0 {name=MUp4 l=0.5u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 400 0 0 {name=MUp4 l=0.5u w=0.6u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 940 430 0 0 {name=l159 sig_type=std_logic lab=yp4}
 C {devices/lab_pin.sym} 900 400 0 0 {name=l160 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 940 370 0 0 {name=l161 sig_type=std_logic lab=vdd}
@@ -314,9 +329,9 @@ C {devices/lab_pin.sym} 1230 300 0 0 {name=l164 sig_type=std_logic lab=trb5}
 C {devices/lab_pin.sym} 1270 270 0 0 {name=l165 sig_type=std_logic lab=yp5}
 C {devices/lab_pin.sym} 1270 300 0 0 {name=l166 sig_type=std_logic lab=vdd}
 T {bit 5 switch, 2.4/0.13 um} 1290 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 400 0 0 {name=MUp5 l=0.5u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 400 0 0 {name=MUp5 l=0.5u w=0.6u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 1270 430 0 0 {name=l167 sig_type=std_logic lab=yp5}
 C {devices/lab_pin.sym} 1230 400 0 0 {name=l168 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 1270 370 0 0 {name=l169 sig_type=std_logic lab=vdd}
@@ -329,9 +344,9 @@ C {devices/lab_pin.sym} -380 590 0 0 {name=l171 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} -420 560 0 0 {name=l172 sig_type=std_logic lab=trb0}
 C {devices/lab_pin.sym} -380 530 0 0 {name=l173 sig_type=std_logic lab=yn0}
 C {devices/lab_pin.sym} -380 560 0 0 {name=l174 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 660 0 0 {name=MUn0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 660 0 0 {name=MUn0 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -380 690 0 0 {name=l175 sig_type=std_logic lab=yn0}
 C {devices/lab_pin.sym} -420 660 0 0 {name=l176 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} -380 630 0 0 {name=l177 sig_type=std_logic lab=vdd}
@@ -343,9 +358,9 @@ C {devices/lab_pin.sym} -50 590 0 0 {name=l179 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} -90 560 0 0 {name=l180 sig_type=std_logic lab=trb1}
 C {devices/lab_pin.sym} -50 530 0 0 {name=l181 sig_type=std_logic lab=yn1}
 C {devices/lab_pin.sym} -50 560 0 0 {name=l182 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -70 660 0 0 {name=MUn1 l=0.5u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -70 660 0 0 {name=MUn1 l=0.5u w=0.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -50 690 0 0 {name=l183 sig_type=std_logic lab=yn1}
 C {devices/lab_pin.sym} -90 660 0 0 {name=l184 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} -50 630 0 0 {name=l185 sig_type=std_logic lab=vdd}
@@ -357,9 +372,9 @@ C {devices/lab_pin.sym} 280 590 0 0 {name=l187 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 240 560 0 0 {name=l188 sig_type=std_logic lab=trb2}
 C {devices/lab_pin.sym} 280 530 0 0 {name=l189 sig_type=std_logic lab=yn2}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l190 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MUn2 l=0.5u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MUn2 l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 280 690 0 0 {name=l191 sig_type=std_logic lab=yn2}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l192 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l193 sig_type=std_logic lab=vdd}
@@ -371,9 +386,9 @@ C {devices/lab_pin.sym} 610 590 0 0 {name=l195 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 570 560 0 0 {name=l196 sig_type=std_logic lab=trb3}
 C {devices/lab_pin.sym} 610 530 0 0 {name=l197 sig_type=std_logic lab=yn3}
 C {devices/lab_pin.sym} 610 560 0 0 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 590 660 0 0 {name=MUn3 l=0.5u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 660 0 0 {name=MUn3 l=0.5u w=0.6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 610 690 0 0 {name=l199 sig_type=std_logic lab=yn3}
 C {devices/lab_pin.sym} 570 660 0 0 {name=l200 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 610 630 0 0 {name=l201 sig_type=std_logic lab=vdd}
@@ -385,9 +400,9 @@ C {devices/lab_pin.sym} 940 590 0 0 {name=l203 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 900 560 0 0 {name=l204 sig_type=std_logic lab=trb4}
 C {devices/lab_pin.sym} 940 530 0 0 {name=l205 sig_type=std_logic lab=yn4}
 C {devices/lab_pin.sym} 940 560 0 0 {name=l206 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 660 0 0 {name=MUn4 l=0.5u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 660 0 0 {name=MUn4 l=0.5u w=0.6u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 940 690 0 0 {name=l207 sig_type=std_logic lab=yn4}
 C {devices/lab_pin.sym} 900 660 0 0 {name=l208 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 940 630 0 0 {name=l209 sig_type=std_logic lab=vdd}
@@ -399,9 +414,9 @@ C {devices/lab_pin.sym} 1270 590 0 0 {name=l211 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 1230 560 0 0 {name=l212 sig_type=std_logic lab=trb5}
 C {devices/lab_pin.sym} 1270 530 0 0 {name=l213 sig_type=std_logic lab=yn5}
 C {devices/lab_pin.sym} 1270 560 0 0 {name=l214 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 660 0 0 {name=MUn5 l=0.5u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 660 0 0 {name=MUn5 l=0.5u w=0.6u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 1270 690 0 0 {name=l215 sig_type=std_logic lab=yn5}
 C {devices/lab_pin.sym} 1230 660 0 0 {name=l216 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1270 630 0 0 {name=l217 sig_type=std_logic lab=vdd}
@@ -554,19 +569,19 @@ C {devices/lab_pin.sym} 680 1150 0 0 {name=l296 sig_type=std_logic lab=tr6}
 C {devices/lab_pin.sym} 720 1120 0 0 {name=l297 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 1150 0 0 {name=l298 sig_type=std_logic lab=vdd}
 T {vgn to vdd (off) for tr6 = 0} 740 1130 0 0 0.2 0.2 {}
-T {Bias: PMOS diode of md units from vdd, rppd R_B to vss: I_b = (vdd - Vsg) / R_B, unit current I_b / md (about 3 uA: LSB ~2.9 mV at tt and slow); 14 uW. cap_cmim from vbp and from each unit gate net to vdd.} 500 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1740 0 0 {name=MBD l=0.5u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+T {Bias: PMOS diode of md units from vdd, rppd R_B to vss: I_b = (vdd - Vsg) / R_B, unit current I_b / md (about 6 uA: LSB ~3.0 mV at tt, 2.6 mV at slow); 14 uW. cap_cmim from vbp and from each unit gate net to vdd.} 500 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1740 0 0 {name=MBD l=0.5u w=0.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l299 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 580 1740 0 0 {name=l300 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 1710 0 0 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 1740 0 0 {name=l302 sig_type=std_logic lab=vdd}
-T {bias diode (4 units)} 640 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RB w=0.5u l=85u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {bias diode (2 units, the same 0.6/0.5 device)} 640 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RB w=0.5u l=90u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 900 1770 0 0 {name=l303 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 900 1830 0 0 {name=l304 sig_type=std_logic lab=vss}
-T {R_B ~44 kohm: I_b ~12 uA, Vsg ~0.69 V at tt} 930 1780 0 0 0.2 0.2 {}
+T {R_B ~47 kohm: I_b ~11 uA, Vsg ~0.68 V at tt} 930 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=CB w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1770 0 0 {name=l305 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1300 1830 0 0 {name=l306 sig_type=std_logic lab=vdd}

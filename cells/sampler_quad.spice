@@ -12,14 +12,4 @@ XS0 inp inn ck0   q0 qb0 tr0  tr1  tr2  tr3  tr4  tr5  tr6  vdd vss sampler
 XS1 inp inn ck90  q1 qb1 tr7  tr8  tr9  tr10 tr11 tr12 tr13 vdd vss sampler
 XS2 inp inn ck180 q2 qb2 tr14 tr15 tr16 tr17 tr18 tr19 tr20 vdd vss sampler
 XS3 inp inn ck270 q3 qb3 tr21 tr22 tr23 tr24 tr25 tr26 tr27 vdd vss sampler
-
-* wire estimates until the quad is drawn
-* input pair past four samplers: about 60 um of M2 a side
-XWP inp vss cparasitic c=10f
-XWN inn vss cparasitic c=10f
-* clocks: about 20 um a net inside the quad
-XW0 ck0 vss cparasitic c=3f
-XW1 ck90 vss cparasitic c=3f
-XW2 ck180 vss cparasitic c=3f
-XW3 ck270 vss cparasitic c=3f
 .ends sampler_quad

@@ -213,8 +213,13 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - sampler_fn reads 404 ps at slow and 474 ps at slow_cold from clock to q at 5 mV, against
        400 ps, before any layout parasitic.
      - blocks the quad's row
-     - Mended with the quad's layout (next step of the work).
-     - Project row ``sampler_clk_to_q`` (in ``signoff/pending``).
+     - A PMOS latch bias on rp and rn holds their common level where the NMOS has gain, with a
+       6 um pair on an 8 um tail and skewed gates after the core: 233, 331, 168 and 332 ps at
+       tt, slow, fast and slow_cold on the schematic (doc/notes/sampler-regeneration.md). The
+       drawn quad's wiring (11.5-12.4 fF on each regenerating node) brings it back over 400 ps at
+       tt, slow and slow_cold (doc/attempts/quad_clk_to_q.md).
+     - Project row ``sampler_clk_to_q`` (met); locked row ``quad_clk_to_q`` of
+       ``signoff/sampler_quad.toml`` (in ``signoff/pending``).
    * - L8
      - The CTLE's input dividers lose 3.7 dB a stage ahead of the pairs; the front end's own
        noise was not known against the model's 1 mV.

@@ -315,7 +315,7 @@ HEADER = """* {name}
 def write_sources(root):
     for name in ["bench/model.py", "bench/blocks.py", "bench/bringup.py", "bench/logic.py",
                  "bench/logic_cocotb.py", "model/chain.py", "cells/ctle.spice",
-                 "cells/sampler_quad.spice", "rtl/ocapick_pkg.sv", "rtl/rx_train.sv"]:
+                 "rtl/ocapick_pkg.sv", "rtl/rx_train.sv"]:
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(f"{name}\n")
 

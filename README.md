@@ -12,8 +12,11 @@ closes the logic's trim and training loops in cocotb.
 
 The whole lane carries PRBS7 error-free at every corner on schematic transistors, with the codes
 that the logic found on the model and at the clock phase that the model finds hardest for the
-picker. The sampler layout, the logic's OpenROAD flow and the datasheet are not built yet; every
-row they owe, and every row not met, stands in `signoff/pending`.
+picker. The sampler quad is drawn in Magic (DRC clean, LVS match), but its extraction misses the
+400 ps regeneration row at tt, slow and slow_cold, so the lanes in CI still simulate the schematic
+quad; on the extraction the lane carries the payload error-free at tt (section 2.4). The logic's
+OpenROAD flow and the datasheet are not built yet. Every row they owe, and every row not met,
+stands in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -37,8 +40,8 @@ The blocks and their files are listed below.
 | ctle_lift | cells/ctle_lift.sch | compensated series divider ahead of stage 1: its tails keep headroom in idle at a 0.7 V pad CM |
 | ctle_stage | cells/ctle_stage.sch | NMOS pair behind a compensated level-shift divider, two tails, R_S and a 3-bit switched C_S, rppd loads |
 | ctle | cells/ctle.spice | bias, lift and two stages on one code |
-| sampler | cells/sampler.sch | StrongARM + SR latch, 7-bit signed offset trim |
-| sampler_quad | cells/sampler_quad.spice | four samplers on one input pair |
+| sampler | cells/sampler.sch | StrongARM with a PMOS latch bias on its regenerative nodes, skewed output gates and driven q/qb, 7-bit signed offset trim |
+| sampler_quad | cells/sampler_quad.spice, cells/sampler_quad.tcl | four samplers on one input pair; its layout is drawn by a Magic Tcl script (`make layout`) |
 | clkbuf | cells/clkbuf.sch | one phase's inverter chain |
 | div4 | cells/div4.sch | 1 GHz to 250 MHz and the one-in-four load strobe, synchronous reset release |
 | deser4 | cells/deser4.sch | 1:4 shift register, strobe retime, 4-bit output register |
@@ -51,7 +54,8 @@ The blocks and their files are listed below.
 Every figure names its run and its source: schematic (xschem netlists with junction areas and
 estimated wire loads, simulated in ngspice), model (estimates from the Python model, with 3 ps rms
 RJ and 1 mV rms noise at the sampler input, or the front end's own where larger, and a threshold
-offset of half a trim LSB) or extracted layout (none yet). A transistor lane simulates 217 UI and
+offset of half a trim LSB) or extracted layout (the sampler quad, capacitance only, section 2.4). A
+transistor lane simulates 217 UI and
 its devices are silent: an error count of 0 over 127 bits proves no error rate.
 
 ### 2.1 The lane on transistors
@@ -64,27 +68,31 @@ Icarus on the captured deserialiser words. The figures below are from `signoff s
 signoff/ocapick.toml lane_long --corner C` and `lane_short --corner tt` (schematic; model where
 named).
 
-| figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
-|---|---|---|---|---|---|---|
-| payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
-| codes found: term / CTLE / trims | 3 / 6 / 0,1,1,1 | 7 / 5 / 0,1,1,1 | 1 / 5 / 0,1,1,1 | 6 / 5 / 1,1,1,0 | 3 / 1 / 0,0,0,0 | |
-| latency, pad to word (ns) | 44.5 | 44.7 | 44.5 | 44.7 | 46.2 | <= 64 |
-| eye width at the sampler input (UI) | 0.859 | 0.867 | 0.906 | 0.875 | 0.984 | >= 0.65 (slow, extracted) |
-| eye height at the sampler input (mV) | 120.4 | 127.8 | 95.8 | 152.4 | 140.8 | >= 60 (slow, extracted) |
-| eye height, model on the same bits (mV) | 118.1 | 126.0 | 95.7 | 148.2 | 139.0 | |
-| model against transistors (%) | 1.9 | 1.4 | 0.1 | 2.8 | 1.3 | <= 20 |
-| path kept by the picker | even | odd | odd | odd | even | |
-| kept path's smallest margin / needed for 1e-12 (mV) | 1.3 / 16.7 | 49.2 / 8.5 | 33.3 / 8.5 | 57.9 / 8.4 | 15.7 / 41.4 | kept >= needed (project) |
-| other path's smallest margin (mV) | 46.6 | -1.6 | -1.0 | -3.1 | 62.1 | |
-| energy, front end + clocks + deser (pJ/bit) | 2.89 | 2.40 | 3.49 | 2.43 | 2.89 | <= 13 at tt with the logic |
-| capture margin at ck250, 0-0.6 ns tree (ns) | 1.10 | 1.08 | 1.15 | 0.98 | 1.09 | >= 0.3 (project) |
+| figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | long, tt, extracted quad | limit |
+|---|---|---|---|---|---|---|---|
+| payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
+| codes found: term / CTLE / trims | 3 / 6 / 0,0,1,1 | 7 / 6 / 0,0,1,1 | 1 / 7 / 0,1,1,1 | 6 / 7 / 0,1,1,1 | 3 / 4 / 0,0,0,0 | 3 / 5 / 1,1,1,1 | |
+| latency, pad to word (ns) | 44.5 | 44.7 | 44.5 | 44.6 | 46.1 | 44.6 | <= 64 |
+| eye width at the sampler input (UI) | 0.867 | 0.836 | 0.875 | 0.820 | 0.969 | 0.891 | >= 0.65 (slow, extracted) |
+| eye height at the sampler input (mV) | 123.1 | 130.3 | 111.3 | 165.6 | 145.9 | 113.6 | >= 60 (slow, extracted) |
+| eye height, model on the same bits (mV) | 118.2 | 129.7 | 107.5 | 157.5 | 145.2 | 111.3 | |
+| model against transistors (%) | 4.0 | 0.5 | 3.4 | 4.9 | 0.4 | 2.1 | <= 20 |
+| path kept by the picker | even | odd | odd | even | even | odd | |
+| kept path's smallest margin / needed for 1e-12 (mV) | 3.6 / 14.9 | 49.4 / 8.2 | 40.4 / 8.6 | 8.1 / 20.1 | 33.1 / 35.3 | 42.2 / 8.3 | kept >= needed (project) |
+| other path's smallest margin (mV) | 46.0 | -3.8 | -1.2 | 61.8 | 64.9 | 0.9 | |
+| energy, front end + clocks + deser (pJ/bit) | 2.95 | 2.45 | 3.58 | 2.48 | 2.95 | 3.17 | <= 13 at tt with the logic |
+| capture margin at ck250, 0-0.6 ns tree (ns) | 1.10 | 1.08 | 1.15 | 0.98 | 1.10 | 1.09 | >= 0.3 (project) |
 
-The eye rows name the extracted sampler quad at slow; the figures above are from the schematic.
+The eye rows name the extracted sampler quad at slow; the figures above are from the schematic
+quad, except the last column, which is the same bench on the extracted quad at tt (`signoff sim`
+with the quad's layout key, outside CI). The model's hardest phase differs between the two runs
+(step 51 on the schematic, 76 on the extraction), so the picker keeps a different path.
 Energy excludes the logic, whose power the OpenROAD flow (not built) reports. The margin needed is
 7.03 sigma of the noise and of the RJ through the waveform's slope at the kept path's worst sample,
-plus half a trim LSB (doc/design_review.rst, L1). At tt on both channels the picker keeps the path
-that sits on the crossings (both paths match, the counts tie and the tie goes to even): the margin it
-keeps misses the need, as the model's kept-path rate predicts (section 2.2).
+plus half a trim LSB (doc/design_review.rst, L1). At tt and slow_cold on the long channel and at tt
+on the short, the picker keeps the path that sits on the crossings (both paths match, the counts
+tie and the tie goes to even): the margin it keeps misses the need, as the model's kept-path rate
+predicts (section 2.2).
 
 ### 2.2 Burst resume and eyes on the model
 
@@ -97,21 +105,23 @@ model --corner C`.
 
 | figure (model) | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
-| CTLE code trained, long / short | 5 / 5 | 7 / 3 | 7 / 3 | 5 / 4 | |
-| eye at 1e-12, long: width (UI) / height (mV) | 0.81 / 99.3 | 0.72 / 118.3 | 0.79 / 94.1 | 0.80 / 135 | |
-| opening at +-130 ps, long (mV) | 71.8 | 66.8 | 68.4 | 90.1 | >= 17 (project, R6) |
-| better path, worst step, long | 7e-251 | 1e-174 | 2e-236 | < 1e-300 | <= 1e-12 at slow |
+| CTLE code trained, long / short | 6 / 2 | 5 / 1 | 7 / 6 | 5 / 4 | |
+| eye at 1e-12, long: width (UI) / height (mV) | 0.79 / 106 | 0.78 / 113 | 0.79 / 94.1 | 0.79 / 135 | |
+| opening at +-130 ps, long (mV) | 71.7 | 71.1 | 65.7 | 87.3 | >= 17 (project, R6) |
+| better path, worst step, long | 1e-248 | 9e-223 | 2e-229 | < 1e-300 | <= 1e-12 at slow |
 | better path, worst step, short | < 1e-300 | < 1e-300 | < 1e-300 | < 1e-300 | <= 1e-12 at slow |
-| first-payload-bit error, mean over the steps, long | 4.7e-28 | 1.4e-24 | 1.0e-33 | 4.4e-30 | <= 1e-4 at slow |
-| first-payload-bit error, mean over the steps, short | 8.5e-6 | 7.3e-6 | 5.1e-4 | 5.8e-6 | <= 1e-4 at slow |
-| first-payload-bit error, worst step, short | 6.4e-4 | 6.3e-4 | 2.2e-2 | 4.9e-4 | <= 1e-9 (stretch) |
-| kept path's payload rate, worst step, long | 1.3e-7 | 2.1e-8 | 1.1e-7 | 5.5e-8 | <= 1e-12 (project) |
-| kept path's payload rate, worst step, short | 1.4e-2 | 9.5e-3 | 1.4e-2 | 1.2e-2 | <= 1e-12 (project) |
-| front end's own noise at the sampler input (mV rms) | 0.63 | 0.72 | 0.57 | 0.61 | model uses 1 mV |
+| first-payload-bit error, mean over the steps, long | 1.2e-29 | 1.2e-31 | 1.6e-34 | 1.3e-30 | <= 1e-4 at slow |
+| first-payload-bit error, mean over the steps, short | 5.0e-4 | 8.2e-4 | 6.3e-6 | 4.9e-6 | <= 1e-4 at slow (pending) |
+| first-payload-bit error, worst step, short | 2.1e-2 | 3.4e-2 | 6.6e-4 | 5.3e-4 | <= 1e-9 (stretch) |
+| kept path's payload rate, worst step, long | 6.4e-8 | 5.8e-9 | 9.3e-8 | 4.5e-8 | <= 1e-12 (project) |
+| kept path's payload rate, worst step, short | 1.0e-2 | 8.6e-3 | 1.5e-2 | 1.0e-2 | <= 1e-12 (project) |
+| front end's own noise at the sampler input (mV rms) | 0.64 | 0.71 | 0.57 | 0.61 | model uses 1 mV |
 
-At fast on the short channel the logic trained code 3 (the model's own choice is 7) and the
-first-bit mean reads 5.1e-4 there: the delimiter was chosen at slow, where the locked row stands,
-and a project row that holds the first-bit mean at every corner is listed in `signoff/pending`.
+The short channel's first-bit row is not met at slow since the sampler's mend: the logic's training
+ties the short channel's codes 1 to 7 and keeps the smallest, code 1 at slow (8.2e-4) and code 2 at
+tt (5.0e-4), where codes 2 to 7 at slow and 3 to 7 at tt hold 1e-4 on the same blocks
+(doc/notes/logic-training-short-tie.md). A tie rule that keeps the tied window's centre is the next
+attempt; the row stands in `signoff/pending`.
 The kept-path rows are not met: when both paths match, the counts tie and even is kept whatever
 its margin, so the kept path's rate is bounded by how far the delimiter's crossings spread beyond
 the payload's. On the short channel no 16-bit word can do better than about 1e-6.3; on the long
@@ -130,7 +140,8 @@ The block benches run at every corner (schematic); the logic bench at tt.
 | CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.311 | 0.272 | 0.350 | 0.204 | bench ctle | >= 0.15 (project, R5) |
 | the same with the idle's +-0.39 V on the pads (V) | 0.253 | 0.235 | 0.286 | 0.161 | bench ctle | >= 0.15 (project, L2) |
 | CTLE boost at 1 GHz, codes 0..7 (dB) | 1.2..14.8 | 1.8..14.6 | 0.2..13.6 | 1.7..15.7 | bench ctle | about 0-14 (plan) |
-| sampler clock to q, 5 mV (ps) | 288 | 405 | 208 | 474 | bench sampler_fn | <= 400 (plan budget; pending) |
+| sampler clock to q, 5 mV (ps) | 233 | 331 | 168 | 332 | bench sampler_fn | <= 400 (project) |
+| sampler input capacitance (fF) | 9.9 | 9.3 | 10.4 | 9.7 | bench sampler_fn | <= 15 (project) |
 | residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 3.8 | 4.2 | 4.2 | bench sampler | <= 10 |
 | logic bench failures / cases / unknown after reset | 0 / 74 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
 
@@ -145,21 +156,54 @@ written ngspice channel's one-UI pulse matches an FFT of the model's S21 within 
 the peak. The crossed corners (ff at 125 C and 1.14 V, passives against transistors) are run once
 outside CI: doc/crossed_corners.rst.
 
+### 2.4 The drawn sampler quad
+
+The quad is drawn by one Magic Tcl script, cells/sampler_quad.tcl, that places the kit's device
+generators and draws its own wires (`make layout`, which writes build/layout/sampler_quad.gds and
+adds the rppd's EXTBlock layer in KLayout). Four mirrored samplers share the rails and a metal-4
+input spine; each sampler's core sits in one mirror-symmetric cluster over an 8-track channel that
+carries only the switching nets, with the trim units, the bias and the three MIM capacitors at its
+ends. The layout is shown in `doc/plots/sampler_quad_layout.png` (`make layout-plot`). The figures
+below are from `signoff run signoff/sampler_quad.toml` (extracted layout, capacitance only) and
+`signoff sim signoff/sampler_quad.toml sampler_quad --corner C`.
+
+| figure | tt | slow | fast | slow_cold | limit |
+|---|---|---|---|---|---|
+| DRC errors in the kit's KLayout deck | 0 | | | | 0 |
+| LVS (Magic and netgen) | match, 312 devices | | | | match |
+| area (um2) | 15,224 | | | | |
+| sampler_quad.wiring_fF (fF) | 1,597 | | | | |
+| wiring on rp / rn / dip / din of one sampler (fF) | 12.4 / 12.4 / 11.5 / 11.5 | | | | |
+| clock to q at 5 mV, slowest of four, extracted (ps) | 439 | no decision (1000) | 334 | 626 | <= 400 (pending) |
+| clock to q at 5 mV, one sampler, schematic (ps, bench sampler_fn) | 233 | 331 | 168 | 332 | |
+
+The extraction misses the 400 ps row at tt, slow and slow_cold: each regenerating node carries
+11.5-12.4 fF of wiring against about 11.5 fF of devices, and at slow the core does not regenerate
+within the clock's high phase. Three recorded attempts (doc/attempts/quad_clk_to_q.md) put the need
+at about 4 fF a node, which asks for a core drawn as shared-diffusion rows. Until then the lanes in
+CI simulate the schematic quad (`signoff/pending`, lane_extracted). On the extraction at tt the long
+channel's lane carries its payload error-free (section 2.1, last column) at 40 % more CPU than on
+the schematic (602 against 430 CPU s). The layout fault, a sampler input device's gate contact moved
+off its net (signoff/faults/sampler_gate_off_net.patch), is caught by LVS. Layout script, DRC, LVS
+and extraction take about 30 CPU s in all.
+
 ## 3. Tools the project needs
 
 - `signoff`, the project's sign-off (installed on the machine; `signoff help`). It judges every
-  row of `signoff/ocapick.toml`, which includes the locked limits in
-  `signoff/ocapick.limits.toml`. Its last line is the verdict, and only a last line of
+  row of `signoff/ocapick.toml` and of `signoff/sampler_quad.toml` (the drawn quad: DRC, LVS, the
+  extracted netlist and its row), each including its locked limits (`signoff/*.limits.toml`).
+  Its last line is the verdict, and only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
   list `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Icarus
+- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
+  netgen and KLayout (with its Python module, for the layout's post-step and plot), Icarus
   Verilog 13, Yosys, GNU make, Python 3 with venv. The Python packages, pinned in
   `requirements.txt`, go into the project's own `.venv`.
 
 ## 4. Commands
 
 On a fresh machine, from a clone of this repository, either command does all the set-up (the
-venv, the xschem netlists) first:
+venv, the xschem netlists, and for `make test` the quad's layout) first:
 
     make lane     # the main job: the lane at tt on the long channel; prints its figures and
                   # writes doc/plots/eye_long_tt.png
@@ -168,7 +212,7 @@ venv, the xschem netlists) first:
 
 `.ci/run` installs what is missing and runs `make test`. Longer runs outside CI: `make plots` (the
 burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter search),
-`make crossed` (the crossed corners). While designing, one bench at one corner:
+`make crossed` (the crossed corners), `make layout-plot` (the layout PNG). While designing, one bench at one corner:
 `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
 deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
 

@@ -16,4 +16,6 @@ Open: 404 ps at slow, 4 ps over the 400 ps budget (474 ps at slow_cold, which th
 budget). What is left is the StrongARM's own
 regeneration (rp and rn sit near 0.6 V together for about 100 ps before they part), which this
 change leaves alone so the lane's code-0 runs keep the core. Larger q drivers and spb/snb
-inverters gave 403 ps (build/work/sampler2/oC): the output stage is no longer the limit.
+inverters gave 403 ps (build/work/sampler2/oC): the output stage is no longer the limit. The
+core's regeneration was mended later (a latch bias on rp/rn, a wider input pair and tail, skewed
+sp and spb gates): 332 ps at slow and slow_cold (sampler-regeneration.md).
