@@ -2,8 +2,6 @@ Ocapick sampler bench: trim thresholds, clock-to-q, sensitivity, input capacitan
 * ================================================================================================
 * sampler_fn.sp: the quad's sampler trim, timing and input figures
 * ================================================================================================
-* The thresholds and the memory runs take the quad's samplers in turn within one transient, each
-* bisecting its own level. Every other figure is sampler 0's, with samplers 1 to 3 in reset.
 
 * ---------------------------------------------------------------------------------- supply, input
 Vsup vdd 0 {vdd}
@@ -86,7 +84,8 @@ xcq3  q3  vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
 
 * Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
-* on the output keepers' metastable state after 100 iterations; noopiter skips that attempt.
+* on the output keepers' metastable state after 100 iterations. noopiter skips that attempt, and
+* noinit keeps the operating points out of the log.
 .option noopiter noinit
 
 .control
@@ -155,21 +154,20 @@ let vdv = @vsup[dc]
 let vh  = vdv/2
 
 * ------------------------------------------------------------------------- thresholds: two rounds
-* A threshold is that of the second of two evaluations 1 ns apart at the same DC level, the clock
-* falling 500 ps after each, with q read after the second's reset. Both matter: a first
-* evaluation from reset reads +-63 about 4 % nearer zero, and a clock held high past 500 ps lets
-* a slow decision finish that the reset would cut (doc/notes/sampler-fn-cost.md).
-* The samplers therefore run in turn, slot p's first clock at 0.1 + 1.75 p ns, and the level steps
-* 50 ps after each sampler's last reset. No sampler's edge or step then falls within 250 ps of
-* another's evaluation, nor within 500 ps after its second one.
-* Round 0 gives sampler 0 code 0, sampler 1 code +1, sampler 2 code +31 and sampler 3 code -63.
-* Round 1 gives sampler 0 code +63, sampler 1 code -1, sampler 2 code +32 and sampler 3 code 0.
-* Each round runs in the order of the levels, so that the codes near zero follow small steps.
-* Each difference figure but lsb_avg_mv is taken within one sampler.
-* Bisections: codes 0 and +-1 over +-50 mV in 10 steps, the other codes over 0 to +-400 mV on
-* their own side, +-31 and +32 in 12 steps, +-63 in 11. Steps are 0.098 mV, the grid of the
-* single-sampler bench's 13 steps over +-400 mV, and 0.195 mV at +-63.
-* A 20 ps maximum step reads within 0.2 mV of 10 ps at tt and slow_cold.
+* A threshold is that of the second of two evaluations 1 ns apart at one DC level, the clock
+* falling 500 ps after each and q read after the second reset. Both conditions matter: a first
+* evaluation from reset reads +-63 about 4 % nearer zero, and a clock held high lets a slow
+* decision finish that the reset would cut (doc/notes/sampler-fn-cost.md).
+* The samplers therefore take turns, slot p's first clock at 0.1 + 1.75 p ns, and the level
+* steps 50 ps after each sampler's second reset, so that no edge or step falls within 250 ps of
+* another sampler's evaluation or within 500 ps after its own second one.
+* Codes of samplers 0 to 3: 0, +1, +31 and -63 in round 0, +63, -1, +32 and 0 in round 1. The
+* figures are thus those of four samplers, where the single-sampler bench's were all sampler 0's,
+* and every difference figure but lsb_avg_mv is taken within one sampler. Each round runs in the
+* order of its levels, so that the codes near zero follow small steps.
+* Bisections: codes 0 and +-1 over +-50 mV in 10 steps, the others over 0 to +-400 mV on their
+* own side, +-31 and +32 in 12 steps and +-63 in 11. That is the single-sampler bench's grid of
+* 0.098 mV, and 0.195 mV at +-63. A 20 ps maximum step reads within 0.2 mV of 10 ps.
 let rd = 0
 while rd < 2
   if rd = 0
@@ -383,8 +381,8 @@ let ks = max(ksr, ksf)
 echo "kick_settle_ps = $&ks"
 
 * Sensitivity: bisection of log10(overdrive) between 1 uV and 50 mV, pass = q at vdd/2 within
-* 400 ps both ways. A 5 ps maximum step and a stop at 4.05 ns read the same as 2 ps and 4.5 ns
-* at tt and slow_cold.
+* 400 ps both ways. A 5 ps maximum step read the same as 2 ps at tt and slow_cold. The run stops
+* at 4.2 ns, because at slow the fourth edge plus 400 ps falls at 4.05 ns.
 let llo = -6
 let lhi = log10(50e-3)
 let k = 0
@@ -399,7 +397,7 @@ while k < 10
   let y = -y
   alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
 + 4.3e-9 $&y 4.35e-9 $&x ]
-  tran 5p 4.05n
+  tran 5p 4.2n
   meas tran tc1 when v(ck0)=$&vh rise=3
   meas tran tc2 when v(ck0)=$&vh rise=4
   let a1 = tc1 + 400p
@@ -418,55 +416,42 @@ echo "min_input_mv = $&mi"
 
 * ---------------------------------------------------------------------------------------- memory
 * Threshold of an evaluation after one that saw the threshold + 50 mV (decided 1) and after one
-* that saw - 50 mV (decided 0), at code +63 and at code 0. As in the single-sampler bench, each is
-* the third of three evaluations 1 ns apart (the level, +-50 mV, the level) on a sampler fresh
-* from reset, the clock falling 500 ps after each, and q is read 400 ps after the last reset.
-* The four run in turn, 3 ns apart: at +63 sampler 1 after a 1 and sampler 2 after a 0, about
-* sampler 0's threshold, then at code 0 sampler 0 after a 1 and sampler 3 after a 0, each about
-* its own. Each hysteresis is thus the difference of two samplers' thresholds, which on an
-* extracted quad includes their offsets' difference. A second run on the same sampler 1 ns after
-* its first read up to 3 mV away at +63 (doc/notes/sampler-fn-cost.md).
-* Bisections at 0.02 mV: +63 over its threshold +-10 mV in 10 steps, code 0 over +-2.5 mV in 8.
+* that saw - 50 mV (decided 0), at code 0 and at +63. As in the single-sampler bench, each is the
+* third of three evaluations 1 ns apart (the level, +-50 mV, the level) on a sampler fresh from
+* reset, the clock falling 500 ps after each, and q is read 400 ps after the last reset.
+* The four run in turn, 3 ns apart: sampler 0 after a 1 and sampler 3 after a 0 at code 0, each
+* about its own threshold, then sampler 1 after a 1 and sampler 2 after a 0 at +63, about
+* sampler 0's. Each hysteresis is thus the difference of two samplers' thresholds, which on an
+* extracted quad includes their offsets' difference.
+* Keep this order. With the +63 runs first, the one after a 0 read 1.1 mV higher at slow_cold,
+* and a second run on a sampler 750 ps after its first read 3 mV low at +63
+* (doc/notes/sampler-fn-cost.md). A 20 ps maximum step reads within 0.1 mV of 5 ps.
 let b = 0
 while b < 6
   alter vt1{$&b} dc = $&vdv
   alter vt2{$&b} dc = $&vdv
   let b = b + 1
 end
-let lo[0] = tp63/1000 - 0.01
-let lo[1] = tp63/1000 - 0.01
-let lo[2] = t0v/1000 - 0.0025
-let lo[3] = t0s3/1000 - 0.0025
-let hi[0] = lo[0] + 0.02
-let hi[1] = lo[1] + 0.02
-let hi[2] = lo[2] + 0.005
-let hi[3] = lo[3] + 0.005
-let hv = (lo + hi)/2
-let hv[0] = (hv[0] + 0.05)/2
-let hv[1] = (hv[1] - 0.05)/2
-let hv[2] = (hv[2] + 0.05)/2
-let hv[3] = (hv[3] - 0.05)/2
-alter vck1 pwl = [ 0 0 0.1e-9 0 0.13e-9 $&vdv 0.6e-9 $&vdv 0.63e-9 0 1.1e-9 0 1.13e-9 $&vdv
+alter vck0 pwl = [ 0 0 0.1e-9 0 0.13e-9 $&vdv 0.6e-9 $&vdv 0.63e-9 0 1.1e-9 0 1.13e-9 $&vdv
 + 1.6e-9 $&vdv 1.63e-9 0 2.1e-9 0 2.13e-9 $&vdv 2.6e-9 $&vdv 2.63e-9 0 ]
-alter vck2 pwl = [ 0 0 3.1e-9 0 3.13e-9 $&vdv 3.6e-9 $&vdv 3.63e-9 0 4.1e-9 0 4.13e-9 $&vdv
+alter vck3 pwl = [ 0 0 3.1e-9 0 3.13e-9 $&vdv 3.6e-9 $&vdv 3.63e-9 0 4.1e-9 0 4.13e-9 $&vdv
 + 4.6e-9 $&vdv 4.63e-9 0 5.1e-9 0 5.13e-9 $&vdv 5.6e-9 $&vdv 5.63e-9 0 ]
+alter vck1 pwl = [ 0 0 6.1e-9 0 6.13e-9 $&vdv 6.6e-9 $&vdv 6.63e-9 0 7.1e-9 0 7.13e-9 $&vdv
++ 7.6e-9 $&vdv 7.63e-9 0 8.1e-9 0 8.13e-9 $&vdv 8.6e-9 $&vdv 8.63e-9 0 ]
+alter vck2 pwl = [ 0 0 9.1e-9 0 9.13e-9 $&vdv 9.6e-9 $&vdv 9.63e-9 0 10.1e-9 0 10.13e-9 $&vdv
++ 10.6e-9 $&vdv 10.63e-9 0 11.1e-9 0 11.13e-9 $&vdv 11.6e-9 $&vdv 11.63e-9 0 ]
+* bisections over the threshold +-10 mV, 10 steps
+let lo[0] = t0v/1000 - 0.01
+let lo[1] = t0s3/1000 - 0.01
+let lo[2] = tp63/1000 - 0.01
+let lo[3] = tp63/1000 - 0.01
+let hi = lo + 0.02
+let hv[0] = (lo[0] + 0.06)/2
+let hv[1] = (lo[1] - 0.04)/2
+let hv[2] = (lo[2] + 0.06)/2
+let hv[3] = (lo[3] - 0.04)/2
 let k = 0
 while k < 10
-  * the code-0 runs, last in the transient, end after 8 steps
-  if k < 8
-    alter vck0 pwl = [ 0 0 6.1e-9 0 6.13e-9 $&vdv 6.6e-9 $&vdv 6.63e-9 0 7.1e-9 0 7.13e-9 $&vdv
-+ 7.6e-9 $&vdv 7.63e-9 0 8.1e-9 0 8.13e-9 $&vdv 8.6e-9 $&vdv 8.63e-9 0 ]
-    alter vck3 pwl = [ 0 0 9.1e-9 0 9.13e-9 $&vdv 9.6e-9 $&vdv 9.63e-9 0 10.1e-9 0 10.13e-9 $&vdv
-+ 10.6e-9 $&vdv 10.63e-9 0 11.1e-9 0 11.13e-9 $&vdv 11.6e-9 $&vdv 11.63e-9 0 ]
-    let tend = 12e-9
-  else
-    alter vck0 pwl = [ 0 0 1e-9 0 ]
-    alter vck3 pwl = [ 0 0 1e-9 0 ]
-    let tend = 6.05e-9
-  end
-  let act = vector(4)*0 + 1
-  let act[2] = k lt 8
-  let act[3] = k lt 8
   let mid = (lo + hi)/2
   let a0 = mid[0]/2
   let a1 = mid[1]/2
@@ -492,31 +477,28 @@ while k < 10
 + 2.65e-9 $&a0 2.7e-9 $&a1 3.9e-9 $&a1 3.95e-9 $&a5 4.9e-9 $&a5 4.95e-9 $&a1
 + 5.65e-9 $&a1 5.7e-9 $&a2 6.9e-9 $&a2 6.95e-9 $&a6 7.9e-9 $&a6 7.95e-9 $&a2
 + 8.65e-9 $&a2 8.7e-9 $&a3 9.9e-9 $&a3 9.95e-9 $&a7 10.9e-9 $&a7 10.95e-9 $&a3 ]
-  tran 10p $&tend
-  meas tran m1 find v(q1) at=3.0n
-  meas tran m2 find v(q2) at=6.0n
+  tran 20p 12n
+  meas tran m1 find v(q0) at=3.0n
+  meas tran m2 find v(q3) at=6.0n
+  meas tran m3 find v(q1) at=9.0n
   let qv[0] = m1
   let qv[1] = m2
-  if k < 8
-    meas tran m3 find v(q0) at=9.0n
-    let qv[2] = m3
-    let qv[3] = v(q3)[length(v(q3))-1]
-  end
-  let up = act*(qv gt vh)
+  let qv[2] = m3
+  let qv[3] = v(q2)[length(v(q2))-1]
+  let up = qv gt vh
   let hi = up*mid + (1 - up)*hi
-  let up = act*(qv le vh)
-  let lo = up*mid + (1 - up)*lo
+  let lo = (1 - up)*mid + up*lo
   let k = k + 1
 end
 let mem = 1000*(lo + hi)/2
-let y = mem[2]
-let x = mem[3]
+let y = mem[0]
+let x = mem[1]
 let hys = y - x
 echo "thr_after_1_mv = $&y"
 echo "thr_after_0_mv = $&x"
 echo "hysteresis_mv = $&hys"
-let y = mem[0]
-let x = mem[1]
+let y = mem[2]
+let x = mem[3]
 let hys = y - x
 echo "thr_c63_after_1_mv = $&y"
 echo "thr_c63_after_0_mv = $&x"
@@ -560,7 +542,9 @@ echo "clk_to_q_c63_ps = $&d63"
 
 * -------------------------------------------------------------------------- input capacitance
 * One sampler's share: the quad's over four, all four clocks held low (reset) and high
-* (evaluating), code 0, input 5 mV.
+* (evaluating), code 0, input 5 mV. With the clocks high the operating point is that of four
+* latches, which can settle on the balanced point or on either decision, and the single-sampler
+* bench's settled on the balanced point at slow_cold (doc/notes/sampler-fn-cost.md).
 let b = 0
 while b < 7
   alter vt0{$&b} dc = 0

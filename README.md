@@ -218,13 +218,15 @@ deser, channel, logic, model, lane_long, lane_short), with the venv's bin first 
 
 ## 5. Cost
 
-These figures are from a clean-clone `.ci/run` on 8 cores with an empty HOME (last line
-SIGNOFF OPEN: everything that failed is on the pending list): 17.5 minutes of wall time and 112 CPU
-minutes in all; on 2 cores expect about 60 minutes. A lane run costs 45-56 CPU s for its chain
-(block measurements about 25 s, the model, the bring-up in cocotb about 12 s) and 5.2 CPU minutes
-for its transistor deck at tt when run alone (217 UI, about 710 transistors; 5-8 minutes under
-CI's load). Bench model takes 79-106 CPU s a corner, bench logic about 100 s (its block
-measurements included), and a sampler mismatch sample about 12 s.
+These figures are from a clean-clone `.ci/run` on 8 cores with an empty HOME, run while other
+simulations shared the machine: 33.8 minutes of wall time and 174 CPU minutes, against the plan's
+30 minutes and 160 CPU minutes. That run stopped at bench sampler_fn at slow (a transient that
+ended 3 ps before its last measure), mended since and rerun alone at the four corners. A lane
+run costs 83-94 CPU s for its chain (block measurements on the quad, the model, the bring-up in
+cocotb) and 306-365 CPU s for its transistor deck (217 UI). Bench model takes about 120 CPU s a
+corner, bench sampler_fn about 570 s, and a sampler mismatch sample about 24 s. The drawn quad's
+configuration takes about 30 CPU s for layout, DRC, LVS and extraction and about 180 s a corner
+for its bench.
 
 ## 6. Layout of the repository
 
