@@ -41,7 +41,7 @@ DC_SOURCE_STEP = 0.005
 # sampler
 T_CLOCK        = 0.3e-9             # PULSE start of the bench clock's first rising edge
 T_STOP         = 1.5e-9             # decision runs: the latch resolves within 1.2 ns of the edge
-T_CLOCK_STOP   = 1.0e-9             # clock run: one period of the 1 GHz clock
+T_CLOCK_STOP   = 1.1e-9             # clock run: past the clock's falling edge at the clk pin
 T_STEP_DECIDE  = "50p"              # decision runs (largest internal step 30 ps)
 T_STEP_WAVE    = "10p"              # waveform runs: clock delay, clock to q
 R_SOURCE       = 500.0              # CTLE-like source, a leg
@@ -49,7 +49,7 @@ C_SOURCE       = "50f"
 STEP_SUM       = 0.020              # a + b of the aperture step, V
 FRACTIONS      = {"10": 0.1, "50": 0.5, "90": 0.9}
 OVERDRIVES     = {"1e-3": 1e-3, "1e-2": 1e-2}
-CLOCK_RUN_OD   = 0.050              # clock run: q rises within the eval phase
+CLOCK_RUN_OD   = 0.050              # clock run: q up before the clock falls
 TRIM_CODE      = 16                 # lsb from thr(+16) and thr(-16)
 
 # bisections: (lo, hi, steps) or (span, steps)
@@ -598,7 +598,9 @@ def measure_clock(spice, folder, vdd, cm):
         k = (t >= T_CLOCK) & (t <= t_end)
         return float(np.sum(0.5 * (i[k][1:] + i[k][:-1]) * np.diff(t[k])))
 
-    t_end = T_CLOCK + 0.5e-9
+    # q must be up before the clock falls at the clk pin: the reset then turns its drivers off
+    # and only the keeper holds it (doc/notes/lane-clock-run-window.md).
+    t_end = crossing(t, c["ck"], vdd / 2, False, t_edge)
     ck_swing = float(np.interp(t_edge, t, c["ck"]) - np.interp(T_CLOCK, t, c["ck"]))
     d_swing = float(np.interp(t_end, t, c["qq"]) - np.interp(T_CLOCK, t, c["qq"]))
     if d_swing < 0.9 * vdd:

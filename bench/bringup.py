@@ -142,6 +142,17 @@ def model_openings(cm, q, noise_v=None):
 # Training trace
 # ================================================================================================
 
+def trained_code(margins):
+    """The code the logic keeps for margins as read back (doc/registers.rst, section 6): the
+    centre of the codes of the largest margin, from the first to the last, rounded up; None when
+    no code passes at k = 0."""
+    passing = [m for m in margins if m is not None and m >= 0]
+    if not passing:
+        return None
+    tied = [c for c, m in enumerate(margins) if m == max(passing)]
+    return (tied[0] + tied[-1] + 1) // 2
+
+
 def trace(result):
     """Per code: the RTL's margin, the model's opening and half-opening in LSB; the trained code,
     and the model's best code at the kept path's phase (ties to the smaller code)."""

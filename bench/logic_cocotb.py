@@ -487,8 +487,9 @@ async def train_case(b, channel):
         why.append(f"cal_fail {got['cal_fail']:X}, train_fail {got['train_fail']}")
     if None in rtl_m:
         why.append("a code not measured")
-    elif got["cb"] != max(range(bringup.CODES), key=lambda c: (rtl_m[c], -c)):
-        why.append("the code chosen is not the largest margin's, lowest first")
+    elif got["cb"] != bringup.trained_code(rtl_m):
+        why.append(f"the code chosen is not the centre of the largest margin's codes "
+                   f"({bringup.trained_code(rtl_m)})")
     measured = (regs["train"] >> PATH_MEASURED) & 1
     if (regs["train"] & 7) != got["cb"] or measured != b.pin("path_odd"):
         why.append(f"TRAIN {regs['train']:02X}h disagrees with CTLE or path_odd")

@@ -564,22 +564,34 @@ module logic_tb;
     t_end = cyc;
   endtask
 
+  // Expected code of the stand-in's eye: the centre of the codes of the largest margin, from the
+  // first to the last, an even count rounded up to the larger boost.
+  function automatic int code_expect();
+    int bestk, first, last;
+    bestk = -1;
+    for (int c = 0; c < 8; c++)
+      if (margin_expect(eye_h[c]) != MARGIN_FAIL && int'(margin_expect(eye_h[c])) > bestk)
+        bestk = margin_expect(eye_h[c]);
+    if (bestk < 0) return -1;
+    first = -1;
+    for (int c = 0; c < 8; c++)
+      if (margin_expect(eye_h[c]) != MARGIN_FAIL && int'(margin_expect(eye_h[c])) == bestk) begin
+        if (first < 0) first = c;
+        last = c;
+      end
+    return (first + last + 1) / 2;
+  endfunction
+
   // The training's result against the stand-in's eye: margins, code, and the codes it leaves.
   task automatic judge_training(string name, bit expect_odd, bit expect_fail, int expect_cause,
                                 int ctle_before, inout string why);
     logic [7:0] m, tres, ctle, st, trv [4];
-    int best, bestk;
-    best = -1; bestk = -1;
+    int best;
+    best = code_expect();
     for (int c = 0; c < 8; c++) begin
       bus_read(ADDR_MARGIN0 + 5'(c), m);
-      if (expect_cause == 0) begin
-        if (m !== margin_expect(eye_h[c]))
-          why = $sformatf("%s margin %0d = %02h expected %02h;", why, c, m,
-                          margin_expect(eye_h[c]));
-        if (margin_expect(eye_h[c]) != MARGIN_FAIL && int'(margin_expect(eye_h[c])) > bestk) begin
-          best = c; bestk = margin_expect(eye_h[c]);
-        end
-      end
+      if (expect_cause == 0 && m !== margin_expect(eye_h[c]))
+        why = $sformatf("%s margin %0d = %02h expected %02h;", why, c, m, margin_expect(eye_h[c]));
     end
     bus_read(ADDR_TRAIN, tres);
     bus_read(ADDR_CTLE, ctle);
@@ -1139,7 +1151,8 @@ module logic_tb;
     // ------------------------------------------------------------ CTLE training (stand-in)
     // Offsets compensated by the written trims, so the threshold is the shift. Eye per boost
     // code, noise +-0.3 LSB: code n's margin is the largest even k below eye_h[n] - 0.3. The path
-    // at the bit centres is kept, even in the first case, odd in the second.
+    // at the bit centres is kept, even in the first case, odd in the second. Codes 3 and 4 tie,
+    // and 4 is kept.
     for (int m = 0; m < 2; m++) begin
       nm = m ? "train_odd_path" : "train_even_path";
       do_reset(0, 32);
@@ -1156,6 +1169,23 @@ module logic_tb;
       run_training(TRAIN_MIN_BITS, 8000, dur);
       why = "";
       judge_training(nm, m, 1'b0, 0, CTLE_RESET, why);
+      report(nm, why, $sformatf(" cycles=%0d", dur));
+    end
+
+    // tied windows, even path
+    // Margins 24 28 30 28 30 30 30 30 (the short channel's at tt): the window 2 to 7 keeps 5.
+    // Margins 10 30 18 18 30 12 6 2: the window 1 to 4 keeps 3, whose own margin is lower.
+    for (int m = 0; m < 2; m++) begin
+      nm = m ? "train_tie_dip" : "train_tie_window";
+      do_reset(0, 32);
+      if (m == 0) set_eye(25.0, 29.0, 31.0, 29.0, 31.0, 31.0, 31.0, 31.0);
+      else        set_eye(11.0, 31.0, 19.0, 19.0, 31.0, 13.0, 7.0, 3.0);
+      an_fill = L0;
+      standin_start();
+      run_training(TRAIN_MIN_BITS, 8000, dur);
+      why = "";
+      if (code_expect() != (m ? 3 : 5)) why = {why, " not the intended window;"};
+      judge_training(nm, 1'b0, 1'b0, 0, CTLE_RESET, why);
       report(nm, why, $sformatf(" cycles=%0d", dur));
     end
 

@@ -10,28 +10,28 @@ set devices {
           XM0     n     tail   clk    vss    8.0    0.13   4    1
           XM1     n     dip    inp    tail   6.0    0.13   4    1
           XM2     n     din    inn    tail   6.0    0.13   4    1
-          XM3     n     rp     rn     dip    1.5    0.13   1    1
-          XM4     n     rn     rp     din    1.5    0.13   1    1
-          XM5     p     rp     rn     vdd    0.3    0.13   1    1
-          XM6     p     rn     rp     vdd    0.3    0.13   1    1
-          XM7     p     rp     clk    vdd    0.6    0.13   1    1
+          XM3     n     rp     rn     dip    4.5    0.13   3    1
+          XM4     n     rn     rp     din    4.5    0.13   3    1
+          XM5     p     rp     rn     vdd    0.9    0.13   1    1
+          XM6     p     rn     rp     vdd    0.9    0.13   1    1
+          XM7     p     rp     clk    vdd    1.8    0.13   2    1
           XMLp    p     rp     vbp    vdd    0.6    0.5    1    4
           XMLn    p     rn     vbp    vdd    0.6    0.5    1    4
-          XM8     p     rn     clk    vdd    0.6    0.13   1    1
+          XM8     p     rn     clk    vdd    1.8    0.13   2    1
           XM9     p     dip    clk    vdd    0.6    0.13   1    1
           XM10    p     din    clk    vdd    0.6    0.13   1    1
-          XMI1    p     sp     rp     vdd    1.5    0.13   1    1
-          XMI2    n     sp     rp     vss    0.3    0.13   1    1
-          XMI3    p     sn     rn     vdd    1.5    0.13   1    1
-          XMI4    n     sn     rn     vss    0.3    0.13   1    1
-          XMJ1    p     spb    sp     vdd    0.3    0.13   1    1
-          XMJ2    n     spb    sp     vss    0.8    0.13   1    1
-          XMJ3    p     snb    sn     vdd    0.3    0.13   1    1
-          XMJ4    n     snb    sn     vss    0.8    0.13   1    1
-          XMQP    p     q      spb    vdd    1.6    0.13   1    1
-          XMQN    n     q      sn     vss    0.8    0.13   1    1
-          XMQBP   p     qb     snb    vdd    1.6    0.13   1    1
-          XMQBN   n     qb     sp     vss    0.8    0.13   1    1
+          XMI1    p     sp     rp     vdd    3.0    0.13   2    1
+          XMI2    n     sp     rp     vss    0.6    0.13   1    1
+          XMI3    p     sn     rn     vdd    3.0    0.13   2    1
+          XMI4    n     sn     rn     vss    0.6    0.13   1    1
+          XMJ1    p     spb    sp     vdd    0.6    0.13   1    1
+          XMJ2    n     spb    sp     vss    1.6    0.13   1    1
+          XMJ3    p     snb    sn     vdd    0.6    0.13   1    1
+          XMJ4    n     snb    sn     vss    1.6    0.13   1    1
+          XMQP    p     q      spb    vdd    3.2    0.13   2    1
+          XMQN    n     q      sn     vss    1.6    0.13   1    1
+          XMQBP   p     qb     snb    vdd    3.2    0.13   2    1
+          XMQBN   n     qb     sp     vss    1.6    0.13   1    1
           XMK1    p     q      qb     vdd    0.15   0.5    1    1
           XMK2    n     q      qb     vss    0.15   0.5    1    1
           XMK3    p     qb     q      vdd    0.15   0.5    1    1
@@ -145,7 +145,9 @@ set caps_right  {XCGN}
 # above, each with its partner's mirror neighbours); the clock, on top, spans the centre only.
 # The latch bias vbp, steady, is taken under the NMOS row. A net in two channels joins them on
 # metal 4 at its feeds, in the band's free slot: the clock comes from the left edge on the top
-# trim track and drops at the centre, and vbp drops on both sides of it.
+# trim track and drops at the centre, and vbp drops on both sides of it. The clock's trim track
+# has bit 5's switch gate (static, driven, common to both sides) beside it, not a unit gate net:
+# next to vgn it pulled the negative trim range to -115 mV (doc/notes/sampler_quad-trim-clock.md).
 set back_tracks {
     vbp  inp  tail  inn
 }
@@ -153,13 +155,13 @@ set core_tracks {
     q  {sp snb}  rp  {dip din}  rn  {spb sn}  qb  clk
 }
 set trim_tracks {
-    trb0  trb1  trb2  trb3  trb4  trb5  tr6  s6b  vbp  {tr0 yp0 yn0}  {tr1 yp1 yn1}  {tr2 yp2 yn2}
-    {tr3 yp3 yn3}  {tr4 yp4 yn4}  {tr5 yp5 yn5}  vgp  vgn  clk
+    trb0  trb1  trb2  trb3  trb4  tr6  s6b  vbp  {tr0 yp0 yn0}  {tr1 yp1 yn1}  {tr2 yp2 yn2}
+    {tr3 yp3 yn3}  {tr4 yp4 yn4}  {tr5 yp5 yn5}  vgp  vgn  trb5  clk
 }
 set bus_devices XMS*
 set pins_left   {clk tr0 tr1 tr2 tr3 tr4 tr5 tr6}
 set pins_inner  {q qb}
-set spine       {inp -0.6 inn 0.6}
+set spine       {inp -3.0 inn 3.0}
 set feeds       {clk 0 vbp -1.3 vbp 1.3}
 
 # ----------------------------------------------------------------------------------------- rules
@@ -528,9 +530,11 @@ proc down {x y yt} {
     via via3 $x $yt
 }
 
-# input spine on metal 4 through the centre, in the band's free slot
+# Input spine on metal 5, 6 um apart about the centre. On metal 4 in the band's free slot it ran
+# beside the clock and vbp feeds for the quad's whole height, which set most of the input
+# capacitance (doc/notes/sampler_quad-input-spine.md).
 foreach {net x} $spine {
-    rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+    rect m5 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
     dict lappend pins $net [list $x a 0 spine]
 }
 foreach net $pins_left  { dict lappend pins $net [list $xleft a 0 edge] }
@@ -550,7 +554,11 @@ proc route {net yt list} {
         }
         lappend xs $x
         if {$y0 eq "a"} {
-            if {$device eq "spine"} { via via3 $x $yt }
+            if {$device eq "spine"} {
+                rect m4 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.6}]
+                via via3 $x $yt
+                via via4 $x [expr {$yt + 0.45}]
+            }
         } elseif {$y0 eq "c"} {
             rect m4 [expr {$x - 0.1}] [expr {min($y1, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $yt, min($y1, $yt) + 0.42) + 0.15}]
             via via3 $x $yt
@@ -636,7 +644,7 @@ proc port_box {net} {
         lassign [dict get $::extent "$net $y"] x0 x1
         return [list m3 [expr {$x1 - 0.4}] [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]]
     }
-    foreach {spine x} $::spine { if {$net eq $spine} { return [list m4 [expr {$x - 0.15}] [expr {$::height - 0.4}] [expr {$x + 0.15}] $::height] } }
+    foreach {spine x} $::spine { if {$net eq $spine} { return [list m5 [expr {$x - 0.1}] [expr {$::height - 0.4}] [expr {$x + 0.1}] $::height] } }
     set x [expr {$::xleft + ($net eq "vss" ? 0.8 : 2.1)}]
     return [list m2 [expr {$x - 0.5}] [expr {$::height - 0.4}] [expr {$x + 0.5}] $::height]
 }

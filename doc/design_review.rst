@@ -78,12 +78,15 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - A 6-bit trim leaves too little range for the training's threshold scan on the short
        channel: every code ties and about 7 dB of boost is picked for a 4 dB channel.
      - degrades margin
-     - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps, ties to the smallest
-       boost (``rtl/rx_train.sv``).
-     - The sampler has the 7-bit trim: ``sampler_fn`` prints 2.93 mV a code and +-172 mV at tt
+     - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps. Tied codes keep the
+       centre of the tied window, rounding up to more boost (``rtl/rx_train.sv``); the smallest
+       tied code, kept at first, lost the short channel's first bit at slow
+       (doc/notes/logic-training-short-tie.md).
+     - The sampler has the 7-bit trim: ``sampler_fn`` prints 2.98 mV a code and +-155 mV at tt
        (schematic). Bench ``logic``: ``model_train_short`` and ``model_train_long`` (training on
-       the model at tt, each code's margin beside the model's opening; short trains code 1
-       within 1.5 LSB of the model's best, long code 6 within 0.6 LSB).
+       the model at tt; short keeps code 5, the centre of its tied window 2-7, long code 7),
+       ``train_tie_window`` and ``train_tie_dip``. Bench ``model``: the short channel's
+       first-bit rows at the four corners.
    * - R8
      - A planted termination fault that swaps a trim leg leaves R_p + R_n unchanged: the best
        code still lands near 100 ohm and the fault is uncaught.
@@ -216,10 +219,12 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - A PMOS latch bias on rp and rn holds their common level where the NMOS has gain, with a
        6 um pair on an 8 um tail and skewed gates after the core: 233, 331, 168 and 332 ps at
        tt, slow, fast and slow_cold on the schematic (doc/notes/sampler-regeneration.md). The
-       drawn quad's wiring (11.5-12.4 fF on each regenerating node) brings it back over 400 ps at
-       tt, slow and slow_cold (doc/attempts/quad_clk_to_q.md).
-     - Project row ``sampler_clk_to_q`` (met); locked row ``quad_clk_to_q`` of
-       ``signoff/sampler_quad.toml`` (in ``signoff/pending``).
+       drawn quad's wiring brought it back over 400 ps; the latch and output stage were then
+       sized against the extracted wiring (doc/notes/sampler-drawn-wiring.md): 344, 433, 253 and
+       541 ps on the extraction (doc/attempts/quad_clk_to_q.md, four attempts).
+     - Locked row ``quad_clk_to_q`` of ``signoff/sampler_quad.toml`` and project row
+       ``sampler_clk_to_q``, both on the extraction (met at tt and fast, in
+       ``signoff/pending`` at slow and slow_cold); the lanes on the extraction at every corner.
    * - L8
      - The CTLE's input dividers lose 3.7 dB a stage ahead of the pairs; the front end's own
        noise was not known against the model's 1 mV.

@@ -199,9 +199,16 @@ kept path's two samplers (even: ck0 and ck180; odd: ck90 and ck270) are moved to
 codes + k and then - k, clipped at the rails. Each setting waits 12 cycles and then watches the
 PRBS7 checker for 32 cycles (256 bits). A shift k passes when both windows are free of errors.
 k = 0 is tested first, in one window; then a bisection over k = 2 to 62 in steps of 2 finds the
-largest k that passes (5 tests). MARGINn is that k, or 80h when k = 0 fails. The code of largest
-margin is chosen, ties going to the lowest code (the least boost); it is written to CTLE and
-TRAIN, and TRAIN_DONE is set.
+largest k that passes (5 tests). MARGINn is that k, or 80h when k = 0 fails.
+
+The code chosen is the centre of the codes of the largest margin, counted from the first such code
+to the last, (first + last + 1) / 2. An even count therefore goes to the larger of the two middle
+codes. The least boost of a tied window can cost the short channel its first payload bit after the
+idle, so the rule leans towards boost (doc/notes/logic-training-short-tie.md). A code inside the
+window whose margin reads lower still belongs to the window, because the opening varies smoothly
+with the boost and such a reading is taken as the 2-LSB step or the window's noise. The centre
+can then be that code. For example, margins of 24, 28, 30, 28, 30, 30, 30 and 30 for codes 0 to 7
+give the window 2 to 7 and code 5. The code is written to CTLE and TRAIN, and TRAIN_DONE is set.
 
 The training fails, sets TRAIN_FAIL and TRAIN_DONE, and leaves CTLE unchanged when
 

@@ -30,8 +30,9 @@ class ChannelModel:
         return self._eyes[code]
 
     def choose_code(self):
-        """The training's rule on the model: the largest vertical opening at 1e-12 at the eye
-        centre, ties to the smaller code; where every eye is shut, the least BER there.
+        """The model's own choice: the largest vertical opening at 1e-12 at the eye centre,
+        ties to the smaller code; where every eye is shut, the least BER there. The logic's
+        training keeps its own rule (doc/registers.rst, section 6).
         Returns (code, {code: (height V, log BER at the centre)})."""
         table = {}
         for code in range(CODES):

@@ -45,6 +45,8 @@ module rx_train
   logic [CW-1:0] limit;
   logic          have;             // a code has passed at k = 0
   logic [JW-1:0] best_j;
+  logic [2:0]    first_tied;       // first and last code of the best margin so far
+  logic [2:0]    last_tied;
 
   assign busy      = (state != S_IDLE);
   assign waiting   = (state == S_WAIT);
@@ -70,7 +72,8 @@ module rx_train
   logic          code_end, to_minus, bisect;
   logic [JW:0]   lo_n, hi_n;
   logic [7:0]    m_code;           // this code's margin, at code_end
-  logic          better;
+  logic          passed, better, equal;
+  logic [2:0]    first_n, last_n, centre_n;
 
   assign phase_end = measuring && (t == TW'(PHASE - 1));
   assign bad       = err || berr;
@@ -107,39 +110,54 @@ module rx_train
     end
   end
 
-  assign better = code_end && (m_code != MARGIN_FAIL) && (!have || 6'(m_code >> 1) > 6'(best_j));
+  // ------------------------------------------------------------------------------ code kept
+  // The centre of the best margin's codes, first to last, rounded up to the larger boost, because
+  // the least boost loses the short channel's first bit after the idle. A code that reads lower
+  // inside that window does not split it, since the opening varies smoothly with the boost
+  // (doc/notes/logic-training-short-tie.md).
+  assign passed   = code_end && (m_code != MARGIN_FAIL);
+  assign better   = passed && (!have || 6'(m_code >> 1) > 6'(best_j));
+  assign equal    = passed && have && 6'(m_code >> 1) == 6'(best_j);
+  assign first_n  = better ? n : first_tied;
+  assign last_n   = (better || equal) ? n : last_tied;
+  assign centre_n = 3'((4'(first_n) + 4'(last_n) + 4'd1) >> 1);
+
   assign done   = (code_end && n == 3'd7) || lost || expire;
   assign pass_n = code_end && n == 3'd7 && (have || better) && !lost;
-  assign best_n = better ? n : best;
+  assign best_n = (better || equal) ? centre_n : best;
 
   // ------------------------------------------------------------------------------- sequence
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state  <= S_IDLE;
-      n      <= '0;
-      j      <= '0;
-      lo     <= '0;
-      hi     <= '0;
-      t      <= '0;
-      err    <= 1'b0;
-      count  <= '0;
-      limit  <= '0;
-      have   <= 1'b0;
-      best_j <= '0;
-      best   <= '0;
-      odd    <= 1'b0;
-      cause  <= '0;
-      margin <= {8{MARGIN_NONE}};
+      state      <= S_IDLE;
+      n          <= '0;
+      j          <= '0;
+      lo         <= '0;
+      hi         <= '0;
+      t          <= '0;
+      err        <= 1'b0;
+      count      <= '0;
+      limit      <= '0;
+      have       <= 1'b0;
+      best_j     <= '0;
+      first_tied <= '0;
+      last_tied  <= '0;
+      best       <= '0;
+      odd        <= 1'b0;
+      cause      <= '0;
+      margin     <= {8{MARGIN_NONE}};
     end else case (state)
       S_IDLE:
         if (start) begin
-          state  <= S_WAIT;
-          count  <= '0;
-          limit  <= CW'(timeout) * CW'(TIMEOUT_UNIT);
-          have   <= 1'b0;
-          best   <= '0;
-          cause  <= '0;
-          margin <= {8{MARGIN_NONE}};
+          state      <= S_WAIT;
+          count      <= '0;
+          limit      <= CW'(timeout) * CW'(TIMEOUT_UNIT);
+          have       <= 1'b0;
+          first_tied <= '0;
+          last_tied  <= '0;
+          best       <= '0;
+          cause      <= '0;
+          margin     <= {8{MARGIN_NONE}};
         end
 
       S_WAIT: begin
@@ -178,9 +196,11 @@ module rx_train
             margin[8*n +: 8] <= m_code;
             if (better) begin
               have   <= 1'b1;
-              best   <= n;
               best_j <= JW'(m_code >> 1);
             end
+            first_tied <= first_n;
+            last_tied  <= last_n;
+            best       <= best_n;
             if (n == 3'd7) begin
               state    <= S_IDLE;
               cause[2] <= !pass_n;

@@ -139,6 +139,19 @@ def test_trace_ties_go_to_the_smaller_code(tmp_path):
     assert bringup.trace(got)["model_best"] == 2
 
 
+@pytest.mark.parametrize("margins, code", [
+    ([28, 32, 32, 32, 32, 32, 32, 32], 4),          # a window of seven, its middle
+    ([6, 14, 22, 30, 30, 24, 10, 2], 4),            # an even count rounds up
+    ([62] * 8, 4),
+    ([24, 28, 30, 28, 30, 30, 30, 30], 5),          # a dip inside the window does not split it
+    ([10, 30, 18, 18, 30, 12, 6, 2], 3),
+    ([-1, 2, 8, 14, 16, 20, 20, 22], 7),            # one best code
+    ([-1, None, 4, 4, -1, -1, -1, -1], 3),
+    ([-1] * 8, None)])
+def test_trained_code_keeps_the_centre_of_the_tied_codes(margins, code):
+    assert bringup.trained_code(margins) == code
+
+
 def test_plot_needs_a_trace(tmp_path):
     with pytest.raises(ValueError):
         bringup.plot_traces({}, tmp_path / "x.png", "none")

@@ -32,9 +32,21 @@ Figure: clock to q at 50 mV of 435-465 ps as drawn, 375-445 ps with the scaled d
 next edge only with the doubled reset devices. The input pair can't grow with the rest, because
 the sampler's input capacitance (9.9 fF at tt) is held to 15 fF.
 
+## Attempt 4: the sampler sized against the drawn wiring, and the input spine on metal 5
+What was tried: the devices were sized on the extracted netlist with its wiring in place
+(doc/notes/sampler-drawn-wiring.md): cross-coupled NMOS 4.5 um, cross-coupled PMOS 0.9 um, reset
+PMOS 1.8 um, output inverters and drivers doubled. The quad was redrawn with these sizes, and the
+input spine moved to metal 5 (doc/notes/sampler_quad-input-spine.md). The run was
+`signoff run signoff/sampler_quad.toml` (build/signoff/sampler_quad).
+Figure: 344, 433, 253 and 541 ps at tt, slow, fast and slow_cold, so tt now meets the row. The
+wiring on each regenerating node is 13.5-14.8 fF. In the scaled netlist, the old sizes with a third
+of the wiring read 413 and 427 ps (rise, fall) at slow, and sizes near the new ones (variant E10)
+with half of it read 369-378 ps at slow and 408-416 ps at slow_cold.
+
 ## Status
-Unmet: best figure 439 ps at tt and no decision within the clock's high phase at slow (attempt 2,
-installed). The wiring, not the devices, sets the time: about 4 fF a regenerating node is needed,
-which asks for a core drawn as shared-diffusion rows with local metal-1 gates and the trim switches
-beside the pair. Magic's device generator draws each device with its own diffusion, so such a core
-needs its own drawing procedures. Stays in signoff/pending.
+Unmet at slow and slow_cold: best figures 433 and 541 ps (attempt 4, installed), against 400 ps.
+The wiring, not the devices, sets the time. With the present sizes, less than half of today's wiring
+a regenerating node is needed, and that asks for a core drawn as shared-diffusion rows with local
+metal-1 gates and the trim switches beside the pair. Magic's device generator draws each device
+with its own diffusion, so such a core needs its own drawing procedures. The row stays in
+signoff/pending. The lanes simulate this extraction at every corner and carry data there.

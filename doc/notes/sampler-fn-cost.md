@@ -1,0 +1,69 @@
+# sampler_fn: the bench cost 1,100 to 1,400 CPU s a corner on the quad (fixed)
+
+**Seen.** Once the sampler was measured inside the quad (sampler 0 of four on one input pair, the
+other three held in reset), bench/sampler_fn.sp took 1,083 CPU s at tt and 1,116 s at slow_cold by
+hand (build/work/sampler_fn_cost/old_tt, old_slow_cold), and 1,393 s at tt in a later run on the
+busier machine (old2_tt). The lone sampler had taken about 300 s. CI runs the bench at four
+corners.
+
+**Cause.** Every transient simulates four samplers to measure one. The deck ran 145 analyses, each
+with its own operating point after a reset and a failed direct Newton attempt: 91 transients of
+2.4 ns at a 5 ps maximum step for the seven threshold bisections, 40 of 3.5 ns at 5 ps for the
+memory, 10 of 4.5 ns at 2 ps for the sensitivity and the two clock-to-q runs.
+
+The scheme of bench/sampler.sp, where each clock rises once and stays high and the samplers
+evaluate 500 ps apart, does not keep the thresholds' meaning. The bench reads the second of two
+evaluations 1 ns apart, and that threshold depends on the reset before it. At tt, code +63 reads
+155.3 mV after a 500 ps reset, 149.3 mV for a first evaluation from reset (new1_tt), 149.3 mV
+after 750 ps and 147.4 mV after 2 ns (exp_hist/v5_short, v3_blk). Holding the clock high after
+the evaluation also lets a slow decision finish that the 500 ps reset would cut: code -63 then
+reads -146.5 mV at slow_cold against -150.7 mV (exp_hist/v2_ser_slow_cold_5p). Each sampler
+therefore needs two evaluations at 1 GHz with their resets, and no other sampler can evaluate
+within them on the shared input.
+
+**Fix.** The changes are listed below. The run folders named here are under
+build/work/sampler_fn_cost.
+
+1. Thresholds: the four samplers take turns in one transient, 1.75 ns each, each at its own code
+   and level, in two rounds (0, +1, +31, -63, then +63, -1, +32, 0). The level steps 50 ps after a
+   sampler's second reset, so no edge or step falls within 250 ps of another sampler's evaluation.
+   Codes 0 and +-1 are bisected over +-50 mV in 10 steps, the others over 0 to +-400 mV in 12
+   steps (11 at +-63), on the old grid of 0.098 mV (0.195 mV at +-63). A sampler leaves the
+   transient when its bisection ends. 24 transients replace 91. A 20 ps maximum step reads within
+   0.2 mV of 10 ps (thr20_CORNER), and 10 ps within 0.1 mV of 5 ps (exp_hist/v2_ser_*).
+2. Memory: the four runs (code 0 and +63, each after a 1 and after a 0) take turns in one
+   transient, 3 ns apart, each the old three evaluations on a sampler fresh from reset. 10
+   transients replace 40, at a 20 ps maximum step, which reads within 0.1 mV of 5 ps
+   (exp_mem/B20_CORNER, B5_slow_cold). The order matters: with the +63 runs first, the one after
+   a 0 read 156.8 mV at slow_cold against 155.7 mV (exp_mem/A_slow_cold, at 5 ps as well).
+   Running both histories on one sampler 1 ns apart read up to 3 mV off at +63 (new2_CORNER), so
+   each hysteresis is now the difference of two samplers.
+3. Sensitivity: a 5 ps maximum step and a stop at 4.05 ns give the same min_input_mv as 2 ps and
+   4.5 ns at tt and slow_cold (exp_sens). 10 ps moved it by one bisection step (1 %). The stop
+   was later moved to 4.2 ns, because at slow the fourth edge plus 400 ps falls at 4.05 ns.
+4. Every run sets its sources by alter instead of alterparam and reset, skips the failing direct
+   Newton attempt (noopiter) and leaves the operating points out of the log (noinit).
+5. Clock-to-q at code 0 and +63, kickback and the input capacitance keep sampler 0 alone at 1 GHz
+   with their old steps. At 2 ps in place of 1 ps, clk_to_q_ps moved by 0.5 ps (exp_c2q).
+
+CPU time varies by up to 1.7 times with the machine's load (the same threshold runs took 117 s in
+thr20_tt and 201 s in new4_tt), so old and new are compared in runs made side by side. The
+following table gives the CPU seconds (user and system) a corner.
+
+| run | tt | slow_cold |
+|---|---|---|
+| old deck by hand, old_CORNER | 1,083 | 1,116 |
+| new deck by hand, new5_CORNER, beside old2_tt | 455 | 462 |
+| old deck by hand, old2_tt, beside new5 | 1,393 | |
+
+Through signoff, in the clean-clone CI of the schematic quad, the bench took about 570 CPU s a
+corner. The new deck's figures at the four corners are those of doc/notes/sampler-regeneration.md.
+
+Between the old deck and the new, two figures differ beyond their resolution. thr_c0_mv is zero by symmetry on the schematic, and
+the bisection's first step lands on it, so a numerical tie picks -0.049 or +0.049 mV. The
+sensitivity is bisected about that value, and at tt it is about as small (min_input_mv 0.075
+against 0.096 mV). About the old deck's +0.049 mV the new deck gives 0.096 mV
+(exp_sens/sens10_tt, s_5e). With every clock held high the operating point is that of four
+latches: the old deck settled on the balanced point at slow_cold and the new deck on a decision,
+so cin_clk_high_ff reads 9.53 fF against 9.68 fF (exp_cin/cin_old, cin_with). At tt both settle on
+the same decision and agree to six digits. Neither run was made on the extracted quad.
