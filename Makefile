@@ -34,13 +34,21 @@ netlist: $(NETLISTS) build/netlist/sampler_quad.spice
 # ---------------------------------------------------------------- layout
 # The sampler quad, drawn by a Magic script (build/layout/sampler_quad.log). Magic writes rppd
 # without its EXTBlock layer, which the kit's decks need: a KLayout step adds it.
-layout: build/layout/sampler_quad.gds
+layout: build/layout/sampler_quad.gds build/layout/sampler_quad_sim.spice
 build/layout/sampler_quad.gds: cells/sampler_quad.tcl cells/sampler_quad_gds.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) cells/sampler_quad.tcl < /dev/null > build/layout/sampler_quad.log 2>&1
 	@test -s $@ || { tail -20 build/layout/sampler_quad.log; echo "layout: no $@"; exit 1; }
 	$(KLAYOUT_PY) cells/sampler_quad_gds.py extblock $@
+
+# The netlist the benches simulate: Magic's extraction with each device's fingers merged, which
+# halves the quad's device count (doc/notes/sampler_quad-extraction-cost.md).
+build/layout/sampler_quad_sim.spice: build/layout/sampler_quad.gds cells/sampler_quad_ext.tcl cells/sampler_quad_netlist.py
+	rm -f build/layout/sampler_quad_flat.spice build/layout/*.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../cells/sampler_quad_ext.tcl < /dev/null > sampler_quad_ext.log 2>&1
+	@test -s build/layout/sampler_quad_flat.spice || { tail -20 build/layout/sampler_quad_ext.log; echo "layout: no extraction"; exit 1; }
+	python3 cells/sampler_quad_netlist.py build/layout/sampler_quad_flat.spice $@
 
 layout-plot: build/layout/sampler_quad.gds
 	$(KLAYOUT_PY) cells/sampler_quad_gds.py plot $< doc/plots/sampler_quad_layout.png
