@@ -75,18 +75,18 @@ test: venv netlist layout
 # ---------------------------------------------------------------- main job
 # The lane at tt on the long channel. signoff sim exits non-zero while any row on the bench lacks a
 # value, so success here is the lane's own figures file; the eye goes to doc/plots/eye_long_tt.png.
-lane: venv netlist
+lane: venv netlist layout
 	-$(VENV_PATH) signoff sim signoff/ocapick.toml lane_long --corner tt
 	@test -s $(LANE_RUN)/figures.json || { echo "lane: the lane did not run (no figures.json)"; exit 1; }
 	cp $(LANE_RUN)/eye.png doc/plots/eye_long_tt.png
-	@echo "== lane_long at tt (schematic):"; cat $(LANE_RUN)/figures.json
+	@echo "== lane_long at tt (extracted quad):"; cat $(LANE_RUN)/figures.json
 
 # ---------------------------------------------------------------- longer runs, outside CI
 # The plots of doc/plots/ that come from benches: the model's burst-resume scan and bathtub at
 # slow, and the training trace of bench logic (tt); each run prints its figures.
 MODEL_RUN  := build/signoff/ocapick.sim.model/spec/model/slow
 LOGIC_RUN  := build/signoff/ocapick.sim.logic/spec/logic/tt
-plots: venv netlist
+plots: venv netlist layout
 	-$(VENV_PATH) signoff sim signoff/ocapick.toml model --corner slow
 	@test -s $(MODEL_RUN)/burst_scan.png || { echo "plots: bench model wrote no burst_scan.png"; exit 1; }
 	cp $(MODEL_RUN)/burst_scan.png doc/plots/burst_scan_slow.png

@@ -77,7 +77,7 @@ def main(source, target):
             continue
         else:
             rest.append(" ".join(fields))
-    # Pieces that meet only capacitors (the rppd's poly beyond its heads) get 1 Pohm to vss, so
+    # Pieces that meet only capacitors (two at each sampler's bias resistor) get 1 Pohm to vss, so
     # that the operating point has a DC path for them.
     ports = set(head[0].split()[2:])
     touched = {n for fields in mos for n in fields[1:5]}

@@ -220,8 +220,8 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        6 um pair on an 8 um tail and skewed gates after the core: 233, 331, 168 and 332 ps at
        tt, slow, fast and slow_cold on the schematic (doc/notes/sampler-regeneration.md). The
        drawn quad's wiring brought it back over 400 ps; the latch and output stage were then
-       sized against the extracted wiring (doc/notes/sampler-drawn-wiring.md): 344, 433, 253 and
-       541 ps on the extraction (doc/attempts/quad_clk_to_q.md, four attempts).
+       sized against the extracted wiring (doc/notes/sampler-drawn-wiring.md): 345, 434, 259 and
+       547 ps on the extraction (doc/attempts/quad_clk_to_q.md, four attempts).
      - Locked row ``quad_clk_to_q`` of ``signoff/sampler_quad.toml`` and project row
        ``sampler_clk_to_q``, both on the extraction (met at tt and fast, in
        ``signoff/pending`` at slow and slow_cold); the lanes on the extraction at every corner.

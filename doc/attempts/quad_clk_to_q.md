@@ -37,14 +37,14 @@ What was tried: the devices were sized on the extracted netlist with its wiring 
 (doc/notes/sampler-drawn-wiring.md): cross-coupled NMOS 4.5 um, cross-coupled PMOS 0.9 um, reset
 PMOS 1.8 um, output inverters and drivers doubled. The quad was redrawn with these sizes, and the
 input spine moved to metal 5 (doc/notes/sampler_quad-input-spine.md). The run was
-`signoff run signoff/sampler_quad.toml` (build/signoff/sampler_quad).
-Figure: 344, 433, 253 and 541 ps at tt, slow, fast and slow_cold, so tt now meets the row. The
+`signoff run signoff/sampler_quad.toml` (build/signoff/sampler_quad, in the clean-clone CI run).
+Figure: 345, 434, 259 and 547 ps at tt, slow, fast and slow_cold, so tt and fast now meet the row. The
 wiring on each regenerating node is 13.5-14.8 fF. In the scaled netlist, the old sizes with a third
 of the wiring read 413 and 427 ps (rise, fall) at slow, and sizes near the new ones (variant E10)
 with half of it read 369-378 ps at slow and 408-416 ps at slow_cold.
 
 ## Status
-Unmet at slow and slow_cold: best figures 433 and 541 ps (attempt 4, installed), against 400 ps.
+Unmet at slow and slow_cold: best figures 434 and 547 ps (attempt 4, installed), against 400 ps.
 The wiring, not the devices, sets the time. With the present sizes, less than half of today's wiring
 a regenerating node is needed, and that asks for a core drawn as shared-diffusion rows with local
 metal-1 gates and the trim switches beside the pair. Magic's device generator draws each device

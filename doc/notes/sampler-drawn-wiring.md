@@ -40,10 +40,10 @@ Figures after the fix, in ps:
 
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| quad on the extraction, slowest of four (bench sampler_quad) | 344 | 433 | 253 | 541 |
+| quad on the extraction, slowest of four (bench sampler_quad, clean-clone CI) | 345 | 434 | 259 | 547 |
 | one sampler, schematic, 10 fF on q (build/work/compact, sch_va) | 227 | 312 | 165 | 370 |
 
-The extraction's 541 ps at slow_cold is still over 400 ps, so the row stays in signoff/pending.
+The extraction's 434 and 547 ps at slow and slow_cold are still over 400 ps, so the row stays in signoff/pending.
 The lane, on the other hand, now runs on the extraction at every corner (README, section 2.1).
 
 **Cost.** The larger latch kicks more onto the shared input. On the schematic bench above, the

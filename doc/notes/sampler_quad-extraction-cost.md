@@ -30,8 +30,9 @@ With the merged netlist, 8 mismatch samples at tt took 325 CPU s against 562 s
 and 132 s, transistor deck 373 and 324 s, lane_own.log), against 390-460 s on the schematic quad.
 
 The extraction keeps the same 1,622 fF and 2,166 capacitors as signoff's once capacitors under
-1 aF are left out. Eight pieces of the rppd's poly beyond its heads meet only capacitors, in
+1 aF are left out. Eight pieces, two at each sampler's bias resistor, meet only capacitors, in
 both extractions; they get 1 Pohm to vss for the operating point, as signoff's netlist has them.
-Bench sampler_quad at tt reads 344.0 ps on signoff's netlist, 345.0 ps on the same netlist merged,
-and 345.0 ps on the project's (build/work/ownext, tm2.log and quad_own2.log); at slow_cold 540.9
-and 547.2 ps.
+Bench sampler_quad at tt reads 345.0 ps both on signoff's netlist merged by the same script and on
+the project's (build/work/ownext, tm2.log and quad_own2.log); sampler_fn on the merged netlist in
+the clean-clone CI gave the same figures to the printed digit as on signoff's unmerged one by hand
+(336.903 ps at tt, 550.961 ps at slow_cold; build/work/compact/fn_ext3.log).
