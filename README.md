@@ -63,9 +63,10 @@ The lane runs bench `lane_long` at each corner and `lane_short` at tt (bench/lan
 the blocks at the corner, builds the model, runs the logic's trim and training on the model in
 cocotb (the lane's schematic has no mismatch), then the corner's transistor deck with the codes found,
 at the clock phase that the model's burst scan finds hardest for the picker, and the real RTL in
-Icarus on the captured deserialiser words. The figures below are from `signoff sim
-signoff/ocapick.toml lane_long --corner C` and `lane_short --corner tt` in the clean-clone CI run
-(extracted quad, the rest schematic; model where named).
+Icarus on the captured deserialiser words. The figures below are from benches lane_long and
+lane_short in the clean-clone CI run's `signoff run signoff/ocapick.toml` (the same decks as
+`signoff sim signoff/ocapick.toml lane_long --corner C`; extracted quad, the rest schematic; model
+where named).
 
 | figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
@@ -99,8 +100,8 @@ Bench `model` measures the blocks at the corner (CTLE AC per code with the real 
 transfer, the front end's noise, the sampler's aperture, regeneration and trim step), trains the
 CTLE with the logic's bring-up on the model, and scans burst resume over 128 steps of 1/128 UI with
 the delimiter 0x1AEF (line order 1111011101011000; chosen by the model's search,
-doc/delimiter_search.txt). The figures are model estimates from `signoff sim signoff/ocapick.toml
-model --corner C`.
+doc/delimiter_search.txt). The figures are model estimates from bench model in the clean-clone CI
+run (`signoff sim signoff/ocapick.toml model --corner C` runs the same).
 
 | figure (model) | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
@@ -223,7 +224,8 @@ deser, channel, logic, model, lane_long, lane_short), with the venv's bin first 
 ## 5. Cost
 
 These figures are from a clean-clone `.ci/run` of this revision on 8 cores with an empty HOME:
-32.0 minutes of wall time and 198 CPU minutes, against the plan's 30 minutes and 160 CPU minutes.
+29.6 minutes of wall time and 185 CPU minutes, against the plan's 30 minutes and 160 CPU minutes
+(the run of the revision before took 32.0 minutes and 198 CPU minutes).
 Every bench that simulates the quad runs its extraction. A lane run costs 132-152 CPU s for its
 chain (block measurements on the quad, the model, the bring-up in cocotb) and 325-442 CPU s for its
 transistor deck (217 UI), against 83-94 and 306-365 s on the schematic quad. Bench model takes
