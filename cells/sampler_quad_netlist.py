@@ -91,12 +91,13 @@ def main(source, target):
     floating = sorted(capacitors - touched - ports)
     rest[-1:-1] = [f"Rfloat{k} {net} vss 1e15" for k, net in enumerate(floating)]
 
+    devices = merge(mos)
     with open(target, "w") as f:
         f.write("* sampler_quad: extracted by Magic, written by cells/sampler_quad_netlist.py\n")
         f.write(" ".join([".subckt", "sampler_quad"] + head[0].split()[2:]) + "\n")
-        f.write("\n".join(merge(mos)) + "\n")
+        f.write("\n".join(devices) + "\n")
         f.write("\n".join(rest) + "\n")
-    print(f"{target}: {len(mos)} MOS fingers as {len(merge(mos))} devices, "
+    print(f"{target}: {len(mos)} MOS fingers as {len(devices)} devices, "
           f"{len(floating)} floating pieces")
 
 

@@ -73,7 +73,7 @@ module rx_train
   logic [JW:0]   lo_n, hi_n;
   logic [7:0]    m_code;           // this code's margin, at code_end
   logic          passed, better, equal;
-  logic [2:0]    first_n, last_n, centre_n;
+  logic [2:0]    first_n, last_n;
 
   assign phase_end = measuring && (t == TW'(PHASE - 1));
   assign bad       = err || berr;
@@ -120,11 +120,11 @@ module rx_train
   assign equal    = passed && have && 6'(m_code >> 1) == 6'(best_j);
   assign first_n  = better ? n : first_tied;
   assign last_n   = (better || equal) ? n : last_tied;
-  assign centre_n = 3'((4'(first_n) + 4'(last_n) + 4'd1) >> 1);
+  assign best     = 3'((4'(first_tied) + 4'(last_tied) + 4'd1) >> 1);
 
   assign done   = (code_end && n == 3'd7) || lost || expire;
   assign pass_n = code_end && n == 3'd7 && (have || better) && !lost;
-  assign best_n = (better || equal) ? centre_n : best;
+  assign best_n = 3'((4'(first_n) + 4'(last_n) + 4'd1) >> 1);
 
   // ------------------------------------------------------------------------------- sequence
   always_ff @(posedge clk or negedge rst_n)
@@ -142,7 +142,6 @@ module rx_train
       best_j     <= '0;
       first_tied <= '0;
       last_tied  <= '0;
-      best       <= '0;
       odd        <= 1'b0;
       cause      <= '0;
       margin     <= {8{MARGIN_NONE}};
@@ -155,7 +154,6 @@ module rx_train
           have       <= 1'b0;
           first_tied <= '0;
           last_tied  <= '0;
-          best       <= '0;
           cause      <= '0;
           margin     <= {8{MARGIN_NONE}};
         end
@@ -200,7 +198,6 @@ module rx_train
             end
             first_tied <= first_n;
             last_tied  <= last_n;
-            best       <= best_n;
             if (n == 3'd7) begin
               state    <= S_IDLE;
               cause[2] <= !pass_n;
