@@ -20,13 +20,14 @@ MARGIN_MAX     = 62           # MARGINn: 0 to 62, even
 MARGIN_FAIL    = 0x80         # errors at k = 0
 MARGIN_NONE    = 0xFF         # not measured
 AT_K0_FAILS    = -1           # MARGIN_FAIL as read back
+SPU            = 512          # model grid points a UI, as model/link.py (bench/model.py shadows it)
 TIMESCALE      = ("1ns", "1ps")
 TOPLEVEL       = "rx_logic"
 TEST_MODULE    = "logic_cocotb"
 CONFIG_VAR     = "OCAPICK_COCOTB_CONFIG"
 
 # doc/registers.rst, section 6: the training burst's least payload
-TRAIN_MIN_BITS = 31040
+TRAIN_MIN_BITS = 64816
 
 
 # ================================================================================================
@@ -69,35 +70,63 @@ def margin_value(byte):
     return int(byte)
 
 
+def margin_paths(byte):
+    """MARGIN_PATH: bit n is 1 when the odd path gave MARGINn. The eight bits, code 0 first."""
+    if isinstance(byte, bool) or not isinstance(byte, (int, np.integer)) or not 0 <= byte < 256:
+        raise ValueError(f"the margin path register is 8 bits, not {byte!r}")
+    return [(int(byte) >> n) & 1 for n in range(CODES)]
+
+
+def wrap_ui(offset_ui):
+    """A phase offset from the eye centre wrapped into [-0.5, 0.5) UI."""
+    return (float(offset_ui) + 0.5) % 1.0 - 0.5
+
+
+def wrap_q(q, q_centre):
+    """Grid phase q moved by whole UIs to within [-0.5, 0.5) UI of the eye centre q_centre, where
+    the model reads the bit that the sample decides."""
+    return int(q_centre) + (int(q) - int(q_centre) + SPU // 2) % SPU - SPU // 2
+
+
 def _int(raw, key, lo, hi):
-    x = raw.get(key) if isinstance(raw, dict) else None
+    x = raw.get(key)
     if isinstance(x, bool) or not isinstance(x, int) or not lo <= x <= hi:
-        raise ValueError(f"bring-up result: {key} must be an int {lo}..{hi}, not {x!r}")
+        raise ValueError(f"bring-up record: {key} must be an int {lo}..{hi}, not {x!r}")
     return x
+
+
+def _float(raw, key, lo, hi):
+    x = raw.get(key)
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) \
+            or not lo <= x < hi:
+        raise ValueError(f"bring-up record: {key} must be a number in [{lo}, {hi}), not {x!r}")
+    return float(x)
 
 
 def _float_list(raw, key, n):
     x = raw.get(key)
     if not isinstance(x, list) or len(x) != n:
-        raise ValueError(f"bring-up result: {key} must be a list of {n} numbers")
+        raise ValueError(f"bring-up record: {key} must be a list of {n} numbers")
     for v in x:
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
-            raise ValueError(f"bring-up result: {key} holds {v!r}")
+            raise ValueError(f"bring-up record: {key} holds {v!r}")
     return [float(v) for v in x]
 
 
-def read_raw(path):
-    """The cocotb test's record of one bring-up, checked: registers as read over the bus, cycles,
-    the model's opening at each code and the LSB. ValueError when missing or garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no bring-up record at {path}")
-    try:
-        raw = json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise ValueError(f"bring-up record {path} is not JSON: {err}") from None
+def _openings(raw, key):
+    """A list of eight openings, or None where the run left the model's openings out."""
+    if key in raw and raw[key] is None:
+        return None
+    return _float_list(raw, key, CODES)
+
+
+def parse_record(raw):
+    """One phase of the cocotb test's record, checked: the phase, registers as read over the bus,
+    the training's cycles after its pick, the model's opening at each code at both paths' phases
+    and the LSB. ValueError when a key is missing or garbled."""
     if not isinstance(raw, dict):
         raise ValueError("bring-up record: not an object")
+    phase = _float(raw, "phase_ui", -1.0, 1.0)
     ctle = _int(raw, "ctle", 0, 7)
     trims = raw.get("trim_codes")
     if not isinstance(trims, list) or len(trims) != 4:
@@ -107,21 +136,67 @@ def read_raw(path):
         raise ValueError("bring-up record: margin_regs must hold eight register values")
     status = _int(raw, "status", 0, 255)
     train = _int(raw, "train", 0, 127)
+    even = _float(raw, "phase_even_ui", -0.5, 0.5)
+    odd = _float(raw, "phase_odd_ui", -0.5, 0.5)
+    grid = 1.0 / SPU
+    if abs(wrap_ui(odd - even - 0.5)) > grid / 2 or abs(wrap_ui(even - phase)) > grid:
+        raise ValueError(f"bring-up record: path phases {even}, {odd} UI do not belong to the "
+                         f"phase {phase} UI")
     lsb = raw.get("lsb_v")
     if isinstance(lsb, bool) or not isinstance(lsb, (int, float)) or not 0 < lsb < 0.1:
         raise ValueError(f"bring-up record: lsb_v must be a positive voltage, not {lsb!r}")
+    if (raw.get("openings_even_v") is None) != (raw.get("openings_odd_v") is None):
+        raise ValueError("bring-up record: the openings of one path only")
     return {
+        "phase_ui": phase,
         "cb": ctle,
         "trim": [signed_code(c) for c in trims],
         "cal_fail": _int(raw, "cal_fail", 0, 15),
         "train_fail": (status >> 6) & 1,
         "margins": [margin_value(m) for m in margins],
+        "margin_odd": margin_paths(_int(raw, "margin_path", 0, 255)),
         "path_odd": (train >> 3) & 1,
+        "kept_odd": (status >> 3) & 1,
         "train": train,
-        "cycles": _int(raw, "cycles", 1, 10 ** 7),
-        "openings_v": _float_list(raw, "openings_v", CODES),
+        "cycles": _int(raw, "cycles", 0, 10 ** 7),
+        "openings_even_v": _openings(raw, "openings_even_v"),
+        "openings_odd_v": _openings(raw, "openings_odd_v"),
+        "phase_even_ui": even,
+        "phase_odd_ui": odd,
         "lsb_v": float(lsb),
     }
+
+
+def read_raw(path):
+    """The record of one bring-up (a JSON object), checked by parse_record. ValueError when the
+    file is missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no bring-up record at {path}")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ValueError(f"bring-up record {path} is not JSON: {err}") from None
+    return parse_record(raw)
+
+
+def read_records(path, phases_ui):
+    """A sweep's records, one JSON object a line, in the order of phases_ui. ValueError when the
+    file is missing, a line is garbled, or the phases disagree with those asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no sweep records at {path}")
+    got = []
+    for row in path.read_text().splitlines():
+        try:
+            got.append(parse_record(json.loads(row)))
+        except json.JSONDecodeError:
+            raise ValueError(f"garbled sweep record: {row[:80]!r}") from None
+    asked = [float(p) for p in phases_ui]
+    if [r["phase_ui"] for r in got] != asked:
+        raise ValueError(f"the sweep recorded phases {[r['phase_ui'] for r in got]}, "
+                         f"not {asked}")
+    return got
 
 
 # ================================================================================================
@@ -143,32 +218,65 @@ def model_openings(cm, q, noise_v=None):
 # ================================================================================================
 
 def trained_code(margins):
-    """The code the logic keeps for margins as read back (doc/registers.rst, section 6): the
-    centre of the codes of the largest margin, from the first to the last, rounded up; None when
-    no code passes at k = 0."""
+    """The code the logic keeps for eight margins as read back (doc/registers.rst, section 6): the
+    centre of the codes whose margin lies within one scan step of the largest, from the first to
+    the last, rounded up; None when no code passes at k = 0. ValueError on a list that is not
+    eight margins as read back."""
+    tie = 2                                       # one scan step, trim LSBs
+
+    def read_back(m):
+        return m is None or (isinstance(m, (int, np.integer)) and not isinstance(m, bool)
+                             and (m == AT_K0_FAILS or (0 <= m <= MARGIN_MAX and m % 2 == 0)))
+
+    if not isinstance(margins, (list, tuple)) or len(margins) != CODES \
+            or not all(read_back(m) for m in margins):
+        raise ValueError(f"not {CODES} margins as read back: {margins!r}")
+
     passing = [m for m in margins if m is not None and m >= 0]
     if not passing:
         return None
-    tied = [c for c, m in enumerate(margins) if m == max(passing)]
+    top = max(passing)
+    tied = [c for c, m in enumerate(margins) if m is not None and m >= 0 and m + tie >= top]
     return (tied[0] + tied[-1] + 1) // 2
 
 
+def better_openings(result):
+    """Per code, the better path's model opening (V) and that path (1 odd; even on a tie)."""
+    even, odd = result["openings_even_v"], result["openings_odd_v"]
+    return [max(e, o) for e, o in zip(even, odd)], [int(o > e) for e, o in zip(even, odd)]
+
+
 def trace(result):
-    """Per code: the RTL's margin, the model's opening and half-opening in LSB; the trained code,
-    and the model's best code at the kept path's phase (ties to the smaller code)."""
+    """Per code: the RTL's margin and its path, the model's opening at each path's phase and the
+    better path's half-opening in LSB; the trained code, and the model's best code on the better
+    path (ties to the smaller code) with the trained code's shortfall from it. A record without
+    openings gives the RTL's columns alone."""
+    if result["openings_even_v"] is None:
+        rows = [{"code": c, "rtl_margin_lsb": result["margins"][c],
+                 "rtl_margin_odd": result["margin_odd"][c]} for c in range(CODES)]
+        return {"phase_ui": result["phase_ui"], "phase_even_ui": result["phase_even_ui"],
+                "phase_odd_ui": result["phase_odd_ui"], "trained": result["cb"],
+                "train_fail": result["train_fail"], "kept_odd": result["kept_odd"],
+                "path_odd": result["path_odd"], "codes": rows}
     lsb = result["lsb_v"]
-    half = [o / 2 / lsb for o in result["openings_v"]]
+    better, path = better_openings(result)
+    half = [o / 2 / lsb for o in better]
     best = max(range(CODES), key=lambda c: (half[c], -c))
     rows = [{"code": c, "rtl_margin_lsb": result["margins"][c],
-             "model_opening_mv": 1e3 * result["openings_v"][c],
+             "rtl_margin_odd": result["margin_odd"][c],
+             "model_opening_even_mv": 1e3 * result["openings_even_v"][c],
+             "model_opening_odd_mv": 1e3 * result["openings_odd_v"][c],
+             "model_better_odd": path[c],
              "model_half_opening_lsb": half[c]} for c in range(CODES)]
-    return {"trained": result["cb"], "train_fail": result["train_fail"],
+    return {"phase_ui": result["phase_ui"], "phase_even_ui": result["phase_even_ui"],
+            "phase_odd_ui": result["phase_odd_ui"], "trained": result["cb"],
+            "train_fail": result["train_fail"], "kept_odd": result["kept_odd"],
             "path_odd": result["path_odd"], "model_best": best,
             "shortfall_lsb": half[best] - half[result["cb"]], "codes": rows}
 
 
 def plot_traces(traces, png, title):
-    """The RTL's margin and the model's half-opening per code, one panel a trace."""
+    """The RTL's margin and the better path's model half-opening per code, one panel a trace."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -182,9 +290,9 @@ def plot_traces(traces, png, title):
         tr = traces[name]
         rtl = [r["rtl_margin_lsb"] for r in tr["codes"]]
         ax.bar(codes - 0.2, [np.nan if m is None else max(m, 0) for m in rtl], 0.4,
-               color="C0", label="RTL margin")
+               color="C0", label="RTL margin, better path")
         ax.bar(codes + 0.2, [r["model_half_opening_lsb"] for r in tr["codes"]], 0.4,
-               color="C1", label="model half-opening at 1e-12")
+               color="C1", label="model half-opening at 1e-12, better path")
         fails = [c for c in codes if rtl[c] == AT_K0_FAILS]
         ax.plot(np.array(fails) - 0.2, np.zeros(len(fails)), "x", color="C0",
                 label="RTL: errors at k = 0")
@@ -264,12 +372,10 @@ def simulate(work, test_filter, config):
         raise RuntimeError(f"no cocotb results: {err}") from None
 
 
-def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None):
-    """Reset, offset trim in electrical idle, steady 0, training on a training burst, and the
-    read-back, on the model of blocks_json (a path or a bench/blocks.py dict) with the samplers'
-    offsets at 0. Writes bringup.json and training_trace.json in work_dir."""
-    start = cpu_s()
-    work = Path(work_dir).resolve()
+def _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code=None,
+              with_openings=True):
+    """One cocotb simulation of the lane's bring-up at each phase in turn (logic_cocotb.lane_sweep):
+    the parsed record of each phase."""
     work.mkdir(parents=True, exist_ok=True)
     if isinstance(blocks_json, dict):
         blocks = work / "blocks.json"
@@ -280,23 +386,66 @@ def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None):
             raise ValueError(f"no blocks file at {blocks}")
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel!r}")
-    record = work / "bringup_record.json"
-    record.unlink(missing_ok=True)
-    config = {"blocks": str(blocks), "channel": channel, "phase_ui": float(phase_ui),
-              "seed": int(seed), "tc": None if tc is None else int(tc), "record": str(record)}
-    tests, failed = simulate(work, r"\.lane_bringup$", config)
+    phases = list(phases_ui)
+    if not phases or any(isinstance(p, bool) or not isinstance(p, (int, float, np.floating))
+                         or not -1.0 <= p < 1.0 for p in phases):
+        raise ValueError(f"phases must be one or more offsets in [-1, 1) UI, not {phases_ui!r}")
+    phases = [float(p) for p in phases]
+    records = work / "bringup_records.jsonl"
+    records.unlink(missing_ok=True)
+    config = {"blocks": str(blocks), "channel": channel, "phases_ui": phases, "seed": int(seed),
+              "tc": None if tc is None else int(tc), "records": str(records),
+              "centre_code": None if centre_code is None else int(centre_code),
+              "openings": bool(with_openings)}
+    tests, failed = simulate(work, r"\.lane_sweep$", config)
     if tests != 1 or failed:
         raise RuntimeError(f"bring-up: {failed} of {tests} cocotb tests failed; "
                            f"see {work / 'sim.log'}")
-    got = read_raw(record)
+    return read_records(records, phases)
+
+
+RESULT_KEYS = ("cb", "trim", "cal_fail", "train_fail", "margins", "path_odd", "cycles")
+
+
+def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None, centre_code=None):
+    """Reset, offset trim in electrical idle, steady 0, training on a training burst, and the
+    read-back, on the model of blocks_json (a path or a bench/blocks.py dict) with the samplers'
+    offsets at 0. path_odd is the path that gave the kept code's margin, cycles the training's
+    cycles after its pick. Writes bringup.json and training_trace.json in work_dir."""
+    start = cpu_s()
+    work = Path(work_dir).resolve()
+    got = _bring_up(work, blocks_json, channel, [phase_ui], seed, tc, centre_code)[0]
     tr = trace(got)
-    tr.update(channel=channel, phase_ui=float(phase_ui), seed=int(seed))
+    tr.update(channel=channel, seed=int(seed))
     (work / "training_trace.json").write_text(json.dumps(tr, indent=1) + "\n")
-    result = {k: got[k] for k in ("cb", "trim", "cal_fail", "train_fail", "margins", "path_odd",
-                                  "cycles")}
+    result = {k: got[k] for k in RESULT_KEYS}
     result["cpu_s"] = cpu_s() - start
     (work / "bringup.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def sweep(work_dir, blocks_json, channel, phases_ui, seed, tc=None, centre_code=None,
+          with_openings=True):
+    """The bring-up at each phase of phases_ui in one simulation: the trim once in electrical
+    idle, then for each phase a new model lane at that phase (the RTL keeps its trims), CTLE at
+    its reset code, steady 0, a training and the read-back. Returns one result a phase: its
+    phase, the keys of run(), the path of each margin (margin_odd) and the path kept at the pick
+    (kept_odd). Writes sweep.json and training_trace_NN.json (NN the phase's index) in work_dir.
+    centre_code, the model's own code where the caller has it, spares the simulation its choice;
+    with_openings False leaves the model's openings out of the traces."""
+    start = cpu_s()
+    work = Path(work_dir).resolve()
+    got = _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code, with_openings)
+    out = []
+    for k, r in enumerate(got):
+        tr = trace(r)
+        tr.update(channel=channel, seed=int(seed))
+        (work / f"training_trace_{k:02d}.json").write_text(json.dumps(tr, indent=1) + "\n")
+        out.append({"phase_ui": r["phase_ui"], **{key: r[key] for key in RESULT_KEYS},
+                    "margin_odd": r["margin_odd"], "kept_odd": r["kept_odd"]})
+    summary = {"channel": channel, "seed": int(seed), "cpu_s": cpu_s() - start, "phases": out}
+    (work / "sweep.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return out
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNELS = ("long", "short")
+TRACES = ("long", "short", "odd_kept")     # the cocotb cases' training traces
 
 # The package first: Icarus needs it ahead of every module that imports it.
 RTL_FILES = ["ocapick_pkg.sv", "rx_capture.sv", "rx_search.sv", "rx_picker.sv", "rx_align.sv",
@@ -137,15 +137,15 @@ def model_blocks(work):
 
 def cocotb_part(work):
     """bench/logic_cocotb.py's cases around the model: (failures, cases, reset_unknown_outputs,
-    output). Writes the training trace of both channels as JSON and PNG."""
+    output). Writes the training traces (both channels, and odd kept) as JSON and PNG."""
     import bringup
     blocks_json = model_blocks(work)
     out = work / "cocotb"
     out.mkdir(exist_ok=True)
     records = out / "cases.jsonl"
     records.unlink(missing_ok=True)
-    for ch in CHANNELS:
-        (out / f"training_{ch}.json").unlink(missing_ok=True)
+    for name in TRACES:
+        (out / f"training_{name}.json").unlink(missing_ok=True)
     config = {"blocks": str(blocks_json), "tc": None, "out": str(out), "records": str(records)}
     tests, failed = bringup.simulate(out, r"\.case_", config)
     try:
@@ -155,13 +155,13 @@ def cocotb_part(work):
         raise RuntimeError(f"{err}; see {out / 'sim.log'}") from err
 
     traces = {}
-    for ch in CHANNELS:
-        path = out / f"training_{ch}.json"
+    for name in TRACES:
+        path = out / f"training_{name}.json"
         if path.is_file():
             try:
-                traces[ch] = bringup.trace(bringup.read_raw(path))
+                traces[name] = bringup.trace(bringup.read_raw(path))
             except ValueError as err:
-                raise RuntimeError(f"training trace of {ch}: {err}") from err
+                raise RuntimeError(f"training trace of {name}: {err}") from err
     if traces:
         (work / "training_trace.json").write_text(json.dumps(traces, indent=1) + "\n")
         bringup.plot_traces(traces, work / "training_trace.png",

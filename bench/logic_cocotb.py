@@ -10,13 +10,14 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, First, Timer
 
 import bringup
 from model import rtl
 from model.bitlane import BitLane
 from model.chain import ChannelModel
 from model.frontend import FrontEnd, load
+from model.link import SPU
 from model.prbs import PERIOD, prbs7
 
 # ================================================================================================
@@ -25,6 +26,7 @@ from model.prbs import PERIOD, prbs7
 
 CONTROL, STATUS, ERROR, CAL_FAIL, CTLE = 0x00, 0x01, 0x02, 0x03, 0x05
 TRIM0, TIMEOUT, TRAIN, MARGIN0         = 0x06, 0x0C, 0x0F, 0x10
+MARGIN_PATH                            = 0x18
 TRIM_START, TRAIN_START                = 0x01, 0x02
 
 # STATUS bits
@@ -32,9 +34,10 @@ CAL_BUSY, TRAIN_BUSY, LOCKED, PATH_ODD = 0, 1, 2, 3
 CAL_DONE, TRAIN_DONE, TRAIN_FAIL       = 4, 5, 6
 
 # TRAIN bits
-PATH_MEASURED, NO_DELIMITER, BURST_ENDED, NO_CODE = 3, 4, 5, 6
+NO_DELIMITER, BURST_ENDED, NO_CODE = 4, 5, 6
 
 RUNMAX        = 32               # register reset value
+CTLE_RESET    = 3                # register reset value
 TIMEOUT_STEPS = 64               # register reset value: 4096 cycles
 TIMEOUT_UNIT  = 64
 IDLE, ZERO    = 0, -1            # TX symbols: electrical idle, steady logic 0
@@ -65,6 +68,16 @@ NO_CODE_NOISE_V = 50e-3
 TRAIN_PHASE_UI  = 0.0            # even samples at the eye centre of the model's code
 SHORT_BURST     = 8000           # payload bits of a burst that ends mid-training
 REGISTER_CB     = 6              # CTLE register code of the failing trainings
+BURST_END       = 64             # cycles for a training burst's end on steady 0, with margin
+
+# Even on the crossings, so that only odd matches and the picker keeps it.
+ODD_KEPT_CHANNEL  = "short"
+ODD_KEPT_PHASE_UI = 0.5
+
+# Phases at which the rule of one path, with the picker's tie keeping even, trained the short
+# channel to too little boost on the model at tt (doc/notes/logic-training-phase.md).
+MISLED_PHASES_UI = (0.35, 0.40, 0.45)
+FIRST_BIT_MAX    = 1e-4          # the locked first-bit row, model
 
 SEEDS = {
     "trim_offsets":       (31, 32, 33, 34),
@@ -73,6 +86,8 @@ SEEDS = {
     "idle_after_trim":    43,
     "train_long":         51,
     "train_short":        52,
+    "train_odd_kept":     53,
+    "train_phase_misled": 54,
     "train_no_delimiter": 61,
     "train_burst_ends":   62,
     "train_no_code":      63,
@@ -108,14 +123,52 @@ def channel_model(channel):
         fe = _models["fe"]
         tc = cfg.get("tc")
         cm = ChannelModel(fe, channel, tc=fe.best_tc if tc is None else tc)
-        code, _ = cm.choose_code()
-        _models[channel] = (cm, code)
+        # A caller that has already chosen the model's code gives it, which saves the eight eyes
+        # of the choice; the lane's phase counts from that code's eye centre either way.
+        code = cfg.get("centre_code")
+        if code is None:
+            code, _ = cm.choose_code()
+        _models[channel] = (cm, int(code))
     return _models[channel]
 
 
 def make_lane(channel, phase_ui, seed, offsets_v=(0, 0, 0, 0)):
     cm, code = channel_model(channel)
     return BitLane(cm, channel, phase_ui, seed, offsets_v=offsets_v, centre_code=code)
+
+
+def eye_centre(cm):
+    """Grid phase of the eye centre that a lane's phase counts from (the model's own code)."""
+    own, code = channel_model(cm.channel)
+    if own is not cm:
+        raise RuntimeError("a lane on a channel model this simulation did not build")
+    return own.eye(code).centre(fine=True)
+
+
+def phase_seed(seed, k):
+    """The noise seed of the lane at a sweep's k-th phase, its own stream from the run's seed."""
+    return int(np.random.SeedSequence([int(seed), k]).generate_state(1)[0])
+
+
+_scans, _openings = {}, {}
+
+
+def openings(cm, q, noise_v):
+    """bringup.model_openings, kept for the simulation: a sweep's odd phases are often other
+    phases' even ones."""
+    key = (cm.channel, q, noise_v)
+    if key not in _openings:
+        _openings[key] = bringup.model_openings(cm, q, noise_v)
+    return _openings[key]
+
+
+def first_bit_mean(channel, code):
+    """The model's first-payload-bit error mean at a CTLE code, over the burst scan's steps."""
+    if (channel, code) not in _scans:
+        cm, _ = channel_model(channel)
+        _scans[(channel, code)] = cm.burst(rtl.delimiter(), code=code)[1].summary()[
+            "first_bit_error_mean"]
+    return _scans[(channel, code)]
 
 
 # ================================================================================================
@@ -167,6 +220,8 @@ class Bench:
         self.n = 0
         self.unknown = 0
         self.driver = None
+        self.codes = None              # cb and tr as last read
+        self.moved = True              # cb or tr changed since
 
     def pin(self, name):
         v = (self.pins[name] if name in self.pins else self.inner[name]).value
@@ -178,14 +233,24 @@ class Bench:
         for _ in range(count):
             await FallingEdge(self.dut.clk)
 
+    # The codes are read again only after they change, because reading a bus is the costliest
+    # part of a cycle in cocotb and they change about once in 44 cycles.
+    async def _watch(self, sig):
+        while True:
+            await sig.value_change
+            self.moved = True
+
     async def _drive(self):
         cb, tr = self.pins["cb"], self.pins["tr"]
         while True:
             await FallingEdge(self.dut.clk)
-            c, t = cb.value, tr.value
-            if not (c.is_resolvable and t.is_resolvable):
-                raise RuntimeError(f"cb or tr unknown at cycle {self.n}")
-            self.dut.d.value = self.lane.cycle(self.line.take(), int(c), int(t))
+            if self.moved:
+                self.moved = False
+                c, t = cb.value, tr.value
+                if not (c.is_resolvable and t.is_resolvable):
+                    raise RuntimeError(f"cb or tr unknown at cycle {self.n}")
+                self.codes = (int(c), int(t))
+            self.dut.d.value = self.lane.cycle(self.line.take(), *self.codes)
             self.n += 1
 
     async def reset(self, lane):
@@ -200,7 +265,10 @@ class Bench:
         dut.wdata.value = 0
         if self.driver is None:
             dut.d.value = 0
-            Clock(dut.clk, CLOCK_NS, unit="ns").start()
+            # the simulator's own clock: cocotb's Python clock costs two writes a cycle
+            Clock(dut.clk, CLOCK_NS, unit="ns", impl="gpi").start()
+            for name in ("cb", "tr"):
+                cocotb.start_soon(self._watch(self.pins[name]))
             self.driver = cocotb.start_soon(self._drive())
         await self.edge(RESET_CYCLES)
         dut.rst_n.value = 1
@@ -254,17 +322,27 @@ async def start_training(b):
 
 
 async def finish_training(b, limit, on_pick=None):
-    """Wait for TRAIN_BUSY to fall; the cycles from the pick (None when none came)."""
-    picked = None
-    for _ in range(limit):
-        if picked is None and not b.pin("train_wait") and b.pin("train_busy"):
-            picked = b.n
-            if on_pick:
-                on_pick()
-        if not b.pin("train_busy"):
-            return None if picked is None else b.n - picked
+    """Wait for TRAIN_BUSY to fall; the cycles from the pick (None when none came). The wait
+    takes the edges of the training's state, not every cycle, to spare the simulation."""
+    end = b.n + limit
+    wait, busy = b.inner["train_wait"], b.pins["train_busy"]
+
+    async def until_edge(sig):
+        if b.n < end:
+            await First(sig.falling_edge, Timer(CLOCK_NS * (end - b.n), unit="ns"))
         await b.edge()
-    raise Failure(f"training not over within {limit} cycles")
+
+    picked = None
+    if b.pin("train_busy") and b.pin("train_wait"):
+        await until_edge(wait)
+    if b.pin("train_busy") and not b.pin("train_wait"):
+        picked = b.n
+        if on_pick:
+            on_pick()
+        await until_edge(busy)
+    if b.pin("train_busy"):
+        raise Failure(f"training not over within {limit} cycles")
+    return None if picked is None else b.n - picked
 
 
 async def readback(b):
@@ -272,7 +350,8 @@ async def readback(b):
     regs = {"status": await b.read(STATUS), "error": await b.read(ERROR),
             "cal_fail": await b.read(CAL_FAIL), "ctle": await b.read(CTLE),
             "trim": [await b.read(TRIM0 + i) for i in range(4)], "train": await b.read(TRAIN),
-            "margin": [await b.read(MARGIN0 + n) for n in range(bringup.CODES)]}
+            "margin": [await b.read(MARGIN0 + n) for n in range(bringup.CODES)],
+            "margin_path": await b.read(MARGIN_PATH)}
     why = []
     if regs["error"]:
         why.append(f"ERROR reads {regs['error']:02X}h")
@@ -293,17 +372,35 @@ async def readback(b):
     return regs
 
 
+async def train_once(b, payload_bits=bringup.TRAIN_MIN_BITS):
+    """Steady 0, TRAIN_START, a training burst, read-back. Returns (registers, training cycles
+    after the pick, 0 when no burst was picked)."""
+    await start_training(b)
+    b.line.send(training_burst(payload_bits))
+    t_train = await finish_training(b, TIMEOUT_STEPS * TIMEOUT_UNIT + payload_bits // 8 + 256)
+    regs = await readback(b)
+    expect_done(regs, TRAIN_DONE)
+    return regs, t_train or 0
+
+
 async def bring_up(b, payload_bits=bringup.TRAIN_MIN_BITS):
     """Trim in electrical idle, steady 0, training on a training burst, read-back.
     Returns (registers, trim cycles, training cycles after the pick)."""
     b.line.fill = IDLE
     t_trim = await trim(b)
-    await start_training(b)
-    b.line.send(training_burst(payload_bits))
-    t_train = await finish_training(b, TIMEOUT_STEPS * TIMEOUT_UNIT + payload_bits // 8 + 256)
-    regs = await readback(b)
-    expect_done(regs, CAL_DONE, TRAIN_DONE)
+    regs, t_train = await train_once(b, payload_bits)
+    expect_done(regs, CAL_DONE)
     return regs, t_trim, t_train
+
+
+async def next_phase(b, lane):
+    """A new lane with the line at steady 0, once the burst under way has ended on its zero
+    run, and CTLE back at its reset code, as after a power-up at the new phase."""
+    b.line.clear()
+    b.line.fill = ZERO
+    b.lane = lane
+    await b.until(lambda: not b.pin("locked"), BURST_END, "the last burst's end")
+    await b.write(CTLE, CTLE_RESET)
 
 
 def expect_done(regs, *bits):
@@ -312,14 +409,21 @@ def expect_done(regs, *bits):
         raise Failure(f"STATUS {regs['status']:02X}h lacks bit {missing}")
 
 
-def record_of(regs, lane, cycles):
-    """The bring-up record: registers, cycles, and the model's opening at each code at the
-    kept path's phase."""
+def record_of(regs, lane, phase_ui, cycles, with_openings=True):
+    """The bring-up record of a phase: registers, the training's cycles, and the model's
+    opening at each code at both paths' phases, each wrapped into the UI around the eye centre
+    that the lane's phase counts from (doc/notes/logic-training-phase.md); without openings,
+    None in their place."""
     cm = lane.model
-    q = lane.q_odd if (regs["train"] >> PATH_MEASURED) & 1 else lane.q_even
-    return {"ctle": regs["ctle"], "trim_codes": regs["trim"], "cal_fail": regs["cal_fail"],
-            "status": regs["status"], "train": regs["train"], "margin_regs": regs["margin"],
-            "cycles": cycles, "openings_v": bringup.model_openings(cm, q, lane.noise_v),
+    q_centre = eye_centre(lane.model)
+    q_even = bringup.wrap_q(lane.q_even, q_centre)
+    q_odd = bringup.wrap_q(lane.q_odd, q_centre)
+    return {"phase_ui": float(phase_ui), "ctle": regs["ctle"], "trim_codes": regs["trim"],
+            "cal_fail": regs["cal_fail"], "status": regs["status"], "train": regs["train"],
+            "margin_regs": regs["margin"], "margin_path": regs["margin_path"], "cycles": cycles,
+            "openings_even_v": openings(cm, q_even, lane.noise_v) if with_openings else None,
+            "openings_odd_v": openings(cm, q_odd, lane.noise_v) if with_openings else None,
+            "phase_even_ui": (q_even - q_centre) / SPU, "phase_odd_ui": (q_odd - q_centre) / SPU,
             "lsb_v": cm.fe.lsb}
 
 
@@ -467,48 +571,104 @@ async def case_idle_after_trim(b):
            f"pick_after_delimiter={picked['at'] - t_delim} cb={regs['ctle']}"
 
 
-async def train_case(b, channel):
-    seed = SEEDS[f"train_{channel}"]
-    await b.reset(make_lane(channel, TRAIN_PHASE_UI, seed))
-    regs, _, t_train = await bring_up(b)
-    raw = record_of(regs, b.lane, b.n)
-    path = Path(config()["out"]) / f"training_{channel}.json"
-    path.write_text(json.dumps(raw, indent=1) + "\n")
-    got = bringup.read_raw(path)
+def check_trace(got, regs, b):
+    """The training's read-back and trace against the rule and the model: the reasons it fails,
+    the trace, and a line of figures."""
     tr = bringup.trace(got)
     rtl_m = got["margins"]
     half = [r["model_half_opening_lsb"] for r in tr["codes"]]
-    table = " ".join(f"{c}:{rtl_m[c]}/{half[c]:.1f}" for c in range(bringup.CODES))
-    detail = (f"cb={got['cb']} model_best={tr['model_best']} path_odd={got['path_odd']} "
+    table = " ".join(f"{c}:{rtl_m[c]}{'o' if got['margin_odd'][c] else 'e'}/{half[c]:.1f}"
+                     for c in range(bringup.CODES))
+    detail = (f"phase_ui={got['phase_ui']:g} cb={got['cb']} model_best={tr['model_best']} "
+              f"kept_odd={got['kept_odd']} path_odd={got['path_odd']} "
               f"shortfall_lsb={tr['shortfall_lsb']:.2f} cal_fail={got['cal_fail']:X} "
-              f"train_cycles={t_train} code:rtl/model_lsb {table}")
+              f"train_cycles={got['cycles']} code:rtl/model_lsb {table}")
     why = []
     if got["cal_fail"] or got["train_fail"]:
         why.append(f"cal_fail {got['cal_fail']:X}, train_fail {got['train_fail']}")
     if None in rtl_m:
         why.append("a code not measured")
     elif got["cb"] != bringup.trained_code(rtl_m):
-        why.append(f"the code chosen is not the centre of the largest margin's codes "
-                   f"({bringup.trained_code(rtl_m)})")
-    measured = (regs["train"] >> PATH_MEASURED) & 1
-    if (regs["train"] & 7) != got["cb"] or measured != b.pin("path_odd"):
-        why.append(f"TRAIN {regs['train']:02X}h disagrees with CTLE or path_odd")
+        why.append(f"the code chosen is not the centre of the codes within a step of the "
+                   f"largest margin ({bringup.trained_code(rtl_m)})")
+    if (regs["train"] & 7) != got["cb"] or got["path_odd"] != got["margin_odd"][got["cb"]]:
+        why.append(f"TRAIN {regs['train']:02X}h disagrees with CTLE or MARGIN_PATH")
+    if got["kept_odd"] != b.pin("path_odd"):
+        why.append("STATUS disagrees with path_odd")
+    if any(p and (m is None or m < 0) for m, p in zip(rtl_m, got["margin_odd"])):
+        why.append(f"MARGIN_PATH {regs['margin_path']:02X}h marks a code without a margin")
+    if half[tr["model_best"]] <= 0:
+        why.append("the model's openings are all shut: the shortfall check tests nothing")
     if tr["shortfall_lsb"] > PASS_STEP_LSB:
         why.append(f"model opening at code {got['cb']} is {tr['shortfall_lsb']:.2f} LSB short "
                    f"of code {tr['model_best']}'s")
+    return why, tr, detail
+
+
+async def train_case(b, name, channel, phase_ui, seed):
+    """Bring-up at a phase; the record as training_NAME.json and its trace checked."""
+    await b.reset(make_lane(channel, phase_ui, seed))
+    regs, _, t_train = await bring_up(b)
+    path = Path(config()["out"]) / f"training_{name}.json"
+    path.write_text(json.dumps(record_of(regs, b.lane, phase_ui, t_train), indent=1) + "\n")
+    got = bringup.read_raw(path)
+    why, tr, detail = check_trace(got, regs, b)
+    return got, tr, why, detail
+
+
+@case
+async def case_train_long(b):
+    _, _, why, detail = await train_case(b, "long", "long", TRAIN_PHASE_UI, SEEDS["train_long"])
     if why:
         raise Failure("; ".join(why) + " | " + detail)
     return detail
 
 
 @case
-async def case_train_long(b):
-    return await train_case(b, "long")
+async def case_train_short(b):
+    _, _, why, detail = await train_case(b, "short", "short", TRAIN_PHASE_UI,
+                                         SEEDS["train_short"])
+    if why:
+        raise Failure("; ".join(why) + " | " + detail)
+    return detail
 
 
 @case
-async def case_train_short(b):
-    return await train_case(b, "short")
+async def case_train_odd_kept(b):
+    # With odd kept at the pick, the trace reads the model at both paths' phases wrapped into
+    # the UI, so its shortfall check reads open eyes (doc/notes/logic-training-phase.md).
+    got, _, why, detail = await train_case(b, "odd_kept", ODD_KEPT_CHANNEL, ODD_KEPT_PHASE_UI,
+                                           SEEDS["train_odd_kept"])
+    if not got["kept_odd"]:
+        why.append("the picker kept even: the case does not test an odd pick")
+    if max(got["openings_odd_v"]) <= 0:
+        why.append("the odd path's openings are all shut")
+    if why:
+        raise Failure("; ".join(why) + " | " + detail)
+    return detail
+
+
+@case
+async def case_train_phase_misled(b):
+    # At these phases the picker's tie keeps the path near the crossings, where the least boost
+    # gives the most margin. Every phase's code must hold the first payload bit.
+    await b.reset(make_lane("short", MISLED_PHASES_UI[0], SEEDS["train_phase_misled"]))
+    b.line.fill = IDLE
+    await trim(b)
+    why, lines = [], []
+    for k, phase in enumerate(MISLED_PHASES_UI):
+        await next_phase(b, make_lane("short", phase, phase_seed(SEEDS["train_phase_misled"], k)))
+        regs, t_train = await train_once(b)
+        got = bringup.parse_record(record_of(regs, b.lane, phase, t_train))
+        failed, _, detail = check_trace(got, regs, b)
+        first_bit = first_bit_mean("short", got["cb"])
+        if first_bit > FIRST_BIT_MAX:
+            failed.append(f"first-bit mean {first_bit:.2g} at code {got['cb']}")
+        why += [f"phase {phase:g}: {w}" for w in failed]
+        lines.append(f"[{detail} first_bit_mean={first_bit:.2g}]")
+    if why:
+        raise Failure("; ".join(why) + " | " + " ".join(lines))
+    return " ".join(lines)
 
 
 async def trimmed_with_register_code(b, name):
@@ -571,11 +731,20 @@ async def case_train_no_code(b):
 # ================================================================================================
 
 @cocotb.test()
-async def lane_bringup(dut):
-    cfg = config()
-    b = Bench(dut)
-    await b.reset(make_lane(cfg["channel"], cfg["phase_ui"], cfg["seed"]))
+async def lane_sweep(dut):
     # A training burst that is never picked (an eye shut at the register code) ends in the
     # RTL's time-out with train_fail and the register code: a result, not a failed bring-up.
-    regs, _, _ = await bring_up(b)
-    Path(cfg["record"]).write_text(json.dumps(record_of(regs, b.lane, b.n), indent=1) + "\n")
+    cfg = config()
+    b = Bench(dut)
+    channel, seed, phases = cfg["channel"], cfg["seed"], cfg["phases_ui"]
+    await b.reset(make_lane(channel, phases[0], seed))
+    b.line.fill = IDLE
+    await trim(b)
+    records = Path(cfg["records"])
+    records.write_text("")
+    for k, phase in enumerate(phases):
+        await next_phase(b, make_lane(channel, phase, phase_seed(seed, k)))
+        regs, t_train = await train_once(b)
+        with records.open("a") as f:
+            f.write(json.dumps(record_of(regs, b.lane, phase, t_train,
+                                         cfg.get("openings", True))) + "\n")

@@ -12,8 +12,14 @@ module logic_tb;
   localparam int FLUSH  = 48;          // idle cycles after a stream
   localparam int FE_LAT = 3;           // stand-in: cycles from a sample to d
 
-  // Payload bits a training burst must carry, as doc/registers.rst states it.
-  localparam int TRAIN_MIN_BITS = 31040;
+  // Payload bits a training burst must carry and the longest training's cycles after the pick,
+  // as doc/registers.rst states them.
+  localparam int TRAIN_MIN_BITS  = 64816;
+  localparam int TRAIN_LONGEST   = 8096;
+  localparam int TRAIN_LIMIT     = 12000;   // cycles a training case may take
+  localparam int LEAD_LONGEST    = 65;      // steady 0 ahead of the delimiter: the alignment
+                                            //   that needs the most of the longest training
+  localparam int ENDS_OTHER_BITS = 13900;   // a burst that ends while the other path is tested
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
@@ -110,13 +116,13 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------- stand-in front end
-  // Each sampler decides v + noise > offset + code (LSB units); v is eye_h[cb] at a bit centre
-  // (sign of the bit), half the sum of two bits on a crossing, and 0 in electrical idle.
+  // Each sampler decides v + noise > offset + code (LSB units); v is its path's eye_h[cb] at a bit
+  // centre (sign of the bit), half the sum of two bits on a crossing, and 0 in electrical idle.
   localparam int L0 = 0, L1 = 1, LIDLE = 2;
 
   real    off [4];                     // sampler offsets, LSB
   int     stuck [4];                   // 0 none, 1 reads 0, 2 reads 1
-  real    eye_h [8];                   // signal at a bit centre, LSB, per boost code
+  real    eye_h [2][8];                // signal at a bit centre, LSB, per path and boost code
   real    noise_a;                     // uniform noise, +- LSB
   int     an_line [MAXA];              // line prefix: L0, L1 or LIDLE a UI
   int     an_n;
@@ -126,6 +132,7 @@ module logic_tb;
   int     an_lead = 64;                // steady 0 ahead of a training burst's delimiter
   place_t an_pe, an_po;
   int     an_she, an_sho;
+  bit     an_centre_at_pick;           // even moves from the crossings to the centres at a pick
   logic [15:0] an_q [FE_LAT];          // words on their way through the deserialisers
 
   function automatic int line_at(int i);
@@ -158,10 +165,10 @@ module logic_tb;
     int   src, i, sh;
     real  v, h;
     place_t pl;
-    h = eye_h[cb];
     w = '0;
     for (int p = 0; p < 2; p++)
       for (int k = 0; k < NS; k++) begin
+        h   = eye_h[p][cb];
         src = p ? ODD_SRC[5*k +: 5] : EVEN_SRC[5*k +: 5];
         pl  = p ? an_po : an_pe;
         sh  = p ? an_sho : an_she;
@@ -174,10 +181,15 @@ module logic_tb;
 
   task automatic standin_clear();
     for (int s = 0; s < 4; s++) begin off[s] = 0.0; stuck[s] = 0; end
-    for (int c = 0; c < 8; c++) eye_h[c] = 40.0;
+    flat_eye(40.0);
     noise_a = 0.3;
     an_n = 0; an_pay = 0; an_fill = LIDLE;
     an_pe = CENTRE; an_she = 0; an_po = EDGE; an_sho = 1;
+    an_centre_at_pick = 1'b0;
+  endtask
+
+  task automatic flat_eye(real h);
+    for (int p = 0; p < 2; p++) for (int c = 0; c < 8; c++) eye_h[p][c] = h;
   endtask
 
   // ---------------------------------------------------------------- d, every cycle
@@ -231,6 +243,8 @@ module logic_tb;
   int          pk_cyc [8];
   int          cyc;
   int          unknown_any;            // unknown output bits seen after the first reset
+  int          lost_other;             // path under test when a training burst ended (0 kept)
+  int          done_cyc;               // cycle of the training's last edge, counted as pk_cyc
   bit          reset_done = 1'b0;
 
   always @(posedge ck125)
@@ -251,6 +265,12 @@ module logic_tb;
       pk_odd[npk] = path_odd; pk_early[npk] = early; pk_late[npk] = late; pk_m[npk] = matched;
       pk_cyc[npk] = cyc;
       npk++;
+    end
+    if (rst_n === 1'b1 && dut.u_train.lost === 1'b1) lost_other = dut.u_train.other;
+    if (rst_n === 1'b1 && dut.u_train.done === 1'b1) done_cyc = cyc;
+    if (rst_n === 1'b1 && dut.u_pick.pick === 1'b1 && an_centre_at_pick) begin
+      an_pe = CENTRE;
+      an_centre_at_pick = 1'b0;
     end
     if (reset_done && (^outputs()) === 1'bx) begin
       if (unknown_any == 0) $display("unknown output at %0t: %b", $time, outputs());
@@ -394,7 +414,7 @@ module logic_tb;
     fe_fill = 16'hFFFF;
     @(negedge clk);
     rst_n = 1'b1;
-    ngot = 0; npk = 0; nexp = 0; nburst = 0;
+    ngot = 0; npk = 0; nexp = 0; nburst = 0; lost_other = -1;
     reset_done = 1'b1;
     standin_clear();
     bus_write(ADDR_BURST_LEN, 8'(bl));
@@ -481,7 +501,7 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------- trim and training runs
-  int t_start, t_end;
+  int t_start;
 
   task automatic run_trim(int limit, output int dur);
     bus_write(ADDR_CONTROL, 8'(1 << CTL_TRIM_START));
@@ -523,9 +543,16 @@ module logic_tb;
     cf = v[3:0];
   endtask
 
+  // Both paths' eye per boost code, and one path's.
   task automatic set_eye(real h0, real h1, real h2, real h3, real h4, real h5, real h6, real h7);
-    eye_h[0] = h0; eye_h[1] = h1; eye_h[2] = h2; eye_h[3] = h3;
-    eye_h[4] = h4; eye_h[5] = h5; eye_h[6] = h6; eye_h[7] = h7;
+    set_path_eye(0, h0, h1, h2, h3, h4, h5, h6, h7);
+    set_path_eye(1, h0, h1, h2, h3, h4, h5, h6, h7);
+  endtask
+
+  task automatic set_path_eye(int p, real h0, real h1, real h2, real h3, real h4, real h5, real h6,
+                              real h7);
+    eye_h[p][0] = h0; eye_h[p][1] = h1; eye_h[p][2] = h2; eye_h[p][3] = h3;
+    eye_h[p][4] = h4; eye_h[p][5] = h5; eye_h[p][6] = h6; eye_h[p][7] = h7;
   endtask
 
   // Line of a training burst: steady 0, the delimiter, npay bits of PRBS7 from the seed, steady
@@ -537,15 +564,6 @@ module logic_tb;
     an_pay  = npay;
     an_fill = npay > 0 ? L0 : LIDLE;
   endtask
-
-  // Expected margin of a boost code on the stand-in: the largest even k below eye_h - noise.
-  function automatic logic [7:0] margin_expect(real h);
-    int k;
-    if (h - noise_a <= 0.0) return MARGIN_FAIL;
-    k = 0;
-    while (k + 2 <= 62 && real'(k + 2) < h - noise_a) k += 2;
-    return 8'(k);
-  endfunction
 
   logic [7:0] trims_before [4];
 
@@ -561,38 +579,103 @@ module logic_tb;
     end
     while (train_busy !== 1'b0 && cyc - t_start < limit) @(posedge clk);
     dur = cyc - t_start;
-    t_end = cyc;
   endtask
 
-  // Expected code of the stand-in's eye: the centre of the codes of the largest margin, from the
-  // first to the last, an even count rounded up to the larger boost.
-  function automatic int code_expect();
+  // ---------------------------------------------------------------- training reference
+  // A path's margin at a boost code on the stand-in, trim LSBs (-1: errors at k = 0): the largest
+  // even k at which both its samplers, at their codes before the training + k and - k (clipped
+  // at the rails), stay inside its eye less the noise on both sides. A path on the crossings
+  // reads its transitions at random or as the same level, so it fails at k = 0.
+  // Icarus crashes on a return from inside these loops, so a flag ends them.
+  function automatic int path_margin(bit p, int c);
+    int  best;
+    bit  fails;
+    real room, t;
+    if ((p ? an_po : an_pe) != CENTRE) return -1;
+    room  = eye_h[p][c] - noise_a;
+    best  = -1;
+    fails = 1'b0;
+    for (int k = 0; k <= 62 && !fails; k += 2) begin
+      for (int s = p; s < 4; s += 2)
+        for (int sg = -1; sg <= 1; sg += 2) begin
+          t = off[s] + real'($signed(trim_value(trim_code(
+                9'($signed(trim_value(trims_before[s][6:0])) + sg * k)))));
+          if (!(t < room && t > -room)) fails = 1'b1;
+        end
+      if (!fails) best = k;
+    end
+    return best;
+  endfunction
+
+  // A code's margin is the better path's; the kept path gives it on a tie.
+  function automatic int margin_ref(bit kept, int c);
+    int a, b;
+    a = path_margin(kept, c);
+    b = path_margin(!kept, c);
+    return b > a ? b : a;
+  endfunction
+
+  function automatic bit path_ref(bit kept, int c);
+    if (margin_ref(kept, c) < 0) return 1'b0;
+    return path_margin(!kept, c) > path_margin(kept, c) ? !kept : kept;
+  endfunction
+
+  function automatic logic [7:0] margin_expect(bit kept, int c);
+    return margin_ref(kept, c) < 0 ? MARGIN_FAIL : 8'(margin_ref(kept, c));
+  endfunction
+
+  // Code c's margin: the better path's, or the kept path's alone.
+  function automatic int margin_of(bit kept, bit alone, int c);
+    return alone ? path_margin(kept, c) : margin_ref(kept, c);
+  endfunction
+
+  // Expected code: the centre of the codes whose margin lies within one step (2 LSB) of the
+  // largest, from the first to the last, an even count rounded up to the larger boost; -1 when no
+  // code passes.
+  function automatic int centre_expect(bit kept, bit alone);
     int bestk, first, last;
     bestk = -1;
     for (int c = 0; c < 8; c++)
-      if (margin_expect(eye_h[c]) != MARGIN_FAIL && int'(margin_expect(eye_h[c])) > bestk)
-        bestk = margin_expect(eye_h[c]);
+      if (margin_of(kept, alone, c) > bestk) bestk = margin_of(kept, alone, c);
     if (bestk < 0) return -1;
     first = -1;
     for (int c = 0; c < 8; c++)
-      if (margin_expect(eye_h[c]) != MARGIN_FAIL && int'(margin_expect(eye_h[c])) == bestk) begin
+      if (margin_of(kept, alone, c) >= 0 && margin_of(kept, alone, c) + 2 >= bestk) begin
         if (first < 0) first = c;
         last = c;
       end
     return (first + last + 1) / 2;
   endfunction
 
-  // The training's result against the stand-in's eye: margins, code, and the codes it leaves.
-  task automatic judge_training(string name, bit expect_odd, bit expect_fail, int expect_cause,
+  function automatic int code_expect(bit kept);
+    return centre_expect(kept, 1'b0);
+  endfunction
+
+  // A code that the kept path alone would give (the rule before both paths were measured).
+  function automatic int code_kept_only(bit kept);
+    return centre_expect(kept, 1'b1);
+  endfunction
+
+  // The training's result against the stand-in's eye: the pick, margins and their paths, code,
+  // and the codes it leaves.
+  task automatic judge_training(string name, bit kept, bit expect_fail, int expect_cause,
                                 int ctle_before, inout string why);
-    logic [7:0] m, tres, ctle, st, trv [4];
+    logic [7:0] m, mp, tres, ctle, st, trv [4];
     int best;
-    best = code_expect();
+    best = code_expect(kept);
+    if (expect_cause != 1 && (npk < 1 || pk_odd[0] !== kept))
+      why = $sformatf("%s picks %0d, path %b expected %b;", why, npk, pk_odd[0], kept);
     for (int c = 0; c < 8; c++) begin
       bus_read(ADDR_MARGIN0 + 5'(c), m);
-      if (expect_cause == 0 && m !== margin_expect(eye_h[c]))
-        why = $sformatf("%s margin %0d = %02h expected %02h;", why, c, m, margin_expect(eye_h[c]));
+      if (expect_cause == 0 && m !== margin_expect(kept, c))
+        why = $sformatf("%s margin %0d = %02h expected %02h;", why, c, m, margin_expect(kept, c));
     end
+    bus_read(ADDR_MARGIN_PATH, mp);
+    if (expect_cause == 0)
+      for (int c = 0; c < 8; c++)
+        if (mp[c] !== path_ref(kept, c))
+          why = $sformatf("%s margin %0d from path %b expected %b;", why, c, mp[c],
+                          path_ref(kept, c));
     bus_read(ADDR_TRAIN, tres);
     bus_read(ADDR_CTLE, ctle);
     bus_read(ADDR_STATUS, st);
@@ -601,7 +684,8 @@ module logic_tb;
     if (st[6] !== expect_fail || st[5] !== 1'b1) why = $sformatf("%s STATUS %02h;", why, st);
     if (tres[6:4] !== 3'(expect_cause)) why = $sformatf("%s TRAIN cause %03b;", why, tres[6:4]);
     if (!expect_fail) begin
-      if (tres[3] !== expect_odd) why = $sformatf("%s TRAIN path %b;", why, tres[3]);
+      if (tres[3] !== path_ref(kept, best))
+        why = $sformatf("%s TRAIN path %b expected %b;", why, tres[3], path_ref(kept, best));
       if (tres[2:0] !== 3'(best) || ctle !== 8'(best))
         why = $sformatf("%s TRAIN code %0d CTLE %0d expected %0d;", why, tres[2:0], ctle, best);
     end else if (ctle !== 8'(ctle_before))
@@ -921,7 +1005,7 @@ module logic_tb;
     // ------------------------------------------------------------ bad register accesses
     do_reset(0, 32);
     why = "";
-    for (int a = 5'h18; a <= 5'h1F; a++) bad_write($sformatf("unmapped %02h", a), 5'(a), 8'h5A,
+    for (int a = 5'h19; a <= 5'h1F; a++) bad_write($sformatf("unmapped %02h", a), 5'(a), 8'h5A,
                                                    ERR_UNMAPPED, why);
     report("bad_unmapped_address", why);
 
@@ -934,6 +1018,7 @@ module logic_tb;
     bad_write("TRAIN", ADDR_TRAIN, 8'h07, ERR_READONLY, why);
     bad_write("MARGIN0", ADDR_MARGIN0, 8'h10, ERR_READONLY, why);
     bad_write("MARGIN7", ADDR_MARGIN0 + 5'd7, 8'h10, ERR_READONLY, why);
+    bad_write("MARGIN_PATH", ADDR_MARGIN_PATH, 8'h01, ERR_READONLY, why);
     report("bad_read_only", why);
 
     do_reset(0, 32);
@@ -1042,7 +1127,7 @@ module logic_tb;
     do_reset(0, 32);
     bus_write(ADDR_TIMEOUT, 8'd16);
     an_pay = 1 << 20; an_fill = L0;
-    for (int c = 0; c < 8; c++) eye_h[c] = 100.0;   // beyond the trim's reach
+    flat_eye(100.0);                                 // beyond the trim's reach
     standin_start();
     run_trim(8192, dur);
     read_trims();
@@ -1054,7 +1139,7 @@ module logic_tb;
     do_reset(0, 32);
     bus_write(ADDR_TIMEOUT, 8'd4);
     an_fill = L0;
-    for (int c = 0; c < 8; c++) eye_h[c] = 100.0;
+    flat_eye(100.0);
     standin_start();
     run_trim(8192, dur);
     read_trims();
@@ -1068,7 +1153,7 @@ module logic_tb;
     do_reset(0, 32);
     for (int i = 0; i < 600; i++) an_line[i] = rnd() & 1;
     an_n = 600; an_fill = LIDLE;
-    for (int c = 0; c < 8; c++) eye_h[c] = 100.0;
+    flat_eye(100.0);
     standin_start();
     off[0] = -20.5; off[1] = 9.5; off[2] = 0.5; off[3] = -33.5;
     run_trim(8192, dur);
@@ -1149,10 +1234,11 @@ module logic_tb;
     report("trim_ends_burst", why, $sformatf(" words=%0d", ngot));
 
     // ------------------------------------------------------------ CTLE training (stand-in)
-    // Offsets compensated by the written trims, so the threshold is the shift. Eye per boost
-    // code, noise +-0.3 LSB: code n's margin is the largest even k below eye_h[n] - 0.3. The path
-    // at the bit centres is kept, even in the first case, odd in the second. Codes 3 and 4 tie,
-    // and 4 is kept.
+    // Offsets compensated by the written trims, so the threshold is the shift. Eye per path and
+    // boost code, noise +-0.3 LSB: a path's margin is the largest even k below its eye_h - 0.3
+    // (path_margin). The path at the bit centres is kept, even in the first case, odd in the
+    // second; the other path sits on the crossings and fails at k = 0. Codes 3 and 4 tie, and 4
+    // is kept.
     for (int m = 0; m < 2; m++) begin
       nm = m ? "train_odd_path" : "train_even_path";
       do_reset(0, 32);
@@ -1166,59 +1252,111 @@ module logic_tb;
       if (m == 1) begin an_pe = EDGE; an_she = 0; an_po = CENTRE; an_sho = 0; end
       an_fill = L0;
       standin_start();
-      run_training(TRAIN_MIN_BITS, 8000, dur);
+      run_training(TRAIN_MIN_BITS, TRAIN_LIMIT, dur);
       why = "";
+      judge_training(nm, m, 1'b0, 0, CTLE_RESET, why);
+      report(nm, why, $sformatf(" cycles=%0d", dur));
+    end
+
+    // Both paths at the bit centres (a tie keeps even), each with its own eye: even's is best at
+    // the least boost, odd's at more. Each code takes the better path's margin (30 30 24 from
+    // even, 30 40 40 32 18 from odd), so the window 4 to 5 keeps 5, where even alone gives 1.
+    // Odd kept: at the register code (3) even's eye is shut and its threshold 1 LSB low, so it
+    // reads only ones, never arms and never matches. Margins 8 16 38 38 24 10 2 from even at
+    // codes 0 to 2 and 4, odd's 30 at 3 and from 5: the window 2 to 4 keeps 3, whose margin is
+    // odd's, where odd alone gives 4.
+    for (int m = 0; m < 2; m++) begin
+      nm = m ? "train_other_path_odd_kept" : "train_other_path_even_kept";
+      do_reset(0, 32);
+      an_po = CENTRE; an_sho = 0;
+      if (m == 0) begin
+        set_path_eye(0, 31.0, 31.0, 25.0, 11.0, 7.0, 5.0, 3.0, 3.0);
+        set_path_eye(1, 7.0, 15.0, 23.0, 31.0, 41.0, 41.0, 33.0, 19.0);
+      end else begin
+        off[0] = -1.0; off[2] = -1.0;
+        set_path_eye(0, 11.0, 19.0, 41.0, 0.0, 41.0, 9.0, 3.0, 3.0);
+        set_path_eye(1, 7.0, 15.0, 23.0, 31.0, 31.0, 25.0, 11.0, 3.0);
+      end
+      an_fill = L0;
+      standin_start();
+      run_training(TRAIN_MIN_BITS, TRAIN_LIMIT, dur);
+      why = "";
+      if (code_expect(m) != (m ? 3 : 5) || code_kept_only(m) != (m ? 4 : 1))
+        why = {why, " not the intended margins;"};
       judge_training(nm, m, 1'b0, 0, CTLE_RESET, why);
       report(nm, why, $sformatf(" cycles=%0d", dur));
     end
 
     // tied windows, even path
-    // Margins 24 28 30 28 30 30 30 30 (the short channel's at tt): the window 2 to 7 keeps 5.
-    // Margins 10 30 18 18 30 12 6 2: the window 1 to 4 keeps 3, whose own margin is lower.
-    for (int m = 0; m < 2; m++) begin
-      nm = m ? "train_tie_dip" : "train_tie_window";
+    // Margins 28 34 34 34 34 34 34 36 (the short channel's on the model at slow, phase 0): codes
+    // 1 to 6 lie one step below the largest, so the window 1 to 7 keeps 4, where the largest
+    // alone keeps 7. Reversed, the largest comes first: the window 0 to 6 keeps 3.
+    // Margins 10 28 18 18 30 12 6 2: code 1, one step below the largest, opens the window 1 to 4,
+    // which keeps 3, whose own margin is lower. Reversed: the window 3 to 6 keeps 5, margin 18.
+    for (int m = 0; m < 4; m++) begin
+      case (m)
+        0: nm = "train_tie_window";
+        1: nm = "train_tie_window_reversed";
+        2: nm = "train_tie_dip";
+        default: nm = "train_tie_dip_reversed";
+      endcase
       do_reset(0, 32);
-      if (m == 0) set_eye(25.0, 29.0, 31.0, 29.0, 31.0, 31.0, 31.0, 31.0);
-      else        set_eye(11.0, 31.0, 19.0, 19.0, 31.0, 13.0, 7.0, 3.0);
+      case (m)
+        0: set_eye(29.0, 35.0, 35.0, 35.0, 35.0, 35.0, 35.0, 37.0);
+        1: set_eye(37.0, 35.0, 35.0, 35.0, 35.0, 35.0, 35.0, 29.0);
+        2: set_eye(11.0, 29.0, 19.0, 19.0, 31.0, 13.0, 7.0, 3.0);
+        default: set_eye(3.0, 7.0, 13.0, 31.0, 19.0, 19.0, 29.0, 11.0);
+      endcase
       an_fill = L0;
       standin_start();
-      run_training(TRAIN_MIN_BITS, 8000, dur);
+      run_training(TRAIN_MIN_BITS, TRAIN_LIMIT, dur);
       why = "";
-      if (code_expect() != (m ? 3 : 5)) why = {why, " not the intended window;"};
+      if (code_expect(1'b0) != (m == 0 ? 4 : m == 1 ? 3 : m == 2 ? 3 : 5))
+        why = {why, " not the intended window;"};
       judge_training(nm, 1'b0, 1'b0, 0, CTLE_RESET, why);
       report(nm, why, $sformatf(" cycles=%0d", dur));
     end
 
-    // The longest training (every test passes, both sides at every k) on a burst of exactly the
-    // stated minimum, at the smallest runmax and at the alignments that need the most: it passes.
+    // The longest training on a burst of exactly the stated minimum, at the smallest runmax and at
+    // the alignments that need the most. At every code the kept path passes at k = 0 and fails
+    // every later test in its -k window (its samplers sit 78.5 LSB low in an eye of 80), and the
+    // other path passes every test from k = 2 on. For odd kept, even sits on the crossings until
+    // the pick.
     for (int m = 0; m < 2; m++) begin
       nm = m ? "train_min_burst_odd" : "train_min_burst_even";
       do_reset(0, RUNMAX_MIN);
-      for (int c = 0; c < 8; c++) eye_h[c] = 80.0;
-      if (m == 1) begin an_pe = EDGE; an_she = 0; an_po = CENTRE; an_sho = 0; end
-      an_lead = m ? 65 : 66;
+      flat_eye(80.0);
+      an_po = CENTRE; an_sho = 0;
+      off[m] = -78.5; off[m + 2] = -78.5;
+      if (m == 1) begin an_pe = EDGE; an_centre_at_pick = 1'b1; end
+      an_lead = LEAD_LONGEST;
       an_fill = L0;
       standin_start();
-      run_training(TRAIN_MIN_BITS, 8000, dur);
+      run_training(TRAIN_MIN_BITS, TRAIN_LIMIT, dur);
       an_lead = 64;
       why = "";
+      if (npk > 0 && done_cyc - pk_cyc[0] != TRAIN_LONGEST)
+        why = $sformatf("%s took %0d cycles after the pick, not the longest;", why,
+                        done_cyc - pk_cyc[0]);
       judge_training(nm, m, 1'b0, 0, CTLE_RESET, why);
-      report(nm, why, $sformatf(" cycles_after_pick=%0d", t_end - pk_cyc[0]));
+      report(nm, why, $sformatf(" cycles_after_pick=%0d", done_cyc - pk_cyc[0]));
     end
 
     // S3: a delimiter, then electrical idle with the samplers at threshold: training runs on
-    // noise, no code passes at k = 0, train_fail, the CTLE register kept.
+    // noise, no code passes at k = 0 on either path, train_fail, the CTLE register kept.
     do_reset(0, 32);
     bus_write(ADDR_CTLE, 8'd6);
     an_fill = L0;
     standin_start();
-    run_training(0, 8000, dur);
+    run_training(0, TRAIN_LIMIT, dur);
     why = "";
     judge_training("train_no_code", 1'b0, 1'b1, 4, 6, why);
+    bus_read(ADDR_MARGIN_PATH, e);
     for (int c = 0; c < 8; c++) begin
       bus_read(ADDR_MARGIN0 + 5'(c), v);
       if (v !== MARGIN_FAIL) why = $sformatf("%s margin %0d = %02h;", why, c, v);
     end
+    if (e !== 8'h00) why = $sformatf("%s MARGIN_PATH %02h;", why, e);
     report("train_no_code", why, $sformatf(" cycles=%0d", dur));
 
     // No delimiter before the time-out (8 x 64 cycles): train_fail.
@@ -1227,24 +1365,32 @@ module logic_tb;
     bus_write(ADDR_TIMEOUT, 8'd8);
     an_fill = L0;
     standin_start();
-    run_training(-1, 8000, dur);
+    run_training(-1, TRAIN_LIMIT, dur);
     why = "";
     judge_training("train_no_delimiter", 1'b0, 1'b1, 1, 2, why);
     if (dur < 512 || dur > 520) why = $sformatf("%s took %0d cycles;", why, dur);
     report("train_no_delimiter", why, $sformatf(" cycles=%0d", dur));
 
     // A burst that ends during training (S2): train_fail, the CTLE register kept, the margins of
-    // the codes not reached left unmeasured.
-    do_reset(0, 32);
-    bus_write(ADDR_CTLE, 8'd1);
-    an_fill = L0;
-    standin_start();
-    run_training(12000, 8000, dur);
-    why = "";
-    judge_training("train_burst_ends", 1'b0, 1'b1, 2, 1, why);
-    bus_read(ADDR_MARGIN0 + 5'd7, v);
-    if (v !== MARGIN_NONE) why = $sformatf("%s margin 7 = %02h;", why, v);
-    report("train_burst_ends", why, $sformatf(" cycles=%0d", dur));
+    // the codes not reached left unmeasured. The first burst ends while the kept path is under
+    // test, the second while the other path is (the kept path then watches for the end).
+    for (int m = 0; m < 2; m++) begin
+      nm = m ? "train_burst_ends_other" : "train_burst_ends";
+      do_reset(0, 32);
+      bus_write(ADDR_CTLE, 8'd1);
+      an_fill = L0;
+      standin_start();
+      run_training(m ? ENDS_OTHER_BITS : 12000, TRAIN_LIMIT, dur);
+      why = "";
+      if (lost_other != m) refuse(nm, $sformatf("the burst's end seen with path %0d under test",
+                                                lost_other));
+      else begin
+        judge_training(nm, 1'b0, 1'b1, 2, 1, why);
+        bus_read(ADDR_MARGIN0 + 5'd7, v);
+        if (v !== MARGIN_NONE) why = $sformatf("%s margin 7 = %02h;", why, v);
+        report(nm, why, $sformatf(" cycles=%0d", dur));
+      end
+    end
 
     // Outputs never unknown after the first reset, over every case above.
     report("no_unknown_outputs", unknown_any == 0 ? "" : $sformatf("%0d cycles", unknown_any));

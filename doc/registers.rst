@@ -92,15 +92,20 @@ Every register has the reset value given below, reached by ``rst_n`` low.
      - TRAIN
      - R
      - 00h
-     - bits 2:0 the code chosen (valid with TRAIN_FAIL clear), bit 3 the path measured (1 odd),
-       bit 4 NO_DELIMITER, bit 5 BURST_ENDED, bit 6 NO_CODE
+     - bits 2:0 the code chosen and bit 3 the path that gave its margin (1 odd), both valid with
+       TRAIN_FAIL clear; bit 4 NO_DELIMITER, bit 5 BURST_ENDED, bit 6 NO_CODE
    * - 10h-17h
      - MARGIN0-MARGIN7
      - R
      - FFh
-     - margin of boost code n in trim LSBs (0 to 62, even); 80h: errors at k = 0; FFh: not
-       measured
-   * - 18h-1Fh
+     - margin of boost code n in trim LSBs (0 to 62, even), the better path's; 80h: errors at
+       k = 0 on both paths; FFh: not measured
+   * - 18h
+     - MARGIN_PATH
+     - R
+     - 00h
+     - bit n: the odd path gave MARGINn; 0 for the even path and while MARGINn is 80h or FFh
+   * - 19h-1Fh
      - none
      - R
      - 00h
@@ -116,7 +121,7 @@ on the signed value -63 to +63.
 
 The codes that reach the front end are the registers' values, except while a sequence owns them:
 during a trim ``tr`` carries the codes under test, and during the training's measurement ``cb``
-carries the boost under test and the kept path's two samplers carry their trimmed codes moved by
+carries the boost under test and the tested path's two samplers carry their trimmed codes moved by
 +k or -k. Each returns to its register when the sequence ends.
 
 4. Refused accesses
@@ -134,10 +139,10 @@ ERROR. When a write breaks more than one rule, the first in the table below is f
      - Write refused
    * - 0
      - UNMAPPED
-     - to an address from 18h to 1Fh
+     - to an address from 19h to 1Fh
    * - 1
      - READ_ONLY
-     - to STATUS, CAL_FAIL, ERRCNT_LO, ERRCNT_HI, TRAIN or MARGIN0-MARGIN7
+     - to STATUS, CAL_FAIL, ERRCNT_LO, ERRCNT_HI, TRAIN, MARGIN0-MARGIN7 or MARGIN_PATH
    * - 2
      - VALUE
      - a reserved bit set (CONTROL bits 7:4, TERM and CTLE bits 7:3, TRIMn bit 7), TRIM_START
@@ -188,27 +193,49 @@ start as its training burst, which the transmitter sends as follows:
 - at least RUNMAX zeros of steady 0, then the delimiter;
 - a payload of PRBS7 (x^7 + x^6 + 1, r[n] = r[n-6] xor r[n-7]) from the seed state 7Fh, the seven
   bits before payload bit 0 all ones, so the payload begins 0000001 0000011;
-- at least 31,040 payload bits (1,940 words, 15.52 us at 2 Gb/s), then steady 0.
+- at least 64,816 payload bits (4,051 words, 32.41 us at 2 Gb/s), then steady 0.
 
-BURST_LEN is not applied to a training burst: it ends on a zero run, seen on the path that was not
-kept (whose samplers keep their trimmed codes) with a run of RUNMAX or 16 zeros, whichever is
-more. Its words are delivered like any burst's, and are not data while the thresholds move.
+BURST_LEN is not applied to a training burst: it ends on a zero run, seen on the path not under
+test (whose samplers keep their trimmed codes) with a run of RUNMAX or 16 zeros, whichever is
+more. The run is not taken in the 12 cycles after each new setting, while the watched path's newest
+samples may still come from a shifted threshold, so the end can be seen up to 12 cycles late
+(doc/notes/logic-training-watch-hold.md). Its words are delivered like any burst's, and are not
+data while the thresholds move.
 
-From the cycle after the pick, each boost code n from 0 to 7 is driven in turn. For each, the
-kept path's two samplers (even: ck0 and ck180; odd: ck90 and ck270) are moved to their trimmed
-codes + k and then - k, clipped at the rails. Each setting waits 12 cycles and then watches the
-PRBS7 checker for 32 cycles (256 bits). A shift k passes when both windows are free of errors.
-k = 0 is tested first, in one window; then a bisection over k = 2 to 62 in steps of 2 finds the
-largest k that passes (5 tests). MARGINn is that k, or 80h when k = 0 fails.
+From the cycle after the pick, each boost code n from 0 to 7 is driven in turn and measured on
+both paths, the kept path first. A path is measured by moving its two samplers (even: ck0 and
+ck180; odd: ck90 and ck270) to their trimmed codes + k and then - k, clipped at the rails, while
+the other path's samplers keep theirs. Each setting waits 12 cycles and then checks the tested
+path's own samples for 32 cycles (256 bits) against PRBS7 as a self-synchronising sequence: every
+sample must equal the xor of the samples 6 and 7 before it, and no run of seven zeros may occur,
+which PRBS7 never holds. The check needs no delimiter alignment, so it reads both paths alike,
+and an idle line of zeros fails it. A shift k passes when both windows are free of errors.
 
-The code chosen is the centre of the codes of the largest margin, counted from the first such code
-to the last, (first + last + 1) / 2. An even count therefore goes to the larger of the two middle
-codes. The least boost of a tied window can cost the short channel its first payload bit after the
-idle, so the rule leans towards boost (doc/notes/logic-training-short-tie.md). A code inside the
-window whose margin reads lower still belongs to the window, because the opening varies smoothly
-with the boost and such a reading is taken as the 2-LSB step or the window's noise. The centre
-can then be that code. For example, margins of 24, 28, 30, 28, 30, 30, 30 and 30 for codes 0 to 7
-give the window 2 to 7 and code 5. The code is written to CTLE and TRAIN, and TRAIN_DONE is set.
+On the kept path, k = 0 is tested first, in one window; then a bisection over k = 2 to 62 in
+steps of 2 finds the largest k that passes (5 tests). The other path has only to beat that
+margin: it is tested first at the kept path's margin + 2 (at k = 0 when the kept path failed
+there), and a pass starts a bisection upward to its own largest k. It is not tested when the kept
+path reached 62. MARGINn is the larger of the two margins, the kept path's on a tie, or 80h when
+both paths fail at k = 0, and MARGIN_PATH bit n gives the path. The picker keeps even whenever
+both paths match the delimiter exactly, whatever the phase, so a margin of the kept path alone can
+be read on the crossings, where the least boost reads the widest opening
+(doc/notes/logic-training-phase.md).
+
+The code chosen is the centre of the codes whose margin lies within one scan step (2 trim LSBs)
+of the largest margin, counted from the first such code to the last, (first + last + 1) / 2. An
+even count therefore goes to the larger of the two middle codes. A margin one step below the
+largest is not a measured difference, because the margins are found in steps of 2 LSB on 256-bit
+windows, and where they are flat the code that reads the single largest is set by the windows'
+noise (doc/notes/logic-training-flat-margins.md). The least boost of a tied window can cost the
+short channel its first payload bit after the idle, so the rule leans towards boost
+(doc/notes/logic-training-short-tie.md). A code inside the window whose margin reads lower still
+belongs to the window, because the opening varies smoothly with the boost. The centre can then be
+that code. The window is taken from all eight margins once the last code is measured.
+
+For example, margins of 28, 34, 34, 34, 34, 34, 34 and 36 for codes 0 to 7 give the window 1 to 7
+and code 4, where the largest margin alone would give code 7. Margins of 10, 28, 18, 18, 30, 12, 6
+and 2 give the window 1 to 4 and code 3, whose own margin is lower. The code is written to CTLE
+and TRAIN, with the path of its margin, and TRAIN_DONE is set.
 
 The training fails, sets TRAIN_FAIL and TRAIN_DONE, and leaves CTLE unchanged when
 
@@ -218,22 +245,25 @@ The training fails, sets TRAIN_FAIL and TRAIN_DONE, and leaves CTLE unchanged wh
 
 In every case ``cb`` and the trims return to their registers.
 
-The longest training, with every test passing on both sides, takes 3,872 cycles after the pick
-and checks payload bits 0 to 30,975. The burst's end is seen only after its end run (16 zeros at
-RUNMAX 16 or less), while the aligner trails the newest samples by 16 to 31 bits, so over the 8
-delimiter alignments on both paths the bench's stand-in front end needs at most 31,008 payload
-bits; 31,040 is the interface's minimum. The bench (``bench/logic_tb.sv``, cases ``train_min_burst_even`` and
-``train_min_burst_odd``) runs the longest training on exactly 31,040 bits at RUNMAX 8.
+The longest training takes 8,096 cycles after the pick. At every code the kept path passes at
+k = 0 and fails each of its 5 tests only in the second window (44 + 5 x 88 cycles), and the other
+path passes from k = 2 on (6 x 88 cycles). The check reads the newest samples of the history, so
+the last window ends on the burst's last payload bits, and the burst's end is seen only after its
+end run (16 zeros at RUNMAX 16 or less). Over the 8 delimiter alignments with either path kept,
+the bench's stand-in front end needs at most 64,784 payload bits; 64,816 is the interface's
+minimum. The bench (``bench/logic_tb.sv``, cases ``train_min_burst_even`` and
+``train_min_burst_odd``) runs the longest training on exactly 64,816 bits at RUNMAX 8.
 
 7. PRBS7 checker
 ----------------
 
 At each pick the checker restarts from the seed state 7Fh and predicts every payload bit of the
 burst from bit 0 on, without reading the received bits (doc/design_review.rst, R2). It compares
-the kept path's aligned payload, 8 bits a cycle, and feeds the training. While CHECK_EN is set it
-adds the errors of every burst except a training burst to ERRCNT. A burst of BURST_LEN words is
-counted over all its words. A burst that ends on its zero run is counted up to its last received
-1, because the idle zeros after the payload are not payload. CHECK_CLEAR sets the count to 0.
+the kept path's aligned payload, 8 bits a cycle; the training uses a check of its own (section
+6). While CHECK_EN is set it adds the errors of every burst except a training burst to ERRCNT. A
+burst of BURST_LEN words is counted over all its words. A burst that ends on its zero run is
+counted up to its last received 1, because the idle zeros after the payload are not payload.
+CHECK_CLEAR sets the count to 0.
 
 The count changes only while a burst is delivered, so both bytes are read between bursts or with
 CHECK_EN clear. A test burst carries PRBS7 from the seed for its whole length.

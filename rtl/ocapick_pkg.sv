@@ -45,12 +45,13 @@ package ocapick_pkg;
   localparam int TIMEOUT_MIN  = 2;           // one trim attempt (72 cycles) must fit
 
   // ---------------------------------------------------------------------------- CTLE training
-  // A threshold or boost change reaches the checker's error flag through the deserialiser,
-  // capture, history and aligner: up to about 9 cycles.
+  // A threshold or boost change reaches the training's check through the deserialiser, capture
+  // and history in 6 to 8 cycles. The burst's end is not watched on a path until then.
   localparam int TRAIN_SETTLE = 12;          // cycles after a code change
   localparam int TRAIN_WINDOW = 32;          // cycles (256 bits) a margin test, 254 needed
   localparam int TRAIN_STEPS  = 32;          // k = 0, 2 .. 62 trim LSBs
   localparam int TRAIN_RUNMAX = 16;          // least zero run that ends a training burst
+  localparam int TRAIN_TIE    = 2;           // margins this close to the largest tie (one step)
   localparam logic [7:0] MARGIN_FAIL = 8'h80;   // errors at k = 0
   localparam logic [7:0] MARGIN_NONE = 8'hFF;   // not measured
 
@@ -58,20 +59,21 @@ package ocapick_pkg;
   localparam logic [6:0] PRBS_SEED = 7'h7F;  // the seven bits before payload bit 0, all ones
 
   // ----------------------------------------------------------------------------- register map
-  localparam logic [4:0] ADDR_CONTROL   = 5'h00;
-  localparam logic [4:0] ADDR_STATUS    = 5'h01;
-  localparam logic [4:0] ADDR_ERROR     = 5'h02;
-  localparam logic [4:0] ADDR_CAL_FAIL  = 5'h03;
-  localparam logic [4:0] ADDR_TERM      = 5'h04;
-  localparam logic [4:0] ADDR_CTLE      = 5'h05;
-  localparam logic [4:0] ADDR_TRIM0     = 5'h06;   // TRIM0..TRIM3 at 06..09
-  localparam logic [4:0] ADDR_RUNMAX    = 5'h0A;
-  localparam logic [4:0] ADDR_BURST_LEN = 5'h0B;
-  localparam logic [4:0] ADDR_TIMEOUT   = 5'h0C;
-  localparam logic [4:0] ADDR_ERRCNT_LO = 5'h0D;
-  localparam logic [4:0] ADDR_ERRCNT_HI = 5'h0E;
-  localparam logic [4:0] ADDR_TRAIN     = 5'h0F;
-  localparam logic [4:0] ADDR_MARGIN0   = 5'h10;   // MARGIN0..MARGIN7 at 10..17
+  localparam logic [4:0] ADDR_CONTROL     = 5'h00;
+  localparam logic [4:0] ADDR_STATUS      = 5'h01;
+  localparam logic [4:0] ADDR_ERROR       = 5'h02;
+  localparam logic [4:0] ADDR_CAL_FAIL    = 5'h03;
+  localparam logic [4:0] ADDR_TERM        = 5'h04;
+  localparam logic [4:0] ADDR_CTLE        = 5'h05;
+  localparam logic [4:0] ADDR_TRIM0       = 5'h06;   // TRIM0..TRIM3 at 06..09
+  localparam logic [4:0] ADDR_RUNMAX      = 5'h0A;
+  localparam logic [4:0] ADDR_BURST_LEN   = 5'h0B;
+  localparam logic [4:0] ADDR_TIMEOUT     = 5'h0C;
+  localparam logic [4:0] ADDR_ERRCNT_LO   = 5'h0D;
+  localparam logic [4:0] ADDR_ERRCNT_HI   = 5'h0E;
+  localparam logic [4:0] ADDR_TRAIN       = 5'h0F;
+  localparam logic [4:0] ADDR_MARGIN0     = 5'h10;   // MARGIN0..MARGIN7 at 10..17
+  localparam logic [4:0] ADDR_MARGIN_PATH = 5'h18;
 
   // CONTROL bits
   localparam int CTL_TRIM_START  = 0;

@@ -55,9 +55,10 @@ module rx_logic
   logic [3:0]      cal_pass;
   logic [27:0]     cal_result;
   logic            train_wait, train_meas, train_done, train_pass_n, train_odd;
+  logic            train_other, train_settling;
   logic [2:0]      train_cb, train_best_n, train_best, train_cause;
   logic [63:0]     margin;
-  logic            berr;
+  logic [7:0]      margin_odd;
   logic [15:0]     errcnt;
 
   rx_capture u_cap (
@@ -76,7 +77,7 @@ module rx_logic
 
   rx_picker u_pick (
     .clk, .rst_n, .h_e, .h_o, .match_e, .match_o, .pos_e, .pos_o, .run_end_e, .run_end_o,
-    .burst_len, .runmax, .abort(cal_busy), .train_wait,
+    .burst_len, .runmax, .abort(cal_busy), .train_wait, .train_other, .train_settling,
     .arm_en, .arm_set_e, .arm_set_o, .arm_clr, .win_open, .pick, .keep_odd, .sel,
     .early_k(early), .late_k(late), .matched, .in_burst, .ended, .len_b, .runmax_b, .train_b,
     .runmax_s
@@ -96,7 +97,7 @@ module rx_logic
   // ------------------------------------------------------------------------------ checker
   rx_prbs u_prbs (
     .clk, .rst_n, .first(pick), .bv(pbyte_v), .b(pbyte), .done, .run_end(len_b == 8'd0),
-    .count_en(check_en && !train_b), .clear(check_clear), .berr, .count(errcnt)
+    .count_en(check_en && !train_b), .clear(check_clear), .count(errcnt)
   );
 
   // -------------------------------------------------------------------- offset trim, training
@@ -106,10 +107,12 @@ module rx_logic
   );
 
   rx_train u_train (
-    .clk, .rst_n, .start(train_start), .timeout, .pick, .train_b, .keep_odd, .in_burst, .berr,
-    .tr_reg, .busy(train_busy), .waiting(train_wait), .measuring(train_meas), .cb_out(train_cb),
-    .tr_out(train_tr), .done(train_done), .pass_n(train_pass_n), .best_n(train_best_n),
-    .best(train_best), .odd(train_odd), .cause(train_cause), .margin
+    .clk, .rst_n, .start(train_start), .timeout, .pick, .train_b, .keep_odd, .in_burst,
+    .raw_e(h_e[HIST-1 -: NS+7]), .raw_o(h_o[HIST-1 -: NS+7]), .tr_reg, .busy(train_busy),
+    .waiting(train_wait), .measuring(train_meas), .test_other(train_other),
+    .settling(train_settling), .cb_out(train_cb), .tr_out(train_tr), .done(train_done),
+    .pass_n(train_pass_n), .best_n(train_best_n), .best(train_best), .odd(train_odd),
+    .cause(train_cause), .margin, .margin_odd
   );
 
   assign tr = cal_busy ? trim_code_s : train_tr;
@@ -120,7 +123,7 @@ module rx_logic
     .clk, .rst_n, .addr, .wdata, .we, .rdata,
     .cal_busy, .cal_done, .cal_pass, .cal_result,
     .train_busy, .train_done, .train_pass_n, .train_best_n, .train_best, .train_odd,
-    .train_cause, .margin, .locked, .path_odd, .errcnt,
+    .train_cause, .margin, .margin_odd, .locked, .path_odd, .errcnt,
     .tc, .cb_reg, .tr_reg, .runmax, .burst_len, .timeout, .check_en, .trim_start, .train_start,
     .check_clear, .cal_fail, .train_fail
   );

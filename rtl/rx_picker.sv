@@ -14,6 +14,8 @@ module rx_picker
   input  logic [7:0]      runmax,           // register
   input  logic            abort,            // offset trim running: back to idle
   input  logic            train_wait,       // the next burst is a training burst
+  input  logic            train_other,      // training: the path not kept is under test
+  input  logic            train_settling,   //   and its samples still carry the last setting
   output logic            arm_en,           // idle: the searches may arm
   output logic            arm_set_e,        // the burst ended on a zero run: arm the paths
   output logic            arm_set_o,        //   whose own run reached runmax
@@ -89,21 +91,25 @@ module rx_picker
   assign len_d = train_wait ? 8'd0 : burst_len;
 
   // ---------------------------------------------------------------------------------- burst end
-  // A training burst's kept samplers are moved off their thresholds and may read long zero runs,
-  // so its end is taken on the other path, whose samplers keep their trimmed codes. That path
-  // may sample on the crossings, where PRBS7's runs of 6 zeros read as up to 8, so its run must
-  // reach TRAIN_RUNMAX at least. The floor starts with the window, because the run_end that the
-  // first burst cycle reads was registered before the pick (doc/notes/logic-training-burst-end.md).
+  // A training burst's tested samplers are moved off their thresholds and may read long zero
+  // runs, so its end is taken on the path not under test, whose samplers keep their trimmed codes.
+  // That path may sample on the crossings, where PRBS7's runs of 6 zeros read as up to 8, so its
+  // run must reach TRAIN_RUNMAX at least. The floor starts with the window, because the run_end
+  // that the first burst cycle reads was registered before the pick
+  // (doc/notes/logic-training-burst-end.md).
   logic [7:0] run_lim;
   logic       train_run;
   assign run_lim   = in_burst ? runmax_b : runmax;
   assign train_run = in_burst ? train_b : (train_wait && state != S_IDLE);
   assign runmax_s  = (train_run && run_lim < 8'(TRAIN_RUNMAX)) ? 8'(TRAIN_RUNMAX) : run_lim;
 
-  logic run_kept, run_other, end_on_run;
+  // The watched path changes with the path under test. Its run is ignored while the training
+  // settles, because its newest samples may still have been taken at a shifted threshold
+  // (doc/notes/logic-training-watch-hold.md).
+  logic run_kept, run_watch, end_on_run;
   assign run_kept   = keep_odd ? run_end_o : run_end_e;
-  assign run_other  = keep_odd ? run_end_e : run_end_o;
-  assign end_on_run = (state == S_BURST) && (len_b == 8'd0) && (train_b ? run_other : run_kept);
+  assign run_watch  = ((keep_odd ^ train_other) ? run_end_e : run_end_o) && !train_settling;
+  assign end_on_run = (state == S_BURST) && (len_b == 8'd0) && (train_b ? run_watch : run_kept);
 
   // A path whose own run has reached runmax is armed with the end, so the next delimiter may
   // follow the run at once. After a burst of len_b words, arming waits for runmax zeros.

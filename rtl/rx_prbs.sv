@@ -13,7 +13,6 @@ module rx_prbs
   input  logic          run_end,    // the burst ended on its zero run, with done
   input  logic          count_en,   // count this burst's errors
   input  logic          clear,
-  output logic          berr,       // the previous cycle's byte held an error
   output logic [15:0]   count       // saturating
 );
 
@@ -67,11 +66,9 @@ module rx_prbs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       s     <= PRBS_SEED;
-      berr  <= 1'b0;
       pend  <= '0;
       count <= '0;
     end else begin
-      berr <= (e != '0);
       if (bv) begin
         s <= s_out;
         if (upto != '0) pend <= 12'(n_after);

@@ -22,6 +22,7 @@ module rx_regs
   input  logic        train_odd,
   input  logic [2:0]  train_cause,
   input  logic [63:0] margin,
+  input  logic [7:0]  margin_odd,
   input  logic        locked,
   input  logic        path_odd,
   input  logic [15:0] errcnt,
@@ -54,7 +55,8 @@ module rx_regs
         else if ((v[CTL_TRIM_START] || v[CTL_TRAIN_START]) && (cal || train))
           refusal[ERR_BUSY] = 1'b1;
       ADDR_ERROR, ADDR_BURST_LEN: ;
-      ADDR_STATUS, ADDR_CAL_FAIL, ADDR_ERRCNT_LO, ADDR_ERRCNT_HI, ADDR_TRAIN:
+      ADDR_STATUS, ADDR_CAL_FAIL, ADDR_ERRCNT_LO, ADDR_ERRCNT_HI, ADDR_TRAIN,
+      ADDR_MARGIN_PATH:
         refusal[ERR_READONLY] = 1'b1;
       ADDR_TERM:
         if (v[7:3] != '0)        refusal[ERR_VALUE] = 1'b1;
@@ -142,19 +144,20 @@ module rx_regs
     else begin
       rdata <= '0;
       case (addr)
-        ADDR_CONTROL:   rdata[CTL_CHECK_EN] <= check_en;
-        ADDR_STATUS:    rdata <= {err != '0, train_fail, train_ended, cal_ended,
-                                  path_odd, locked, train_busy, cal_busy};
-        ADDR_ERROR:     rdata <= {3'b0, err};
-        ADDR_CAL_FAIL:  rdata <= {4'b0, cal_fail};
-        ADDR_TERM:      rdata <= {5'b0, tc};
-        ADDR_CTLE:      rdata <= {5'b0, cb_reg};
-        ADDR_RUNMAX:    rdata <= runmax;
-        ADDR_BURST_LEN: rdata <= burst_len;
-        ADDR_TIMEOUT:   rdata <= timeout;
-        ADDR_ERRCNT_LO: rdata <= errcnt[7:0];
-        ADDR_ERRCNT_HI: rdata <= errcnt[15:8];
-        ADDR_TRAIN:     rdata <= {1'b0, train_cause, train_odd, train_best};
+        ADDR_CONTROL:     rdata[CTL_CHECK_EN] <= check_en;
+        ADDR_STATUS:      rdata <= {err != '0, train_fail, train_ended, cal_ended,
+                                    path_odd, locked, train_busy, cal_busy};
+        ADDR_ERROR:       rdata <= {3'b0, err};
+        ADDR_CAL_FAIL:    rdata <= {4'b0, cal_fail};
+        ADDR_TERM:        rdata <= {5'b0, tc};
+        ADDR_CTLE:        rdata <= {5'b0, cb_reg};
+        ADDR_RUNMAX:      rdata <= runmax;
+        ADDR_BURST_LEN:   rdata <= burst_len;
+        ADDR_TIMEOUT:     rdata <= timeout;
+        ADDR_ERRCNT_LO:   rdata <= errcnt[7:0];
+        ADDR_ERRCNT_HI:   rdata <= errcnt[15:8];
+        ADDR_TRAIN:       rdata <= {1'b0, train_cause, train_odd, train_best};
+        ADDR_MARGIN_PATH: rdata <= margin_odd;
         default: begin
           for (int i = 0; i < 4; i++)
             if (addr == ADDR_TRIM0 + 5'(i))   rdata <= {1'b0, tr_reg[7*i +: 7]};

@@ -22,6 +22,7 @@ of a training burst's delimiter until the burst ends, and the aligner ends a tra
 words with the picker's end. PRBS7's longest zero run with the delimiter's last zeros, read on
 the crossings, stays below 16.
 
-**Covered by.** train_min_burst_even and train_min_burst_odd (RUNMAX 8, exactly the minimum of
-31,040 payload bits, the two alignments that need the most), train_burst_ends (the burst ends
-after 12,000 bits: BURST_ENDED).
+**Covered by.** train_min_burst_even and train_min_burst_odd (RUNMAX 8, exactly the least payload
+of doc/registers.rst, section 6, at the alignment that needs the most), train_burst_ends (the
+burst ends after 12,000 bits: BURST_ENDED) and train_burst_ends_other (the burst ends while the
+path not kept is under test, so the kept path watches for the end).
