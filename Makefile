@@ -101,6 +101,6 @@ delimiter: venv netlist
 	@test -s $(MODEL_RUN)/blocks.json || { echo "delimiter: bench model wrote no blocks.json"; exit 1; }
 	$(VENV_PATH) $(PY) bench/delimiter_search.py $(MODEL_RUN)/blocks.json
 
-# Each block's shortest bench at the crossed corners (report: doc/crossed_corners.rst).
-crossed: venv netlist
-	$(VENV_PATH) $(PY) bench/crossed.py
+# The block and model benches at the crossed corners, outside CI (doc/crossed_corners.rst).
+crossed: venv netlist layout
+	$(VENV_PATH) signoff run bench/crossed.toml -j 2

@@ -1,7 +1,8 @@
 # ctle: output CM 18 mV under its row at ff, 125 C, 1.14 V (closed)
 
 **Seen.** bench/ctle.sp at the crossed corner ff_hot_lowv (ff, 1.14 V, 125 C, typical passives)
-reads out_cm_v = 0.732 V against the row ctle_out_cm's 0.75 V (bench/crossed.py, run in
+reads out_cm_v = 0.732 V against the row ctle_out_cm's 0.75 V (`signoff sim bench/crossed.toml
+ctle --corner ff_hot_lowv`, 2026-12-20 03:49 UTC, commit aeca28e, schematic quad, in
 build/crossed/ctle.ff_hot_lowv). The locked fast corner run at 125 C and 1.14 V reads 0.739 V
 (`signoff sim bench/crossed.toml ctle --corner fast --at vdd=1.14 --at temp=125`). The locked
 corners at every other combination of -40 and 125 C with 1.14 and 1.26 V hold, the closest being
@@ -23,9 +24,10 @@ at = {temp = [-40, 125], vdd = [1.14, 1.26]} would hold the fix at the locked co
 
 **Closed.** The bias's amplifier is now a PMOS pair fed through NMOS source followers (commit
 4f396a1, cells/bias.sch), as ctle-bias-hot-low-supply.md records with its loop figures. The
-crossed runs on it (bench/crossed.py, build/crossed/ctle.*) read out_cm_v = 0.759 V at ff_hot_lowv
-(0.732 V before), 0.800 V at tt_bcs (0.796), 0.762 V at ss_bcs (0.767), 0.841 V at ff_wcs
-(0.819), 0.800 V at tt (0.795), 0.761 V at slow (0.762) and 0.840 V at fast (0.826). The row
+runs of `signoff sim bench/crossed.toml ctle` on it at each corner (2026-12-20, started 04:24 to
+04:29 UTC, commit 4f396a1, schematic quad, build/crossed/ctle.*) read out_cm_v = 0.759 V at
+ff_hot_lowv (0.732 V before), 0.800 V at tt_bcs (0.796), 0.762 V at ss_bcs (0.767), 0.841 V at
+ff_wcs (0.819), 0.800 V at tt (0.795), 0.761 V at slow (0.762) and 0.840 V at fast (0.826). The row
 ctle_out_cm_supply_temp, at = {temp = [-40, 125], vdd = [1.14, 1.26]} at tt, slow and fast, now
 holds the fix: 0.7588 V (fast, 125 C, 1.14 V) to 0.8407 V (slow, -40 C, 1.26 V) over its mixes,
 and 0.7591 to 0.8405 V over the same mixes at the crossed corners.

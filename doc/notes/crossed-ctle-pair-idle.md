@@ -2,7 +2,8 @@
 
 **Seen.** bench/ctle.sp's pair_vds_idle_cm10_v (the idle's 0.39 V differential at a 1.0 V pad CM)
 reads 0.132 V at the crossed corner ff_hot_lowv, against 0.19 to 0.22 V at the other corners
-(bench/crossed.py, build/crossed/ctle.*). An operating point by hand
+(`signoff sim bench/crossed.toml ctle` at each corner, 2026-12-20, started 04:24 to 04:29 UTC,
+commit 4f396a1, schematic quad, build/crossed/ctle.*). An operating point by hand
 (build/crossed/work/sat.ff_hot_lowv) puts the conducting device's saturation voltage at 0.247 V,
 with gm over gds of 1.9. At tt, fast and ff_wcs the same device sits within 6 mV of the edge of
 saturation (gm over gds 6.5 to 7.0) and at slow 31 mV inside it (4.9), as ctle-idle-headroom.md

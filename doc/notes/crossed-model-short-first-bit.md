@@ -1,6 +1,7 @@
 # model: the short channel's first bit at the trained code misses 1e-4 at fast and ff_wcs (open)
 
-**Seen.** bench/model.py through bench/crossed.py (build/crossed/model.*, design 02515d1402),
+**Seen.** bench/model.py in `signoff sim bench/crossed.toml model` at each corner (2026-12-20,
+started 06:06 to 06:11 UTC, commits 820c82d and 65c6d49, schematic quad, build/crossed/model.*),
 which scans the burst resume at the CTLE code that the logic's bring-up trains on the model. The
 short channel's first-bit error mean reads 5.1e-4 at fast (trained code 3, the model's rule
 code 7) and 8.8e-4 at ff_wcs (trained code 1, the model's rule code 4), against 1e-4 in the row
@@ -31,7 +32,7 @@ to 7 differ by 20 mV or less, so several codes read the same margin: at ff_wcs 2
 30, 28, 28, 28 for codes 0 to 7 (code 1 picked), at fast 16, 20, 20, 22, 20, 20, 22, 22 (code 3).
 
 **Fix (not made here).** Codes 5 to 7 hold at every corner (4.5e-5 or less). Any of these would do,
-none of them in a file of the crossed table: a tie in rx_train going to the larger code (on the
+none of them made yet: a tie in rx_train going to the larger code (on the
 margins read here it picks codes 4 to 7, 4.5e-5 or less everywhere), a least code of 5 for the
 training on the short channel, or the delimiter search judged at every corner that signoff/pending
 names. The pending entry names fast only; ff_wcs misses as well.

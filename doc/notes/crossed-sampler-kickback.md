@@ -1,11 +1,12 @@
 # sampler: kickback comes at the decision, and reaches the next sampler (open)
 
 **Seen.** bench/sampler_fn.sp's kick_settle_ps exceeds the plan's 200 ps at tt (225 ps), fast
-(231 ps), tt_bcs (226 ps) and ff_wcs (228 ps), and reads 0 at slow and ss_bcs
-(bench/crossed.py, build/crossed/sampler_fn.*). A transient by hand at tt
+(231 ps), tt_bcs (226 ps) and ff_wcs (228 ps), and reads 0 at slow and ss_bcs (`signoff sim
+bench/crossed.toml sampler_fn` at each corner, 2026-12-20, started 03:21 to 03:39 UTC, commits
+35df0d2 and 406f559, schematic quad, build/crossed/sampler_fn.*). A transient by hand at tt
 (build/crossed/work/kick.tt) shows the differential input within 0.4 mV through the integration,
-then +1.0 mV at 220 ps and -0.9 mV at 280 ps after the clock edge, back within 0.1 mV by 380 ps.
-At ss_bcs the swing is 0.7 mV and comes 300 to 380 ps after the edge (kick.ss_bcs).
+then +1.0 mV at 220 ps and -0.9 mV at 280 ps after the clock edge, back within 0.1 mV by 380 ps. At
+ss_bcs the swing is 0.7 mV and comes 300 to 380 ps after the edge (kick.ss_bcs).
 
 **Cause.** The kick is the latch's regeneration coupling back through the input pair's
 gate-drain capacitance as dip and din part, not a slow settling of the input. The figure reads
