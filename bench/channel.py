@@ -22,10 +22,11 @@ T0 = 0.5e-9                  # s, the TX pulse starts here
 DT = 1e-12                   # s, compare grid
 T_STEP = 2e-12               # s, the transient's largest step (a 50 ps edge in 25 steps)
 PULSE_WINDOW = {"long": 20e-9, "short": 10e-9}
-PULSE_ERR_MAX_PCT = 2.0      # the written channel's acceptance against the model (a design bound)
 
-# TX pulse, 200 fF pads and 50 ohm ends, as in the model. The ac run sets the pads to 1 aF, so
-# that spice_loss is the line's own |S21|.
+# TX pulse, 200 fF pads and 50 ohm ends, as in the model. The ac run sets the pads to 1 aF and
+# drives each leg with 1 V of EMF (2 V differential) from 50 ohm into 50 ohm. A leg's S21 in 50 ohm
+# is 2 V(out) / V(EMF), and the legs are identical and uncoupled, so v(outp) - v(outn) = 2 v(outp)
+# is the line's own |S21| and spice_loss its loss in dB.
 DECK = """* Channel pulse and loss bench for chan_{name} (written by bench/channel.py)
 .include {subckt}
 * TX: +-0.8 V EMF per leg from 50 ohm: 0.8 V differential on a matched 100 ohm load
@@ -58,27 +59,56 @@ print spice_loss
 """
 
 
-def run_channel(name):
-    """Write and simulate one channel; return its figures (dict) or raise RuntimeError."""
-    subckt = ch.write_spice(name, OUT / f"chan_{name}.spice", generator="bench/channel.py")
-    wave = RUN / f"chan_{name}_pulse.txt"
-    tstop = PULSE_WINDOW[name]
-    deck = RUN / f"chan_{name}_pulse.sp"
+def read_loss(log):
+    """The ac run's spice_loss (dB) from an ngspice log; RuntimeError if absent or not finite."""
+    m = re.search(r"^spice_loss\s*=\s*(\S+)", log, re.M)
+    try:
+        loss = float(m.group(1)) if m else float("nan")
+    except ValueError:
+        loss = float("nan")
+    if not np.isfinite(loss):
+        raise RuntimeError("the ac run printed no finite spice_loss")
+    return loss
+
+
+def read_wave(path):
+    """(t, v) of the transient's differential output; RuntimeError if missing or unusable."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise RuntimeError(f"{path}: {err}") from None
+    if data.shape[0] < 100 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+        raise RuntimeError(f"{path}: the transient gave no usable waveform")
+    return data[:, 0], data[:, 1]
+
+
+def simulate(name, subckt, run, tstop):
+    """The pulse and loss deck on chan_<name> in `subckt`, in folder `run`: (t, v, loss_db)."""
+    wave = run / f"chan_{name}_pulse.txt"
+    deck = run / f"chan_{name}_pulse.sp"
     deck.write_text(DECK.format(name=name, subckt=subckt, t0=T0, edge=ch.EDGE,
                                 flat=ch.UI - ch.EDGE, cpad=ch.C_PAD, dt=T_STEP, tstop=tstop, wave=wave))
     if wave.exists():
         wave.unlink()
-    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, capture_output=True, text=True)
+    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True)
     log = res.stdout + res.stderr
-    (RUN / f"chan_{name}_pulse.log").write_text(log)
-    m = re.search(r"^spice_loss\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if res.returncode != 0 or m is None or not wave.exists():
+    (run / f"chan_{name}_pulse.log").write_text(log)
+    if res.returncode != 0:
         raise RuntimeError(f"ngspice on chan_{name} failed (rc {res.returncode}); see "
-                           f"{RUN / f'chan_{name}_pulse.log'}")
-    data = np.loadtxt(wave, skiprows=1)
-    t_sp, v_sp = data[:, 0], data[:, 1]
-    if len(t_sp) < 100 or not np.all(np.isfinite(v_sp)):
-        raise RuntimeError(f"chan_{name}: the transient gave no usable waveform")
+                           f"{run / f'chan_{name}_pulse.log'}")
+    try:
+        loss = read_loss(log)
+        t, v = read_wave(wave)
+    except RuntimeError as err:
+        raise RuntimeError(f"chan_{name}: {err}") from None
+    return t, v, loss
+
+
+def run_channel(name):
+    """Write and simulate one channel; return its figures (dict) or raise RuntimeError."""
+    subckt = ch.write_spice(name, OUT / f"chan_{name}.spice", generator="bench/channel.py")
+    tstop = PULSE_WINDOW[name]
+    t_sp, v_sp, spice_loss = simulate(name, subckt, RUN, tstop)
 
     t_m, v_m = ch.pulse_response(name, t0=T0, dt=DT)
     keep = t_m <= tstop
@@ -89,9 +119,9 @@ def run_channel(name):
     i_pk = int(np.argmax(v_sp))
     segments, elements = ch.ladder_elements(name)
     return {
-        "loss_db": ch.loss_db(ch.channel(name)),                          # line alone, model
-        "link_loss_db": ch.loss_db(ch.link(name)),                        # with both pads, model
-        "spice_loss_db": float(m.group(1)),                               # line alone, ngspice
+        "spice_loss_db": spice_loss,                                      # line alone, ngspice
+        "model_loss_db": ch.loss_db(ch.channel(name)),                    # line alone, model
+        "model_link_loss_db": ch.loss_db(ch.link(name)),                  # with both pads, model
         "pulse_err_pct": 100 * float(np.max(np.abs(v_si - v_m))) / peak,  # of the model's peak
         "delay_ns": (t_sp[i_pk] - centre) * 1e9,                          # peak less TX pulse centre
         "flight_ns": ch.line(name).flight * 1e9,                          # lossless, model
@@ -138,10 +168,6 @@ def main():
             continue
         for key, val in fig.items():
             print(f"{name}_{key} = {val:.6g}")
-        if not fig["pulse_err_pct"] <= PULSE_ERR_MAX_PCT:
-            print(f"# chan_{name}: pulse error {fig['pulse_err_pct']:.3g} % exceeds "
-                  f"{PULSE_ERR_MAX_PCT} %", file=sys.stderr)
-            failed = True
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     plot_loss(PLOT)
     return 1 if failed else 0

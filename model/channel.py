@@ -236,8 +236,8 @@ def step_response(name_or_line, edge=EDGE, swing=SWING, t0=0.5e-9, t_stop=64e-9,
 # R_s sqrt(f)(1 + j) and to Y(f) - j w C_inf. The lossless parts cost ngspice one element a
 # segment: the long channel runs in about 1/18 of the CPU time of a plain RLGC ladder with 10 ps
 # sections (both timed; see doc/notes/model-channel-ladder-cost.md). A segment carries at most
-# SEG_LOSS_DB at 1 GHz, and there are at least SEG_MIN of them: bench/channel.py checks the result
-# against the model's pulse.
+# SEG_LOSS_DB at 1 GHz, and there are at least SEG_MIN of them. The rows channel_*_pulse hold the
+# written channel's pulse to the model's, and channel_*_loss its ac loss to the specification's.
 
 FIT_BAND = (10e6, 20e9)                 # Hz: the 50 ps pulse's energy lies within 20 GHz
 SKIN_POLES = np.geomspace(3e6, 100e9, 8)  # Hz, R-L branch corners, 4.4 a decade

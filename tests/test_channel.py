@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------------------------
 # test_channel.py: the channel model and its ngspice form
 # ------------------------------------------------------------------------------------------------
+import importlib.util
+import shutil
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -9,8 +11,14 @@ import numpy as np
 import pytest
 import skrf
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from model import channel as ch  # noqa: E402
+
+# bench/channel.py under its own name, apart from model.channel
+_spec = importlib.util.spec_from_file_location("channel_bench", ROOT / "bench" / "channel.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 def two_port(f, s21):
@@ -136,7 +144,7 @@ def test_written_channel_follows_the_model(name):
     loss = -20 * np.log10(np.abs(2 * h))
     # lumped loss sections (at most 0.6 dB each at 1 GHz): within 0.1 dB to 1 GHz; the error
     # grows about as f^2, to 2.5 % of the loss at 2 GHz and 12 % at 5 GHz (the long line's 36 dB,
-    # where little of the pulse is left; bench/channel.py checks the pulse itself)
+    # where little of the pulse is left; bench/channel.py prints the pulse's difference)
     assert np.all(np.abs(err_db) < [0.1, 0.1, 0.1, 0.025 * loss[3], 0.12 * loss[4]])
     lad = ch.ladder(name)
     assert lad["skin_fit_err"] < 0.05 and lad["diel_fit_err"] < 0.05
@@ -162,3 +170,80 @@ def test_write_spice(tmp_path):
         legs = {n[0] for n in nodes if n not in ("0",)} - {"i", "o"}
         ports = {n for n in nodes if n in ("inp", "inn", "outp", "outn")}
         assert len(legs | {p[-1] for p in ports}) <= 1
+
+
+# --- the bench's deck and its readers ---
+
+# Two-ports with a known |S21| in 50 ohm a leg: 1 kohm in series (S21 = 100 / 1100, 20.828 dB;
+# with the 200 fF pads left in the ac run it reads 20.859 dB), and a matched 10 dB pi attenuator,
+# which reads 10 dB only between 50 ohm ends.
+KNOWN = """* known two-ports for tests/test_channel.py
+.subckt chan_series inp inn outp outn
+R1 inp outp 1000
+R2 inn outn 1000
+.ends chan_series
+.subckt chan_pi inp inn outp outn
+R1 inp 0 96.2475
+R2 inp outp 71.1512
+R3 outp 0 96.2475
+R4 inn 0 96.2475
+R5 inn outn 71.1512
+R6 outn 0 96.2475
+.ends chan_pi
+"""
+
+
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+@pytest.mark.parametrize("name,s21", [("series", 100 / 1100), ("pi", 10 ** (-10 / 20))])
+def test_deck_reads_known_two_ports(tmp_path, name, s21):
+    need_ngspice()
+    subckt = tmp_path / "known.spice"
+    subckt.write_text(KNOWN)
+    t, v, loss = bench.simulate(name, subckt, tmp_path, 3e-9)
+    assert loss == pytest.approx(-20 * np.log10(s21), abs=2e-3)
+    # pulse: 2 x 0.8 V of differential EMF, so 0.8 V x S21 on the load, positive, in its UI
+    on = (t > bench.T0 + ch.EDGE + 0.1e-9) & (t < bench.T0 + ch.UI - 0.1e-9)
+    assert v[on] == pytest.approx(ch.SWING * s21, rel=1e-3)
+    assert np.max(np.abs(v[t < bench.T0])) < 1e-6
+    assert np.max(np.abs(v[t > bench.T0 + ch.UI + ch.EDGE + 0.2e-9])) < 1e-3 * ch.SWING * s21
+
+
+def test_deck_fails_without_the_channel(tmp_path):
+    need_ngspice()
+    subckt = tmp_path / "known.spice"
+    subckt.write_text(KNOWN)
+    with pytest.raises(RuntimeError):
+        bench.simulate("long", subckt, tmp_path, 3e-9)              # no chan_long in the file
+    with pytest.raises(RuntimeError):
+        bench.simulate("pi", tmp_path / "missing.spice", tmp_path, 3e-9)
+
+
+def test_read_loss():
+    assert bench.read_loss("x\nspice_loss = 1.400000e+01\n") == pytest.approx(14.0)
+    assert bench.read_loss("spice_loss = 4.02\n") == pytest.approx(4.02)
+    for log in ("", "loss = 14\n", "spice_loss = nan\n", "spice_loss = inf\n",
+                "spice_loss = abc\n", "spice_loss =\n"):
+        with pytest.raises(RuntimeError):
+            bench.read_loss(log)
+
+
+def test_read_wave(tmp_path):
+    t = np.arange(200) * 1e-12
+    good = tmp_path / "good.txt"
+    np.savetxt(good, np.column_stack([t, np.sin(t * 1e10)]), header="time v", comments="")
+    tw, vw = bench.read_wave(good)
+    assert len(tw) == 200 and vw[100] == pytest.approx(np.sin(1e-10 * 1e10))
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.column_stack([t[:50], t[:50]]), header="time v", comments="")
+    bad = tmp_path / "bad.txt"
+    np.savetxt(bad, np.column_stack([t, np.where(t > 1e-10, np.nan, 0.0)]), header="time v",
+               comments="")
+    text = tmp_path / "text.txt"
+    text.write_text("time v\nerror: no data\n")
+    for path in (tmp_path / "missing.txt", short, bad, text):
+        with pytest.raises(RuntimeError):
+            bench.read_wave(path)
