@@ -3,7 +3,6 @@
 # bench/lane.py: the lane on transistors, trained on the model
 # ------------------------------------------------------------------------------------------------
 import json
-import math
 import os
 import re
 import resource
@@ -24,10 +23,12 @@ sys.path[0] = str(ROOT)
 sys.path.append(str(ROOT / "bench"))
 from model import channel as chmod  # noqa: E402
 from model import measure  # noqa: E402
+from model.burst import step_offset  # noqa: E402
 from model.chain import ChannelModel  # noqa: E402
 from model.delimiter import bits_of  # noqa: E402
 from model.frontend import RJ_S, FrontEnd  # noqa: E402
 from model.lane_eye import eye_on_bits  # noqa: E402
+from model.link import SPU  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.rtl import delimiter  # noqa: E402
 
@@ -43,7 +44,13 @@ T_RSTB    = 4e-9             # div4 reset released (then synchronously inside di
 TREE_NS   = 0.6              # the logic's clock-tree delay allowance at its capture flops
 RUNMAX    = 32               # register default
 SEED      = {"long": 7101, "short": 7102}   # bring-up noise seeds, one a channel
-TRAIN_PHASE_UI = 0.0         # bring-up: even samples at the eye centre
+
+# ---------------------------------------------------------------- the lane's phase
+GUARD_V      = 20e-3         # both paths' noiseless delimiter margin on the model at the lane's
+                             #   step: near a crossing the model's aperture, a Gaussian about the
+                             #   measured 50 % point, reads up to 10 mV high (doc/notes/
+                             #   lane-tie-phase.md)
+TRAIN_ROUNDS = 3             # scan and training until the trained code is the scan's
 
 # ---------------------------------------------------------------- margins
 # Q at 1e-12 for a Gaussian: the margin a sample needs is this many sigma of noise and RJ
@@ -170,9 +177,9 @@ def trim_bus(codes):
 
 
 def chain(ch, run, header, netlist):
-    """The block measurements at the corner, the model, the logic's trim and training on the
-    model (cocotb around the RTL), and the clock phase that the model's burst scan finds hardest
-    for the picker at the trained code. Returns (codes, timing, model figures)."""
+    """The block measurements at the corner, the model, the lane's clock phase and the logic's
+    trim and training on the model at that phase (cocotb around the RTL). Returns (codes, timing,
+    model figures, channel model, noise, LSB)."""
     import blocks as block_bench
     import bringup
     try:
@@ -185,26 +192,47 @@ def chain(ch, run, header, netlist):
     cm = ChannelModel(fe, ch, tc=tc)
     word = delimiter()
 
-    # Training runs once at bring-up, with the even samples at the eye centre of the model's own
-    # code; the transistor run then takes the phase that is hardest for the picker at the code the
-    # logic found. Training at that hardest phase measures the path kept on the crossings and picks
-    # a low boost (doc/design_review.rst, L1).
+    # The lane runs next to the step that the burst scan finds hardest for the picker, at the
+    # nearest step where both paths match the delimiter on the model by GUARD_V, so that the
+    # noiseless transistor run ties too and the picker keeps even near its crossing
+    # (doc/design_review.rst, Q16). Only the tie's edge where the even samples lie late in their
+    # bit is taken: just after a crossing the samplers read 20 mV and more below the model at
+    # slow_cold (doc/notes/lane-tie-phase.md). The logic trains at that same phase. A code other
+    # than the scan's moves the step, so the scan and the training repeat until they agree.
     code_model, _ = cm.choose_code()
-    got = bringup.run(run / "bringup", run / "blocks.json", ch, TRAIN_PHASE_UI, SEED[ch], tc=tc)
-    code, scan = cm.burst(word, n_idle=N_IDLE, code=got["cb"])
+    q_ref = cm.eye(code_model).centre(fine=True)      # the bring-up's phase 0 (model/bitlane.py)
+    code, rounds = code_model, []
+    for k in range(TRAIN_ROUNDS):
+        _, scan = cm.burst(word, n_idle=N_IDLE, code=code)
+        try:
+            step, hardest, from_hardest = scan.tie_step(GUARD_V, late_only=True)
+        except ValueError as err:
+            fail(f"code {code}: {err}")
+        phase_ui = (scan.samples.eye.centre() + step_offset(step) - q_ref) / SPU
+        got = bringup.run(run / f"bringup_{k}", run / "blocks.json", ch, phase_ui, SEED[ch], tc=tc,
+                          centre_code=code_model)
+        rounds.append(got["cb"])
+        if got["cb"] == code:
+            break
+        code = got["cb"]
     summ = scan.summary()
-    t_even = summ["hardest_t_even_s"]
+    t_even = scan.t_even(step)
     sampler = blocks["sampler"]
     t_clock = (t_even - sampler["clk_delay_s"] - sampler["aperture_s"]["50"]) % UI
     codes = {"tc": tc, "cb": got["cb"], "tr": trim_bus(got["trim"]), "trim": got["trim"]}
     timing = {"t_clock": t_clock, "t_even": t_even, "aperture_50": sampler["aperture_s"]["50"]}
-    sigma, _ = fe.noise(code)
+    sigma, _ = fe.noise(got["cb"])
     figures = {
-        "tc": tc, "cb": got["cb"], "cb_model": code_model,
+        "tc": tc, "cb": got["cb"], "cb_model": code_model, "cb_scan": code,
+        "train_rounds": len(rounds), "train_phase_ui": phase_ui,
         "cal_fail": got["cal_fail"], "train_fail": got["train_fail"],
-        "hardest_step": summ["hardest_step"],
-        "model_kept_margin_mv": 1e3 * summ["hardest_margin_v"],
-        "model_kept_path": summ["hardest_path"],
+        "train_path_odd": got["path_odd"],
+        "hardest_step": summ["hardest_step"], "late_hardest_step": hardest,
+        "lane_step": step, "steps_from_hardest": from_hardest,
+        "model_kept_margin_mv": 1e3 * scan.margin[step],
+        "model_kept_path": scan.kept_path[step][0],
+        "model_even_match_mv": 1e3 * scan.match_margin[step, 0],
+        "model_odd_match_mv": 1e3 * scan.match_margin[step, 1],
         "clock_delay_ps": 1e12 * t_clock,
         "noise_used_mv": 1e3 * sigma,
     }
@@ -213,31 +241,7 @@ def chain(ch, run, header, netlist):
     return codes, timing, figures, cm, sigma, float(fe.lsb)
 
 
-# ---------------------------------------------------------------- measurements
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (linear interpolation)."""
-    s = v > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
-def path_margins(t, vin, instants, d_in, bits, first, last):
-    """Smallest sampling margin v x (2 b - 1) over bits[first:last] at the given decision
-    instants (mV), with the instant and the waveform's slope there. Bit n occupies
-    [d_in + n UI, d_in + (n + 1) UI) at the sampler input."""
-    n = np.floor((instants - d_in) / UI).astype(int)
-    ok = (n >= first) & (n < last)
-    if not ok.any():
-        raise ValueError("no decision instant falls on the delimiter or payload")
-    ts, n = instants[ok], n[ok]
-    sign = 2.0 * np.asarray(bits)[n] - 1
-    m = sign * np.interp(ts, t, vin)
-    i = int(np.argmin(m))
-    slope = abs(np.interp(ts[i] + 1e-12, t, vin) - np.interp(ts[i] - 1e-12, t, vin)) / 2e-12
-    return 1e3 * m[i], ts[i], slope
-
-
+# ---------------------------------------------------------------- plots and the logic
 def plot_eye(t, v, t0, nbits, path, title):
     """Two-UI overlay of the waveform around each bit centre (a small PNG for the datasheet)."""
     import matplotlib
@@ -257,13 +261,14 @@ def plot_eye(t, v, t0, nbits, path, title):
 
 
 def run_logic(run, vec, fill):
-    """rx_logic in Icarus on the captured words: (words, word cycles, picked path)."""
+    """rx_logic in Icarus on the captured words: (words, word cycles, picked path, matched),
+    matched being (even, odd), each 1 where that path matched the delimiter in the window."""
     r = subprocess.run(["vvp", "-n", str(run / "lane_logic.vvp"), f"+vec={vec}",
                         f"+runmax={RUNMAX}", f"+fill={fill}"], capture_output=True, text=True, cwd=run)
     (run / f"logic_{fill}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         fail(f"vvp failed; see logic_{fill}.log")
-    words, word_cycles, picked = [], [], None
+    words, word_cycles, picked, matched = [], [], None, None
     for line in r.stdout.splitlines():
         f = line.split()
         if f and f[0] == "word":
@@ -271,7 +276,11 @@ def run_logic(run, vec, fill):
             words.append(int(f[2], 16))
         elif f and f[0] == "picked":
             picked = int(f[1])
-    return words, word_cycles, picked
+        elif f and f[0] == "counts":
+            if len(f) != 4 or not re.fullmatch(r"[01]{2}", f[3]):
+                fail(f"unparsed line in logic_{fill}.log: {line!r}")
+            matched = (int(f[3][1]), int(f[3][0]))          # printed {odd, even}
+    return words, word_cycles, picked, matched
 
 
 # ---------------------------------------------------------------- main
@@ -320,25 +329,15 @@ def main():
         fail(f"transient stopped at {t[-1]:.3e} s of {tstop:.3e}")
 
     # capture of d[15:0] at ck250's rising edges, with and without the clock-tree delay
-    edges = crossings(t, col["v(ck250)"], vdd / 2)
+    edges = measure.crossings(t, col["v(ck250)"], vdd / 2)
     if len(edges) < 20:
         fail(f"ck250 has {len(edges)} rising edges")
     dv = np.array([col[f"v(d{i})"] for i in range(16)])
-    dtrans = [np.array(crossings(t, dv[i], vdd / 2, True).tolist()
-                       + crossings(t, dv[i], vdd / 2, False).tolist()) for i in range(16)]
+    dtrans = [np.concatenate([measure.crossings(t, dv[i], vdd / 2, True),
+                              measure.crossings(t, dv[i], vdd / 2, False)]) for i in range(16)]
     for tag, tree in (("", 0.0), ("_tree", TREE_NS * 1e-9)):
-        setup, hold = np.inf, np.inf
-        for e in edges[2:]:
-            tc = e + tree
-            for tr_ in dtrans:
-                before = tc - tr_[tr_ <= tc]
-                after = tr_[tr_ > tc] - tc
-                if before.size:
-                    setup = min(setup, before.min())
-                if after.size:
-                    hold = min(hold, after.min())
-        figures[f"capture_setup{tag}_ns"] = setup * 1e9
-        figures[f"capture_hold{tag}_ns"] = hold * 1e9
+        figures[f"capture_setup{tag}_ns"], figures[f"capture_hold{tag}_ns"] = \
+            measure.capture_ns(edges[2:], dtrans, tree)
     # the 16 bits are whole at the logic's flops with 0 to TREE_NS of tree (doc/design_review.rst, S4)
     figures["capture_margin_ns"] = min(figures[k] for k in ("capture_setup_ns", "capture_hold_ns",
                                                             "capture_setup_tree_ns", "capture_hold_tree_ns"))
@@ -357,7 +356,9 @@ def main():
     if r.returncode != 0:
         fail("iverilog failed:\n" + r.stderr)
     runs = [run_logic(run, run / "capture.hex", fill) for fill in ("0000", "ffff")]
-    words, word_cycles, picked = runs[0]
+    words, word_cycles, picked, matched = runs[0]
+    if matched is None:
+        fail("the logic printed no picker counts")
     n_alike = 0
     while (n_alike < min(len(runs[0][0]), len(runs[1][0]))
            and runs[0][0][n_alike] == runs[1][0][n_alike] and runs[0][1][n_alike] == runs[1][1][n_alike]):
@@ -381,24 +382,25 @@ def main():
     period = float(np.median(np.diff(edges)))
     lat = measure.latency_ns([pad_t0 + 16 * k * UI for k in range(nwords)],
                              [edges[0] + c * period for c in word_cycles[:nwords]])
-    w0, w1 = pad_t0, pad_t0 + N_PAYLOAD * UI
-    m = (t >= w0) & (t <= w1)
-    p = vdd * (np.abs(col["i(vdda)"]) + np.abs(col["i(vddc)"]))
-    energy = np.trapezoid(p[m], t[m]) / N_PAYLOAD
+    energy_pj = measure.energy_pj_per_bit(t, vdd, [col["i(vdda)"], col["i(vddc)"]], pad_t0,
+                                          N_PAYLOAD, UI)
 
     # sampling margins at the samplers' decision instants: clock pin at vdd/2 plus the aperture's
     # 50 % point; even = ck0 and ck180, odd = ck90 and ck270
-    inst = {ph: crossings(t, col[f"v(xafe.k{ph})"], vdd / 2) + timing["aperture_50"]
+    inst = {ph: measure.crossings(t, col[f"v(xafe.k{ph})"], vdd / 2) + timing["aperture_50"]
             for ph in (0, 90, 180, 270)}
     paths = {0: np.sort(np.concatenate([inst[0], inst[180]])),
              1: np.sort(np.concatenate([inst[90], inst[270]]))}
     if picked not in (0, 1):
         fail("the logic kept no path")
-    kept_mv, kept_t, kept_slope = path_margins(t, vin, paths[picked], d_in, bits, first, last)
-    other_mv, _, _ = path_margins(t, vin, paths[1 - picked], d_in, bits, first, last)
-    need_mv = 1e3 * (Q_1E12 * math.hypot(sigma, kept_slope * RJ_S) + lsb / 2)
+    kept_mv, kept_t, kept_slope = measure.path_margins(t, vin, paths[picked], d_in, bits, first,
+                                                       last, UI)
+    other_mv, _, _ = measure.path_margins(t, vin, paths[1 - picked], d_in, bits, first, last, UI)
+    need_mv = measure.margin_need_mv(sigma, kept_slope, RJ_S, lsb, Q_1E12)
     even_off = ((paths[0] - (d_in + UI / 2)) / UI + 0.5) % 1.0 - 0.5
     even_off = even_off[paths[0] > d_in + first * UI]
+    if not len(even_off):
+        fail("no even decision instant falls after the delimiter's start")
 
     # the model's eye on the same bits, by the same definition
     _, model_h_mv, _ = eye_on_bits(cm.link(codes["cb"]), bits, first, last)
@@ -408,13 +410,15 @@ def main():
         "eye_width_ui": width_ui, "eye_height_mv": height_mv,
         "eye_height_model_mv": model_h_mv,
         "eye_height_model_error_pct": 100.0 * abs(model_h_mv - height_mv) / height_mv,
-        "energy_pj_per_bit": energy * 1e12,
+        "energy_pj_per_bit": energy_pj,
         "picked_odd": picked,
+        "matched_even": matched[0], "matched_odd": matched[1],
+        "both_matched": int(matched == (1, 1)),
         "kept_margin_mv": kept_mv, "other_margin_mv": other_mv,
         "kept_margin_need_mv": need_mv, "kept_margin_over_need_mv": kept_mv - need_mv,
         "kept_margin_slope_mv_per_ps": kept_slope * 1e-9,
         "words": len(words), "pad_delay_ns": d_pad * 1e9, "sampler_in_delay_ns": d_in * 1e9,
-        "even_offset_ui": float(np.median(even_off)) if len(even_off) else float("nan"),
+        "even_offset_ui": float(np.median(even_off)),
     })
     (run / "figures.json").write_text(json.dumps(figures, indent=1))
     plot_eye(t, vin, t_eye0, last - first, run / "eye.png",

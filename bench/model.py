@@ -31,7 +31,13 @@ N_IDLE    = 48              # bench/lane.py's idle ahead of the delimiter: the t
 R6_OFFSET = 130e-12         # design-review R6: the picker's worst step from the eye centre
 FLOOR     = 1e-300          # a rate above 0 but below this prints as this
 SEED      = {"long": 7201, "short": 7202}   # bring-up noise seeds, one a channel
-TRAIN_PHASE_UI = 0.0        # bring-up: even samples at the eye centre
+
+# Bring-up sweep: the link's phase at power-up is arbitrary, so the logic trains at phases over the
+# whole UI, closer spaced on the side where the even samples near the crossings and both paths
+# can match (doc/design_review.rst, Q6). Phase 0 (even samples at the eye centre) comes first and
+# gives the code of the scan's figures.
+SWEEP_PHASES_UI = (0.0, 0.125, 0.25, 0.3125, 0.375, 0.4375, 0.5,
+                   -0.125, -0.25, -0.3125, -0.375, -0.4375)
 
 
 def fail(msg):
@@ -74,20 +80,41 @@ def blocks_at_corner(run):
 
 
 def channel_figures(fe, ch, word, run, tc):
-    """The channel at the CTLE code that the logic's training finds on the model (bring-up:
-    trim, then training with the even samples at the eye centre), beside the model's own choice."""
+    """The channel at the CTLE code that the logic's training finds on the model with the even
+    samples at the eye centre, beside the model's own choice, and the first-bit mean at the code
+    it trains at each phase of the sweep (bring-up: trim, then a training at each phase)."""
     import bringup
     cm = ChannelModel(fe, ch, tc=tc)
     code_model, table = cm.choose_code()
+    cpu0 = cpu_s()
     try:
-        got = bringup.run(run / f"bringup_{ch}", run / "blocks.json", ch, TRAIN_PHASE_UI,
-                          SEED[ch], tc=tc)
+        sweep = bringup.sweep(run / f"sweep_{ch}", run / "blocks.json", ch, SWEEP_PHASES_UI,
+                              SEED[ch], tc=tc, centre_code=code_model, with_openings=False)
     except Exception as err:            # a bring-up that can't run fails the bench
-        fail(f"{ch}: bring-up: {type(err).__name__}: {err}")
+        fail(f"{ch}: bring-up sweep: {type(err).__name__}: {err}")
+    if [r["phase_ui"] for r in sweep] != list(SWEEP_PHASES_UI):
+        fail(f"{ch}: the sweep returned phases {[r['phase_ui'] for r in sweep]}")
+    sweep_cpu = cpu_s() - cpu0
+    got = sweep[0]
     code = got["cb"]
+
+    scans = {}
+
+    def scan_at(c):
+        if c not in scans:
+            eye_c = cm.eye(c)
+            eye_c.centre(fine=True)
+            scans[c] = BurstScan(Samples(eye_c), word, n_idle=N_IDLE)
+        return scans[c]
+
+    by_phase = [{"phase_ui": r["phase_ui"], "cb": r["cb"], "kept_odd": r["kept_odd"],
+                 "path_odd": r["path_odd"],
+                 "train_fail": r["train_fail"], "cal_fail": r["cal_fail"],
+                 "first_bit_error_mean": float(scan_at(r["cb"]).first_bit.mean())}
+                for r in sweep]
+    worst = max(by_phase, key=lambda r: r["first_bit_error_mean"])
     eye = cm.eye(code)
-    eye.centre(fine=True)
-    scan = BurstScan(Samples(eye), word, n_idle=N_IDLE)
+    scan = scan_at(code)
     summ = scan.summary()
     sigma, fe_out = fe.noise(code)
     opening = min(eye.pd_open_v(R6_OFFSET), eye.pd_open_v(-R6_OFFSET))
@@ -97,6 +124,14 @@ def channel_figures(fe, ch, word, run, tc):
         "code_model": code_model,
         "train_fail": got["train_fail"],
         "cal_fail": got["cal_fail"],
+        "first_bit_phases_worst": worst["first_bit_error_mean"],
+        "first_bit_phases_worst_phase_ui": worst["phase_ui"],
+        "first_bit_phases_worst_code": worst["cb"],
+        "sweep_phases": len(by_phase),
+        "sweep_cpu_s": sweep_cpu,
+        "sweep_code_min": min(r["cb"] for r in by_phase),
+        "sweep_code_max": max(r["cb"] for r in by_phase),
+        "sweep_train_fails": sum(bool(r["train_fail"] or r["cal_fail"]) for r in by_phase),
         "eye_width_ui": eye.width_ui(),
         "eye_height_mv": 1e3 * eye.height_v(),
         "open_130ps_mv": 1e3 * opening,
@@ -123,6 +158,7 @@ def channel_figures(fe, ch, word, run, tc):
         "summary": summ,
         "steps": scan.table(),
         "eye_centre_after_tx_boundary_ps": eye.centre() * UI / 512 * 1e12,
+        "sweep": by_phase,
     }
     return fig, detail, eye.bathtub()
 
@@ -152,6 +188,7 @@ def main():
     figures["noise_used_mv"] = max(figures[f"{ch}_noise_used_mv"] for ch in CHANNELS)
     figures["noise_fe_out_mv"] = max(figures[f"{ch}_noise_fe_out_mv"] for ch in CHANNELS)
     figures["noise_fe_in_mv"] = max(figures[f"{ch}_noise_fe_in_mv"] for ch in CHANNELS)
+    figures["sweep_train_fails"] = sum(figures[f"{ch}_sweep_train_fails"] for ch in CHANNELS)
     figures["rj_ps"] = RJ_S * 1e12
     figures["delimiter"] = word
 

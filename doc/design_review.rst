@@ -241,3 +241,158 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - One ruled banner a file, citations of doc/design_review.rst rows, numbered README
        sections.
      - Reading at the next review.
+   * - Q1
+     - The drawn quad's regenerating nodes carry about 15 fF of wiring each (one diffusion a
+       device, a metal-2 stub a contact): the regeneration time constant at slow_cold is 78-110 ps
+       on the extraction against 48-66 ps on the schematic, and quad_clk_to_q misses at slow and
+       slow_cold.
+     - blocks a locked row
+     - Not built here: the core is to be redrawn compact (shared-diffusion stacks, 4 fF or less on
+       rp, rn, dip and din, unloaded regenerating nodes, a printed time constant).
+     - Locked row ``quad_clk_to_q`` and project row ``sampler_clk_to_q``, both in
+       ``signoff/pending``; ``signoff/pending``: ``sampler_core_redraw``.
+   * - Q2
+     - The kickback lands inside the next samplers' apertures (+1.6 / -2.4 mV at +600 ps at
+       slow_cold); the 1 mV settle-time figure does not measure it.
+     - degrades margin
+     - Not built here: the data-dependent residual at +250 and +500 ps, 0.5 mV or less, by
+       neutralisation or layout, as a row at every corner.
+     - ``signoff/pending``: ``sampler_kickback_row`` (and the plan budget ``sampler_kick_settle``).
+   * - Q3
+     - No bench holds the four phases' skew and duty; through the clock buffers k0 arrives 3.9 ps
+       early at slow from unequal loads.
+     - degrades margin, untested
+     - Not built here: matched loads, a clock-buffer bench with 30 mismatch samples (skew 5 ps,
+       duty 50 +- 3 %), and the clock interface in the datasheet.
+     - ``signoff/pending``: ``clock_skew_duty`` and ``datasheet``.
+   * - Q4
+     - rx_afe has no wire load on k0-k270 nor on the quad's outputs, the nets that set clock to q
+       and the deserialisers' hold.
+     - schematic not as specified
+     - Not built here: floorplan estimates (20-30 fF a clock, 10 fF an output), and the lanes at
+       every corner with them.
+     - ``signoff/pending``: ``clock_wire_loads``.
+   * - Q5
+     - The deser bench clocks the deserialisers through a stand-in and puts q 200 ps after the
+       clock at every corner, while the extracted quad's clock to q spans 111-551 ps.
+     - hold and flow window unchecked
+     - Not built here: the real clock buffers and q swept from 100 to 600 ps, hold (40 ps) and
+       ld slack (150 ps) at every corner; the flow then takes d[15:0]'s window from it.
+     - ``signoff/pending``: ``deser_timing_rows`` and ``flow``.
+   * - Q6
+     - The training measured the path the picker kept, and where both paths match the picker keeps
+       even whatever its position: at phases of 0.35-0.45 UI the short channel trained to code 0
+       or 1 (margins of the path on the crossings) with no flag, and the first-bit mean read
+       7.3e-4 and 2.4e-3 at slow. The lane trained at one phase and ran at another.
+     - wrong code in use
+     - Each code is measured on both paths, the kept path first; the other has only to beat its
+       margin. A self-synchronising PRBS7 check on the tested path's own samples needs no
+       alignment (a run of seven zeros fails it, so an idle line never passes). Each code takes
+       the better path's margin, and the code kept is the centre of the codes within one scan step
+       of the largest (``rtl/rx_train.sv``; doc/registers.rst, section 6;
+       doc/notes/logic-training-phase.md, doc/notes/logic-training-flat-margins.md). The training
+       burst's least payload is 64,816 bits.
+     - Bench ``model``: a bring-up sweep of 12 phases a channel at every corner, project rows
+       ``burst_long_first_bit_phases``, ``burst_short_first_bit_phases`` (worst first-bit mean
+       at the trained codes) and ``training_phase_fails``; ⟪Q6 figures⟫. Bench ``logic``:
+       ``model_train_phase_misled`` (short channel at 0.35, 0.40 and 0.45 UI: fails on the old
+       rule with codes 2, 1, 0 and 3.4e-4 to 2.0e-3, passes now),
+       ``train_other_path_even_kept``, ``train_other_path_odd_kept``, ``train_tie_window``,
+       ``train_tie_dip`` and their reversed cases.
+   * - Q7
+     - Where both paths match exactly the counts are (T, 0) against (0, T) whatever the phase:
+       even is kept with no information, and at the short channel's worst step its payload runs
+       at about 1e-2 with the lock status set.
+     - corrupts bursts in use
+     - None within the specification's rule (L5): the statistics of the two cases are the same up
+       to a half-UI relabelling. A mode beyond the specification must first show on the model
+       that run-split votes separate them (plan, review of the planned tracking mode).
+     - Bench ``model``: rows ``burst_long_kept_ber`` and ``burst_short_kept_ber`` (listed with
+       their figures in ``signoff/pending``); bench ``lane_long``: ``lane_kept_margin``.
+   * - Q8
+     - bench/crossed.py ran ``signoff sim``, parsed signoff's own table, judged rows and budgets
+       of its own, and was tested against a made-up table.
+     - breaks the sign-off rule
+     - The crossed corners are a configuration of their own, ``bench/crossed.toml`` (kind models,
+       the four crossed corners, the block and model benches, the project's rows and the plan's
+       budgets as rows), run whole by ``signoff run`` (``make crossed``) outside CI. The wrapper,
+       its parser, judge and test are removed.
+     - signoff's own verdict, quoted in doc/crossed_corners.rst: ``SIGNOFF FAIL`` on the run of
+       commit eff3c90, 16 of 28 rows met; the misses stand in ``signoff/pending`` under
+       ``crossed:``.
+   * - Q9
+     - The channel loss rows read the model's loss after its skin term is solved to exactly 14 and
+       4 dB, so they could not fail; bench/channel.py kept its own copy of the pulse rows' limit.
+     - a check that cannot fail
+     - The rows ``channel_long_loss`` and ``channel_short_loss`` read the written ngspice
+       channel's loss from an ac run (``long_spice_loss_db``, ``short_spice_loss_db``); the
+       bench's own limit is gone (doc/notes/channel-loss-rows.md).
+     - Bench ``channel``: ⟪Q9 figures⟫; ``tests/test_channel.py`` runs the ac deck on a 1 kohm
+       series leg and a 10 dB pad with known losses.
+   * - Q10
+     - Figures in doc/ and the README came from runs of earlier commits than the one they
+       describe, and the run records sat in build/ folders that are not committed.
+     - records untrue
+     - The README's figures name the clean-clone run that made them; the rows of this table that
+       quote figures name their run. One recorded run of the release commit for every figure is
+       the datasheet's part.
+     - ``signoff/pending``: ``datasheet``.
+   * - Q11
+     - The lane's measurement code behind rows ``lane_kept_margin``, ``capture_margin`` and
+       ``energy_front_end`` had no tests.
+     - unchecked measurement
+     - The crossing finder, capture setup and hold, path margins, the margin needed and the
+       energy per bit are functions of ``model/measure.py``, with defined failures on garbled
+       input. The energy now integrates the supplies' signed current over exactly the payload's
+       window (doc/notes/lane-energy-sign.md).
+     - ``tests/test_measure.py``: known answers, a swapped edge, swapped setup and hold, the tree
+       delay, both orders of the smallest margin, garbled and missing input.
+   * - Q12
+     - The CTLE's input dividers pass a third of the signal before any gain; the CTLE draws 71 %
+       of the front end's 3.23 pJ/bit.
+     - degrades energy and margin
+     - Not built here: a level shift servoed from the termination's centre tap, after the release.
+     - Bench ``ctle`` and row ``energy_front_end``; ``signoff/pending``: ``ctle_level_shift``.
+   * - Q13
+     - The termination's trim only lowers the resistance, and at slow_cold one code moves more than
+       a trim step over the input CM; no procedure finds the code in silicon.
+     - degrades return loss
+     - Not built here: the calibration and its spread over the CM stated in the datasheet; the
+       trim widened when the block is next touched.
+     - Bench ``term`` prints R_diff per code at CM 0.7, 0.8 and 1.0 V; ``signoff/pending``:
+       ``term_calibration``.
+   * - Q14
+     - bench ctle.sp drove the pads from ideal 0 ohm sources.
+     - bench not as specified
+     - The pads are driven from the TX's Thevenin source, 50 ohm a side, with the termination at
+       the corner's best code (chosen by the deck as the lane chooses it) and its centre tap
+       floating (doc/notes/ctle-bench-source.md).
+     - Bench ``ctle`` at every corner: rows ``ctle_out_cm``, ``ctle_out_cm_supply_temp``,
+       ``ctle_tail_vds`` and ``ctle_tail_vds_idle``; ⟪Q14 figures⟫.
+   * - Q15
+     - The model has no quadrature, duty-cycle or opposite-offset term and prints rates such as
+       7e-196.
+     - model blind where the picker is weakest
+     - Not built here: those terms as model inputs with figures at the clock interface's limits;
+       rates below 1e-15 printed as "< 1e-15" in documents.
+     - ``signoff/pending``: ``model_clock_terms`` and ``datasheet``.
+   * - Q16
+     - At the model's hardest step only odd matched on transistors at tt, fast and slow_cold, so
+       odd was kept with 40-66 mV and ``lane_kept_margin`` passed without the tie running.
+     - a check that misses its case
+     - The lane runs at the step nearest the model's hardest, on the tie's edge where the even
+       samples lie late in their bit, at which both paths match the delimiter on the model by
+       20 mV, and trains there (``bench/lane.py``, ``model/burst.py`` tie_step). Just after a
+       crossing the samplers read 10 mV (fast) to over 23 mV (slow_cold) below the model, whose
+       aperture is a Gaussian about the measured 50 % point (doc/notes/lane-tie-phase.md;
+       ``signoff/pending``: ``model_aperture_skew``).
+     - ``lane_long`` at every corner and ``lane_short`` at tt print which paths matched: rows
+       ``lane_both_matched`` and ``lane_short_both_matched``; ⟪Q16 figures⟫.
+   * - Q17
+     - With odd kept at 0.45-0.5 UI the training trace read the model's openings at a phase half a
+       UI outside the eye, 0.0 mV at every code, so the shortfall check could not fail.
+     - a check that cannot fail
+     - The trace reads both paths' openings, each phase wrapped into the UI about the eye centre,
+       and compares the RTL's margins with the better path's (``bench/bringup.py``).
+     - Bench ``logic``: ``model_train_odd_kept`` (short channel at 0.5 UI, odd kept, openings
+       read and checked non-zero); ``tests/test_bringup.py``.

@@ -234,18 +234,30 @@ class BurstScan:
 
         # noiseless margin of the likeliest kept path and alignment
         x0, _ = samples.known(word)
+        sig = 2.0 * np.array(d) - 1
+
+        def delimiter_margins(s, path, a):
+            """sig x v of the 16 delimiter samples, the payload that reaches them at its worst."""
+            n = np.arange(N_DELIM) + a - N_LO
+            x = x0[s, path, n] - sig * samples.pay_worst[s, path, n]
+            return sig * samples.fe.compress(x)
+
         self.margin = np.zeros(S)
         self.margin_at = np.zeros(S, dtype=int)
         for s in range(S):
             path, a = self.kept_path[s]
-            sig = 2.0 * np.array(d) - 1
-            n = np.arange(N_DELIM) + a - N_LO
-            x = x0[s, path, n] - sig * samples.pay_worst[s, path, n]
-            mar = sig * samples.fe.compress(x)
+            mar = delimiter_margins(s, path, a)
             q_pay = eye.centre() + a * SPU + u[s] + path * SPU // 2
             pay = eye.pd_margin_v(int(q_pay))
             i = int(np.argmin(mar))
             self.margin[s], self.margin_at[s] = (mar[i], i) if mar[i] < pay else (pay, N_DELIM)
+
+        # each path's own match at its likeliest alignment, noiseless: negative where it misreads
+        self.match_margin = np.zeros((S, 2))
+        for s in range(S):
+            for path in (0, 1):
+                a = max(ALIGN, key=lambda al: self.match[(path, al)][s])
+                self.match_margin[s, path] = delimiter_margins(s, path, a).min()
 
     # --- summaries ------------------------------------------------------------------------------
 
@@ -254,6 +266,24 @@ class BurstScan:
         boundary of the line's first idle bit (the line bench/lane.py sends), s."""
         q_c = self.samples.eye.centre()
         return (self.n_idle * SPU + q_c + step_offset(s)) * DT
+
+    def tie_step(self, guard_v, late_only=False):
+        """The step nearest the hardest at which both paths match the delimiter with guard_v or
+        more to spare (noiseless), so that a noiseless transistor run ties there too. late_only
+        keeps to the steps where the even samples lie in the later half of their bit, and takes
+        the hardest among those. Returns (step, that hardest step, signed steps from it);
+        ValueError when no step has both."""
+        S = len(self.margin)
+        steps = np.arange(S)
+        if late_only:
+            steps = steps[self.samples.u > 0]
+        hard = int(steps[np.argmin(self.margin[steps])])
+        both = steps[(self.match_margin[steps] >= guard_v).all(axis=1)]
+        if both.size == 0:
+            raise ValueError(f"no step has both paths matching by {guard_v * 1e3:.1f} mV")
+        dist = (both - hard + S // 2) % S - S // 2
+        i = min(range(both.size), key=lambda k: (abs(dist[k]), self.margin[both[k]]))
+        return int(both[i]), hard, int(dist[i])
 
     def summary(self):
         ln10 = math.log(10)
@@ -291,4 +321,6 @@ class BurstScan:
             "no_match": self.no_match.tolist(),
             "kept_margin_v": self.margin.tolist(),
             "kept_margin_bit": self.margin_at.tolist(),
+            "even_match_margin_v": self.match_margin[:, 0].tolist(),
+            "odd_match_margin_v": self.match_margin[:, 1].tolist(),
         }

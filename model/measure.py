@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# model/measure.py: the lane bench's bit errors, eye and latency
+# model/measure.py: the lane bench's measurements
 # ------------------------------------------------------------------------------------------------
 import math
 from numbers import Integral, Real
@@ -37,6 +37,38 @@ def _floats(x, what):
         return np.asarray(x, dtype=float)
     except (TypeError, ValueError) as err:
         raise ValueError(f"{what} is not numbers: {err}") from None
+
+
+def _is_real(x):
+    return isinstance(x, (Real, np.floating, np.integer)) and not isinstance(x, (bool, np.bool_))
+
+
+def _number(x, what, low=None):
+    if not _is_real(x) or not math.isfinite(x):
+        raise ValueError(f"{what} must be a finite number, not {x!r}")
+    if low is not None and x < low:
+        raise ValueError(f"{what} must be >= {low}, not {x!r}")
+    return float(x)
+
+
+def _waveform(t, v, what):
+    t, v = _floats(t, "t"), _floats(v, what)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError(f"t and {what} must be two equal 1-D arrays of 2 points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"t and {what} must be finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    return t, v
+
+
+def _times(x, what):
+    x = _floats(x, what)
+    if x.ndim != 1 or x.size == 0:
+        raise ValueError(f"{what} must be a non-empty 1-D list of times")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{what} must be finite")
+    return x
 
 
 # ------------------------------------------------------------------------------------------------
@@ -149,3 +181,164 @@ def flight_delay(t, vdiff, bits, ui=500e-12, d_max=8e-9, d_step=1e-12):
     hi = np.searchsorted(t, (k[None, :] + 1) * ui + d[:, None], side="left")
     corr = ((cum[hi] - cum[lo]) * nrz[None, :]).sum(axis=1)
     return float(d[int(np.argmax(corr))])
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling, by linear interpolation (s).
+
+    A rising crossing lies between samples i and i + 1 with v[i] <= level < v[i + 1], a falling
+    one with v[i] > level >= v[i + 1]. t, v: the waveform (s, V), t not decreasing. Returns the
+    times in order, an empty array where there is none.
+    Raises ValueError on a waveform that is missing, unequal, non-finite or with t decreasing, on
+    a level that is not a finite number and on rising that is not a bool.
+    """
+    t, v = _waveform(t, v, "v")
+    level = _number(level, "level")
+    if not isinstance(rising, (bool, np.bool_)):
+        raise ValueError(f"rising must be a bool, not {rising!r}")
+    s = v > level
+    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def capture_ns(edges, transitions, tree=0.0):
+    """Setup and hold of a bus at a clock's capture edges, in ns: (setup, hold).
+
+    edges: the capture edges at the clock's source (s, increasing); the flops see each edge tree
+    seconds later (the clock tree's delay, >= 0). transitions: one list a bus bit of the times at
+    which that bit crosses its threshold, rising and falling in any order (a bit may have none).
+    Setup is the smallest time from a transition at or before a delayed edge to that edge, hold
+    the smallest time from a delayed edge to the next transition after it, over every edge and
+    bit. The tree delay moves the capture later, so it adds to setup and takes from hold.
+    Raises ValueError on edges that are missing, empty, non-finite or not increasing, on
+    transitions that are missing, empty or non-finite, on a tree delay that is negative or not a
+    number, and when no transition comes before any edge or none after any edge.
+    """
+    edges = _times(edges, "edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be increasing")
+    tree = _number(tree, "tree", low=0.0)
+    if transitions is None or isinstance(transitions, (str, bytes)):
+        raise ValueError("transitions are missing")
+    bus = []
+    for k, tr in enumerate(transitions):
+        tr = _floats(tr, f"transitions of bit {k}")
+        if tr.ndim != 1 or not np.all(np.isfinite(tr)):
+            raise ValueError(f"transitions of bit {k} must be a 1-D list of finite times")
+        bus.append(np.sort(tr))
+    if not bus:
+        raise ValueError("transitions hold no bit")
+
+    # last transition at or before each delayed edge, and first after it
+    capture = edges + tree
+    setup, hold = np.inf, np.inf
+    for tr in bus:
+        i = np.searchsorted(tr, capture, side="right")
+        before, after = i > 0, i < tr.size
+        if before.any():
+            setup = min(setup, np.min(capture[before] - tr[i[before] - 1]))
+        if after.any():
+            hold = min(hold, np.min(tr[i[after]] - capture[after]))
+    if not (math.isfinite(setup) and math.isfinite(hold)):
+        raise ValueError("no transition before an edge or none after one: setup or hold unmeasured")
+    return float(1e9 * setup), float(1e9 * hold)
+
+
+def path_margins(t, vin, instants, d_in, bits, first, last, ui=500e-12):
+    """A path's smallest sampling margin over bits[first:last] at its decision instants:
+    (margin in mV, its instant in s, the waveform's slope there in V/s).
+
+    t, vin: the differential waveform at the sampler input (s, V), t not decreasing. instants: the
+    path's decision instants (s, not decreasing). Bit n occupies [d_in + n ui, d_in + (n + 1) ui)
+    at the sampler input (d_in from flight_delay), and an instant in that span decides bit n. The
+    margin of a decision is v x (2 b - 1), positive when right; the smallest is taken, the
+    earliest of equal ones. The slope is |dv/dt| over +-1 ps about that instant.
+    Raises ValueError on a missing or garbled waveform, instants or bits, on first and last not
+    ints with 0 <= first < last <= len(bits), when no instant decides one of those bits, and when
+    an instant that does lies within 1 ps of the waveform's ends or beyond them.
+    """
+    t, vin = _waveform(t, vin, "vin")
+    instants = _times(instants, "instants")
+    if np.any(np.diff(instants) < 0):
+        raise ValueError("instants must not decrease")
+    d_in, ui = _number(d_in, "d_in"), _number(ui, "ui")
+    if ui <= 0:
+        raise ValueError("ui must be > 0")
+    bits = np.asarray(_bits(bits, "bits"))
+    if not (_is_int(first) and _is_int(last) and 0 <= first < last <= bits.size):
+        raise ValueError(f"first and last must be ints with 0 <= first < last <= {bits.size}")
+    n = np.floor((instants - d_in) / ui).astype(int)
+    ok = (n >= first) & (n < last)
+    if not ok.any():
+        raise ValueError(f"no decision instant falls on bits {first}..{last - 1}")
+    ts, n = instants[ok], n[ok]
+    if ts[0] - 1e-12 < t[0] or ts[-1] + 1e-12 > t[-1]:
+        raise ValueError(f"the waveform ({t[0]:.4g}..{t[-1]:.4g} s) does not span the instants "
+                         f"({ts[0]:.4g}..{ts[-1]:.4g} s)")
+    sign = 2.0 * bits[n] - 1
+    m = sign * np.interp(ts, t, vin)
+    i = int(np.argmin(m))
+    slope = abs(np.interp(ts[i] + 1e-12, t, vin) - np.interp(ts[i] - 1e-12, t, vin)) / 2e-12
+    return float(1e3 * m[i]), float(ts[i]), float(slope)
+
+
+def margin_need_mv(sigma, slope, rj, lsb, q):
+    """The sampling margin that a decision needs for a BER, in mV:
+    q x sqrt(sigma^2 + (slope x rj)^2) + lsb / 2.
+
+    sigma: the input-referred noise (V rms); slope: |dv/dt| of the waveform at the decision (V/s);
+    rj: the random jitter (s rms), which the slope turns into a voltage; lsb: the offset trim's
+    step (V), of which half remains after trim; q: the Gaussian tail's Q for the BER (7.034 for
+    1e-12, one-sided). Raises ValueError on an input that is not a finite number, on a negative
+    sigma, slope, rj or lsb and on q <= 0.
+    """
+    sigma, slope = _number(sigma, "sigma", low=0.0), _number(slope, "slope", low=0.0)
+    rj, lsb = _number(rj, "rj", low=0.0), _number(lsb, "lsb", low=0.0)
+    q = _number(q, "q")
+    if q <= 0:
+        raise ValueError("q must be > 0")
+    return 1e3 * (q * math.hypot(sigma, slope * rj) + lsb / 2)
+
+
+def energy_pj_per_bit(t, vdd, currents, t_start, n_bits, ui=500e-12):
+    """Energy that the supplies deliver over n_bits bits from t_start, per bit, in pJ.
+
+    t: time (s, not decreasing); vdd: the supplies' voltage (V, > 0); currents: each supply
+    source's current (A), in ngspice's sign (into the source's positive terminal, so negative
+    while it delivers). The power -vdd x sum(currents) is integrated by the trapezoid rule over
+    exactly [t_start, t_start + n_bits ui], its ends interpolated, and divided by n_bits.
+    Raises ValueError on a missing or garbled waveform, an empty list of currents, a window
+    beyond the waveform and on a delivered energy <= 0 (a supply current of the wrong sign).
+    """
+    t = _times(t, "t")
+    if currents is None or isinstance(currents, (str, bytes)):
+        raise ValueError("currents are missing")
+    currents = list(currents)
+    if not currents:
+        raise ValueError("currents hold no supply")
+    i_sum = np.zeros(t.shape)
+    for k, i in enumerate(currents):
+        i_sum = i_sum + _waveform(t, i, f"currents[{k}]")[1]
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError("vdd must be > 0")
+    t_start, ui = _number(t_start, "t_start"), _number(ui, "ui")
+    if ui <= 0:
+        raise ValueError("ui must be > 0")
+    if not _is_int(n_bits) or n_bits < 1:
+        raise ValueError(f"n_bits must be an int >= 1, not {n_bits!r}")
+    t_stop = t_start + n_bits * ui
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"the window {t_start:.4g}..{t_stop:.4g} s is not within the waveform "
+                         f"({t[0]:.4g}..{t[-1]:.4g} s)")
+
+    # the window's own ends, then the samples strictly inside
+    p = -vdd * i_sum
+    inside = (t > t_start) & (t < t_stop)
+    tw = np.concatenate([[t_start], t[inside], [t_stop]])
+    pw = np.concatenate([[np.interp(t_start, t, p)], p[inside], [np.interp(t_stop, t, p)]])
+    energy = np.trapezoid(pw, tw) / n_bits
+    if not energy > 0:
+        raise ValueError(f"the supplies deliver {energy:.4g} J a bit: a current of the wrong sign?")
+    return float(1e12 * energy)

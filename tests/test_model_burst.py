@@ -105,3 +105,44 @@ def test_threshold_offset_moves_the_crossing_match():
     up = no_isi_scan(offset_v=2e-3)
     base = no_isi_scan()
     assert up.match[(0, 0)][66] < base.match[(0, 0)][66]
+
+
+def test_match_margins_follow_the_ramp(scan):
+    # a quarter UI from every crossing both paths read their whole delimiter by the pulse's full
+    # amplitude; even 12 grid points after its crossing reads 2 AMP 12 / RAMP
+    assert scan.match_margin[32] == pytest.approx([AMP, AMP], rel=1e-6)
+    step = 67
+    _, delta = crossing_z(step)
+    assert delta == 12
+    assert scan.match_margin[step, 0] == pytest.approx(2 * AMP * 12 / RAMP, rel=1e-6)
+    assert scan.match_margin[step, 1] == pytest.approx(AMP, rel=1e-6)
+    # on the crossing itself even reads some bit wrong: no margin to spare
+    assert scan.match_margin[64, 0] <= 1e-9
+
+
+def test_tie_step_is_the_nearest_step_with_both_margins():
+    scan = no_isi_scan()
+    hard = int(np.argmin(scan.margin))
+    for guard in (2e-3, 5e-3, 8e-3):
+        step, hardest, dist = scan.tie_step(guard)
+        assert hardest == hard
+        assert (scan.match_margin[step] >= guard).all()
+        assert (step - hard - dist) % 128 == 0
+        closer = [(hard + k) % 128 for k in range(-abs(dist) + 1, abs(dist))]
+        assert not any((scan.match_margin[s] >= guard).all() for s in closer)
+    # a larger guard moves the step away from the hardest, never towards it
+    assert abs(scan.tie_step(8e-3)[2]) >= abs(scan.tie_step(2e-3)[2])
+    with pytest.raises(ValueError):
+        scan.tie_step(2 * AMP)
+
+
+def test_tie_step_late_only_keeps_the_even_samples_late_in_their_bit():
+    # on the trapezoid the tie's two edges mirror each other: late_only takes the one where even
+    # samples just before its crossing (offset near +UI/2), never the one just after it
+    scan = no_isi_scan()
+    late = [s for s in range(128) if step_offset(s) > 0]
+    step, hardest, dist = scan.tie_step(5e-3, late_only=True)
+    assert step_offset(step) > 0 and step_offset(hardest) > 0
+    assert hardest == min(late, key=lambda s: scan.margin[s])
+    assert (scan.match_margin[step] >= 5e-3).all()
+    assert step_offset(step) <= SPU // 2 - 5e-3 * RAMP / (2 * AMP)
