@@ -203,7 +203,8 @@ def chain(ch, run, header, netlist):
     q_ref = cm.eye(code_model).centre(fine=True)      # the bring-up's phase 0 (model/bitlane.py)
     code, rounds = code_model, []
     for k in range(TRAIN_ROUNDS):
-        _, scan = cm.burst(word, n_idle=N_IDLE, code=code)
+        scan_code = code
+        _, scan = cm.burst(word, n_idle=N_IDLE, code=scan_code)
         try:
             step, hardest, from_hardest = scan.tie_step(GUARD_V, late_only=True)
         except ValueError as err:
@@ -223,7 +224,7 @@ def chain(ch, run, header, netlist):
     timing = {"t_clock": t_clock, "t_even": t_even, "aperture_50": sampler["aperture_s"]["50"]}
     sigma, _ = fe.noise(got["cb"])
     figures = {
-        "tc": tc, "cb": got["cb"], "cb_model": code_model, "cb_scan": code,
+        "tc": tc, "cb": got["cb"], "cb_model": code_model, "cb_scan": scan_code,
         "train_rounds": len(rounds), "train_phase_ui": phase_ui,
         "cal_fail": got["cal_fail"], "train_fail": got["train_fail"],
         "train_path_odd": got["path_odd"],

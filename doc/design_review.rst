@@ -4,9 +4,11 @@ Design review findings
 The plan was reviewed before design work (findings R1-R11, folded into the plan's revision 2), and
 a second reading of the plan and the specification raised four more cases (S1-S4; nothing was
 simulated in that reading). The first lane was then reviewed from runs at other clock phases and
-from its netlists, decks and results (L1-L9, folded into the plan's revision 3). Each row gives the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it. A
-part that is not built yet says so, and where it stands in ``signoff/pending``.
+from its netlists, decks and results (L1-L9, folded into the plan's revision 3), and the lane on
+the drawn quad from its runs at other phases, its netlists, script, decks and records (Q1-Q17,
+revision 4). Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A part that is not built yet says so, and where it stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +56,12 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        1111011101011000), whose crossings bracket the first payload crossing on both channels.
        The first word 0x8AAD read 9.3e-4 on the short channel at slow.
      - Bench ``model`` at slow (rows ``burst_long_first_bit``, ``burst_short_first_bit``):
-       1.4e-24 and 7.3e-6, model estimates with 1 mV and 3 ps RJ;
+       below 1e-15 and 2.8e-6 at the trained codes 6 and 4 in the clean-clone CI run of commit
+       252e519, model estimates with 1 mV and 3 ps RJ;
        ``tests/test_model_burst.py``: ``test_no_bracket_fails_the_first_bit_row``. Project rows
        ``burst_long_first_bit_corners`` and ``burst_short_first_bit_corners`` hold the mean at
-       every corner: the short channel reads 5.1e-4 at fast at the trained code 3 (listed).
+       every corner: the short channel reads 1.2e-6 to 3.3e-5 (fast) in the same run, and the
+       bring-up sweep holds it at 12 phases (Q6).
    * - R5
      - Under a constant-gm bias the CTLE's load drop moves x1.76 at slow and x0.5 at the cold
        corners, so the output CM leaves 0.75-0.9 V and stage 2 and the samplers lose headroom.
@@ -71,22 +75,23 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - blocks burst path-BER rows
      - Design targets at slow on the long channel: 0.75 UI, 60 mVppd, 17 mVppd open at +-130 ps.
      - Bench ``model`` prints the noiseless opening at +-130 ps (project row
-       ``model_open_130ps``, 17 mV or more at every corner): 66.8 mV at slow; the better path's
-       worst step reads 1.2e-174 at slow (row ``burst_long_path_ber``). The 0.75 UI target reads
-       0.72 UI at slow (stat eye at 1e-12).
+       ``model_open_130ps``, 17 mV or more at every corner): 60.3 mV at slow in the clean-clone
+       CI run of commit 252e519; the better path's worst step reads below 1e-15 at slow (row
+       ``burst_long_path_ber``). The 0.75 UI target reads 0.74 UI at slow (stat eye at 1e-12).
    * - R7
      - A 6-bit trim leaves too little range for the training's threshold scan on the short
        channel: every code ties and about 7 dB of boost is picked for a 4 dB channel.
      - degrades margin
-     - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps. Tied codes keep the
-       centre of the tied window, rounding up to more boost (``rtl/rx_train.sv``); the smallest
-       tied code, kept at first, lost the short channel's first bit at slow
-       (doc/notes/logic-training-short-tie.md).
+     - 7-bit signed trim (LSB 2.5 mV, +-157 mV), scan in 2-LSB steps. The codes within one
+       scan step of the largest margin tie, and the centre of their window is kept, rounding up
+       to more boost (``rtl/rx_train.sv``); the smallest tied code, kept at first, lost the short
+       channel's first bit at slow (doc/notes/logic-training-short-tie.md), and the single
+       largest margin followed the windows' noise (doc/notes/logic-training-flat-margins.md).
      - The sampler has the 7-bit trim: ``sampler_fn`` prints 2.98 mV a code and +-155 mV at tt
        (schematic). Bench ``logic``: ``model_train_short`` and ``model_train_long`` (training on
-       the model at tt; short keeps code 5, the centre of its tied window 2-7, long code 7),
-       ``train_tie_window`` and ``train_tie_dip``. Bench ``model``: the short channel's
-       first-bit rows at the four corners.
+       the model at tt; short keeps code 4 and long code 6 in the clean-clone CI run of commit
+       252e519), ``train_tie_window``, ``train_tie_dip`` and their reversed cases. Bench
+       ``model``: the short channel's first-bit rows at the four corners and over 12 phases.
    * - R8
      - A planted termination fault that swaps a trim leg leaves R_p + R_n unchanged: the best
        code still lands near 100 ohm and the fault is uncaught.
@@ -125,16 +130,19 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - The model's burst scan computes the kept path's payload error rate at every step, and the
        delimiter is chosen to widen the bracket (R4). The rate stays above 1e-12 on both channels
        (L5); three attempts are recorded in ``doc/attempts/``.
-     - Bench ``model``: project rows ``burst_long_kept_ber`` (2.1e-8 at slow) and
-       ``burst_short_kept_ber`` (9.5e-3), both in ``signoff/pending``.
+     - Bench ``model``: project rows ``burst_long_kept_ber`` (1.4e-9 at slow, 3.2e-7 at fast)
+       and ``burst_short_kept_ber`` (1.3e-2 at slow) in the clean-clone CI run of commit
+       252e519, both in ``signoff/pending``.
    * - S2
      - A burst ending during CTLE training leaves an all-zero idle that a self-synchronising PRBS7
        checker passes: a false margin wins and train_fail stays clear.
      - degrades margin
-     - Training uses the delimiter-seeded checker; a burst end during training sets train_fail
-       and restores the register code; doc/registers.rst states the minimum training burst
-       (31,040 payload bits).
-     - Bench ``logic``: ``train_burst_ends``, ``model_train_burst_ends``, ``train_min_burst_even``,
+     - Training checks the tested path's own samples against PRBS7, in which a run of seven zeros
+       also fails, so an idle line never passes (Q6); a burst end during training sets
+       train_fail and restores the register code; doc/registers.rst states the minimum training
+       burst (64,816 payload bits).
+     - Bench ``logic``: ``train_burst_ends``, ``train_burst_ends_other`` (the end during the other
+       path's test), ``model_train_burst_ends``, ``train_min_burst_even``,
        ``train_min_burst_odd``.
    * - S3
      - After offset trim the samplers sit at threshold in electrical idle and their noise can
@@ -160,15 +168,15 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        matched, the counts tied and even was kept with about 1 mV of margin against the odd
        path's 62 mV; the noiseless run counted no error.
      - corrupts bursts in use
-     - The delimiter chosen by the model (R4). The lane now runs at the step that the model's
-       burst scan finds hardest for the picker and prints both paths' margins. At that step the
-       picker still keeps the path on the crossings: the margin it keeps is what L5 bounds, and
-       the row stays in ``signoff/pending``. Training runs at the eye centre, since at the
-       hardest step it measures the path kept on the crossings and picks a low boost (code 4 on
-       the long channel, 0 on the short, against the model's 7 and 5).
+     - The delimiter chosen by the model (R4). The lane runs next to the step that the model's
+       burst scan finds hardest for the picker, where both paths match and the tie runs on
+       transistors (Q16), prints both paths' margins, and trains at that phase on both paths
+       (Q6). At the worst step itself the kept margin is what L5 bounds, held by the model's
+       kept-path rows (listed).
      - ``lane_long`` at four corners and ``lane_short`` at tt: project rows ``lane_kept_margin``
-       and ``lane_short_kept_margin`` (kept margin less the 1e-12 need); at tt the long lane keeps
-       even with 1.3 mV against 16.7 mV needed, odd has 46.6 mV; 0 errors in 127 bits.
+       and ``lane_short_kept_margin`` (kept margin less the 1e-12 need). In the clean-clone CI run
+       of commit 252e519 the long lane keeps even with 22.7 mV against 12.2 mV needed at tt (odd
+       has 47.1 mV), 0 errors in 127 bits at every corner.
    * - L2
      - Stage 1's low-side tail falls to 0.103 V at slow_cold with the idle's 0.39 V differential
        at a 0.7 V pad CM: the tail leaves saturation ahead of every delimiter.
@@ -201,8 +209,9 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - bounds S1
      - The model chooses the delimiter (R4) for transitions on both sides of the first payload
        crossing and uses the runs after the idle (0x1AEF opens with four ones). The kept path
-       reaches 2.1e-8 on the long channel and 9.5e-3 on the short at slow; on the short channel no
-       16-bit word can pass about 1e-6.3 (doc/attempts/burst_short_kept_ber.md).
+       reaches 1.4e-9 on the long channel and 1.3e-2 on the short at slow (clean-clone CI run of
+       commit 252e519); on the short channel no 16-bit word can pass about 1e-6.3
+       (doc/attempts/burst_short_kept_ber.md).
      - ``doc/delimiter_search.txt`` (the floor per channel); bench ``model`` rows
        ``burst_long_kept_ber`` and ``burst_short_kept_ber`` (listed).
    * - L6
@@ -210,8 +219,10 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - CI over time on 2 cores
      - The mismatch bench runs 12 transients a sample (no code-0 offset bisection, the residual
        at the kept code only, one operating point without the failing direct attempt):
-       about 11-15 s a sample (doc/notes/sampler-mismatch-cost.md).
-     - The README's stated CI cost.
+       about 11-15 s a sample (doc/notes/sampler-mismatch-cost.md). On the extracted quad it
+       takes about 40 s a sample again, and the two-path training and its sweep add more: the
+       clean-clone CI run of commit 252e519 took 37.8 minutes and 232 CPU minutes.
+     - The README's stated CI cost; ``signoff/pending``: ``ci_cost``.
    * - L7
      - sampler_fn reads 404 ps at slow and 474 ps at slow_cold from clock to q at 5 mV, against
        400 ps, before any layout parasitic.
@@ -294,7 +305,10 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        burst's least payload is 64,816 bits.
      - Bench ``model``: a bring-up sweep of 12 phases a channel at every corner, project rows
        ``burst_long_first_bit_phases``, ``burst_short_first_bit_phases`` (worst first-bit mean
-       at the trained codes) and ``training_phase_fails``; ⟪Q6 figures⟫. Bench ``logic``:
+       at the trained codes) and ``training_phase_fails``: in the clean-clone CI run of commit
+       252e519 the worst over the phases reads below 1e-15 on the long channel at every corner
+       and 2.3e-6, 2.8e-6, 3.3e-5 and 1.2e-6 on the short one at tt, slow, fast and slow_cold,
+       and no training failed. Bench ``logic``:
        ``model_train_phase_misled`` (short channel at 0.35, 0.40 and 0.45 UI: fails on the old
        rule with codes 2, 1, 0 and 3.4e-4 to 2.0e-3, passes now),
        ``train_other_path_even_kept``, ``train_other_path_odd_kept``, ``train_tie_window``,
@@ -327,8 +341,9 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
      - The rows ``channel_long_loss`` and ``channel_short_loss`` read the written ngspice
        channel's loss from an ac run (``long_spice_loss_db``, ``short_spice_loss_db``); the
        bench's own limit is gone (doc/notes/channel-loss-rows.md).
-     - Bench ``channel``: ⟪Q9 figures⟫; ``tests/test_channel.py`` runs the ac deck on a 1 kohm
-       series leg and a 10 dB pad with known losses.
+     - Bench ``channel``: 14.09 dB and 4.00 dB in the clean-clone CI run of commit 252e519;
+       ``tests/test_channel.py`` runs the ac deck on a 1 kohm series leg and a 10 dB pad with
+       known losses.
    * - Q10
      - Figures in doc/ and the README came from runs of earlier commits than the one they
        describe, and the run records sat in build/ folders that are not committed.
@@ -368,7 +383,8 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        the corner's best code (chosen by the deck as the lane chooses it) and its centre tap
        floating (doc/notes/ctle-bench-source.md).
      - Bench ``ctle`` at every corner: rows ``ctle_out_cm``, ``ctle_out_cm_supply_temp``,
-       ``ctle_tail_vds`` and ``ctle_tail_vds_idle``; ⟪Q14 figures⟫.
+       ``ctle_tail_vds`` and ``ctle_tail_vds_idle``: output CM 0.761-0.840 V, lowest tail Vds
+       0.203 V and 0.160 V in idle at slow_cold (clean-clone CI run of commit 252e519).
    * - Q15
      - The model has no quadrature, duty-cycle or opposite-offset term and prints rates such as
        7e-196.
@@ -387,7 +403,10 @@ part that is not built yet says so, and where it stands in ``signoff/pending``.
        aperture is a Gaussian about the measured 50 % point (doc/notes/lane-tie-phase.md;
        ``signoff/pending``: ``model_aperture_skew``).
      - ``lane_long`` at every corner and ``lane_short`` at tt print which paths matched: rows
-       ``lane_both_matched`` and ``lane_short_both_matched``; ⟪Q16 figures⟫.
+       ``lane_both_matched`` and ``lane_short_both_matched``. In the clean-clone CI run of commit
+       252e519 both paths matched and even was kept at every corner, 7 to 9 steps from the
+       edge's hardest step, with kept margins of 22.7-31.3 mV against 10.8-15.4 mV needed on the
+       long channel and 55.2 against 11.7 mV on the short (row ``lane_kept_margin``, met).
    * - Q17
      - With odd kept at 0.45-0.5 UI the training trace read the model's openings at a phase half a
        UI outside the eye, 0.0 mV at every code, so the shortfall check could not fail.

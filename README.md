@@ -10,8 +10,10 @@ hand-written SPICE above them), the logic is SystemVerilog, and a Python model (
 statistical eyes and burst-resume estimates from the blocks as simulated at each corner, and
 closes the logic's trim and training loops in cocotb.
 
-The whole lane carries PRBS7 error-free at every corner on transistors, with the codes that the
-logic found on the model and at the clock phase that the model finds hardest for the picker. The
+The whole lane carries PRBS7 error-free at every corner on transistors. It runs at the clock phase
+next to the step that the model finds hardest for the picker at which both paths match the
+delimiter, so that the picker's tie runs, and the logic trains on the model at that same phase.
+The training measures each CTLE code on both paths, so that no phase of the link misleads it. The
 sampler quad is drawn in Magic (DRC clean, LVS match) and every bench simulates its extraction; the
 rest of the front end is schematic. The extracted quad meets its 400 ps regeneration row at tt and
 fast but not at slow and slow_cold (section 2.4). The logic's OpenROAD flow and the datasheet are
@@ -59,102 +61,127 @@ its devices are silent: an error count of 0 over 127 bits proves no error rate.
 
 ### 2.1 The lane on transistors
 
-The lane runs bench `lane_long` at each corner and `lane_short` at tt (bench/lane.py): it measures
-the blocks at the corner, builds the model, runs the logic's trim and training on the model in
-cocotb (the lane's schematic has no mismatch), then the corner's transistor deck with the codes found,
-at the clock phase that the model's burst scan finds hardest for the picker, and the real RTL in
-Icarus on the captured deserialiser words. The figures below are from benches lane_long and
-lane_short in the clean-clone CI run's `signoff run signoff/ocapick.toml` (the same decks as
-`signoff sim signoff/ocapick.toml lane_long --corner C`; extracted quad, the rest schematic; model
-where named).
+The lane runs bench `lane_long` at each corner and `lane_short` at tt (bench/lane.py). It measures
+the blocks at the corner and builds the model. The model's burst scan then gives the step hardest
+for the picker on the edge of the tie where the even samples lie late in their bit, and the lane
+takes the nearest step at which both paths match the delimiter on the model by 20 mV
+(doc/notes/lane-tie-phase.md). The logic's trim and training run on the model in cocotb at that
+phase (the lane's schematic has no mismatch), and the scan and the training repeat until the
+trained code is the scan's. The corner's transistor deck then runs at that phase with the codes
+found, and the real RTL in Icarus reads the captured deserialiser words and prints which paths
+matched. The figures below are from benches lane_long and lane_short in the clean-clone CI run of
+commit 252e519 (`signoff run signoff/ocapick.toml`, the same decks as `signoff sim
+signoff/ocapick.toml lane_long --corner C`; extracted quad, the rest schematic; model where named).
 
 | figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
 | payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
-| codes found: term / CTLE / trims | 3 / 7 / 0,1,1,1 | 7 / 6 / 1,1,0,0 | 1 / 7 / 1,1,1,1 | 6 / 6 / 0,0,0,0 | 3 / 4 / 1,1,1,1 | |
-| latency, pad to word (ns) | 44.6 | 44.6 | 44.5 | 44.6 | 46.1 | <= 64 |
-| eye width at the sampler input (UI) | 0.828 | 0.828 | 0.859 | 0.844 | 0.977 | >= 0.65 (slow, extracted) |
-| eye height at the sampler input (mV) | 125.7 | 134.6 | 112.3 | 159.1 | 150.5 | >= 60 (slow, extracted) |
-| eye height, model on the same bits (mV) | 122.0 | 129.7 | 107.6 | 153.5 | 145.4 | |
-| model against transistors (%) | 2.9 | 3.6 | 4.2 | 3.5 | 3.4 | <= 20 |
-| path kept by the picker | odd | even | odd | odd | even | |
-| kept path's smallest margin / needed for 1e-12 (mV) | 47.0 / 8.0 | 7.3 / 15.3 | 41.3 / 8.4 | 59.3 / 8.2 | 47.0 / 17.9 | kept >= needed (project) |
-| other path's smallest margin (mV) | -1.3 | 52.1 | -1.1 | 0.9 | 68.1 | |
-| energy, front end + clocks + deser (pJ/bit) | 3.23 | 2.68 | 3.90 | 2.71 | 3.23 | <= 13 at tt with the logic |
-| capture margin at ck250, 0-0.6 ns tree (ns) | 1.09 | 1.07 | 1.14 | 0.98 | 1.09 | >= 0.3 (project) |
+| codes found: term / CTLE / trims | 3 / 6 / 0,1,1,1 | 7 / 5 / 1,1,0,0 | 1 / 6 / 1,1,1,1 | 6 / 6 / 0,0,0,0 | 3 / 4 / 1,1,1,1 | |
+| clock phase: steps from the edge's hardest step (1/128 UI) / even samples from the eye centre (UI) | -9 / +0.29 | -9 / +0.30 | -9 / +0.32 | -7 / +0.29 | -3 / +0.40 | |
+| paths that matched the delimiter / path kept | both / even | both / even | both / even | both / even | both / even | both (project) |
+| latency, pad to word (ns) | 44.5 | 44.5 | 44.4 | 44.5 | 46.1 | <= 64 |
+| eye width at the sampler input (UI) | 0.867 | 0.867 | 0.898 | 0.836 | 0.977 | >= 0.65 (slow, extracted) |
+| eye height at the sampler input (mV) | 125.4 | 130.4 | 108.6 | 158.7 | 150.5 | >= 60 (slow, extracted) |
+| eye height, model on the same bits (mV) | 118.2 | 126.0 | 101.3 | 153.5 | 145.4 | |
+| model against transistors (%) | 5.7 | 3.4 | 6.7 | 3.3 | 3.4 | <= 20 |
+| kept path's smallest margin / needed for 1e-12 (mV) | 22.7 / 12.2 | 25.5 / 12.1 | 23.0 / 10.8 | 31.3 / 15.4 | 55.2 / 11.7 | kept >= needed (project) |
+| kept path's delimiter margin on the model (mV) | 20.7 | 20.4 | 20.6 | 22.2 | 23.7 | >= 20 (the lane's guard) |
+| other path's smallest margin (mV) | 47.1 | 50.2 | 37.8 | 61.5 | 68.5 | |
+| energy, front end + clocks + deser (pJ/bit) | 3.22 | 2.68 | 3.88 | 2.71 | 3.23 | <= 13 at tt with the logic |
+| capture margin at ck250, 0-0.6 ns tree (ns) | 1.10 | 1.07 | 1.14 | 0.98 | 1.09 | >= 0.3 (project) |
 
-The eye rows name the extracted sampler quad at slow, and the figures above are from it. On the
-schematic quad the same benches read 0.820-0.969 UI and 111-166 mV (lane_long at the four corners
-and lane_short at tt, with the sampler before its sizing against the wiring,
-doc/notes/sampler-drawn-wiring.md); the energy rose from 2.95 to 3.23 pJ/bit at tt with the larger
-latch and output stage.
-Energy excludes the logic, whose power the OpenROAD flow (not built) reports. The margin needed is
+The eye rows name the extracted sampler quad at slow, and the figures above are from it. Energy
+excludes the logic, whose power the OpenROAD flow (not built) reports; it is the supplies' signed
+charge over exactly the payload's window (doc/notes/lane-energy-sign.md). The margin needed is
 7.03 sigma of the noise and of the RJ through the waveform's slope at the kept path's worst sample,
-plus half a trim LSB (doc/design_review.rst, L1). At slow on the long channel the picker keeps the
-path that sits on the crossings (both paths match, the counts tie and the tie goes to even): the
-margin it keeps misses the need, as the model's kept-path rate predicts (section 2.2).
+plus half a trim LSB (doc/design_review.rst, L1). At every corner both paths matched, the counts
+tied and even was kept, so the lane runs the case that the model's kept-path rows bound (section
+2.2). Its phase sits 20 mV of delimiter margin (on the model) inside the tie's edge, so the kept
+margin above is that of a tie near the edge, not of the worst step. On the tie's other edge, just
+after a crossing, the samplers read 10 to over 23 mV below the model, and a 20 mV guard did not
+make even match at slow_cold there (doc/notes/lane-tie-phase.md).
 
 ### 2.2 Burst resume and eyes on the model
 
 Bench `model` measures the blocks at the corner (CTLE AC per code with the real sampler load, its DC
-transfer, the front end's noise, the sampler's aperture, regeneration and trim step), trains the
-CTLE with the logic's bring-up on the model, and scans burst resume over 128 steps of 1/128 UI with
-the delimiter 0x1AEF (line order 1111011101011000; chosen by the model's search,
-doc/delimiter_search.txt). The figures are model estimates from bench model in the clean-clone CI
-run (`signoff sim signoff/ocapick.toml model --corner C` runs the same).
+transfer, the front end's noise, the sampler's aperture, regeneration and trim step), runs the
+logic's bring-up on the model at 12 clock phases a channel (0, +-0.125, +-0.25, +-0.3125, +-0.375,
++-0.4375 and 0.5 UI from the eye centre; one trim, then a training at each phase), and scans burst
+resume over 128 steps of 1/128 UI with the delimiter 0x1AEF (line order 1111011101011000; chosen by
+the model's search, doc/delimiter_search.txt) at the code trained at phase 0. The figures are model
+estimates from bench model in the clean-clone CI run of commit 252e519 (`signoff sim
+signoff/ocapick.toml model --corner C` runs the same). Rates below 1e-15 are printed as < 1e-15.
 
 | figure (model) | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
-| CTLE code trained, long / short | 7 / 4 | 7 / 5 | 7 / 6 | 7 / 4 | |
-| eye at 1e-12, long: width (UI) / height (mV) | 0.75 / 109 | 0.71 / 117 | 0.79 / 94.1 | 0.71 / 138 | |
-| opening at +-130 ps, long (mV) | 63.5 | 54.9 | 59.6 | 66.9 | >= 17 (project, R6) |
-| better path, worst step, long | 7e-196 | 1e-130 | 8e-196 | 3e-181 | <= 1e-12 at slow |
-| better path, worst step, short | < 1e-300 | < 1e-300 | < 1e-300 | < 1e-300 | <= 1e-12 at slow |
-| first-payload-bit error, mean over the steps, long | 5.0e-29 | 4.1e-27 | 5.2e-37 | 3.9e-25 | <= 1e-4 at slow |
-| first-payload-bit error, mean over the steps, short | 2.3e-6 | 6.2e-6 | 2.5e-6 | 1.2e-6 | <= 1e-4 at slow |
-| first-payload-bit error, worst step, short | 1.5e-4 | 6.2e-4 | 2.4e-4 | 1.2e-4 | <= 1e-9 (stretch) |
-| kept path's payload rate, worst step, long | 2.1e-8 | 4.4e-9 | 4.5e-8 | 6.2e-8 | <= 1e-12 (project) |
-| kept path's payload rate, worst step, short | 1.1e-2 | 1.4e-2 | 1.0e-2 | 1.4e-2 | <= 1e-12 (project) |
-| front end's own noise at the sampler input (mV rms) | 0.62 | 0.69 | 0.54 | 0.60 | model uses 1 mV |
+| CTLE code trained at phase 0, long / short | 6 / 4 | 6 / 4 | 6 / 4 | 6 / 4 | |
+| CTLE codes trained over the 12 phases, long / short | 6 / 4 | 5-6 / 4 | 6-7 / 4-7 | 5-7 / 4 | |
+| first-bit mean at the trained codes, worst of the 12 phases, long / short | < 1e-15 / 2.3e-6 | < 1e-15 / 2.8e-6 | < 1e-15 / 3.3e-5 | < 1e-15 / 1.2e-6 | <= 1e-4 (project, Q6) |
+| trainings ending in train_fail or cal_fail, of 24 | 0 | 0 | 0 | 0 | 0 (project) |
+| eye at 1e-12, long: width (UI) / height (mV) | 0.78 / 106 | 0.74 / 115 | 0.80 / 88.4 | 0.74 / 135 | |
+| opening at +-130 ps, long (mV) | 63.9 | 60.3 | 58.2 | 72.4 | >= 17 (project, R6) |
+| better path, worst step, long / short | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | <= 1e-12 at slow |
+| first-payload-bit error, mean over the steps, long | < 1e-15 | < 1e-15 | < 1e-15 | < 1e-15 | <= 1e-4 at slow |
+| first-payload-bit error, mean over the steps, short | 2.3e-6 | 2.8e-6 | 3.3e-5 | 1.2e-6 | <= 1e-4 at slow |
+| first-payload-bit error, worst step, short | 1.5e-4 | 2.3e-4 | 1.8e-3 | 1.2e-4 | <= 1e-9 (stretch) |
+| kept path's payload rate, worst step, long | 2.4e-8 | 1.4e-9 | 3.2e-7 | 5.8e-8 | <= 1e-12 (project) |
+| kept path's payload rate, worst step, short | 1.1e-2 | 1.3e-2 | 9.1e-3 | 1.4e-2 | <= 1e-12 (project) |
+| front end's own noise at the sampler input (mV rms) | 0.61 | 0.68 | 0.54 | 0.59 | model uses 1 mV |
 
-The logic's training keeps the centre of the codes whose margins tie, rounding up. Keeping the
-smallest tied code, as it did before, gave the short channel code 1 at slow and a first-bit error
-of 8.2e-4 (doc/notes/logic-training-short-tie.md).
+The training measures each code on both paths and gives it the better path's margin, so that the
+path kept on the crossings at a tie cannot mislead it, and it keeps the centre of the codes within
+one scan step of the largest margin (doc/registers.rst, section 6). Measured on the kept path
+alone, the short channel trained to codes 0 to 2 at 0.35-0.45 UI (first-bit mean 3.4e-4 to 2.0e-3;
+doc/notes/logic-training-phase.md), and kept codes 3 to 7 by the windows' noise where its margins
+are flat (doc/notes/logic-training-flat-margins.md).
 The kept-path rows are not met: when both paths match, the counts tie and even is kept whatever
 its margin, so the kept path's rate is bounded by how far the delimiter's crossings spread beyond
 the payload's. On the short channel no 16-bit word can do better than about 1e-6.3; on the long
 channel a code for each CTLE stage reaches 1.5e-13 on the model but changes the plan's CTLE
-(doc/attempts/). Plots: `doc/plots/burst_scan_slow.png` and `doc/plots/bathtub_slow.png`.
+(doc/attempts/). The model's aperture is a Gaussian about the sampler's measured 50 % point, and
+just after a crossing the samplers read 10 to over 23 mV below it (doc/notes/lane-tie-phase.md),
+so there these estimates are optimistic. Plots: `doc/plots/burst_scan_slow.png` and
+`doc/plots/bathtub_slow.png`.
 
 ### 2.3 Blocks
 
 The block benches run at every corner (schematic, with the sampler quad extracted); the logic bench
-at tt.
+at tt. The figures are from the clean-clone CI run of commit 252e519. Bench ctle drives the pads
+from the TX's source, 50 ohm a side, through the termination at the corner's best code
+(doc/notes/ctle-bench-source.md).
 
 | block figure | tt | slow | fast | slow_cold | run | limit |
 |---|---|---|---|---|---|---|
 | termination at the best code (ohm) | 101.4 | 98.5 | 98.7 | 100.2 | bench term | 90-110 |
 | CTLE output CM (V) | 0.800 | 0.761 | 0.840 | 0.762 | bench ctle | 0.75-0.85 (project, R5) |
 | CTLE output CM over 1.14/1.26 V and -40/125 C, tt, slow and fast (V) | 0.759-0.841 | | | | bench ctle, `at` | 0.75-0.85 (project) |
-| CTLE lowest tail Vds, pad CM 0.7 V (V) | 0.311 | 0.272 | 0.350 | 0.204 | bench ctle | >= 0.15 (project, R5) |
-| the same with the idle's +-0.39 V on the pads (V) | 0.253 | 0.235 | 0.286 | 0.161 | bench ctle | >= 0.15 (project, L2) |
+| CTLE lowest tail Vds, TX CM 0.7 V (V) | 0.310 | 0.272 | 0.350 | 0.203 | bench ctle | >= 0.15 (project, R5) |
+| the same with the idle's +-0.39 V (on a matched load) at the pads (V) | 0.253 | 0.235 | 0.287 | 0.160 | bench ctle | >= 0.15 (project, L2) |
 | CTLE boost at 1 GHz, codes 0..7 (dB) | 1.2..14.8 | 1.8..14.6 | 0.2..13.6 | 1.7..15.7 | bench ctle | about 0-14 (plan) |
 | sampler clock to q, 5 mV, extracted (ps) | 337 | 455 | 248 | 551 | bench sampler_fn | <= 400 (project; pending at slow, slow_cold) |
 | sampler input capacitance, extracted (fF) | 13.3 | 13.0 | 13.7 | 13.1 | bench sampler_fn | <= 15 (project) |
 | sampler trim range, extracted (mV) | +160 / -157 | +157 / -157 | +176 / -168 | +210 / -111 | bench sampler_fn | +-157 (plan; pending at slow_cold) |
 | residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 3.4 | 4.2 | 3.4 | bench sampler | <= 10 |
-| logic bench failures / cases / unknown after reset | 0 / 76 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
+| logic bench failures / cases / unknown after reset | 0 / 83 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
 
 The trim, training and calibration cases of bench logic run the RTL around the model's bit-level
 lane at tt: sampler offsets of 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the
 line end in cal_fail with the mid code, and training that can't succeed ends in train_fail with
-the register code (doc/design_review.rst, R9, S2, S3, L3). The training trace is
-`doc/plots/training_trace.png`.
+the register code (doc/design_review.rst, R9, S2, S3, L3). A training at 0.35, 0.40 and 0.45 UI on
+the short channel must keep a code whose first-bit mean is 1e-4 or less (the rule that measured
+the kept path alone fails it), and one at 0.5 UI keeps odd at the pick. The training trace
+(`doc/plots/training_trace.png`) shows each code's margin on the better path against the model's
+half-opening there.
 
-Channels (model; bench channel): 14.00 dB (long) and 4.00 dB (short) at 1 GHz for the line; the
-written ngspice channel's one-UI pulse matches an FFT of the model's S21 within 1.05 % and 0.52 % of
-the peak. The crossed corners (ff at 125 C and 1.14 V, passives against transistors) are run once
-outside CI: doc/crossed_corners.rst.
+Channels (bench channel, no corner): the written ngspice channels lose 14.09 dB (long) and 4.00 dB
+(short) at 1 GHz in 50 ohm a leg in an ac run (the model's lines are solved to 14.00 and 4.00 dB),
+and their one-UI pulses match an FFT of the model's S21 within 1.05 % and 0.52 % of the peak.
+
+The crossed corners (ff at 125 C and 1.14 V; tt, ss and ff with the kit's best- or worst-case
+passives) are a configuration of their own, `bench/crossed.toml`, run whole by `signoff run`
+outside CI (`make crossed`). Its run on commit eff3c90 ended `SIGNOFF FAIL` with 16 of 28 rows
+met; the misses are listed in doc/crossed_corners.rst and stand in `signoff/pending` under
+`crossed:`.
 
 ### 2.4 The drawn sampler quad
 
@@ -168,7 +195,7 @@ also extracts the quad (cells/sampler_quad_ext.tcl, capacitance only) and merges
 parallel fingers into one instance (cells/sampler_quad_netlist.py); both configurations simulate
 that netlist, which halves the devices simulated and reads the same as signoff's own extraction
 (doc/notes/sampler_quad-extraction-cost.md). The figures below are from `signoff run
-signoff/sampler_quad.toml` in the clean-clone CI run (extracted layout, capacitance only).
+signoff/sampler_quad.toml` in the clean-clone CI run of commit 252e519 (extracted layout, capacitance only).
 
 | figure | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
@@ -199,7 +226,8 @@ caught by LVS. Layout script, both extractions, DRC and LVS take about 30 CPU s 
   extracted netlist and its row), each including its locked limits (`signoff/*.limits.toml`).
   Its last line is the verdict, and only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-  list `signoff/pending`.
+  list `signoff/pending`. It also runs the crossed corners' configuration, `bench/crossed.toml`,
+  outside CI.
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
   netgen and KLayout (with its Python module, for the layout's post-step and plot), Icarus
   Verilog 13, Yosys, GNU make, Python 3 with venv. The Python packages, pinned in
@@ -217,21 +245,23 @@ venv, the xschem netlists, and the quad's layout and its extraction) first:
 
 `.ci/run` installs what is missing and runs `make test`. Longer runs outside CI: `make plots` (the
 burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter search),
-`make crossed` (the crossed corners), `make layout-plot` (the layout PNG). While designing, one bench at one corner:
+`make crossed` (`signoff run bench/crossed.toml`, the crossed corners), `make layout-plot` (the
+layout PNG). While designing, one bench at one corner:
 `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
 deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
 
 ## 5. Cost
 
-These figures are from a clean-clone `.ci/run` of this revision on 8 cores with an empty HOME:
-29.6 minutes of wall time and 185 CPU minutes, against the plan's 30 minutes and 160 CPU minutes
-(the run of the revision before took 32.0 minutes and 198 CPU minutes).
-Every bench that simulates the quad runs its extraction. A lane run costs 132-152 CPU s for its
-chain (block measurements on the quad, the model, the bring-up in cocotb) and 325-442 CPU s for its
-transistor deck (217 UI), against 83-94 and 306-365 s on the schematic quad. Bench model takes
-about 160 CPU s a corner, bench sampler_fn about 550 s, and a sampler mismatch sample about 40 s
-(24 s on the schematic quad; 120 samples in all). The drawn quad's configuration takes about
-30 CPU s for layout, extraction, DRC and LVS and about 100 s a corner for its bench.
+These figures are from the clean-clone `.ci/run` of commit 252e519 on 8 cores with an empty HOME:
+37.8 minutes of wall time and 232 CPU minutes (13,930 CPU s), against the plan's 30 minutes and
+160 CPU minutes (the run of commit eff3c90 took 29.2 minutes and 180 CPU minutes). On 2 cores
+that is about two hours, at CI's limit. Every bench that simulates the quad runs its extraction.
+A lane run costs 159-194 CPU s for its chain (block measurements on the quad, the model, two or
+three rounds of scan and bring-up in cocotb) and 375-509 CPU s for its transistor deck (217 UI).
+Bench model takes 254-286 CPU s a corner, of which 105-136 s are the bring-up sweep (24
+trainings), bench sampler_fn about 600 s a corner, and a sampler mismatch sample about 40 s (120
+samples in all). The drawn quad's configuration takes about 30 CPU s for layout, extraction, DRC
+and LVS and about 85 s a corner for its bench.
 
 ## 6. Layout of the repository
 
