@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 sys.path.append(str(ROOT / "bench"))
 from model import frontend, plots, rtl  # noqa: E402
-from model.burst import BurstScan, Samples  # noqa: E402
 from model.chain import ChannelModel  # noqa: E402
 from model.frontend import RJ_S, FrontEnd  # noqa: E402
 from model.link import UI  # noqa: E402
@@ -102,9 +101,7 @@ def channel_figures(fe, ch, word, run, tc):
 
     def scan_at(c):
         if c not in scans:
-            eye_c = cm.eye(c)
-            eye_c.centre(fine=True)
-            scans[c] = BurstScan(Samples(eye_c), word, n_idle=N_IDLE)
+            scans[c] = cm.burst(word, n_idle=N_IDLE, code=c)[1]
         return scans[c]
 
     by_phase = [{"phase_ui": r["phase_ui"], "cb": r["cb"], "kept_odd": r["kept_odd"],
