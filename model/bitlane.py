@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # model/bitlane.py: bit-level lane with seeded noise, for the logic's benches
 # ------------------------------------------------------------------------------------------------
-import weakref
 
 import numpy as np
 
@@ -14,10 +13,6 @@ NS        = rtl.NS
 LATENCY   = 2                # cycles from a symbol's cycle to the d that carries its samples
 RJ_CLIP   = 6                # RJ draws are clipped at 6 sigma (the grid's table reaches that far)
 SYMBOLS   = {-1, 0, 1}
-
-# The model's own code is kept for each ChannelModel, because choose_code() runs every eye's
-# height search again at each call (about a second at slow).
-_CHOSEN = weakref.WeakKeyDictionary()
 
 
 class BitLane:
@@ -56,9 +51,7 @@ class BitLane:
         self.ahead = LATENCY - int(np.any(src >= 16))
 
         if centre_code is None:
-            if self.model not in _CHOSEN:
-                _CHOSEN[self.model], _ = self.model.choose_code()
-            centre_code = _CHOSEN[self.model]
+            centre_code, _ = self.model.choose_code()
         q_ref = self.model.eye(centre_code).centre(fine=True)
         self.q_even = q_ref + int(round(phase_ui * SPU))
         self.q_odd = self.q_even + SPU // 2

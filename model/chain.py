@@ -17,6 +17,7 @@ class ChannelModel:
         self.channel, self.tc = channel, tc
         self.rj_s, self.offset_v = rj_s, offset_v
         self._links, self._eyes = {}, {}
+        self._choice = None
 
     def link(self, code):
         if code not in self._links:
@@ -33,7 +34,10 @@ class ChannelModel:
         """The model's own choice: the largest vertical opening at 1e-12 at the eye centre,
         ties to the smaller code; where every eye is shut, the least BER there. The logic's
         training keeps its own rule (doc/registers.rst, section 6).
-        Returns (code, {code: (height V, log BER at the centre)})."""
+        Returns (code, {code: (height V, log BER at the centre)}), worked out once a model,
+        because every eye's height search is costly (about a second at slow)."""
+        if self._choice is not None:
+            return self._choice
         table = {}
         for code in range(CODES):
             eye = self.eye(code)
@@ -45,7 +49,8 @@ class ChannelModel:
             hb, lbb = table[best]
             if h > hb + TIE_V or (max(h, hb) == 0 and lb < lbb):
                 best = code
-        return best, table
+        self._choice = (best, table)
+        return self._choice
 
     def burst(self, word, n_idle=48, code=None):
         """(code, BurstScan) for a delimiter at the given code, or at the model's choice."""

@@ -311,9 +311,18 @@ def test_noise_v_acts_from_the_next_call(short_model):
 
 def test_a_model_chooses_its_code_once():
     cm = ChannelModel(load(CASES / "model_blocks_synthetic.json"), "short")
-    asked = []
-    cm.choose_code = lambda: asked.append(1) or (3, {})
+    heights = []
+    real = cm.eye
+
+    def eye(code):
+        e = real(code)
+        heights.append(code)
+        return e
+
+    cm.eye = eye
     a = BitLane(cm, "short", 0.0, 1)
+    first = len(heights)
     b = BitLane(cm, "short", 0.1, 2)
-    assert asked == [1]
+    assert first >= 8 and len(heights) - first == 1      # the second lane reads one eye only
+    assert cm.choose_code() is cm.choose_code()
     assert b.q_even - a.q_even == round(0.1 * SPU)
