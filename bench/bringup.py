@@ -373,7 +373,7 @@ def simulate(work, test_filter, config):
 
 
 def _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code=None,
-              with_openings=True):
+              with_openings=True, centre_q=None):
     """One cocotb simulation of the lane's bring-up at each phase in turn (logic_cocotb.lane_sweep):
     the parsed record of each phase."""
     work.mkdir(parents=True, exist_ok=True)
@@ -386,6 +386,8 @@ def _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code=None,
             raise ValueError(f"no blocks file at {blocks}")
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel!r}")
+    if centre_q is not None and centre_code is None:
+        raise ValueError("centre_q belongs to centre_code's eye, and no centre_code is given")
     phases = list(phases_ui)
     if not phases or any(isinstance(p, bool) or not isinstance(p, (int, float, np.floating))
                          or not -1.0 <= p < 1.0 for p in phases):
@@ -396,6 +398,7 @@ def _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code=None,
     config = {"blocks": str(blocks), "channel": channel, "phases_ui": phases, "seed": int(seed),
               "tc": None if tc is None else int(tc), "records": str(records),
               "centre_code": None if centre_code is None else int(centre_code),
+              "centre_q": None if centre_q is None else int(centre_q),
               "openings": bool(with_openings)}
     tests, failed = simulate(work, r"\.lane_sweep$", config)
     if tests != 1 or failed:
@@ -407,14 +410,18 @@ def _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code=None,
 RESULT_KEYS = ("cb", "trim", "cal_fail", "train_fail", "margins", "path_odd", "cycles")
 
 
-def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None, centre_code=None):
+def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None, centre_code=None,
+        centre_q=None):
     """Reset, offset trim in electrical idle, steady 0, training on a training burst, and the
     read-back, on the model of blocks_json (a path or a bench/blocks.py dict) with the samplers'
     offsets at 0. path_odd is the path that gave the kept code's margin, cycles the training's
-    cycles after its pick. Writes bringup.json and training_trace.json in work_dir."""
+    cycles after its pick. Writes bringup.json and training_trace.json in work_dir. centre_q,
+    the fine eye centre of centre_code where the caller has found it on the same model, spares
+    the simulation that search."""
     start = cpu_s()
     work = Path(work_dir).resolve()
-    got = _bring_up(work, blocks_json, channel, [phase_ui], seed, tc, centre_code)[0]
+    got = _bring_up(work, blocks_json, channel, [phase_ui], seed, tc, centre_code,
+                    centre_q=centre_q)[0]
     tr = trace(got)
     tr.update(channel=channel, seed=int(seed))
     (work / "training_trace.json").write_text(json.dumps(tr, indent=1) + "\n")

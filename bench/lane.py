@@ -201,17 +201,19 @@ def chain(ch, run, header, netlist):
     # than the scan's moves the step, so the scan and the training repeat until they agree.
     code_model, _ = cm.choose_code()
     q_ref = cm.eye(code_model).centre(fine=True)      # the bring-up's phase 0 (model/bitlane.py)
-    code, rounds = code_model, []
+    code, rounds, scans = code_model, [], {}
     for k in range(TRAIN_ROUNDS):
         scan_code = code
-        _, scan = cm.burst(word, n_idle=N_IDLE, code=scan_code)
+        if scan_code not in scans:
+            scans[scan_code] = cm.burst(word, n_idle=N_IDLE, code=scan_code)[1]
+        scan = scans[scan_code]
         try:
             step, hardest, from_hardest = scan.tie_step(GUARD_V, late_only=True)
         except ValueError as err:
             fail(f"code {code}: {err}")
         phase_ui = (scan.samples.eye.centre() + step_offset(step) - q_ref) / SPU
         got = bringup.run(run / f"bringup_{k}", run / "blocks.json", ch, phase_ui, SEED[ch], tc=tc,
-                          centre_code=code_model)
+                          centre_code=code_model, centre_q=q_ref)
         rounds.append(got["cb"])
         if got["cb"] == code:
             break

@@ -10,6 +10,7 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge, First, Timer
 
 import bringup
@@ -128,6 +129,9 @@ def channel_model(channel):
         code = cfg.get("centre_code")
         if code is None:
             code, _ = cm.choose_code()
+        # the caller's fine centre of that code's eye, found on the same blocks and channel
+        if cfg.get("centre_q") is not None:
+            cm.eye(code).keep_centre(cfg["centre_q"])
         _models[channel] = (cm, int(code))
     return _models[channel]
 
@@ -240,17 +244,20 @@ class Bench:
             await sig.value_change
             self.moved = True
 
+    # d is written at once rather than in the time step's ReadWrite phase, which spares a
+    # callback a cycle: only the capture flops read d, on the rising edge.
     async def _drive(self):
-        cb, tr = self.pins["cb"], self.pins["tr"]
+        cb, tr, d = self.pins["cb"], self.pins["tr"], self.dut.d
+        falling = FallingEdge(self.dut.clk)
         while True:
-            await FallingEdge(self.dut.clk)
+            await falling
             if self.moved:
                 self.moved = False
                 c, t = cb.value, tr.value
                 if not (c.is_resolvable and t.is_resolvable):
                     raise RuntimeError(f"cb or tr unknown at cycle {self.n}")
                 self.codes = (int(c), int(t))
-            self.dut.d.value = self.lane.cycle(self.line.take(), *self.codes)
+            d.value = Immediate(self.lane.cycle(self.line.take(), *self.codes))
             self.n += 1
 
     async def reset(self, lane):

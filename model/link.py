@@ -2,7 +2,6 @@
 # model/link.py: pulse response from the TX to the sampler
 # ------------------------------------------------------------------------------------------------
 import numpy as np
-from scipy.signal import fftconvolve
 
 from model import channel as chmod
 
@@ -81,6 +80,9 @@ class Link:
     def waveform(self, symbols, tail_ui=8):
         """(t, v) at the sampler input (no aperture) for symbols sent from t = 0 in steps of UI,
         the line steady at the first symbol before; v = F(v_lin)."""
+        # scipy.signal takes 1.5 s to import, and only the lane's eye needs it
+        from scipy.signal import fftconvolve
+
         s = np.asarray(symbols, dtype=float)
         pre = self.m_post
         line = np.concatenate([np.full(pre, s[0]), s, np.full(tail_ui, s[-1])])

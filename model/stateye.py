@@ -198,6 +198,11 @@ class StatEye:
             self._centres[key] = _middle(qs, lb)
         return self._centres[key]
 
+    def keep_centre(self, q):
+        """Take the fine centre that centre(fine=True) found on an equal eye elsewhere (the same
+        link, noise and RJ in another process), so that it is not searched again."""
+        self._centres["fine"] = int(q)
+
     def _fine_centre(self):
         """The coarse centre's open interval found again on every grid point."""
         c0 = self.centre(False)
