@@ -411,17 +411,18 @@ RESULT_KEYS = ("cb", "trim", "cal_fail", "train_fail", "margins", "path_odd", "c
 
 
 def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None, centre_code=None,
-        centre_q=None):
+        centre_q=None, with_openings=True):
     """Reset, offset trim in electrical idle, steady 0, training on a training burst, and the
     read-back, on the model of blocks_json (a path or a bench/blocks.py dict) with the samplers'
     offsets at 0. path_odd is the path that gave the kept code's margin, cycles the training's
     cycles after its pick. Writes bringup.json and training_trace.json in work_dir. centre_q,
     the fine eye centre of centre_code where the caller has found it on the same model, spares
-    the simulation that search."""
+    the simulation that search; with_openings False leaves the model's openings out of the
+    trace."""
     start = cpu_s()
     work = Path(work_dir).resolve()
     got = _bring_up(work, blocks_json, channel, [phase_ui], seed, tc, centre_code,
-                    centre_q=centre_q)[0]
+                    with_openings, centre_q)[0]
     tr = trace(got)
     tr.update(channel=channel, seed=int(seed))
     (work / "training_trace.json").write_text(json.dumps(tr, indent=1) + "\n")
@@ -432,17 +433,19 @@ def run(work_dir, blocks_json, channel, phase_ui, seed, tc=None, centre_code=Non
 
 
 def sweep(work_dir, blocks_json, channel, phases_ui, seed, tc=None, centre_code=None,
-          with_openings=True):
+          with_openings=True, centre_q=None):
     """The bring-up at each phase of phases_ui in one simulation: the trim once in electrical
     idle, then for each phase a new model lane at that phase (the RTL keeps its trims), CTLE at
     its reset code, steady 0, a training and the read-back. Returns one result a phase: its
     phase, the keys of run(), the path of each margin (margin_odd) and the path kept at the pick
     (kept_odd). Writes sweep.json and training_trace_NN.json (NN the phase's index) in work_dir.
-    centre_code, the model's own code where the caller has it, spares the simulation its choice;
-    with_openings False leaves the model's openings out of the traces."""
+    centre_code, the model's own code where the caller has it, spares the simulation its choice,
+    and centre_q, its fine eye centre, that search; with_openings False leaves the model's
+    openings out of the traces."""
     start = cpu_s()
     work = Path(work_dir).resolve()
-    got = _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code, with_openings)
+    got = _bring_up(work, blocks_json, channel, phases_ui, seed, tc, centre_code, with_openings,
+                    centre_q)
     out = []
     for k, r in enumerate(got):
         tr = trace(r)

@@ -212,8 +212,10 @@ def chain(ch, run, header, netlist):
         except ValueError as err:
             fail(f"code {code}: {err}")
         phase_ui = (scan.samples.eye.centre() + step_offset(step) - q_ref) / SPU
+        # The model's openings at each code are left out of the round's trace: no figure of the
+        # lane reads them, and they cost 2 to 3 CPU s a round.
         got = bringup.run(run / f"bringup_{k}", run / "blocks.json", ch, phase_ui, SEED[ch], tc=tc,
-                          centre_code=code_model, centre_q=q_ref)
+                          centre_code=code_model, centre_q=q_ref, with_openings=False)
         rounds.append(got["cb"])
         if got["cb"] == code:
             break

@@ -85,10 +85,12 @@ def channel_figures(fe, ch, word, run, tc):
     import bringup
     cm = ChannelModel(fe, ch, tc=tc)
     code_model, table = cm.choose_code()
+    q_ref = cm.eye(code_model).centre(fine=True)         # the sweep's phase 0 (model/bitlane.py)
     cpu0 = cpu_s()
     try:
         sweep = bringup.sweep(run / f"sweep_{ch}", run / "blocks.json", ch, SWEEP_PHASES_UI,
-                              SEED[ch], tc=tc, centre_code=code_model, with_openings=False)
+                              SEED[ch], tc=tc, centre_code=code_model, with_openings=False,
+                              centre_q=q_ref)
     except Exception as err:            # a bring-up that can't run fails the bench
         fail(f"{ch}: bring-up sweep: {type(err).__name__}: {err}")
     if [r["phase_ui"] for r in sweep] != list(SWEEP_PHASES_UI):
