@@ -43,6 +43,7 @@ T_CLOCK        = 0.3e-9             # PULSE start of the bench clock's first ris
 T_STOP         = 1.5e-9             # decision runs: the latch resolves within 1.2 ns of the edge
 T_CLOCK_STOP   = 1.1e-9             # clock run: past the clock's falling edge at the clk pin
 T_STEP_DECIDE  = "50p"              # decision runs (largest internal step 30 ps)
+Q_DECIDED      = 0.9                # q above this share of vdd and qb below the rest: a 1, final
 T_STEP_WAVE    = "10p"              # waveform runs: clock delay, clock to q
 R_SOURCE       = 500.0              # CTLE-like source, a leg
 C_SOURCE       = "50f"
@@ -546,24 +547,33 @@ def set_trim(code, vdd):
 class Sampler:
     """Decisions of the sampler in the decision deck."""
 
-    def __init__(self, spice, folder, cm):
-        self.spice, self.folder, self.cm = spice, folder, cm
+    def __init__(self, spice, folder, cm, vdd):
+        self.spice, self.folder, self.cm, self.vdd = spice, folder, cm, vdd
         self.runs = 0
 
     def decide(self, v_before, v_after=None, t_step=1.0e-9):
         """The decision (True for 1) of the first evaluation, from the settled reset phase."""
         # q starts low, so a decision still unresolved at T_STOP reads as 0; 1.1 ns after the edge
         # that takes an overdrive far below the bisections' resolution, even at slow_cold.
+        # The transient stops once q has risen past Q_DECIDED x vdd and qb has fallen as far: the
+        # regenerated latch holds a 1 while its clock stays high (to 1.63 ns, past T_STOP), so the
+        # rest of the run could only confirm it. A 0 leaves q low and runs to T_STOP.
         v_after = v_before if v_after is None else v_after
         self.runs += 1
+        q_hi, qb_lo = Q_DECIDED * self.vdd, (1 - Q_DECIDED) * self.vdd
         r = self.spice.run(input_step(self.cm, v_before, v_after, t_step) + [
+            f"stop when v(q) > {q_hi:.6f} when v(qb) < {qb_lo:.6f}",
             f"tran {T_STEP_DECIDE} {T_STOP}",
             "let n = length(time)",
             "let dq = v(q)[n-1] - v(qb)[n-1]",
+            "let qend = v(q)[n-1]",
+            "let qbend = v(qb)[n-1]",
             "let tend = time[n-1]",
-            'echo "@@ dq $&dq"', 'echo "@@ tend $&tend"',
-            "destroy all"], ["dq", "tend"])
-        if abs(r["tend"] - T_STOP) > 1e-13:
+            'echo "@@ dq $&dq"', 'echo "@@ qend $&qend"', 'echo "@@ qbend $&qbend"',
+            'echo "@@ tend $&tend"',
+            "delete all", "destroy all"], ["dq", "qend", "qbend", "tend"])
+        stopped = r["qend"] > q_hi and r["qbend"] < qb_lo
+        if r["tend"] > T_STOP + 1e-13 or (r["tend"] < T_STOP - 1e-13 and not stopped):
             raise MeasureError(f"transient ended at {r['tend']:.4g} s")
         return r["dq"] > 0
 
@@ -617,7 +627,7 @@ def measure_sampler(clock_spice, clock_folder, make_decisions, vdd, cm):
     out = {"input_cm_v": cm}
     out.update(measure_clock(clock_spice, clock_folder, vdd, cm))
     spice, folder = make_decisions(out["deser_ck_cap_f"], out["deser_d_cap_f"])
-    s = Sampler(spice, folder, cm)
+    s = Sampler(spice, folder, cm, vdd)
 
     # --- input delay of the 500 ohm source, clock low ---
     # The aperture is given about the step's arrival at the sampler pins: the source's step time
