@@ -577,15 +577,22 @@ class Sampler:
             raise MeasureError(f"transient ended at {r['tend']:.4g} s")
         return r["dq"] > 0
 
-    def waveform(self, v_in, name):
-        """One run at a DC input, its clk and q written out."""
+    def waveform(self, v_in, name, rising):
+        """One run at a DC input, its clk and q written out, up to the decision (q rising or
+        falling) if it comes before T_STOP, as in decide()."""
         self.runs += 1
+        q_hi, q_lo = Q_DECIDED * self.vdd, (1 - Q_DECIDED) * self.vdd
+        done = (f"v(q) > {q_hi:.6f} when v(qb) < {q_lo:.6f}" if rising
+                else f"v(q) < {q_lo:.6f} when v(qb) > {q_hi:.6f}")
         self.spice.run(input_step(self.cm, v_in, v_in, 1.0e-9) + [
+            f"stop when {done}",
             f"tran {T_STEP_WAVE} {T_STOP}",
-            "let ck = v(clk)", "let qq = v(q)",
-            f"wrdata {name} ck qq", "destroy all"])
-        t, c = read_table(self.folder / name, ["ck", "qq"])
-        if abs(t[-1] - T_STOP) > 1e-13:
+            "let ck = v(clk)", "let qq = v(q)", "let qqb = v(qb)",
+            f"wrdata {name} ck qq qqb", "delete all", "destroy all"])
+        t, c = read_table(self.folder / name, ["ck", "qq", "qqb"])
+        q, qb = c["qq"][-1], c["qqb"][-1]
+        stopped = (q > q_hi and qb < q_lo) if rising else (q < q_lo and qb > q_hi)
+        if t[-1] > T_STOP + 1e-13 or (t[-1] < T_STOP - 1e-13 and not stopped):
             raise MeasureError(f"{name}: transient ended at {t[-1]:.4g} s")
         return t, c["ck"], c["qq"]
 
@@ -645,7 +652,7 @@ def measure_sampler(clock_spice, clock_folder, make_decisions, vdd, cm):
 
     # --- clock to q, q rising from low; the clk pin's edge from the same runs ---
     def clk_to_q(v_in, name, rising):
-        t, ck, q = s.waveform(v_in, name)
+        t, ck, q = s.waveform(v_in, name, rising)
         t_clk = crossing(t, ck, vdd / 2, True, T_CLOCK)
         return t_clk, crossing(t, q, vdd / 2, rising, t_clk) - t_clk
 

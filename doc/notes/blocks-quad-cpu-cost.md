@@ -21,19 +21,24 @@ past the runs' 1.5 ns. Sampler.decide sets `stop when v(q) > 0.9 vdd when v(qb) 
 the decision runs, accepts a run that ends early only at that state, and clears the stop after
 each run. A decision of 0 leaves q and qb as they start, so it runs to the end as before. At
 +20 mV one decision took 190 iterations against 270, and the run after a stopped one gave the
-same dq to 15 digits and the same time points as in a fresh process.
+same dq to 15 digits and the same time points as in a fresh process. The four clock-to-q
+waveforms stop in the same way once q has risen (or, from a high start, fallen) past 90 % of its
+swing: their time points up to the stop are those of the whole run (checked row for row at
++1 mV), and clock to q is read at q's vdd/2 crossing before it.
 
 **Result.** The measurement by hand (blocks.measure with the header and netlist of the signoff runs
 of bench model), the old and the new tree side by side:
 
-| corner | run | decisions | whole measurement | runs stopped early |
+| corner | run | decisions (CPU s) | whole measurement (CPU s) | runs stopped early |
 |---|---|---|---|---|
-| tt | commit 8029f59 | 73.6 | 86.4 | none |
-| tt | this change | 67.8 | 81.2 | 21 of 48 |
-| slow_cold | commit 8029f59 | 79.3 | 92.2 | none |
-| slow_cold | this change | 76.8 | 91.6 | 21 of 48 |
+| tt | commit 8029f59 | 69.9 | 85.3 | none |
+| tt | this change | 59.1 | 75.2 | 25 of 52 |
+| slow_cold | commit 8029f59 | 98.6 | 113.2 | none |
+| slow_cold | this change | 93.3 | 108.7 | 25 of 52 |
 
-blocks.json is identical in both trees at both corners (cpu_s aside), decision for decision.
+The decisions' column holds the waveforms too (cpu_s, sampler_decisions). A first pair of runs
+with the stop on the decisions alone read 73.6 against 67.8 s at tt and 79.3 against 76.8 s at
+slow_cold. blocks.json is identical in both trees at both corners (cpu_s aside).
 
 **Tried, not taken.**
 - Decisions at a constant input carry the input step's two PWL breakpoints at 1 ns. A plain DC
