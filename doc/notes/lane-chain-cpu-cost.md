@@ -23,8 +23,8 @@ and 33.5 against 32.9 CPU s, with 81 MB in place of 97 MB. The deck has no force
 
 **Result.** The following table gives the CPU seconds of lane_long, the old and the new tree run
 side by side (`signoff sim signoff/ocapick.toml lane_long --corner C -j 1`, extracted quad). The
-chain less the blocks is the part this change acts on; the blocks and the deck are unchanged and
-vary with the machine's load.
+chain less the blocks is the part this change acts on; in these pairs the blocks and the deck run
+the same code in both trees and vary with the machine's load.
 
 | corner | run | chain | blocks | chain less blocks | deck |
 |---|---|---|---|---|---|
@@ -35,6 +35,10 @@ vary with the machine's load.
 
 The rounds took 11.9 and 13.6 CPU s at tt and 13.0, 13.5 and 11.2 s at slow (three rounds)
 before, and 8.3 and 9.2 s and 6.0, 6.0 and 7.0 s after.
+
+A second pair at tt, with the decision runs of doc/notes/blocks-quad-cpu-cost.md stopping once
+decided, read a chain of 128.4 against 114.3 CPU s (blocks 89.1 against 81.1 s, rounds 13.5 and
+11.8 against 9.5 and 7.1 s) and decks of 347.6 and 328.4 s, the same deck in both.
 
 At both corners every figure of figures.json is unchanged except chain_cpu_s and
 transistor_cpu_s, and the captured words (capture.hex) are identical.
