@@ -40,5 +40,9 @@ A second pair at tt, with the decision runs of doc/notes/blocks-quad-cpu-cost.md
 decided, read a chain of 128.4 against 114.3 CPU s (blocks 89.1 against 81.1 s, rounds 13.5 and
 11.8 against 9.5 and 7.1 s) and decks of 347.6 and 328.4 s, the same deck in both.
 
-At both corners every figure of figures.json is unchanged except chain_cpu_s and
+bench lane_short at tt, with every change of this note and of the block measurements, read a
+chain of 139.0 against 112.1 CPU s (blocks 95.3 against 78.5 s, rounds 13.3 and 15.0 against 9.7
+and 8.8 s) and decks of 388.7 and 387.5 s.
+
+In every pair every figure of figures.json is unchanged except chain_cpu_s and
 transistor_cpu_s, and the captured words (capture.hex) are identical.
