@@ -22,11 +22,18 @@ xcb0 ck0 k0 vddc vss clkbuf
 xcb90 ck90 k90 vddc vss clkbuf
 xcb180 ck180 k180 vddc vss clkbuf
 xcb270 ck270 k270 vddc vss clkbuf
-* ck0 also drives div4 (about 10 fF): the other three phases carry an equal dummy load so the
-* four buffers see the same load and keep their skew within 5 ps (doc/notes/clkbuf-div4-load-skew.md)
-xdl90 k90 vss cparasitic C=10f
-xdl180 k180 vss cparasitic C=10f
-xdl270 k270 vss cparasitic C=10f
+* k0 also drives div4, so k90-k270 each drive a div4 held in reset as a dummy: the same clock input
+* and local clock tree as the real one, and it follows any change to div4. A 10 fF capacitor in its
+* place left k0 early by 3.9 ps at slow (doc/notes/clkbuf-div4-load-skew.md). bench/clkbuf.sp
+* carries this clock network load for load.
+xdm90 k90 vss dmck250_90 dmld90 vddc vss div4
+xdm180 k180 vss dmck250_180 dmld180 vddc vss div4
+xdm270 k270 vss dmck250_270 dmld270 vddc vss div4
+* clock wires from each buffer to the quad and its deserialiser (floorplan estimate)
+xcwk0 k0 vss cparasitic C=25f
+xcwk90 k90 vss cparasitic C=25f
+xcwk180 k180 vss cparasitic C=25f
+xcwk270 k270 vss cparasitic C=25f
 
 * four StrongARM samplers on the one CTLE output: 0 and 180 the even path, 90 and 270 the odd
 xsq vp vn k0 k90 k180 k270 s0 s90 s180 s270 sb0 sb90 sb180 sb270
@@ -35,6 +42,12 @@ xsq vp vn k0 k90 k180 k270 s0 s90 s180 s270 sb0 sb90 sb180 sb270
 
 * divider and load strobe, ck0 domain
 xdiv k0 rstb ck250 ld vddc vss div4
+
+* sampler outputs to the deserialisers' d pins (floorplan estimate); sb* end at the quad
+xcws0 s0 vss cparasitic C=10f
+xcws90 s90 vss cparasitic C=10f
+xcws180 s180 vss cparasitic C=10f
+xcws270 s270 vss cparasitic C=10f
 
 * 1:4 deserialisers, d[4i+j] = deserialiser i's qj, q0 the oldest sample of the four
 * The strobe hops by 500 ps or more (doc/design_review.rst, row R10): div4's ld (ck0 domain)
