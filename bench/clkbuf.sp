@@ -84,12 +84,9 @@ Cld14 d14 0 10f
 Cld15 d15 0 10f
 Cl250 ck250 0 20f
 
-* Dynamic nodes of div4 and deser4 have no DC path with the clocks stopped (as in the lane).
-.option rshunt=1e12
-
 .control
 set num_threads=1
-tran 20p 1.55n 0 20p uic
+tran 10p 1.55n 0 10p uic
 
 * ---------------------------------------------------------------------------------- crossings
 * Edges from 0.6 ns on, once the first after power-up have settled: ck0's first rise read 2.7 ps
@@ -97,6 +94,8 @@ tran 20p 1.55n 0 20p uic
 * (slow_cold). Each phase's first fall and the next rise that settled are read; each crossing less
 * its source's is the phase's delay, and a phase's duty is 50 % plus its fall's delay less its
 * rise's over the period. A crossing not found keeps its measure's old value, so each is checked.
+* At 10 ps steps skew and duty read within 0.01 ps and 0.01 % of a run at 1 ps steps; at 20 ps
+* the four edges took different steps and read 0.3 ps of skew at slow with nominal devices.
 let vdv = v(vdda)[length(v(vdda))-1]
 let vh  = vdv/2
 let vlo = 0.2*vdv
@@ -168,7 +167,7 @@ let a = vecmin(du)
 echo "duty_min_pct = $&a"
 let a = vecmax(du)
 echo "duty_max_pct = $&a"
-* 20-80 % edges, slowest of the four; the 20 ps step reads them about 4 ps above 1 ps steps
+* 20-80 % edges, slowest of the four; about 1 ps above a run at 1 ps steps
 let a = 1e12*vecmax(er)
 echo "edge_rise_ps = $&a"
 let a = 1e12*vecmax(ef)

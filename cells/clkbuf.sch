@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=ckm}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=ckin}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {stage 1: fanout 4 into stage 2; about 20 fF on the 50 ohm source (1 ps); P/N 2.5 for duty} 40 -20 0 0 0.2 0.2 {}
+T {stage 1: fanout 4 into stage 2; 24 fF on the 50 ohm source (1.2 ps); P/N 2.5 for duty} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=0.68p ps=9.36u pd=0.68u}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l13 sig_type=std_logic lab=ckout}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=ckm}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {stage 2: 20-80 % edge about 30 ps at tt into about 95 fF (quad pin 45, wire 25, deser4 12, div4 9)} 440 -20 0 0 0.2 0.2 {}
+T {stage 2: 20-80 % edges 26 ps at tt, 36 ps at slow into 95 fF (quad pin 45, wire 25, deser4 12, div4 9)} 440 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=2.72p ps=11.4u pd=2.72u}
