@@ -232,33 +232,33 @@ C {devices/lab_pin.sym} 1670 1010 0 1 {name=l106 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1630 1040 0 0 {name=l107 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1670 1040 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {p = 1.5 x n: passes the high level} 1610 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1040 0 0 {name=MAimn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1040 0 0 {name=MAimn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {devices/lab_pin.sym} 2000 1010 0 1 {name=l109 sig_type=std_logic lab=A_m2}
 C {devices/lab_pin.sym} 2000 1070 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1960 1040 0 0 {name=l111 sig_type=std_logic lab=A_m1}
 C {devices/lab_pin.sym} 2000 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {master inv 0.8 um: s1 carries out inv + ld NOR} 1940 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1040 0 0 {name=MAimp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {master inv 1.2 um: drives the 1.6 um slave TG} 1940 1085 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1040 0 0 {name=MAimp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {devices/lab_pin.sym} 2330 1070 0 1 {name=l113 sig_type=std_logic lab=A_m2}
 C {devices/lab_pin.sym} 2330 1010 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2290 1040 0 0 {name=l115 sig_type=std_logic lab=A_m1}
 C {devices/lab_pin.sym} 2330 1040 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {p = 2 x n: pmos mobility} 2270 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MAtsn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MAtsn l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 20 1210 0 1 {name=l117 sig_type=std_logic lab=A_s1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l118 sig_type=std_logic lab=A_m2}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l119 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 20 1240 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {slave TG 0.8 um: s1 also drives the ld NOR} -40 1285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 330 1240 0 0 {name=MAtsp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {slave TG 1.6 um: s1 drives ck250's inverter and the ld NOR, within ld's 500 ps hop at slow (doc/notes/div4-ld-slack.md)} -40 1285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 1240 0 0 {name=MAtsp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {devices/lab_pin.sym} 350 1270 0 1 {name=l121 sig_type=std_logic lab=A_s1}
 C {devices/lab_pin.sym} 350 1210 0 1 {name=l122 sig_type=std_logic lab=A_m2}
 C {devices/lab_pin.sym} 310 1240 0 0 {name=l123 sig_type=std_logic lab=cb}
@@ -300,33 +300,33 @@ C {devices/lab_pin.sym} 2000 1210 0 1 {name=l140 sig_type=std_logic lab=ck250}
 C {devices/lab_pin.sym} 1960 1240 0 0 {name=l141 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 2000 1240 0 1 {name=l142 sig_type=std_logic lab=vdd}
 T {p = 1.5 x n: passes the high level} 1940 1285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2310 1240 0 0 {name=MBimn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 1240 0 0 {name=MBimn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {devices/lab_pin.sym} 2330 1210 0 1 {name=l143 sig_type=std_logic lab=B_m2}
 C {devices/lab_pin.sym} 2330 1270 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2290 1240 0 0 {name=l145 sig_type=std_logic lab=B_m1}
 C {devices/lab_pin.sym} 2330 1240 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {master inv 0.8 um: s1 carries the ld NOR} 2270 1285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MBimp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {master inv 1.2 um: drives the 1.6 um slave TG} 2270 1285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MBimp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l147 sig_type=std_logic lab=B_m2}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l149 sig_type=std_logic lab=B_m1}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l150 sig_type=std_logic lab=vdd}
 T {p = 2 x n: pmos mobility} -40 1485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 330 1440 0 0 {name=MBtsn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 330 1440 0 0 {name=MBtsn l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 350 1410 0 1 {name=l151 sig_type=std_logic lab=B_s1}
 C {devices/lab_pin.sym} 350 1470 0 1 {name=l152 sig_type=std_logic lab=B_m2}
 C {devices/lab_pin.sym} 310 1440 0 0 {name=l153 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 350 1440 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {slave TG 0.8 um: s1 also drives the ld NOR} 290 1485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1440 0 0 {name=MBtsp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {slave TG 1.6 um: s1 drives the ld NOR, as A} 290 1485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1440 0 0 {name=MBtsp l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {devices/lab_pin.sym} 680 1470 0 1 {name=l155 sig_type=std_logic lab=B_s1}
 C {devices/lab_pin.sym} 680 1410 0 1 {name=l156 sig_type=std_logic lab=B_m2}
 C {devices/lab_pin.sym} 640 1440 0 0 {name=l157 sig_type=std_logic lab=cb}
@@ -349,33 +349,33 @@ C {devices/lab_pin.sym} 1300 1440 0 0 {name=l165 sig_type=std_logic lab=B_s1}
 C {devices/lab_pin.sym} 1340 1440 0 1 {name=l166 sig_type=std_logic lab=vdd}
 T {p = 2 x n: pmos mobility} 1280 1485 0 0 0.15 0.15 {}
 T {load strobe: ld = a and b = nor(A_s1, B_s1), high in state 11, one ck period in four} -40 1630 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=Mglpa l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=Mglpa l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=1.088p ps=7.08u pd=7.08u}
+as=1.632p ad=1.632p ps=10.28u pd=10.28u}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l167 sig_type=std_logic lab=gl_x}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l169 sig_type=std_logic lab=A_s1}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l170 sig_type=std_logic lab=vdd}
-T {2 p in series: 3.2 um} -40 1745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 330 1700 0 0 {name=Mglpb l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {2 p in series: 4.8 um, ld's rise within the 500 ps hop at slow} -40 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 330 1700 0 0 {name=Mglpb l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=1.088p ps=7.08u pd=7.08u}
+as=1.632p ad=1.632p ps=10.28u pd=10.28u}
 C {devices/lab_pin.sym} 350 1730 0 1 {name=l171 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 350 1670 0 1 {name=l172 sig_type=std_logic lab=gl_x}
 C {devices/lab_pin.sym} 310 1700 0 0 {name=l173 sig_type=std_logic lab=B_s1}
 C {devices/lab_pin.sym} 350 1700 0 1 {name=l174 sig_type=std_logic lab=vdd}
 T {second of the series pair} 290 1745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1700 0 0 {name=Mglna l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1700 0 0 {name=Mglna l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 680 1670 0 1 {name=l175 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 680 1730 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 1700 0 0 {name=l177 sig_type=std_logic lab=A_s1}
 C {devices/lab_pin.sym} 680 1700 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {NOR2 n 1.2 um: 3 deser ld pins + 22 fF wire} 620 1745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 990 1700 0 0 {name=Mglnb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {NOR2 n 2.0 um: 3 deser ld pins + 22 fF wire, ld's fall within the hop} 620 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 990 1700 0 0 {name=Mglnb l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1010 1670 0 1 {name=l179 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1010 1730 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 970 1700 0 0 {name=l181 sig_type=std_logic lab=B_s1}
