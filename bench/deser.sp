@@ -1,6 +1,6 @@
-Ocapick deser bench: div4 and four deser4 as in the lane, delivered bit order and ck250 capture margins
+Ocapick deser bench: div4 and four deser4 on the clock buffers, q swept over the quad's clock to q
 * ================================================================================================
-* deser.sp: div4 and four deser4, bit order and ck250 capture
+* deser.sp: deserialiser timing through the clock buffers, bit order, ck250 window
 * ================================================================================================
 
 * div4 and deser4 hold state on dynamic nodes (no keepers where a node is rewritten every cycle):
@@ -9,98 +9,294 @@ Ocapick deser bench: div4 and four deser4 as in the lane, delivered bit order an
 * 0.03 mV in its 0.5 ns hold) gives the OP a solution and leaves the transient as it is.
 .option rshunt=1e13
 
-Vsup vdd 0 {vdd}
-Vgnd vss 0 0
-* div4 and the four deser4 on their own supply (the top's vddc), for their power figure
-Vsupc vddc 0 {vdd}
+* Arrivals of q at the deserialisers after the buffered clock edge: the four probe bits of each
+* phase (set by the search in .control) and the offsets from bench edge to arrival (set there too)
+.param hr0=100p hf0=100p sr0=850p sf0=850p cr0=-110p cf0=-110p
+.param hr90=100p hf90=100p sr90=850p sf90=850p cr90=-110p cf90=-110p
+.param hr180=100p hf180=100p sr180=850p sf180=850p cr180=-110p cf180=-110p
+.param hr270=100p hf270=100p sr270=850p sf270=850p cr270=-110p cf270=-110p
 
-* ---- clock sources (rise midpoints at 1.00, 1.25, 1.50, 1.75 ns, period 1 ns, 50 % duty) ----
+Vsup  vdd  0 {vdd}
+Vgnd  vss  0 0
+* div4 and the four deser4 on their own supply, for their power figure; the clock buffers on vddk
+Vsupc vddc 0 {vdd}
+Vsupk vddk 0 {vdd}
+
+* ================================================================================================
+* Clocks: bench phases, clock buffers and the loads rx_afe puts on k0-k270
+* ================================================================================================
+* rise midpoints at 1.00, 1.25, 1.50, 1.75 ns, period 1 ns, 50 % duty, 50 ohm
 Vc0   cs0   0 PULSE(0 {vdd} 0.985n 30p 30p 470p 1n)
 Vc90  cs90  0 PULSE(0 {vdd} 1.235n 30p 30p 470p 1n)
 Vc180 cs180 0 PULSE(0 {vdd} 1.485n 30p 30p 470p 1n)
 Vc270 cs270 0 PULSE(0 {vdd} 1.735n 30p 30p 470p 1n)
-Rc0   cs0   ci0   50
-Rc90  cs90  ci90  50
-Rc180 cs180 ci180 50
-Rc270 cs270 ci270 50
+Rc0   cs0   ck0   50
+Rc90  cs90  ck90  50
+Rc180 cs180 ck180 50
+Rc270 cs270 ck270 50
 
-* ---- stand-in for clkbuf: inverter pair per phase (bench only) ----
-.subckt sbuf in out vdd vss
-XN1 mid in  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP1 mid in  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN2 out mid vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XP2 out mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* the sampler's clock input (estimate) and the clock wire to sampler and deser
-XCs out vss cparasitic C=15f
-XCw out vss cparasitic C=10f
-.ends sbuf
-Xb0   ci0   ck0   vdd vss sbuf
-Xb90  ci90  ck90  vdd vss sbuf
-Xb180 ci180 ck180 vdd vss sbuf
-Xb270 ci270 ck270 vdd vss sbuf
+* clock buffers, as rx_afe's xcb0-xcb270
+xcb0   ck0   k0   vddk vss clkbuf
+xcb90  ck90  k90  vddk vss clkbuf
+xcb180 ck180 k180 vddk vss clkbuf
+xcb270 ck270 k270 vddk vss clkbuf
 
-* ---- reset: low for the first 2.3 ns, released between ck0 edges (div4 synchronises it) ----
+* div4's clock input on k0 matched by a dummy on the others, as rx_afe's xdl90-xdl270
+xdl90  k90  vss cparasitic C=10f
+xdl180 k180 vss cparasitic C=10f
+xdl270 k270 vss cparasitic C=10f
+
+* clock wire to the quad and the deserialisers (estimate, about 25 fF a phase)
+xcwk0   k0   vss cparasitic C=25f
+xcwk90  k90  vss cparasitic C=25f
+xcwk180 k180 vss cparasitic C=25f
+xcwk270 k270 vss cparasitic C=25f
+
+* The quad's clock pin, an estimate in place of the extraction (which would double the run time):
+* the charge the extracted sampler_quad's clock pin draws on a rising edge, driven as here, reads
+* 47.8, 41.9, 49.3 and 43.1 fF x vdd at tt, slow, fast and slow_cold; the largest, rounded up, at
+* every corner, so the edge at the deserialiser's clock pin is never faster than in the lane.
+Cqk0   k0   vss 50f
+Cqk90  k90  vss 50f
+Cqk180 k180 vss 50f
+Cqk270 k270 vss 50f
+
+* ================================================================================================
+* Sampler outputs: q driven as the quad's output stage drives it
+* ================================================================================================
+* Each q is a copy of the sampler's output stage (cells/sampler.sch): separate pull-up and pull-down
+* drivers, qb's drivers opposite, the weak keeper, and the quad's own wiring on q and qb (sampler 0
+* of the extraction). Its gates pulse for 240 ps at each change of the phase's pattern, timed so
+* that q crosses vdd/2 at its set arrival after the buffered clock edge at the deserialiser's pin.
+.subckt qstage gp gn q vdd vss
+* q drivers: as the quad's, 3.2/1.6 um
+XMqp q  gp  vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=2 as=0.304p ad=0.544p ps=1.98u pd=3.88u
+XMqn q  gn  vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+Egpb gpb vss vdd gn 1
+Egnb gnb vss vdd gp 1
+XMbp qb gpb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=2 as=0.304p ad=0.544p ps=1.98u pd=3.88u
+XMbn qb gnb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* keeper: as the quad's, 0.15/0.5 um
+XMk1p qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XMk1n qb q  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XMk2p q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+XMk2n q  qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+* the extraction's wiring on q0 and qb0
+xcq  q  vss cparasitic C=9.8f
+xcqb qb vss cparasitic C=12.2f
+.ends qstage
+
+xqs0   gp0   gn0   s0   vddk vss qstage
+xqs90  gp90  gn90  s90  vddk vss qstage
+xqs180 gp180 gn180 s180 vddk vss qstage
+xqs270 gp270 gn270 s270 vddk vss qstage
+* the quad's outputs to the deserialisers (estimate, about 60 um of M2)
+xcws0   s0   vss cparasitic C=10f
+xcws90  s90  vss cparasitic C=10f
+xcws180 s180 vss cparasitic C=10f
+xcws270 s270 vss cparasitic C=10f
+
+* Patterns (compose lines in .control, index k = clock edge k of the phase, from 1 ns + ph/360 ns):
+* bits 0-6 are the probe bits 1 1 0 1 1 0 0, changing at hr, hf, sr and sf after edges 0, 2, 3
+* and 5; bits 7-41 are seeded and launched at 100, 600, 200, 500, 300, 400, 600, 100, 500, 200, 400
+* and 300 ps by turns (a phase starts 3 places on from the one before), so every arrival meets
+* every phase rising and falling, and a 100 ps bit follows a 600 ps one.
+Vgp0 gp0 0 PWL(0 {vdd} {1.00e-9+hr0-cr0-2e-11} {vdd} {1.00e-9+hr0-cr0+2e-11} 0
++ {1.00e-9+hr0-cr0+2.2e-10} 0 {1.00e-9+hr0-cr0+2.6e-10} {vdd} {4.00e-9+sr0-cr0-2e-11} {vdd}
++ {4.00e-9+sr0-cr0+2e-11} 0 {4.00e-9+sr0-cr0+2.2e-10} 0 {4.00e-9+sr0-cr0+2.6e-10} {vdd}
++ {8.00e-9+100e-12-cr0-2e-11} {vdd} {8.00e-9+100e-12-cr0+2e-11} 0 {8.00e-9+100e-12-cr0+2.2e-10} 0
++ {8.00e-9+100e-12-cr0+2.6e-10} {vdd} {13.00e-9+200e-12-cr0-2e-11} {vdd}
++ {13.00e-9+200e-12-cr0+2e-11} 0 {13.00e-9+200e-12-cr0+2.2e-10} 0
++ {13.00e-9+200e-12-cr0+2.6e-10} {vdd} {18.00e-9+300e-12-cr0-2e-11} {vdd}
++ {18.00e-9+300e-12-cr0+2e-11} 0 {18.00e-9+300e-12-cr0+2.2e-10} 0
++ {18.00e-9+300e-12-cr0+2.6e-10} {vdd} {24.00e-9+600e-12-cr0-2e-11} {vdd}
++ {24.00e-9+600e-12-cr0+2e-11} 0 {24.00e-9+600e-12-cr0+2.2e-10} 0
++ {24.00e-9+600e-12-cr0+2.6e-10} {vdd} {26.00e-9+500e-12-cr0-2e-11} {vdd}
++ {26.00e-9+500e-12-cr0+2e-11} 0 {26.00e-9+500e-12-cr0+2.2e-10} 0
++ {26.00e-9+500e-12-cr0+2.6e-10} {vdd} {31.00e-9+400e-12-cr0-2e-11} {vdd}
++ {31.00e-9+400e-12-cr0+2e-11} 0 {31.00e-9+400e-12-cr0+2.2e-10} 0
++ {31.00e-9+400e-12-cr0+2.6e-10} {vdd} {33.00e-9+100e-12-cr0-2e-11} {vdd}
++ {33.00e-9+100e-12-cr0+2e-11} 0 {33.00e-9+100e-12-cr0+2.2e-10} 0
++ {33.00e-9+100e-12-cr0+2.6e-10} {vdd} {36.00e-9+200e-12-cr0-2e-11} {vdd}
++ {36.00e-9+200e-12-cr0+2e-11} 0 {36.00e-9+200e-12-cr0+2.2e-10} 0
++ {36.00e-9+200e-12-cr0+2.6e-10} {vdd} {39.00e-9+300e-12-cr0-2e-11} {vdd}
++ {39.00e-9+300e-12-cr0+2e-11} 0 {39.00e-9+300e-12-cr0+2.2e-10} 0
++ {39.00e-9+300e-12-cr0+2.6e-10} {vdd})
+Vgn0 gn0 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.00e-9+hf0-cf0-2e-11} 0 {3.00e-9+hf0-cf0+2e-11} {vdd}
++ {3.00e-9+hf0-cf0+2.2e-10} {vdd} {3.00e-9+hf0-cf0+2.6e-10} 0 {6.00e-9+sf0-cf0-2e-11} 0
++ {6.00e-9+sf0-cf0+2e-11} {vdd} {6.00e-9+sf0-cf0+2.2e-10} {vdd} {6.00e-9+sf0-cf0+2.6e-10} 0
++ {11.00e-9+600e-12-cf0-2e-11} 0 {11.00e-9+600e-12-cf0+2e-11} {vdd}
++ {11.00e-9+600e-12-cf0+2.2e-10} {vdd} {11.00e-9+600e-12-cf0+2.6e-10} 0
++ {17.00e-9+500e-12-cf0-2e-11} 0 {17.00e-9+500e-12-cf0+2e-11} {vdd}
++ {17.00e-9+500e-12-cf0+2.2e-10} {vdd} {17.00e-9+500e-12-cf0+2.6e-10} 0
++ {22.00e-9+400e-12-cf0-2e-11} 0 {22.00e-9+400e-12-cf0+2e-11} {vdd}
++ {22.00e-9+400e-12-cf0+2.2e-10} {vdd} {22.00e-9+400e-12-cf0+2.6e-10} 0
++ {25.00e-9+100e-12-cf0-2e-11} 0 {25.00e-9+100e-12-cf0+2e-11} {vdd}
++ {25.00e-9+100e-12-cf0+2.2e-10} {vdd} {25.00e-9+100e-12-cf0+2.6e-10} 0
++ {30.00e-9+200e-12-cf0-2e-11} 0 {30.00e-9+200e-12-cf0+2e-11} {vdd}
++ {30.00e-9+200e-12-cf0+2.2e-10} {vdd} {30.00e-9+200e-12-cf0+2.6e-10} 0
++ {32.00e-9+300e-12-cf0-2e-11} 0 {32.00e-9+300e-12-cf0+2e-11} {vdd}
++ {32.00e-9+300e-12-cf0+2.2e-10} {vdd} {32.00e-9+300e-12-cf0+2.6e-10} 0
++ {35.00e-9+600e-12-cf0-2e-11} 0 {35.00e-9+600e-12-cf0+2e-11} {vdd}
++ {35.00e-9+600e-12-cf0+2.2e-10} {vdd} {35.00e-9+600e-12-cf0+2.6e-10} 0
++ {38.00e-9+500e-12-cf0-2e-11} 0 {38.00e-9+500e-12-cf0+2e-11} {vdd}
++ {38.00e-9+500e-12-cf0+2.2e-10} {vdd} {38.00e-9+500e-12-cf0+2.6e-10} 0
++ {41.00e-9+400e-12-cf0-2e-11} 0 {41.00e-9+400e-12-cf0+2e-11} {vdd}
++ {41.00e-9+400e-12-cf0+2.2e-10} {vdd} {41.00e-9+400e-12-cf0+2.6e-10} 0)
+Vgp90 gp90 0 PWL(0 {vdd} {1.25e-9+hr90-cr90-2e-11} {vdd} {1.25e-9+hr90-cr90+2e-11} 0
++ {1.25e-9+hr90-cr90+2.2e-10} 0 {1.25e-9+hr90-cr90+2.6e-10} {vdd} {4.25e-9+sr90-cr90-2e-11} {vdd}
++ {4.25e-9+sr90-cr90+2e-11} 0 {4.25e-9+sr90-cr90+2.2e-10} 0 {4.25e-9+sr90-cr90+2.6e-10} {vdd}
++ {9.25e-9+500e-12-cr90-2e-11} {vdd} {9.25e-9+500e-12-cr90+2e-11} 0
++ {9.25e-9+500e-12-cr90+2.2e-10} 0 {9.25e-9+500e-12-cr90+2.6e-10} {vdd}
++ {12.25e-9+400e-12-cr90-2e-11} {vdd} {12.25e-9+400e-12-cr90+2e-11} 0
++ {12.25e-9+400e-12-cr90+2.2e-10} 0 {12.25e-9+400e-12-cr90+2.6e-10} {vdd}
++ {16.25e-9+100e-12-cr90-2e-11} {vdd} {16.25e-9+100e-12-cr90+2e-11} 0
++ {16.25e-9+100e-12-cr90+2.2e-10} 0 {16.25e-9+100e-12-cr90+2.6e-10} {vdd}
++ {20.25e-9+200e-12-cr90-2e-11} {vdd} {20.25e-9+200e-12-cr90+2e-11} 0
++ {20.25e-9+200e-12-cr90+2.2e-10} 0 {20.25e-9+200e-12-cr90+2.6e-10} {vdd}
++ {22.25e-9+300e-12-cr90-2e-11} {vdd} {22.25e-9+300e-12-cr90+2e-11} 0
++ {22.25e-9+300e-12-cr90+2.2e-10} 0 {22.25e-9+300e-12-cr90+2.6e-10} {vdd}
++ {24.25e-9+600e-12-cr90-2e-11} {vdd} {24.25e-9+600e-12-cr90+2e-11} 0
++ {24.25e-9+600e-12-cr90+2.2e-10} 0 {24.25e-9+600e-12-cr90+2.6e-10} {vdd}
++ {27.25e-9+500e-12-cr90-2e-11} {vdd} {27.25e-9+500e-12-cr90+2e-11} 0
++ {27.25e-9+500e-12-cr90+2.2e-10} 0 {27.25e-9+500e-12-cr90+2.6e-10} {vdd}
++ {30.25e-9+400e-12-cr90-2e-11} {vdd} {30.25e-9+400e-12-cr90+2e-11} 0
++ {30.25e-9+400e-12-cr90+2.2e-10} 0 {30.25e-9+400e-12-cr90+2.6e-10} {vdd}
++ {33.25e-9+100e-12-cr90-2e-11} {vdd} {33.25e-9+100e-12-cr90+2e-11} 0
++ {33.25e-9+100e-12-cr90+2.2e-10} 0 {33.25e-9+100e-12-cr90+2.6e-10} {vdd}
++ {35.25e-9+200e-12-cr90-2e-11} {vdd} {35.25e-9+200e-12-cr90+2e-11} 0
++ {35.25e-9+200e-12-cr90+2.2e-10} 0 {35.25e-9+200e-12-cr90+2.6e-10} {vdd}
++ {40.25e-9+300e-12-cr90-2e-11} {vdd} {40.25e-9+300e-12-cr90+2e-11} 0
++ {40.25e-9+300e-12-cr90+2.2e-10} 0 {40.25e-9+300e-12-cr90+2.6e-10} {vdd}
++ {42.25e-9+600e-12-cr90-2e-11} {vdd} {42.25e-9+600e-12-cr90+2e-11} 0
++ {42.25e-9+600e-12-cr90+2.2e-10} 0 {42.25e-9+600e-12-cr90+2.6e-10} {vdd})
+Vgn90 gn90 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.25e-9+hf90-cf90-2e-11} 0
++ {3.25e-9+hf90-cf90+2e-11} {vdd} {3.25e-9+hf90-cf90+2.2e-10} {vdd} {3.25e-9+hf90-cf90+2.6e-10} 0
++ {6.25e-9+sf90-cf90-2e-11} 0 {6.25e-9+sf90-cf90+2e-11} {vdd} {6.25e-9+sf90-cf90+2.2e-10} {vdd}
++ {6.25e-9+sf90-cf90+2.6e-10} 0 {11.25e-9+300e-12-cf90-2e-11} 0 {11.25e-9+300e-12-cf90+2e-11} {vdd}
++ {11.25e-9+300e-12-cf90+2.2e-10} {vdd} {11.25e-9+300e-12-cf90+2.6e-10} 0
++ {13.25e-9+600e-12-cf90-2e-11} 0 {13.25e-9+600e-12-cf90+2e-11} {vdd}
++ {13.25e-9+600e-12-cf90+2.2e-10} {vdd} {13.25e-9+600e-12-cf90+2.6e-10} 0
++ {18.25e-9+500e-12-cf90-2e-11} 0 {18.25e-9+500e-12-cf90+2e-11} {vdd}
++ {18.25e-9+500e-12-cf90+2.2e-10} {vdd} {18.25e-9+500e-12-cf90+2.6e-10} 0
++ {21.25e-9+400e-12-cf90-2e-11} 0 {21.25e-9+400e-12-cf90+2e-11} {vdd}
++ {21.25e-9+400e-12-cf90+2.2e-10} {vdd} {21.25e-9+400e-12-cf90+2.6e-10} 0
++ {23.25e-9+100e-12-cf90-2e-11} 0 {23.25e-9+100e-12-cf90+2e-11} {vdd}
++ {23.25e-9+100e-12-cf90+2.2e-10} {vdd} {23.25e-9+100e-12-cf90+2.6e-10} 0
++ {25.25e-9+200e-12-cf90-2e-11} 0 {25.25e-9+200e-12-cf90+2e-11} {vdd}
++ {25.25e-9+200e-12-cf90+2.2e-10} {vdd} {25.25e-9+200e-12-cf90+2.6e-10} 0
++ {29.25e-9+300e-12-cf90-2e-11} 0 {29.25e-9+300e-12-cf90+2e-11} {vdd}
++ {29.25e-9+300e-12-cf90+2.2e-10} {vdd} {29.25e-9+300e-12-cf90+2.6e-10} 0
++ {31.25e-9+600e-12-cf90-2e-11} 0 {31.25e-9+600e-12-cf90+2e-11} {vdd}
++ {31.25e-9+600e-12-cf90+2.2e-10} {vdd} {31.25e-9+600e-12-cf90+2.6e-10} 0
++ {34.25e-9+500e-12-cf90-2e-11} 0 {34.25e-9+500e-12-cf90+2e-11} {vdd}
++ {34.25e-9+500e-12-cf90+2.2e-10} {vdd} {34.25e-9+500e-12-cf90+2.6e-10} 0
++ {36.25e-9+400e-12-cf90-2e-11} 0 {36.25e-9+400e-12-cf90+2e-11} {vdd}
++ {36.25e-9+400e-12-cf90+2.2e-10} {vdd} {36.25e-9+400e-12-cf90+2.6e-10} 0
++ {41.25e-9+100e-12-cf90-2e-11} 0 {41.25e-9+100e-12-cf90+2e-11} {vdd}
++ {41.25e-9+100e-12-cf90+2.2e-10} {vdd} {41.25e-9+100e-12-cf90+2.6e-10} 0)
+Vgp180 gp180 0 PWL(0 {vdd} {1.50e-9+hr180-cr180-2e-11} {vdd} {1.50e-9+hr180-cr180+2e-11} 0
++ {1.50e-9+hr180-cr180+2.2e-10} 0 {1.50e-9+hr180-cr180+2.6e-10} {vdd}
++ {4.50e-9+sr180-cr180-2e-11} {vdd} {4.50e-9+sr180-cr180+2e-11} 0 {4.50e-9+sr180-cr180+2.2e-10} 0
++ {4.50e-9+sr180-cr180+2.6e-10} {vdd} {9.50e-9+600e-12-cr180-2e-11} {vdd}
++ {9.50e-9+600e-12-cr180+2e-11} 0 {9.50e-9+600e-12-cr180+2.2e-10} 0
++ {9.50e-9+600e-12-cr180+2.6e-10} {vdd} {12.50e-9+500e-12-cr180-2e-11} {vdd}
++ {12.50e-9+500e-12-cr180+2e-11} 0 {12.50e-9+500e-12-cr180+2.2e-10} 0
++ {12.50e-9+500e-12-cr180+2.6e-10} {vdd} {14.50e-9+400e-12-cr180-2e-11} {vdd}
++ {14.50e-9+400e-12-cr180+2e-11} 0 {14.50e-9+400e-12-cr180+2.2e-10} 0
++ {14.50e-9+400e-12-cr180+2.6e-10} {vdd} {17.50e-9+100e-12-cr180-2e-11} {vdd}
++ {17.50e-9+100e-12-cr180+2e-11} 0 {17.50e-9+100e-12-cr180+2.2e-10} 0
++ {17.50e-9+100e-12-cr180+2.6e-10} {vdd} {22.50e-9+200e-12-cr180-2e-11} {vdd}
++ {22.50e-9+200e-12-cr180+2e-11} 0 {22.50e-9+200e-12-cr180+2.2e-10} 0
++ {22.50e-9+200e-12-cr180+2.6e-10} {vdd} {25.50e-9+300e-12-cr180-2e-11} {vdd}
++ {25.50e-9+300e-12-cr180+2e-11} 0 {25.50e-9+300e-12-cr180+2.2e-10} 0
++ {25.50e-9+300e-12-cr180+2.6e-10} {vdd} {28.50e-9+600e-12-cr180-2e-11} {vdd}
++ {28.50e-9+600e-12-cr180+2e-11} 0 {28.50e-9+600e-12-cr180+2.2e-10} 0
++ {28.50e-9+600e-12-cr180+2.6e-10} {vdd} {30.50e-9+500e-12-cr180-2e-11} {vdd}
++ {30.50e-9+500e-12-cr180+2e-11} 0 {30.50e-9+500e-12-cr180+2.2e-10} 0
++ {30.50e-9+500e-12-cr180+2.6e-10} {vdd} {38.50e-9+400e-12-cr180-2e-11} {vdd}
++ {38.50e-9+400e-12-cr180+2e-11} 0 {38.50e-9+400e-12-cr180+2.2e-10} 0
++ {38.50e-9+400e-12-cr180+2.6e-10} {vdd} {40.50e-9+100e-12-cr180-2e-11} {vdd}
++ {40.50e-9+100e-12-cr180+2e-11} 0 {40.50e-9+100e-12-cr180+2.2e-10} 0
++ {40.50e-9+100e-12-cr180+2.6e-10} {vdd})
+Vgn180 gn180 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.50e-9+hf180-cf180-2e-11} 0
++ {3.50e-9+hf180-cf180+2e-11} {vdd} {3.50e-9+hf180-cf180+2.2e-10} {vdd}
++ {3.50e-9+hf180-cf180+2.6e-10} 0 {6.50e-9+sf180-cf180-2e-11} 0 {6.50e-9+sf180-cf180+2e-11} {vdd}
++ {6.50e-9+sf180-cf180+2.2e-10} {vdd} {6.50e-9+sf180-cf180+2.6e-10} 0
++ {11.50e-9+100e-12-cf180-2e-11} 0 {11.50e-9+100e-12-cf180+2e-11} {vdd}
++ {11.50e-9+100e-12-cf180+2.2e-10} {vdd} {11.50e-9+100e-12-cf180+2.6e-10} 0
++ {13.50e-9+200e-12-cf180-2e-11} 0 {13.50e-9+200e-12-cf180+2e-11} {vdd}
++ {13.50e-9+200e-12-cf180+2.2e-10} {vdd} {13.50e-9+200e-12-cf180+2.6e-10} 0
++ {15.50e-9+300e-12-cf180-2e-11} 0 {15.50e-9+300e-12-cf180+2e-11} {vdd}
++ {15.50e-9+300e-12-cf180+2.2e-10} {vdd} {15.50e-9+300e-12-cf180+2.6e-10} 0
++ {18.50e-9+600e-12-cf180-2e-11} 0 {18.50e-9+600e-12-cf180+2e-11} {vdd}
++ {18.50e-9+600e-12-cf180+2.2e-10} {vdd} {18.50e-9+600e-12-cf180+2.6e-10} 0
++ {23.50e-9+500e-12-cf180-2e-11} 0 {23.50e-9+500e-12-cf180+2e-11} {vdd}
++ {23.50e-9+500e-12-cf180+2.2e-10} {vdd} {23.50e-9+500e-12-cf180+2.6e-10} 0
++ {27.50e-9+400e-12-cf180-2e-11} 0 {27.50e-9+400e-12-cf180+2e-11} {vdd}
++ {27.50e-9+400e-12-cf180+2.2e-10} {vdd} {27.50e-9+400e-12-cf180+2.6e-10} 0
++ {29.50e-9+100e-12-cf180-2e-11} 0 {29.50e-9+100e-12-cf180+2e-11} {vdd}
++ {29.50e-9+100e-12-cf180+2.2e-10} {vdd} {29.50e-9+100e-12-cf180+2.6e-10} 0
++ {37.50e-9+200e-12-cf180-2e-11} 0 {37.50e-9+200e-12-cf180+2e-11} {vdd}
++ {37.50e-9+200e-12-cf180+2.2e-10} {vdd} {37.50e-9+200e-12-cf180+2.6e-10} 0
++ {39.50e-9+300e-12-cf180-2e-11} 0 {39.50e-9+300e-12-cf180+2e-11} {vdd}
++ {39.50e-9+300e-12-cf180+2.2e-10} {vdd} {39.50e-9+300e-12-cf180+2.6e-10} 0)
+Vgp270 gp270 0 PWL(0 {vdd} {1.75e-9+hr270-cr270-2e-11} {vdd} {1.75e-9+hr270-cr270+2e-11} 0
++ {1.75e-9+hr270-cr270+2.2e-10} 0 {1.75e-9+hr270-cr270+2.6e-10} {vdd}
++ {4.75e-9+sr270-cr270-2e-11} {vdd} {4.75e-9+sr270-cr270+2e-11} 0 {4.75e-9+sr270-cr270+2.2e-10} 0
++ {4.75e-9+sr270-cr270+2.6e-10} {vdd} {11.75e-9+200e-12-cr270-2e-11} {vdd}
++ {11.75e-9+200e-12-cr270+2e-11} 0 {11.75e-9+200e-12-cr270+2.2e-10} 0
++ {11.75e-9+200e-12-cr270+2.6e-10} {vdd} {15.75e-9+300e-12-cr270-2e-11} {vdd}
++ {15.75e-9+300e-12-cr270+2e-11} 0 {15.75e-9+300e-12-cr270+2.2e-10} 0
++ {15.75e-9+300e-12-cr270+2.6e-10} {vdd} {19.75e-9+600e-12-cr270-2e-11} {vdd}
++ {19.75e-9+600e-12-cr270+2e-11} 0 {19.75e-9+600e-12-cr270+2.2e-10} 0
++ {19.75e-9+600e-12-cr270+2.6e-10} {vdd} {21.75e-9+500e-12-cr270-2e-11} {vdd}
++ {21.75e-9+500e-12-cr270+2e-11} 0 {21.75e-9+500e-12-cr270+2.2e-10} 0
++ {21.75e-9+500e-12-cr270+2.6e-10} {vdd} {26.75e-9+400e-12-cr270-2e-11} {vdd}
++ {26.75e-9+400e-12-cr270+2e-11} 0 {26.75e-9+400e-12-cr270+2.2e-10} 0
++ {26.75e-9+400e-12-cr270+2.6e-10} {vdd} {30.75e-9+100e-12-cr270-2e-11} {vdd}
++ {30.75e-9+100e-12-cr270+2e-11} 0 {30.75e-9+100e-12-cr270+2.2e-10} 0
++ {30.75e-9+100e-12-cr270+2.6e-10} {vdd} {35.75e-9+200e-12-cr270-2e-11} {vdd}
++ {35.75e-9+200e-12-cr270+2e-11} 0 {35.75e-9+200e-12-cr270+2.2e-10} 0
++ {35.75e-9+200e-12-cr270+2.6e-10} {vdd} {42.75e-9+300e-12-cr270-2e-11} {vdd}
++ {42.75e-9+300e-12-cr270+2e-11} 0 {42.75e-9+300e-12-cr270+2.2e-10} 0
++ {42.75e-9+300e-12-cr270+2.6e-10} {vdd})
+Vgn270 gn270 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.75e-9+hf270-cf270-2e-11} 0
++ {3.75e-9+hf270-cf270+2e-11} {vdd} {3.75e-9+hf270-cf270+2.2e-10} {vdd}
++ {3.75e-9+hf270-cf270+2.6e-10} 0 {6.75e-9+sf270-cf270-2e-11} 0 {6.75e-9+sf270-cf270+2e-11} {vdd}
++ {6.75e-9+sf270-cf270+2.2e-10} {vdd} {6.75e-9+sf270-cf270+2.6e-10} 0
++ {14.75e-9+400e-12-cf270-2e-11} 0 {14.75e-9+400e-12-cf270+2e-11} {vdd}
++ {14.75e-9+400e-12-cf270+2.2e-10} {vdd} {14.75e-9+400e-12-cf270+2.6e-10} 0
++ {16.75e-9+100e-12-cf270-2e-11} 0 {16.75e-9+100e-12-cf270+2e-11} {vdd}
++ {16.75e-9+100e-12-cf270+2.2e-10} {vdd} {16.75e-9+100e-12-cf270+2.6e-10} 0
++ {20.75e-9+200e-12-cf270-2e-11} 0 {20.75e-9+200e-12-cf270+2e-11} {vdd}
++ {20.75e-9+200e-12-cf270+2.2e-10} {vdd} {20.75e-9+200e-12-cf270+2.6e-10} 0
++ {24.75e-9+300e-12-cf270-2e-11} 0 {24.75e-9+300e-12-cf270+2e-11} {vdd}
++ {24.75e-9+300e-12-cf270+2.2e-10} {vdd} {24.75e-9+300e-12-cf270+2.6e-10} 0
++ {29.75e-9+600e-12-cf270-2e-11} 0 {29.75e-9+600e-12-cf270+2e-11} {vdd}
++ {29.75e-9+600e-12-cf270+2.2e-10} {vdd} {29.75e-9+600e-12-cf270+2.6e-10} 0
++ {32.75e-9+500e-12-cf270-2e-11} 0 {32.75e-9+500e-12-cf270+2e-11} {vdd}
++ {32.75e-9+500e-12-cf270+2.2e-10} {vdd} {32.75e-9+500e-12-cf270+2.6e-10} 0
++ {40.75e-9+400e-12-cf270-2e-11} 0 {40.75e-9+400e-12-cf270+2e-11} {vdd}
++ {40.75e-9+400e-12-cf270+2.2e-10} {vdd} {40.75e-9+400e-12-cf270+2.6e-10} 0)
+
+* ================================================================================================
+* Divider and deserialisers, as in rx_afe
+* ================================================================================================
+* reset low for the first 2.3 ns, released between ck0 edges (div4 synchronises it)
 Vrst rstb 0 PWL(0 0 2.285n 0 2.315n {vdd})
 
-* ---- sampler stand-ins: the known pattern of each phase (42 bits, seeded, see compose lines) ----
-* Bit k of a phase leaves its source 200 ps after that phase's bench edge k (1 ns + k x 1 ns +
-* ph/360 x 1 ns) and passes a copy of the stand-in buffer with the same load, so it reaches d
-* 200 ps after the buffered sampler edge at every corner. It holds for one period.
-Vd0 sd0 0 PWL(
-+ 0 0 1.185n 0 1.215n {vdd} 4.185n {vdd} 4.215n 0 6.185n 0
-+ 6.215n {vdd} 10.185n {vdd} 10.215n 0 11.185n 0 11.215n {vdd} 15.185n {vdd}
-+ 15.215n 0 17.185n 0 17.215n {vdd} 18.185n {vdd} 18.215n 0 19.185n 0
-+ 19.215n {vdd} 23.185n {vdd} 23.215n 0 24.185n 0 24.215n {vdd} 25.185n {vdd}
-+ 25.215n 0 26.185n 0 26.215n {vdd} 28.185n {vdd} 28.215n 0 29.185n 0
-+ 29.215n {vdd} 31.185n {vdd} 31.215n 0 32.185n 0 32.215n {vdd} 34.185n {vdd}
-+ 34.215n 0 37.185n 0 37.215n {vdd} 40.185n {vdd} 40.215n 0 41.185n 0
-+ 41.215n {vdd})
-Vd90 sd90 0 PWL(
-+ 0 0 2.435n 0 2.465n {vdd} 4.435n {vdd} 4.465n 0 5.435n 0
-+ 5.465n {vdd} 6.435n {vdd} 6.465n 0 9.435n 0 9.465n {vdd} 11.435n {vdd}
-+ 11.465n 0 13.435n 0 13.465n {vdd} 14.435n {vdd} 14.465n 0 15.435n 0
-+ 15.465n {vdd} 16.435n {vdd} 16.465n 0 17.435n 0 17.465n {vdd} 18.435n {vdd}
-+ 18.465n 0 20.435n 0 20.465n {vdd} 22.435n {vdd} 22.465n 0 23.435n 0
-+ 23.465n {vdd} 24.435n {vdd} 24.465n 0 26.435n 0 26.465n {vdd} 27.435n {vdd}
-+ 27.465n 0 28.435n 0 28.465n {vdd} 29.435n {vdd} 29.465n 0 33.435n 0
-+ 33.465n {vdd} 34.435n {vdd} 34.465n 0 35.435n 0 35.465n {vdd} 36.435n {vdd}
-+ 36.465n 0 38.435n 0 38.465n {vdd} 42.435n {vdd} 42.465n 0)
-Vd180 sd180 0 PWL(
-+ 0 0 2.685n 0 2.715n {vdd} 4.685n {vdd} 4.715n 0 5.685n 0
-+ 5.715n {vdd} 6.685n {vdd} 6.715n 0 7.685n 0 7.715n {vdd} 8.685n {vdd}
-+ 8.715n 0 10.685n 0 10.715n {vdd} 11.685n {vdd} 11.715n 0 15.685n 0
-+ 15.715n {vdd} 16.685n {vdd} 16.715n 0 18.685n 0 18.715n {vdd} 20.685n {vdd}
-+ 20.715n 0 21.685n 0 21.715n {vdd} 22.685n {vdd} 22.715n 0 23.685n 0
-+ 23.715n {vdd} 30.685n {vdd} 30.715n 0 31.685n 0 31.715n {vdd} 32.685n {vdd}
-+ 32.715n 0 33.685n 0 33.715n {vdd} 38.685n {vdd} 38.715n 0 40.685n 0
-+ 40.715n {vdd} 41.685n {vdd} 41.715n 0)
-Vd270 sd270 0 PWL(
-+ 0 0 4.935n 0 4.965n {vdd} 7.935n {vdd} 7.965n 0 8.935n 0
-+ 8.965n {vdd} 9.935n {vdd} 9.965n 0 12.935n 0 12.965n {vdd} 13.935n {vdd}
-+ 13.965n 0 14.935n 0 14.965n {vdd} 17.935n {vdd} 17.965n 0 19.935n 0
-+ 19.965n {vdd} 22.935n {vdd} 22.965n 0 23.935n 0 23.965n {vdd} 25.935n {vdd}
-+ 25.965n 0 28.935n 0 28.965n {vdd} 33.935n {vdd} 33.965n 0 35.935n 0
-+ 35.965n {vdd} 36.935n {vdd} 36.965n 0 37.935n 0 37.965n {vdd} 38.935n {vdd}
-+ 38.965n 0 39.935n 0 39.965n {vdd} 41.935n {vdd} 41.965n 0 42.935n 0
-+ 42.965n {vdd})
-Rd0   sd0   di0   50
-Rd90  sd90  di90  50
-Rd180 sd180 di180 50
-Rd270 sd270 di270 50
-Xbd0   di0   d0   vdd vss sbuf
-Xbd90  di90  d90  vdd vss sbuf
-Xbd180 di180 d180 vdd vss sbuf
-Xbd270 di270 d270 vdd vss sbuf
-
-* ---- the lane's div4 and deser4 chain ----
 * The strobe hops by 500 ps or more (doc/design_review.rst, row R10): div4's ld feeds the ck0,
-* ck180 and ck270 deserialisers, and the ck180 one's ldo the ck90 one. dat[4i+j] is deser i's qj,
-* as rx_afe's d[4i+j].
-Xdiv  ck0 rstb ck250 ld vddc vss div4
-Xds0   d0   ck0   ld   dat0  dat1  dat2  dat3  ldo0   vddc vss deser4
-Xds90  d90  ck90  ldo180 dat4 dat5  dat6  dat7  ldo90  vddc vss deser4
-Xds180 d180 ck180 ld   dat8  dat9  dat10 dat11 ldo180 vddc vss deser4
-Xds270 d270 ck270 ld   dat12 dat13 dat14 dat15 ldo270 vddc vss deser4
+* ck180 and ck270 deserialisers, and the ck180 one's ldo the ck90 one. d[4i+j] is deser i's qj.
+xdiv   k0 rstb ck250 ld vddc vss div4
+xds0   s0   k0   ld    dat0  dat1  dat2  dat3  ld0   vddc vss deser4
+xds90  s90  k90  ld180 dat4  dat5  dat6  dat7  ld90  vddc vss deser4
+xds180 s180 k180 ld    dat8  dat9  dat10 dat11 ld180 vddc vss deser4
+xds270 s270 k270 ld    dat12 dat13 dat14 dat15 ld270 vddc vss deser4
+* strobe wires, as rx_afe's xcwld and xcwld180
+xcwld    ld    vss cparasitic C=12f
+xcwld180 ld180 vss cparasitic C=8f
+
 * the logic's input pins (estimates): 5 fF on each data bit, 10 fF at the ck250 clock root
 XCl0  dat0  vss cparasitic C=5f
 XCl1  dat1  vss cparasitic C=5f
@@ -122,16 +318,284 @@ XCk   ck250 vss cparasitic C=10f
 
 .control
 set num_threads=1
-tran 5p 42n 0 10p
 
-* ---- the patterns the sources carry (index k = sampler edge k) ----
-compose s0 values 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0 0 1 0 1 1 1 1 0 1 0 1 1 0 1 1 0 1 1 0 0 0 1 1 1 0 1 1
-compose s90 values 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0 0 1 0 1 0 0 1 1 1 1 0
-compose s180 values 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1 1 1 0 0 1 0 0
-compose s270 values 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0 1 0 1 0 1 1 0 1
+* ---- vectors kept across the analyses (made here, before the first one: the const plot) ----
+let vh = 0
+let vlo = 0
+let vhi = 0
+let x = 0
+let step = 0
+let nstep = 6
+let probe_ok = 1
+foreach ph 0 90 180 270
+* search brackets in set arrival after the edge: hold (the late end passes), setup (the early end)
+  let hlr$ph = -60e-12
+  let hhr$ph = 140e-12
+  let hlf$ph = -60e-12
+  let hhf$ph = 140e-12
+  let slr$ph = 700e-12
+  let shr$ph = 1100e-12
+  let slf$ph = 700e-12
+  let shf$ph = 1100e-12
+* offsets from bench edge to arrival, rising and falling q (first guess: 130 ps of clock buffer
+* less 20 ps of q stage), and the arrivals set in the run
+  let calr$ph = -110e-12
+  let calf$ph = -110e-12
+  let nhr$ph = 0
+  let nhf$ph = 0
+  let nsr$ph = 0
+  let nsf$ph = 0
+* the hold requirement and setup limit found, as measured in the last run at the pin and at di,
+* and each phase's edge
+  let hqr$ph = 0
+  let hqf$ph = 0
+  let sqr$ph = 0
+  let sqf$ph = 0
+  let hir$ph = 0
+  let hif$ph = 0
+  let sir$ph = 0
+  let sif$ph = 0
+  let ek$ph = 0
+end
 
-* ---- ck250 capture edges: 8 words from the first rising edge after 7 ns (the first full word;
-* edges before it come from the reset, whose dynamic nodes start from no set state) ----
+* ================================================================================================
+* Hold and setup of each deserialiser's first flop, then the sweep
+* ================================================================================================
+* Bit 0 rises hr after edge 0, and edge 0 must still take 0 (hold, rising q); bit 2 falls hf after
+* edge 2, and edge 2 must take 1 (hold, falling); bit 3 rises sr after edge 3, and edge 4 must take
+* it (setup, rising); bit 5 falls sf after edge 5, and edge 6 must take it (setup, falling). Bits 1,
+* 4 and 6 repeat the bit before, so each probe's capture follows a clean one whatever the other
+* probes gave. The flop's output sr0 is read 700 ps after each edge and must be within 20 % of the
+* right rail: the master is dynamic, and a change at its closing leaves a level in between.
+* Run 0 (8.8 ns) sets the offsets from bench edge to arrival on the hold probes at 100 ps, the
+* sweep's earliest arrival; runs 1-5 halve the brackets (6 ps of hold and 13 ps of setup left) with
+* the offsets held. The last run, the whole sweep (43 ns), sets the probe bits 5 ps (hold) and
+* 10 ps (setup) inside the passing ends, since at the limit itself the in-between level the master
+* keeps turns on a picosecond; it checks them there and measures their arrivals at the pin and at
+* F0's own input di, behind the deserialiser's input buffer.
+while step <= nstep
+  foreach ph 0 90 180 270
+    if step = 0
+      let nhr$ph = 100e-12
+      let nhf$ph = 100e-12
+      let nsr$ph = 850e-12
+      let nsf$ph = 850e-12
+    end
+    if step > 0
+      let nhr$ph = (hlr$ph + hhr$ph) / 2
+      let nhf$ph = (hlf$ph + hhf$ph) / 2
+      let nsr$ph = (slr$ph + shr$ph) / 2
+      let nsf$ph = (slf$ph + shf$ph) / 2
+    end
+    if step = nstep
+      let nhr$ph = hhr$ph + 5e-12
+      let nhf$ph = hhf$ph + 5e-12
+      let nsr$ph = slr$ph - 10e-12
+      let nsf$ph = slf$ph - 10e-12
+    end
+    let x = nhr$ph
+    alterparam hr$ph = $&x
+    let x = nhf$ph
+    alterparam hf$ph = $&x
+    let x = nsr$ph
+    alterparam sr$ph = $&x
+    let x = nsf$ph
+    alterparam sf$ph = $&x
+    let x = calr$ph
+    alterparam cr$ph = $&x
+    let x = calf$ph
+    alterparam cf$ph = $&x
+  end
+  reset
+  if step < nstep
+    tran 5p 8.8n 0 10p
+  else
+    tran 5p 43n 0 10p
+  end
+  let vh = v(vdd)[0] / 2
+  let vlo = 0.4 * vh
+  let vhi = 1.6 * vh
+  foreach ph 0 90 180 270
+    meas tran e0 when v(k$ph)=$&vh rise=1
+    meas tran e1 when v(k$ph)=$&vh rise=2
+    meas tran e2 when v(k$ph)=$&vh rise=3
+    meas tran e3 when v(k$ph)=$&vh rise=4
+    meas tran e4 when v(k$ph)=$&vh rise=5
+    meas tran e5 when v(k$ph)=$&vh rise=6
+    meas tran e6 when v(k$ph)=$&vh rise=7
+    meas tran t1 when v(s$ph)=$&vh rise=1
+    meas tran t2 when v(s$ph)=$&vh fall=1
+    meas tran t3 when v(s$ph)=$&vh rise=2
+    meas tran t4 when v(s$ph)=$&vh fall=2
+    let x = e0 + 700e-12
+    meas tran c0 find v(xds{$ph}.sr0) at=$&x
+    let x = e1 + 700e-12
+    meas tran c1 find v(xds{$ph}.sr0) at=$&x
+    let x = e2 + 700e-12
+    meas tran c2 find v(xds{$ph}.sr0) at=$&x
+    let x = e3 + 700e-12
+    meas tran c3 find v(xds{$ph}.sr0) at=$&x
+    let x = e4 + 700e-12
+    meas tran c4 find v(xds{$ph}.sr0) at=$&x
+    let x = e5 + 700e-12
+    meas tran c5 find v(xds{$ph}.sr0) at=$&x
+    let x = e6 + 700e-12
+    meas tran c6 find v(xds{$ph}.sr0) at=$&x
+    let a1 = t1 - e0
+    let a2 = t2 - e2
+    let a3 = t3 - e3
+    let a4 = t4 - e5
+    if step = 0
+      let x = calr$ph + a1 - nhr$ph
+      let calr$ph = x
+      let x = calf$ph + a2 - nhf$ph
+      let calf$ph = x
+    end
+    if step > 0
+      if step < nstep
+        if c0 < vlo
+          let hhr$ph = nhr$ph
+        else
+          let hlr$ph = nhr$ph
+        end
+        if c2 > vhi
+          let hhf$ph = nhf$ph
+        else
+          let hlf$ph = nhf$ph
+        end
+        if c4 > vhi
+          let slr$ph = nsr$ph
+        else
+          let shr$ph = nsr$ph
+        end
+        if c6 < vlo
+          let slf$ph = nsf$ph
+        else
+          let shf$ph = nsf$ph
+        end
+      end
+    end
+    if step = nstep
+      meas tran t1i when v(xds{$ph}.di)=$&vh rise=1
+      meas tran t2i when v(xds{$ph}.di)=$&vh fall=1
+      meas tran t3i when v(xds{$ph}.di)=$&vh rise=2
+      meas tran t4i when v(xds{$ph}.di)=$&vh fall=2
+      let hir$ph = t1i - e0
+      let hif$ph = t2i - e2
+      let sir$ph = t3i - e3
+      let sif$ph = t4i - e5
+      let x = (c0 lt vlo) * (c1 gt vhi) * (c2 gt vhi) * (c3 lt vlo) * (c4 gt vhi)
+      let x = x * (c5 gt vhi) * (c6 lt vlo)
+      let probe_ok = probe_ok * x
+      let hqr$ph = a1
+      let hqf$ph = a2
+      let sqr$ph = a3
+      let sqf$ph = a4
+      let ek$ph = e0
+    end
+  end
+  let step = step + 1
+end
+
+* ================================================================================================
+* Sweep: arrivals, hold and setup margins, q's edges
+* ================================================================================================
+let n = length(time)
+let tnext = time[1,n-1]
+let tprev = time[0,n-2]
+let v2 = 0.4 * vh
+let v8 = 1.6 * vh
+let hold_margin = 1
+let setup_margin = 1
+let amin = 1
+let amax = 0
+let hold_req = -1
+let setup_lim = 1
+let qrise = 0
+let qfall = 0
+foreach ph 0 90 180 270
+* each change of q from bit 7 on, at its vdd/2 crossing (interpolated), after its clock edge
+  let x = v(s$ph)
+  let xp = x[0,n-2]
+  let xn = x[1,n-1]
+  let tx = tprev + (vh - xp) / (xn - xp + 1e-9) * (tnext - tprev)
+  let win = tnext gt (ek$ph + 6.5e-9)
+  let up = (xp lt vh) * (xn ge vh) * win
+  let dn = (xp ge vh) * (xn lt vh) * win
+  let ta = tx - ek$ph
+  let a = ta - 1e-9 * floor(ta / 1e-9)
+  let m = up + dn
+  let x = vecmin(up * (a - hqr$ph) + dn * (a - hqf$ph) + (1 - m))
+  let hold_margin = min(hold_margin, x)
+  let x = vecmin(up * (sqr$ph - a) + dn * (sqf$ph - a) + (1 - m))
+  let setup_margin = min(setup_margin, x)
+  let x = vecmin(m * a + (1 - m))
+  let amin = min(amin, x)
+  let x = vecmax(m * a)
+  let amax = max(amax, x)
+  let x = max(hqr$ph, hqf$ph)
+  let hold_req = max(hold_req, x)
+  let x = min(sqr$ph, sqf$ph)
+  let setup_lim = min(setup_lim, x)
+* q's 20-80 % edges on the first sweep bits
+  meas tran r2 when v(s$ph)=$&v2 rise=3
+  meas tran r8 when v(s$ph)=$&v8 rise=3
+  meas tran f8 when v(s$ph)=$&v8 fall=3
+  meas tran f2 when v(s$ph)=$&v2 fall=3
+  let qrise = max(qrise, r8 - r2)
+  let qfall = max(qfall, f2 - f8)
+end
+* the clock at the deserialisers' pins: k0's delay from its bench edge and its 20-80 % rise
+meas tran k2 when v(k0)=$&v2 rise=2
+meas tran k8 when v(k0)=$&v8 rise=2
+let tbuf_ps = (ek0 - 1e-9) * 1e12
+let k_rise_ps = (k8 - k2) * 1e12
+
+* ================================================================================================
+* Strobes: ld (ck0 domain) into the ck180, ck270 and ck0 deserialisers, ldo180 into the ck90 one
+* ================================================================================================
+* Each change is taken at the edge its hop intends (ck180 500 ps and ck270 750 ps after the k0 edge
+* that launched it, ck90 750 ps after the k180 edge) and needs the strobe flop's setup there. That
+* flop is F0 without the input buffer, so its limit is F0's found at di (1 ns less it before the
+* edge); deser0 takes ld on the launching edge itself, so there it is a hold, against F0's hold
+* requirement at di. Changes from 7 ns on, after the reset.
+let x = v(ld)
+let xp = x[0,n-2]
+let xn = x[1,n-1]
+let tx = tprev + (vh - xp) / (xn - xp + 1e-9) * (tnext - tprev)
+let win = tnext gt 7e-9
+let up = (xp lt vh) * (xn ge vh) * win
+let dn = (xp ge vh) * (xn lt vh) * win
+let m = up + dn
+let ta = tx - ek0
+let dl = ta - 1e-9 * floor(ta / 1e-9)
+let x = (ek180 - ek0) - dl - 1e-9 + up * sir180 + dn * sif180
+let ld_ck180_slack_ps = vecmin(m * x + (1 - m)) * 1e12
+let x = (ek270 - ek0) - dl - 1e-9 + up * sir270 + dn * sif270
+let ld_ck270_slack_ps = vecmin(m * x + (1 - m)) * 1e12
+let x = dl - up * hir0 - dn * hif0
+let ld_ck0_hold_ps = vecmin(m * x + (1 - m)) * 1e12
+let x = v(ld180)
+let xp = x[0,n-2]
+let xn = x[1,n-1]
+let tx = tprev + (vh - xp) / (xn - xp + 1e-9) * (tnext - tprev)
+let up = (xp lt vh) * (xn ge vh) * win
+let dn = (xp ge vh) * (xn lt vh) * win
+let m = up + dn
+let ta = tx - ek180
+let dl = ta - 1e-9 * floor(ta / 1e-9)
+let x = (ek90 - ek180) - dl + up * sir90 + dn * sif90
+let ldo_ck90_slack_ps = vecmin(m * x + (1 - m)) * 1e12
+
+* ---- the patterns the q stages carry (index k = clock edge k) ----
+compose pat0 values 1 1 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0 0 1 0 1 1 1 1 0 1 0 1 1 0 1 1 0 1 1 0 0
+compose pat90 values 1 1 0 1 1 0 0 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0 0 1 0 1
+compose pat180 values 1 1 0 1 1 0 0 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1
+compose pat270 values 1 1 0 1 1 0 0 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0 1
+
+* ---- ck250 capture edges: 8 words from the first rising edge after 11 ns (the first whole word
+* past the probe bits; edges before 7 ns come from the reset, whose dynamic nodes start from no set
+* state) ----
 let vh = v(vdd)[0] / 2
 let nw = 8
 let tc = vector(nw)
@@ -139,7 +603,7 @@ let kc = vector(nw)
 let w = 0
 while w < nw
   let rr = w + 1
-  meas tran tcx when v(ck250)=$&vh rise=$&rr from=7n
+  meas tran tcx when v(ck250)=$&vh rise=$&rr from=11n
   let tc[w] = tcx
 * index of the last ck0 sampler edge at or before the capture
   let kc[w] = floor((tcx - 1e-9) / 1e-9 + 1e-6)
@@ -147,15 +611,19 @@ while w < nw
 end
 
 * first rising edge of each buffered phase (the deser's ck pin), and first falling edge of ck0
-meas tran te0 when v(ck0)=$&vh rise=1
-meas tran te90 when v(ck90)=$&vh rise=1
-meas tran te180 when v(ck180)=$&vh rise=1
-meas tran te270 when v(ck270)=$&vh rise=1
-meas tran tf0 when v(ck0)=$&vh fall=1
-meas tran tf90 when v(ck90)=$&vh fall=1
-meas tran tf180 when v(ck180)=$&vh fall=1
-meas tran tf270 when v(ck270)=$&vh fall=1
+meas tran te0 when v(k0)=$&vh rise=1
+meas tran te90 when v(k90)=$&vh rise=1
+meas tran te180 when v(k180)=$&vh rise=1
+meas tran te270 when v(k270)=$&vh rise=1
+meas tran tf0 when v(k0)=$&vh fall=1
+meas tran tf90 when v(k90)=$&vh fall=1
+meas tran tf180 when v(k180)=$&vh fall=1
+meas tran tf270 when v(k270)=$&vh fall=1
 let tcq = 0
+let tfirst = tc[0]
+let tlast = tc[7]
+let dmin = 1
+let dmax = 0
 
 * ---- per bit: value at each capture, which sample it holds, and its margins ----
 let rp = vector(16)
@@ -174,22 +642,22 @@ while p < 16
   let i = floor(p / 4)
   set pp = "$&p"
   if i = 0
-    let seq = s0
+    let seq = pat0
     let te = te0
     let tf = tf0
   end
   if i = 1
-    let seq = s90
+    let seq = pat90
     let te = te90
     let tf = tf90
   end
   if i = 2
-    let seq = s180
+    let seq = pat180
     let te = te180
     let tf = tf180
   end
   if i = 3
-    let seq = s270
+    let seq = pat270
     let te = te270
     let tf = tf270
   end
@@ -224,6 +692,18 @@ while p < 16
 * margins: the last change before each capture (setup) and the first after it (hold), within 4 ns
   let b = v(dat$pp) gt vh
   let tr = abs(b[1,n-1] - b[0,n-2])
+* each change after the last ck250 rise before it (interpolated), for the logic's input delays
+  let x = v(dat$pp)
+  let xp = x[0,n-2]
+  let xn = x[1,n-1]
+  let tx = tprev + (vh - xp) / (xn - xp + 1e-9) * (tnext - tprev)
+  let m = tr * (tx gt tfirst) * (tx lt tlast)
+  let tq = tx - tfirst
+  let off = tq - 4e-9 * floor(tq / 4e-9)
+  let x = vecmin(m * off + (1 - m))
+  let dmin = min(dmin, x)
+  let x = vecmax(m * off)
+  let dmax = max(dmax, x)
 * clock-to-q: each change, measured from the latest falling edge of its own ck pin (1 ns period):
 * the output latches open on the falling edge before the load edge
   let dl = (tnext - tf) - 1e-9 * floor((tnext - tf) / 1e-9)
@@ -313,7 +793,7 @@ let b = v(ld) gt vh
 let tr = abs(b[1,n-1] - b[0,n-2])
 let dl = (tnext - te0) - 1e-9 * floor((tnext - te0) / 1e-9)
 let tcq_ld_ns = vecmax(tr * dl) * 1e9
-let b = v(ldo180) gt vh
+let b = v(ld180) gt vh
 let tr = abs(b[1,n-1] - b[0,n-2])
 let dl = (tnext - te180) - 1e-9 * floor((tnext - te180) / 1e-9)
 let tcq_ldo_ns = vecmax(tr * dl) * 1e9
@@ -326,7 +806,7 @@ let t1 = tc[1]
 meas tran tfk when v(ck250)=$&vh fall=1 from=$&t0
 let ck250_duty = (tfk - t0) / (t1 - t0)
 let tcq_q_ns = tcq * 1e9
-* power of div4 and the deser4s over the 8 captured words (32 ns)
+* power of div4 and the deser4s over the 8 captured words (28 ns)
 let t7 = tc[7]
 meas tran iavg avg i(vsupc) from=$&t0 to=$&t7
 let power_mw = -iavg * v(vdd)[0] * 1e3
@@ -347,11 +827,34 @@ if hold_tree_ns < capture_margin_ns
 end
 let order_ok = ok
 let order_code = code
+let d_change_min_ns = dmin * 1e9
+let d_change_max_ns = dmax * 1e9
+
+* ---- the sweep's margins, void if a probe bit was taken wrongly in the sweep run ----
+if probe_ok < 1
+  echo "a probe bit at its found limit was taken wrongly in the sweep run: margins voided"
+  let hold_margin = -1e-9
+  let setup_margin = -1e-9
+end
+let probes_ok = probe_ok * 1
+let hold_margin_ps = hold_margin * 1e12
+let setup_margin_ps = setup_margin * 1e12
+let hold_req_ps = hold_req * 1e12
+let setup_limit_ps = setup_lim * 1e12
+let q_arrival_min_ps = amin * 1e12
+let q_arrival_max_ps = amax * 1e12
+let q_rise_ps = qrise * 1e12
+let q_fall_ps = qfall * 1e12
+
 set numdgt=16
 print order_ok order_code
 set numdgt=4
 print setup_ns hold_ns window_ns
 print setup_tree_ns hold_tree_ns capture_margin_ns
 print tcq_q_ns tcq_ld_ns tcq_ldo_ns tcq_ck250_ns ck250_duty power_mw
+print tbuf_ps k_rise_ps q_rise_ps q_fall_ps q_arrival_min_ps q_arrival_max_ps
+print probes_ok hold_req_ps setup_limit_ps hold_margin_ps setup_margin_ps
+print ld_ck180_slack_ps ld_ck270_slack_ps ldo_ck90_slack_ps ld_ck0_hold_ps
+print d_change_min_ns d_change_max_ns
 .endc
 .end
