@@ -8,8 +8,8 @@ behind the clock buffer, with rx_afe's k0 loads and ld on three deserialiser pin
 **Cause:** the real k0 edge is 120 ps (20-80 %) at slow, so div4's c rises 151 ps after the k0
 midpoint; A_s1 then rises in 118 ps (20-80 %) through the 0.8/1.2 um slave gate, since it carries
 ck250's inverter and the NOR's inputs; and the NOR's 1.2 um pull-down drives about 30 fF. A larger
-NOR alone (n 2.0, p 4.8 um) gave 337 and 365 ps, the second clock inverter at 1.5/3 um no more
-than the fix.
+NOR alone (n 2.0, p 4.8 um) gave 337 and 365 ps; the fix below with the second clock inverter at
+1.5/3 um as well gave 314 and 320 ps, no better than without it.
 
 **Fix:** A's and B's master inverters 1.2/2.4 um and slave gates 1.6/2.4 um, the NOR n 2.0 um and
 p 4.8 um in series; div4's clock input is unchanged, so the dummies on k90-k270 still match it.
