@@ -87,7 +87,8 @@ xcb270 ckin270 ck270 vdd vss clkbuf
 xcl270 ck270 vss cparasitic C=20f
 
 * Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
-* on the output keepers' metastable state after 100 iterations; noopiter skips that attempt.
+* on the output keepers' metastable state after 100 iterations; noopiter skips that attempt. A
+* decision not complete at the end therefore leaves q and qb together, near that state.
 .option noopiter
 
 .control
@@ -103,7 +104,11 @@ let fail  = vector(4)*0
 let sgn   = vector(4)*0
 let res   = vector(4)*0
 let qv    = vector(4)*0
+let qd    = vector(4)*0
 let up    = vector(4)*0
+let act   = vector(4)*0
+let lv    = vector(4)*0
+let und   = 0
 let k   = 0
 let i   = 0
 let b   = 0
@@ -150,6 +155,11 @@ while k < 7
   let qv[1] = v(q1)[length(v(q1))-1]
   let qv[2] = v(q2)[length(v(q2))-1]
   let qv[3] = v(q3)[length(v(q3))-1]
+  let qd[0] = qv[0] - v(qb0)[length(v(qb0))-1]
+  let qd[1] = qv[1] - v(qb1)[length(v(qb1))-1]
+  let qd[2] = qv[2] - v(qb2)[length(v(qb2))-1]
+  let qd[3] = qv[3] - v(qb3)[length(v(qb3))-1]
+  let und = und + mean(abs(qd) lt vh)*4
   let up = qv gt vh
   if k = 0
     let first = up
@@ -168,8 +178,11 @@ let code = (1 - fail)*hi + 0
 let sgn  = 1 - 2*fail*first
 
 * ------------------------------------------------------------------ residual at the kept code
-* thr(c) by a 5-step bisection of each sampler's level over 0..12.8 mV on its known side (0.4 mV):
-* the range reaches past the row's 10 mV, so that a sampler beyond it reads as one.
+* |thr(c)| on the 0.4 mV grid of a bisection over 0..12.8 mV on its known side. A trimmed
+* threshold lies within about one LSB (2.5 mV) of zero, so the bisection starts over 0..3.2 mV
+* (3 steps). A sampler left at the top of that range gets a step at 3.2 mV, and one beyond it 5
+* more over 3.2..16 mV, past the row's 10 mV. The levels met below 3.2 mV are those of the full
+* bisection, and the run takes 3 transients where that took 5.
 * shared input levels, sampler i's from 0.1 + 0.5 i ns
 let i = 0
 while i < 4
@@ -186,30 +199,58 @@ while i < 4
   alter vt{$&i}6 dc = $&vv
   let i = i + 1
 end
-let lo = (sgn lt 0)*(-0.0128)
-let hi = (sgn gt 0)*0.0128
+let lo = (sgn lt 0)*(-0.0032)
+let hi = (sgn gt 0)*0.0032
+let act = act*0 + 1
 let k = 0
-while k < 5
+while k < 9
   let mid = (lo + hi)/2
-  let a0 = 0.8 + mid[0]/2
-  let a1 = 0.8 + mid[1]/2
-  let a2 = 0.8 + mid[2]/2
-  let a3 = 0.8 + mid[3]/2
+  if k = 3
+    * the top of 0..3.2 mV: a step at 3.2 mV, the far bound at 16 mV
+    let act = abs(lo + hi)/2 gt 0.0029
+    let hi = hi + act*(sgn gt 0)*0.0128
+    let lo = lo - act*(sgn lt 0)*0.0128
+    let mid = sgn*0.0032
+  end
+  if k = 4
+    let act = act*(abs(hi - lo) gt 0.001)
+  end
+  let lv = act*mid
+  let a0 = 0.8 + lv[0]/2
+  let a1 = 0.8 + lv[1]/2
+  let a2 = 0.8 + lv[2]/2
+  let a3 = 0.8 + lv[3]/2
   alter vsp pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
-  let a0 = 0.8 - mid[0]/2
-  let a1 = 0.8 - mid[1]/2
-  let a2 = 0.8 - mid[2]/2
-  let a3 = 0.8 - mid[3]/2
+  let a0 = 0.8 - lv[0]/2
+  let a1 = 0.8 - lv[1]/2
+  let a2 = 0.8 - lv[2]/2
+  let a3 = 0.8 - lv[3]/2
   alter vsn pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
   tran 10p 2.25n 0 25p
   let qv[0] = v(q0)[length(v(q0))-1]
   let qv[1] = v(q1)[length(v(q1))-1]
   let qv[2] = v(q2)[length(v(q2))-1]
   let qv[3] = v(q3)[length(v(q3))-1]
-  let up = qv gt vh
-  let hi = up*mid + (1-up)*hi
-  let lo = (1-up)*mid + up*lo
+  let qd[0] = qv[0] - v(qb0)[length(v(qb0))-1]
+  let qd[1] = qv[1] - v(qb1)[length(v(qb1))-1]
+  let qd[2] = qv[2] - v(qb2)[length(v(qb2))-1]
+  let qd[3] = qv[3] - v(qb3)[length(v(qb3))-1]
+  let und = und + mean(act*(abs(qd) lt vh))*4
+  let up = act*(qv gt vh)
+  let hi = up*mid + (1 - up)*hi
+  let up = act*(qv le vh)
+  let lo = up*mid + (1 - up)*lo
   let k = k + 1
+  if k = 3
+    if mean(abs(lo + hi)/2 gt 0.0029) = 0
+      let k = 9
+    end
+  end
+  if k > 3
+    if mean(act*(abs(hi - lo) gt 0.001)) = 0
+      let k = 9
+    end
+  end
 end
 let res = 1000*abs(lo + hi)/2
 
@@ -234,5 +275,6 @@ let a = vecmax(res)
 echo "residual_offset_mv = $&a"
 let a = mean(fail)*length(fail)
 echo "cal_fail_count = $&a"
+echo "undecided_count = $&und"
 .endc
 .end

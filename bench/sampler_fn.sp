@@ -82,11 +82,25 @@ xcq2  q2  vss cparasitic C=10f
 xcqb2 qb2 vss cparasitic C=10f
 xcq3  q3  vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
+* Output hold-off for the full-scale thresholds: 5 kohm from q and qb to mid-supply overpowers
+* the keepers, so that q and qb part only while the drivers carry this evaluation's decision. The
+* thresholds set it on the samplers at +-63 by alter; elsewhere it stays open (1 Tohm).
+Vhold hold 0 {vdd/2}
+Rhq0  q0  hold 1e12
+Rhqb0 qb0 hold 1e12
+Rhq1  q1  hold 1e12
+Rhqb1 qb1 hold 1e12
+Rhq2  q2  hold 1e12
+Rhqb2 qb2 hold 1e12
+Rhq3  q3  hold 1e12
+Rhqb3 qb3 hold 1e12
 
-* Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
-* on the output keepers' metastable state after 100 iterations. noopiter skips that attempt, and
-* noinit keeps the operating points out of the log.
-.option noopiter noinit
+* The output keepers' operating point is their metastable state, which a direct Newton attempt
+* from the default guess misses after 100 iterations (gmin stepping then takes 125). Started there,
+* it converges in about 50. noinit keeps the operating points out of the log.
+.option noinit
+.nodeset v(q0)={0.39*vdd} v(qb0)={0.39*vdd} v(q1)={0.39*vdd} v(qb1)={0.39*vdd}
+.nodeset v(q2)={0.39*vdd} v(qb2)={0.39*vdd} v(q3)={0.39*vdd} v(qb3)={0.39*vdd}
 
 .control
 set num_threads=1
@@ -105,6 +119,12 @@ let up   = vector(4)*0
 let thr  = vector(8)*0
 let hv   = vector(4)*0
 let mem  = vector(4)*0
+let full = vector(4)*0
+let bad  = vector(4)*0
+let lvb  = vector(4)*0
+let badr = vector(8)*0
+let lvr  = vector(8)*0
+let kw   = vector(4)*0
 let k    = 0
 let i    = 0
 let b    = 0
@@ -149,6 +169,14 @@ let c2q  = 0
 let ks   = 0
 let clo  = 0
 let chi  = 0
+let rh   = 0
+let tfe  = 0
+let dq   = 0
+let fsok = 0
+let kv1  = 0
+let kv0  = 0
+let kr   = 0
+let tau  = 0
 * the supply from its source, since no analysis has run yet
 let vdv = @vsup[dc]
 let vh  = vdv/2
@@ -168,6 +196,12 @@ let vh  = vdv/2
 * Bisections: codes 0 and +-1 over +-50 mV in 10 steps, the others over 0 to +-400 mV on their
 * own side, +-31 and +32 in 12 steps and +-63 in 11. That is the single-sampler bench's grid of
 * 0.098 mV, and 0.195 mV at +-63. A 20 ps maximum step reads within 0.2 mV of 10 ps.
+* At full scale (+-63) a decision counts only if it completes before the reset: q and qb, held
+* off at mid-supply, must lie more than vdd/2 apart when the clock falls through vdd/2 after the
+* second evaluation. A decision that does not complete counts as neither sign and ends that
+* bisection, and the threshold is then reported as not measurable. With the keepers, q would hold
+* the first evaluation's or the operating point's state, which read +210 / -111 mV at slow_cold
+* (doc/notes/sampler-trim-full-scale.md).
 let rd = 0
 while rd < 2
   if rd = 0
@@ -190,7 +224,8 @@ while rd < 2
     let slot[3] = 1
   end
 
-  * trim codes and bisection windows
+  * trim codes, bisection windows and output hold-off
+  let bad = bad*0
   let i = 0
   while i < 4
     let c = abs(code[i])
@@ -205,6 +240,10 @@ while rd < 2
     let vv = (code[i] lt 0)*vdv
     alter vt{$&i}6 dc = $&vv
     let c = abs(code[i])
+    let full[i] = c gt 62
+    let rh = 1e12 - full[i]*(1e12 - 5e3)
+    alter rhq{$&i} = $&rh
+    alter rhqb{$&i} = $&rh
     if c < 2
       let lo[i] = -0.05
       let hi[i] = 0.05
@@ -261,6 +300,25 @@ while rd < 2
     let qv[1] = v(q1)[length(v(q1))-1]
     let qv[2] = v(q2)[length(v(q2))-1]
     let qv[3] = v(q3)[length(v(q3))-1]
+    * Full scale: the decision as q and qb stand at the second reset. A sampler that has met an
+    * incomplete decision keeps its slot and level, because the other samplers' thresholds move by
+    * up to 0.9 mV with their places in the transient.
+    let i = 0
+    while i < 4
+      if act[i]*full[i]*(1 - bad[i]) > 0
+        meas tran tfe when v(ck{$&i})=$&vh fall=2
+        meas tran kv1 find v(q{$&i}) at=$&tfe
+        meas tran kv0 find v(qb{$&i}) at=$&tfe
+        let dq = kv1 - kv0
+        let qv[i] = vdv*(dq gt 0)
+        if abs(dq) < vh
+          let bad[i] = 1
+          let lvb[i] = mid[i]
+        end
+      end
+      let i = i + 1
+    end
+    let act = act*(1 - bad)
     * q = 1: threshold below the level
     let up = act*(qv gt vh)
     let hi = up*mid + (1 - up)*hi
@@ -272,10 +330,16 @@ while rd < 2
   while i < 4
     let c = 4*rd + i
     let thr[c] = 1000*(lo[i] + hi[i])/2
+    let badr[c] = bad[i]
+    let lvr[c] = 1000*lvb[i]
     let i = i + 1
   end
   let rd = rd + 1
 end
+alter rhq0 = 1e12
+alter rhqb0 = 1e12
+alter rhq3 = 1e12
+alter rhqb3 = 1e12
 let t0v  = thr[0]
 let tp1  = thr[1]
 let tp31 = thr[2]
@@ -289,8 +353,6 @@ echo "thr_cp1_mv = $&tp1"
 echo "thr_cm1_mv = $&tm1"
 echo "thr_cp31_mv = $&tp31"
 echo "thr_cp32_mv = $&tp32"
-echo "thr_cp63_mv = $&tp63"
-echo "thr_cm63_mv = $&tm63"
 * trim steps: near zero (the trim loop's), averaged, and at the largest carry (> 0: monotonic)
 let lsb   = (tp1 - tm1)/2
 let lsba  = (tp63 - tm63)/126
@@ -298,15 +360,34 @@ let carry = tp32 - tp31
 let rpos  = tp63 - t0v
 let rneg  = tm63 - t0s3
 echo "lsb_mv = $&lsb"
-echo "lsb_avg_mv = $&lsba"
 echo "carry_step_mv = $&carry"
-echo "range_pos_mv = $&rpos"
-echo "range_neg_mv = $&rneg"
+* Figures at full scale only where every decision of the bisection completed; otherwise no
+* value, so that any row reading it fails. Later sections centre on the level that met the
+* incomplete decision, the nearest estimate of the threshold.
+let fsok = (1 - badr[4])*(1 - badr[3])
+echo "full_scale_complete = $&fsok"
+if badr[4] > 0
+  let tp63 = lvr[4]
+  echo "thr_cp63_mv not measurable: a decision at $&tp63 mV did not complete before the reset"
+else
+  echo "thr_cp63_mv = $&tp63"
+  echo "range_pos_mv = $&rpos"
+end
+if badr[3] > 0
+  let tm63 = lvr[3]
+  echo "thr_cm63_mv not measurable: a decision at $&tm63 mV did not complete before the reset"
+else
+  echo "thr_cm63_mv = $&tm63"
+  echo "range_neg_mv = $&rneg"
+end
+if fsok > 0
+  echo "lsb_avg_mv = $&lsba"
+end
 
 * ------------------------------------------------------------- sampler 0 alone at 1 GHz, code 0
 * Samplers 1 to 3 in reset at code 0. Sampler 0's clock rises at 0.5 ns and each ns after; the
 * input is va until 1.3 ns, then vb and va by turns each ns, changing in the middle of the clock's
-* low (reset) phase.
+* low (reset) phase. Edges 5 and 6 decide a 1 and a 0 at 50 mV, for the kickback.
 let i = 0
 while i < 4
   let b = 0
@@ -321,18 +402,23 @@ alter vck2 pwl = [ 0 0 1e-9 0 ]
 alter vck3 pwl = [ 0 0 1e-9 0 ]
 alter vck0 pwl = [ 0 0 0.5e-9 0 0.53e-9 $&vdv 1.0e-9 $&vdv 1.03e-9 0 1.5e-9 0 1.53e-9 $&vdv
 + 2.0e-9 $&vdv 2.03e-9 0 2.5e-9 0 2.53e-9 $&vdv 3.0e-9 $&vdv 3.03e-9 0 3.5e-9 0 3.53e-9 $&vdv
-+ 4.0e-9 $&vdv 4.03e-9 0 ]
++ 4.0e-9 $&vdv 4.03e-9 0 4.5e-9 0 4.53e-9 $&vdv 5.0e-9 $&vdv 5.03e-9 0 5.5e-9 0 5.53e-9 $&vdv
++ 6.0e-9 $&vdv 6.03e-9 0 ]
 
 * clock-to-q at 5 mV overdrive: q rises at the evaluation near 2.55 ns, falls near 3.55 ns
 let x = (t0v + 5)/2000
 let y = (t0v - 5)/2000
+let a3 = (t0v + 50)/2000
+let a4 = (t0v - 50)/2000
 alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
++ 4.3e-9 $&y 4.35e-9 $&a3 5.3e-9 $&a3 5.35e-9 $&a4 ]
 let x = -x
 let y = -y
+let a3 = -a3
+let a4 = -a4
 alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
-tran 1p 4.5n
++ 4.3e-9 $&y 4.35e-9 $&a3 5.3e-9 $&a3 5.35e-9 $&a4 ]
+tran 1p 6.5n
 meas tran tck1 when v(ck0)=$&vh rise=3
 meas tran tck2 when v(ck0)=$&vh rise=4
 * first time after each clock edge that q is past vdd/2 (no meas, so a missing transition cannot
@@ -379,6 +465,51 @@ echo "kick_settle_rise_ps = $&ksr"
 echo "kick_settle_fall_ps = $&ksf"
 let ks = max(ksr, ksf)
 echo "kick_settle_ps = $&ks"
+
+* Kickback residual at the next samplers' apertures. With vd = v(inp) - v(inn) at a time tau
+* after sampler 0's clock edge (pin at vdd/2), r(tau) = (vd after a 1 - vd after a 0)/2 less
+* the overdrive: the data-dependent part of the kick, since the source has settled to within
+* 5 uV at every tau used. The decisions are edges 3 and 4 at 5 mV about the threshold (a slow
+* decision), and edges 5 and 6 at 50 mV (about the eye's half-height: a fast one). The samplers
+* at +250 and +500 ps integrate from about 25 ps before their clock edges to 100 ps after, so
+* each figure is the largest |r| over tau = 225-350 ps or 475-600 ps, in 2.5 ps steps.
+meas tran tck5 when v(ck0)=$&vh rise=5
+meas tran tck6 when v(ck0)=$&vh rise=6
+let kw = kw*0
+let k = 0
+while k < 4
+  let tw = tck1
+  let w0 = tck2
+  let od = 0.005
+  if k > 1
+    let tw = tck5
+    let w0 = tck6
+    let od = 0.05
+  end
+  let tau = 225e-12 + 250e-12*(k - 2*floor(k/2))
+  let n = 0
+  while n < 51
+    let w1 = tw + tau
+    let w2 = w0 + tau
+    meas tran kv1 find vd at=$&w1
+    meas tran kv0 find vd at=$&w2
+    let kr = abs((kv1 - kv0)/2 - od)*1000
+    let kw[k] = max(kw[k], kr)
+    let tau = tau + 2.5e-12
+    let n = n + 1
+  end
+  let k = k + 1
+end
+let a0 = kw[0]
+let a1 = kw[1]
+let a2 = kw[2]
+let a3 = kw[3]
+let a4 = vecmax(kw)
+echo "kick_res_250_5mv_mv = $&a0"
+echo "kick_res_500_5mv_mv = $&a1"
+echo "kick_res_250_50mv_mv = $&a2"
+echo "kick_res_500_50mv_mv = $&a3"
+echo "kickback_mv = $&a4"
 
 * Sensitivity: bisection of log10(overdrive) between 1 uV and 50 mV, pass = q at vdd/2 within
 * 400 ps both ways. A 5 ps maximum step read the same as 2 ps at tt and slow_cold. The run stops
