@@ -181,8 +181,8 @@ let sgn  = 1 - 2*fail*first
 * |thr(c)| on the 0.4 mV grid of a bisection over 0..12.8 mV on its known side. A trimmed
 * threshold lies within about one LSB (2.5 mV) of zero, so the bisection starts over 0..3.2 mV
 * (3 steps). A sampler left at the top of that range gets a step at 3.2 mV, and one beyond it 5
-* more over 3.2..16 mV, past the row's 10 mV. The levels met below 3.2 mV are those of the full
-* bisection, and the run takes 3 transients where that took 5.
+* more over 3.2..16 mV, past the row's 10 mV. While all four lie within 3.2 mV, the 3 transients
+* are the last 3 of that bisection, level for level (doc/notes/sampler-mismatch-cost.md).
 * shared input levels, sampler i's from 0.1 + 0.5 i ns
 let i = 0
 while i < 4
@@ -213,7 +213,7 @@ while k < 9
     let mid = sgn*0.0032
   end
   if k = 4
-    let act = act*(abs(hi - lo) gt 0.001)
+    let act = act*(abs(hi - lo) gt 0.0005)
   end
   let lv = act*mid
   let a0 = 0.8 + lv[0]/2
@@ -247,7 +247,7 @@ while k < 9
     end
   end
   if k > 3
-    if mean(act*(abs(hi - lo) gt 0.001)) = 0
+    if mean(act*(abs(hi - lo) gt 0.0005)) = 0
       let k = 9
     end
   end

@@ -67,3 +67,25 @@ against 0.096 mV). About the old deck's +0.049 mV the new deck gives 0.096 mV
 latches: the old deck settled on the balanced point at slow_cold and the new deck on a decision,
 so cin_clk_high_ff reads 9.53 fF against 9.68 fF (exp_cin/cin_old, cin_with). At tt both settle on
 the same decision and agree to six digits. Neither run was made on the extracted quad.
+
+## On the extracted quad, with the kickback and full-scale figures
+
+The following table gives the CPU seconds a corner (user, through `signoff sim
+signoff/ocapick.toml sampler_fn --corner C -j 1`, tt and slow_cold side by side each time).
+
+| run | tt | slow_cold |
+|---|---|---|
+| before (/tmp/sbench/base_fn_*) | 589 | 589 |
+| kickback's two more edges at 1 ps, full-scale rule (/tmp/sbench/fn3_*) | 615 | 608 |
+| and the keepers' operating point started at its metastable state (/tmp/sbench/fn4_*) | 565 | 556 |
+
+The kickback needs two more evaluations at 50 mV in the clock-to-q transient (6.5 ns in place of
+4.5 ns at a 1 ps largest step), about 26 s. The 48 operating points each ended in gmin stepping
+(127 Newton iterations at tt) after a skipped direct attempt; with a nodeset of q and qb at 0.39
+vdd, the keepers' metastable state, the direct attempt converges in 46 iterations at tt and 59 at
+slow_cold, to the same state within 4 uV (scratch op runs in /tmp/sbench/w, op_a to op_e). With
+and without it, fn4 and fn3 print the same figures at both corners, but for two kickback figures at
+tt that differ by 1 uV in the sixth digit. Against
+the run before, every figure that does not rest on the +-63 thresholds reads the same, except
+thr_cp31_mv and carry_step_mv at slow_cold (doc/notes/sampler-trim-full-scale.md). In the mismatch
+bench the same nodeset did not pay (doc/notes/sampler-mismatch-cost.md).
