@@ -83,8 +83,9 @@ xcqb2 qb2 vss cparasitic C=10f
 xcq3  q3  vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
 * Output hold-off for the full-scale thresholds: 5 kohm from q and qb to mid-supply overpowers
-* the keepers, so that q and qb part only while the drivers carry this evaluation's decision. The
-* thresholds set it on the samplers at +-63 by alter; elsewhere it stays open (1 Tohm).
+* the keepers, so that q and qb part only while the drivers carry this evaluation's decision (1.1 V
+* apart at tt as drawn). The thresholds set it on the samplers at +-63 by alter; elsewhere it stays
+* open (1 Tohm).
 Vhold hold 0 {vdd/2}
 Rhq0  q0  hold 1e12
 Rhqb0 qb0 hold 1e12

@@ -36,8 +36,9 @@ and din part in the regeneration and again as the reset restores them. The extra
 from each input to its own drain node and 0.88 fF from inp (0.13 fF from inn) to the trim bias.
 
 **Neutralisation, by simulation on a scratch copy of the extracted netlist.** A capacitor from
-each input to the opposite drain node (inp to din, inn to dip) in all four samplers, residual as
-above at a 2 ps largest step, worst of the four windows:
+each input to the opposite drain node (inp to din, inn to dip) in all four samplers, or an NMOS
+with its gate on the input and drain and source on that node, residual as above at a 2 ps
+largest step, worst of the four windows in mV (scratch runs in /tmp/sbench/w, k_*, m_* and cm_*):
 
 | neutraliser, each side of each sampler | tt | slow_cold |
 |---|---|---|
@@ -45,16 +46,20 @@ above at a 2 ps largest step, worst of the four windows:
 | 1 fF | 2.33 | 2.26 |
 | 2 fF | 1.40 | 1.43 |
 | 3 fF | 0.66 | 0.46 |
+| 3.5 fF | 0.60 | 0.45 |
 | 4 fF | 0.78 | 0.87 |
 | 5 fF | 1.61 | 2.11 |
 | NMOS 3 um / 0.13 um, drain and source joined | 0.63 | 1.58 |
+| 2.5 fF and NMOS 1 um | 0.50 | 0.93 |
+| 2 fF and NMOS 1.5 um | 0.51 | 1.25 |
+| 3 fF and NMOS 0.5 um | 0.55 | 0.60 |
 
-About 3 fF, more than the pair's 6 um of gate-drain overlap, brings slow_cold within 0.5 mV and
-leaves 0.66 mV at tt (the 50 mV decision at +250 and +500 ps), so neutralisation alone does not
+About 3-3.5 fF, more than the pair's 6 um of gate-drain overlap, brings slow_cold within 0.5 mV
+and leaves 0.60-0.66 mV at tt (the 50 mV decision at +250 ps), so neutralisation alone does not
 reach the row on today's extraction. At 4 fF the 5 mV decision at +500 ps overshoots (0.78 mV at
-tt). The MOS neutraliser's channel forms only while its drain node is low, so it tracks the pair
-at tt and overshoots at slow_cold. Its cost on the input capacitance is in section "Input
-capacitance" below.
+tt), while the 50 mV one at +250 ps still reads 0.56 mV. The MOS neutraliser's channel forms only
+while its drain node is low, so it tracks the pair at tt and overshoots at slow_cold, alone or
+beside a capacitor. No neutraliser tried meets 0.5 mV at both corners.
 
 **Input capacitance.** With all four clocks high, bench sampler_fn's input capacitance (one
 sampler's share) reads 13.30 fF at tt and 13.05 fF at slow_cold as drawn, and 16.30 and 15.95 fF
@@ -64,7 +69,7 @@ in both states. Against the 15 fF budget, a 3 fF neutraliser therefore needs abo
 input capacitance elsewhere, for example from the input wiring, which carries 4.6 fF to vss and
 1.4 fF to vdd over the quad as drawn.
 
-**What would mend it.** A linear neutraliser of about 3 fF a side (MIM or metal finger capacitor)
-together with the redrawn core, whose regenerating nodes swing faster with less wiring, and a
-re-run of the row on the redrawn quad. The size needs re-checking there, since the overlap part
-stays and the wiring part goes.
+**What would mend it.** A linear neutraliser of about 3-3.5 fF a side (MIM or metal finger
+capacitor) with about 1.5 fF less input wiring, together with the redrawn core, whose regenerating
+nodes swing faster with less wiring, and a re-run of the row on the redrawn quad. The size needs
+re-checking there, since the overlap part stays and the wiring part goes.
