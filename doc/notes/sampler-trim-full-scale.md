@@ -39,20 +39,22 @@ those of signoff/pending).
 | first -63 level not decided before the reset (mV) | -162.5 | -150 | -168.75 | -200 |
 | clk_to_q_c63_ps before / after | 473 / 487 | | / 445 | 1000 / 1000 |
 
-At slow and slow_cold the levels that did not decide lie 40-90 mV beyond the old readings, so
-there the old figures were not thresholds. At tt they lie 2 and 5 mV beyond, and at fast within
-about 1 mV: that is the band about any threshold in which a decision takes longer than the
-clock's high phase, which the bisection's last steps (0.195 mV apart) reach at every corner. The
-bench counts any such decision as a failure, so it fails every corner. A rule that tolerates the
-band, for example one that ends the bisection at a level that does not decide and requires
-decisions of the right sign 1 mV either side of it, would measure fast and perhaps tt.
+At slow_cold the first level of each bisection (+-200 mV) did not decide, 93 mV beyond the old
+-63 reading, so there the old figures were not thresholds. At slow (+-150 mV, about 12 and 2 mV
+from the old readings) the band in which a decision outlasts the clock's high phase is over 10 mV
+wide, as clock to q at +63 and 10 mV shows. At tt the levels lie 2.1 and 4.6 mV beyond the old
+readings, and at fast within about 0.5 mV: there the band is narrow, but the bisection's last
+steps (0.195 mV apart) reach it at every corner. The bench counts any such decision as a failure,
+so it fails every corner. A rule that tolerates a narrow band, for example one that ends the
+bisection at a level that does not decide and requires decisions of the right sign 1 mV either
+side of it, would measure fast and perhaps tt.
 
 Against the run before, the other thresholds read the same at tt and slow_cold, but at slow_cold
-thr_cp31_mv reads 72.61 mV against 72.41 mV (two steps of its grid),
-so carry_step_mv reads 0.78 against 0.98 mV: sampler 2 shares its transient with the sampler at
--63, whose level and outputs now differ.
+thr_cp31_mv reads 72.61 mV against 72.41 mV (two steps of its grid), so carry_step_mv reads 0.78
+against 0.98 mV: sampler 2 shares its transient with the sampler at -63, whose level and outputs
+now differ.
 
-**Still open.** The trim's range at full scale cannot be measured on this extraction at tt or
-slow_cold, because the comparator does not decide near the +-63 thresholds within the clock's
-high phase. The mend lies in the core (doc/notes/sampler-trim-large-codes.md, the compact core of
+**Still open.** The trim's range at full scale cannot be measured on this extraction at any
+corner, because the comparator does not decide near the +-63 thresholds within the clock's high
+phase. The mend lies in the core (doc/notes/sampler-trim-large-codes.md, the compact core of
 doc/attempts/quad_clk_to_q.md); signoff/pending keeps sampler_full_scale_trim.
