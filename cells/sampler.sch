@@ -43,17 +43,17 @@ C {devices/lab_pin.sym} 220 -180 0 0 {name=l23 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l24 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M3 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M3 l=0.13u w=4.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=4.36u pd=4.36u}
+as=1.1475p ad=0.765p ps=6.54u pd=1.36u}
 C {devices/lab_pin.sym} -180 -330 0 0 {name=l27 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l28 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -180 -270 0 0 {name=l29 sig_type=std_logic lab=dip}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {cross-coupled NMOS: 4.5 um (3 x 1.5), regeneration gm against the drawn quad's 13-14 fF of wiring a node (doc/notes/sampler-drawn-wiring.md)} -160 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=4.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=4.36u pd=4.36u}
+as=1.1475p ad=0.765p ps=6.54u pd=1.36u}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l31 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l32 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l33 sig_type=std_logic lab=din}
@@ -119,91 +119,91 @@ C {devices/lab_pin.sym} 420 -330 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {Output: inverters on rp/rn (same state, low, at every evaluation start, so their load on rp/rn carries no memory of the last decision), then q and qb driven straight from them and held by a weak keeper through the reset phase.} 800 -730 0 0 0.2 0.2 {}
 T {Set: sp rises -> qb pulled down by MQBN, and spb = NOT sp pulls q up by MQP; reset likewise from sn. In reset sp = sn = 0, every driver is off and the keeper holds q. One gate after sp instead of the two of an SR latch, whose stacked PMOS rise made q 180 ps late after sp (doc/notes/sampler-clk-to-q.md).} 800 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.51p ps=7.36u pd=0.68u}
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
 C {devices/lab_pin.sym} 770 -520 0 0 {name=l59 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -550 0 0 {name=l60 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -580 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 -550 0 0 {name=l62 sig_type=std_logic lab=vdd}
 T {sp = NOT rp: rises when inp wins; PMOS-heavy 3.0/0.6 um (only the rise is timed), trip 0.61-0.71 V, below the common level the latch bias holds; drives the doubled output stage} 790 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 770 -480 0 0 {name=l63 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -450 0 0 {name=l64 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -420 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 -450 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.51p ps=7.36u pd=0.68u}
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
 C {devices/lab_pin.sym} 1920 -520 0 0 {name=l67 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -550 0 0 {name=l68 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -580 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 -550 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {sn = NOT rn} 1940 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 1920 -480 0 0 {name=l71 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -450 0 0 {name=l72 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -420 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -450 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l75 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -550 0 0 {name=l76 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -580 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {spb = NOT sp, drives MQP; NMOS-heavy, only its fall is timed} 1040 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l79 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l80 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -420 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 2170 -520 0 0 {name=l83 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -550 0 0 {name=l84 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -580 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2170 -550 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {snb = NOT sn, drives MQBP} 2190 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 2170 -480 0 0 {name=l87 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -450 0 0 {name=l88 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -420 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2170 -450 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -550 0 0 {name=MQP l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -550 0 0 {name=MQP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=0.544p ps=7.76u pd=0.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 1270 -520 0 0 {name=l91 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1230 -550 0 0 {name=l92 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 1270 -580 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1270 -550 0 0 {name=l94 sig_type=std_logic lab=vdd}
 T {q drivers: 3.2/1.6 um for the deser input and about 20 fF of drawn and routed wire} 1290 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -450 0 0 {name=MQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -450 0 0 {name=MQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 1270 -480 0 0 {name=l95 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1230 -450 0 0 {name=l96 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1270 -420 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1270 -450 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MQBP l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MQBP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=0.544p ps=7.76u pd=0.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l99 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l100 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 1520 -580 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MQBN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MQBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l103 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1480 -450 0 0 {name=l104 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1520 -420 0 0 {name=l105 sig_type=std_logic lab=vss}

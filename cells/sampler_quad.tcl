@@ -10,8 +10,8 @@ set devices {
           XM0     n     tail   clk    vss    8.0    0.13   4    1
           XM1     n     dip    inp    tail   6.0    0.13   4    1
           XM2     n     din    inn    tail   6.0    0.13   4    1
-          XM3     n     rp     rn     dip    4.5    0.13   3    1
-          XM4     n     rn     rp     din    4.5    0.13   3    1
+          XM3     n     rp     rn     dip    4.5    0.13   4    1
+          XM4     n     rn     rp     din    4.5    0.13   4    1
           XM5     p     rp     rn     vdd    0.9    0.13   1    1
           XM6     p     rn     rp     vdd    0.9    0.13   1    1
           XM7     p     rp     clk    vdd    1.8    0.13   2    1
@@ -20,18 +20,18 @@ set devices {
           XM8     p     rn     clk    vdd    1.8    0.13   2    1
           XM9     p     dip    clk    vdd    0.6    0.13   1    1
           XM10    p     din    clk    vdd    0.6    0.13   1    1
-          XMI1    p     sp     rp     vdd    3.0    0.13   2    1
-          XMI2    n     sp     rp     vss    0.6    0.13   1    1
-          XMI3    p     sn     rn     vdd    3.0    0.13   2    1
-          XMI4    n     sn     rn     vss    0.6    0.13   1    1
-          XMJ1    p     spb    sp     vdd    0.6    0.13   1    1
-          XMJ2    n     spb    sp     vss    1.6    0.13   1    1
-          XMJ3    p     snb    sn     vdd    0.6    0.13   1    1
-          XMJ4    n     snb    sn     vss    1.6    0.13   1    1
-          XMQP    p     q      spb    vdd    3.2    0.13   2    1
-          XMQN    n     q      sn     vss    1.6    0.13   1    1
-          XMQBP   p     qb     snb    vdd    3.2    0.13   2    1
-          XMQBN   n     qb     sp     vss    1.6    0.13   1    1
+          XMI1    p     sp     rp     vdd    0.75   0.13   1    1
+          XMI2    n     sp     rp     vss    0.15   0.13   1    1
+          XMI3    p     sn     rn     vdd    0.75   0.13   1    1
+          XMI4    n     sn     rn     vss    0.15   0.13   1    1
+          XMJ1    p     spb    sp     vdd    0.3    0.13   1    1
+          XMJ2    n     spb    sp     vss    0.8    0.13   1    1
+          XMJ3    p     snb    sn     vdd    0.3    0.13   1    1
+          XMJ4    n     snb    sn     vss    0.8    0.13   1    1
+          XMQP    p     q      spb    vdd    1.6    0.13   1    1
+          XMQN    n     q      sn     vss    0.8    0.13   1    1
+          XMQBP   p     qb     snb    vdd    1.6    0.13   1    1
+          XMQBN   n     qb     sp     vss    0.8    0.13   1    1
           XMK1    p     q      qb     vdd    0.15   0.5    1    1
           XMK2    n     q      qb     vss    0.15   0.5    1    1
           XMK3    p     qb     q      vdd    0.15   0.5    1    1
@@ -87,14 +87,11 @@ set devices {
           XCGN    c     vgn    -      vdd    10     10     1    1
 }
 
-# Arrays of equal units, the latch bias, the bias diode and the two widest trim switches are
-# drawn as fewer fingers of 1.2 um, of the same total width and length. Units, diode and latch
-# bias so keep one geometry and their ratios (the single unit of bit 0 stays 0.6 um). Netgen
-# merges parallel devices before it compares, so they still match.
+# Arrays of equal units and the bias diode are drawn as fewer fingers of 1.2 um, of the same
+# total width and length, so that units and diode keep one geometry and their ratio (the single
+# unit of bit 0 stays 0.6 um). Netgen merges parallel devices before it compares.
 #         name    fingers
 set drawn {
-          XMLp    2
-          XMLn    2
           XMBD    1
           XMUp1   1
           XMUp2   2
@@ -106,33 +103,25 @@ set drawn {
           XMUn3   4
           XMUn4   8
           XMUn5   16
-          XMSp5   2
-          XMSn5   2
-          XMSp4   1
-          XMSn4   1
 }
 
 # ------------------------------------------------------------------------------------- floorplan
-# Three rows, each listed from the centre line outward: a pair draws its right device as the left
-# one's mirror image, a single name sits on the left only, NAME:k/n draws the k-th of n equal
-# finger groups, a trailing ! swaps the contacts' nets, and >NAME starts the next device no nearer
-# the centre than NAME's outer edge. Abutting contacts on one net are joined in metal 1. The
-# cross-coupled pair stands next to the tail, so that rp and rn cross the centre line only as far
-# as their partners' gates.
-set nmos_centre XM0
+# The core (input pair, tail, latch, reset, latch bias, rp/rn inverters and trim switches) is drawn
+# below as shared-diffusion strips in the middle of the NMOS and band rows. The rest stands in three
+# rows, each listed from the core outward: a pair draws its right device as the left one's mirror
+# image, a single name sits on the left only, a trailing ! swaps the contacts' nets, and >NAME
+# starts the next device no nearer the centre than NAME's outer edge. Abutting contacts on one net
+# are joined in metal 1.
 set nmos_row {
-    {XM3! XM4!}  {XM1 XM2}  {XMI2 XMI4}  {XMJ2 XMJ4}  {XMQBN XMQN}
-    {XMK2 XMK4}  XRB  >XMBD  XMXpn  XMXnn  XMV2  XMT5n  XMT4n  XMT3n  XMT2n  XMT1n  XMT0n
+    {XMJ2 XMJ4}  {XMQBN XMQN}  {XMK2 XMK4}  XRB  >XMBD  XMXpn  XMXnn  XMV2  XMT5n  XMT4n  XMT3n
+    XMT2n  XMT1n  XMT0n
 }
-set band_centre {slot 3.4}
 set band_row {
-    {XM5! XM6!}  {XM7 XM8}  {XM9 XM10}  {XMLp XMLn}  {XMI1 XMI3}  {XMJ1 XMJ3}  {XMQP XMQBP}
-    {XMK1 XMK3}  {XMSp5 XMSn5}  {XMSp4 XMSn4}  {XMSp3 XMSn3}  {XMSp2 XMSn2}  {XMSp1 XMSn1}
-    {XMSp0 XMSn0}
+    {XMJ1 XMJ3}  {XMQP XMQBP}  {XMK1 XMK3}
 }
 set trim_centre {slot 0}
 set trim_row {
-    >XMSp5  {XMUp0 XMUn0}  {XMUp1 XMUn1}  {XMUp2 XMUn2}  {XMUp3 XMUn3}  {XMUp4 XMUn4}  {XMUp5 XMUn5}
+    >CORE  {XMUp0 XMUn0}  {XMUp1 XMUn1}  {XMUp2 XMUn2}  {XMUp3 XMUn3}  {XMUp4 XMUn4}  {XMUp5 XMUn5}
     XMBD  XMXnu  XMXnp  XMXpp  XMXpu  XMV1  XMT5p  XMT4p  XMT3p  XMT2p  XMT1p  XMT0p
 }
 set res_folds   2
@@ -140,32 +129,29 @@ set caps_left   {XCGP XCB}
 set caps_right  {XCGN}
 
 # Tracks (M3) from the bottom up, in three channels: under the NMOS row, between it and the band,
-# and above the band. Nets on one track must not meet in x. The core channel holds only the nets
-# that switch in a decision, in mirror order about the shared dip/din track (rp below it and rn
-# above, each with its partner's mirror neighbours); the clock, on top, spans the centre only.
-# The latch bias vbp, steady, is taken under the NMOS row. A net in two channels joins them on
-# metal 4 at its feeds, in the band's free slot: the clock comes from the left edge on the top
-# trim track and drops at the centre, and vbp drops on both sides of it. The clock's trim track
-# has bit 5's switch gate (static, driven, common to both sides) beside it, not a unit gate net:
-# next to vgn it pulled the negative trim range to -115 mV (doc/notes/sampler_quad-trim-clock.md).
+# and above the band. Nets on one track must not meet in x. vbp, steady, lies between the inputs.
+# The core channel holds the output stage's nets at 0.92 um; the core's own rp and rn lines run on
+# metal 2 between its first tracks. The clock comes from the left edge on the top trim track and
+# drops on metal 4 at the centre; vbp drops on both sides of it. The clock's trim track has bit 5's
+# switch gate (static, driven, common to both sides) beside it, not a unit gate net: next to vgn it
+# pulled the negative trim range to -115 mV (doc/notes/sampler_quad-trim-clock.md).
 set back_tracks {
-    vbp  inp  tail  inn
+    inp  vbp  inn
 }
 set core_tracks {
-    q  {sp snb}  rp  {dip din}  rn  {spb sn}  qb  clk
+    q  {sp snb}  {spb sn}  qb  clk
 }
 set trim_tracks {
     trb0  trb1  trb2  trb3  trb4  tr6  s6b  vbp  {tr0 yp0 yn0}  {tr1 yp1 yn1}  {tr2 yp2 yn2}
     {tr3 yp3 yn3}  {tr4 yp4 yn4}  {tr5 yp5 yn5}  vgp  vgn  trb5  clk
 }
-set bus_devices XMS*
+set pitches     {back 0.92 core 0.92 trim 0.46}
 set pins_left   {clk tr0 tr1 tr2 tr3 tr4 tr5 tr6}
 set pins_inner  {q qb}
 set spine       {inp -3.0 inn 3.0}
 set feeds       {clk 0 vbp -1.3 vbp 1.3}
 
 # ----------------------------------------------------------------------------------------- rules
-set pitch     0.46   ;# M3 track pitch: 0.2 wide at 0.21 space, with room
 set gap       0.70   ;# diffusion to diffusion across a gate via column
 set rail      0.50   ;# supply rail height (M1 over the tap)
 set grid      0.005
@@ -354,20 +340,444 @@ proc draw_res {geometry x} {
     set outer [expr {$xc - $head}]
     set inner [expr {$xc + $head}]
     for {set i 0} {$i < $::res_folds} {incr i} {
-        set y [expr {$::ynmos - 0.6 - 1.4 * $i}]
+        set y [expr {$::yrow - 0.6 - 1.4 * $i}]
         getcell $cell 90 child 0 0 parent $xc $y
         if {$i > 0} {
             set join [expr {$i % 2 ? $inner : $outer}]
             rect m1 [expr {$join - 0.13}] $y [expr {$join + 0.13}] [expr {$y + 1.4}]
         }
     }
-    set top [expr {$::ynmos - 0.6}]
+    set top [expr {$::yrow - 0.6}]
     rect m1 [expr {$outer - 0.15}] [expr {$top - 0.105}] [expr {$outer + 0.15}] [expr {$top + 0.105}]
     via via1 $outer $top
     pin $d $outer $top $top $name
     dict set ::rowof $name nmos
     set end [expr {$::res_folds % 2 ? $inner : $outer}]
     rect m1 [expr {$end - 0.13}] [expr {$::rail - 0.1}] [expr {$end + 0.13}] $y
+}
+
+# --------------------------------------------------------------------------------- the compact core
+# One half of the core, the inp side, from the centre line outward; the other half is its mirror
+# image with p and n exchanged. Each entry is a strip, one diffusion: a contact is NET (NET/R for a
+# region R um wide, a jog or room for a pad beside it), a gate NAME=NET:W or NAME=NET:W:L. A strip
+# placed at 0 shares its first contact with the mirror image; a number places it that far past the
+# strip before; dip places it so that its first dip contact stands over the NMOS strip's outermost
+# one. Series devices share a diffusion: XM1 and XM3 meet on dip, without a wire between them.
+set core_nmos {
+    0     {tail XM0=clk:2.0 vss XM0=clk:2.0 tail/0.5 XM1=inp:1.5 dip/0.56 XM3=rn:1.125 rp
+           XM3=rn:1.125 dip/0.56 XM1=inp:1.5 tail XM1=inp:1.5 dip/0.56 XM3=rn:1.125 rp XM3=rn:1.125
+           dip/0.56 XM1=inp:1.5 tail}
+    0.3   {vss XMI2=rp:0.15 sp/0.8}
+}
+set core_pmos {
+    0     {vdd XM7=clk:0.9 rp XM7=clk:0.9 vdd XM5=rn:0.9 rp/0.5 XMLp=vbp:1.2:0.5 vdd
+           XMLp=vbp:1.2:0.5 rp}
+    dip   {sp XMI1=rp:0.75 vdd/0.5 XM9=clk:0.6 dip/0.75 XMSp5=trb5:1.2 yp5 XMSp5=trb5:1.2 dip/0.7
+           XMSp4=trb4:1.2 yp4}
+    0.4   {yp3 XMSp3=trb3:0.6 dip/0.7 XMSp2=trb2:0.3 yp2}
+    0.75  {yp1 XMSp1=trb1:0.15 dip/0.7 XMSp0=trb0:0.15:0.18 yp0}
+}
+# Gate bars: the side of the diffusion (t above, b below) and where the bar's poly contact stands:
+# mid of its gates (at the centre line for a bar that reaches it), just inside the innermost gate
+# (so that the partner's line need not reach far past the centre), at the outer gate, over the
+# contact inside the innermost gate or outside the outermost one, or past the strip's end. A pad
+# whose pin rises on metal 2 stands over a contact that does not (dip), clear of the contacts'
+# metal-2 risers.
+set core_bars {
+    {n clk}  {t mid}     {n inp}  {b mid}     {n rn}   {t in}      {n rp}   {t mid}
+    {p clk}  {b mid}     {p rn}   {b mid}     {p rp}   {b mid}     {p vbp}  {t outer}
+    {p trb5} {t inner}   {p trb4} {t inner}   {p trb3} {t after}   {p trb2} {t end}
+    {p trb1} {t after}   {p trb0} {t end}
+}
+set contact_cuts {
+    n {rp top rn top dip bottom din bottom}
+    p {rp bottom rn bottom vdd top dip bottom din bottom yp5 top yn5 top yp4 top yn4 top}
+}
+set mirror_nets {rp rn dip din inp inn sp sn yp0 yn0 yp1 yn1 yp2 yn2 yp3 yn3 yp4 yn4 yp5 yn5}
+set mirror_devices {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XMLp XMLn XMI1 XMI3 XMI2 XMI4
+    XMSp0 XMSn0 XMSp1 XMSn1 XMSp2 XMSn2 XMSp3 XMSn3 XMSp4 XMSn4 XMSp5 XMSn5}
+
+set cut      0.16    ;# contact
+set enclose  0.07    ;# diffusion and poly around a contact
+set to_gate  0.11    ;# contact to gate
+set bar_off  0.36    ;# diffusion edge to its gate bar, clear of the other side's gate ends
+set bar_h    0.30    ;# gate bar, wide enough for its poly contact
+
+proc swap {word pairs} {
+    foreach {a b} $pairs {
+        if {$word eq $a} { return $b }
+        if {$word eq $b} { return $a }
+    }
+    return $word
+}
+
+# Positions of one strip's contacts and gates along x, from x0 outward (dir -1 left, +1 right).
+# Contacts: {net x x0 x1 h dog}, gates: {name net x w l}; region edges as drawn.
+proc strip_plan {elements x0 dir shared} {
+    set tokens {}
+    foreach e $elements {
+        if {[regexp {^(\w+)=(\w+):([\d.]+)(?::([\d.]+))?$} $e -> name net w l]} {
+            lappend tokens [list g $name $net $w [expr {$l eq "" ? 0.13 : $l}]]
+        } else {
+            regexp {^(\w+)(?:/([\d.]+))?$} $e -> net r
+            lappend tokens [list c $net $r]
+        }
+    }
+    set n [llength $tokens]
+    set contacts {}
+    set gates {}
+    set x $x0
+    for {set i 0} {$i < $n} {incr i} {
+        set t [lindex $tokens $i]
+        if {[lindex $t 0] eq "g"} {
+            lassign $t -- name net w l
+            lappend gates [list $name $net [expr {$x + $dir * $l / 2.0}] $w $l]
+            set x [expr {$x + $dir * $l}]
+            continue
+        }
+        lassign $t -- net r
+        set widths {}
+        foreach k [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$k >= 0 && $k < $n} { lappend widths [lindex $tokens $k 3] }
+        }
+        set h   [tcl::mathfunc::min {*}$widths]
+        set dog [expr {$h < 0.3}]
+        set end [expr {$i == $n - 1 || ($i == 0 && !$shared)}]
+        if {$r eq ""} { set r [expr {$end ? ($dog ? 0.38 : 0.34) : ($dog ? 0.46 : 0.38)}] }
+        if {$i == 0 && $shared} {
+            set xc $x
+            set a  [expr {$x - $dir * $r / 2.0}]
+            set x  [expr {$x + $dir * $r / 2.0}]
+        } elseif {$i == 0} {
+            set a  $x
+            set xc [expr {$x + $dir * 0.15}]
+            set x  [expr {$x + $dir * $r}]
+        } elseif {$end} {
+            set a  $x
+            set xc [expr {$x + $dir * ($r - 0.15)}]
+            set x  [expr {$x + $dir * $r}]
+        } else {
+            set a  $x
+            set xc [expr {$x + $dir * $r / 2.0}]
+            set x  [expr {$x + $dir * $r}]
+        }
+        lappend contacts [list $net [snap $xc] [snap [expr {min($a, $x)}]] [snap [expr {max($a, $x)}]] \
+            [expr {$dog ? 0.3 : $h}] $dog]
+    }
+    return [list $contacts $gates [snap $x]]
+}
+
+# Draws one planned strip: diffusion, contacts with their metal 1, gates. type n (diffusion tops on
+# y0) or p (bottoms on y0).
+proc strip_draw {type plan y0} {
+    lassign $plan contacts gates
+    set s    [expr {$type eq "n" ? -1 : 1}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$type eq "n" ? "ndc" : "pdc"}]
+    # diffusion: each gate's width from the middle of the contact before it to the middle of the one after
+    set items [lsort -real -index 0 [concat \
+        [lmap c $contacts {list [lindex $c 1] c $c}] [lmap g $gates {list [lindex $g 2] g $g}]]]
+    for {set k 0} {$k < [llength $items]} {incr k} {
+        lassign [lindex $items $k] -- kind item
+        if {$kind ne "g"} continue
+        lassign $item -- -- xg w l
+        lassign [lindex $items $k-1 2] -- -- la lb
+        lassign [lindex $items $k+1 2] -- -- ra rb
+        set left  [expr {$k == 1 ? $la : ($la + $lb) / 2.0}]
+        set right [expr {$k == [llength $items] - 2 ? $rb : ($ra + $rb) / 2.0}]
+        rect $diff $left $y0 $right [expr {$y0 + $s * $w}]
+        rect poly [expr {$xg - $l / 2.0}] [expr {$y0 - $s * 0.18}] [expr {$xg + $l / 2.0}] [expr {$y0 + $s * ($w + 0.18)}]
+    }
+    foreach c $contacts {
+        lassign $c net xc a b h dog
+        if {$dog} { rect $diff [expr {$xc - 0.15}] $y0 [expr {$xc + 0.15}] [expr {$y0 + $s * 0.3}] }
+        lassign [contact_span $type $net $h $y0] c0 c1 m0 m1
+        rect $dc [expr {$xc - 0.08}] $c0 [expr {$xc + 0.08}] $c1
+        rect m1  [expr {$xc - 0.08}] $m0 [expr {$xc + 0.08}] $m1
+    }
+}
+
+# A contact's cut and its metal 1 in y. Where a wide finger's neighbours carry other switching
+# nets, one cut at the end its wire leaves from (top: the diffusion's upper edge) keeps the metal-1
+# columns of rp, dip and vdd from facing each other along the finger.
+proc contact_span {type net h y0} {
+    set place full
+    if {$h > 0.8 && [dict exists $::contact_cuts $type $net]} { set place [dict get $::contact_cuts $type $net] }
+    set lo [expr {$type eq "n" ? $y0 - $h : $y0}]
+    set hi [expr {$type eq "n" ? $y0 : $y0 + $h}]
+    switch $place {
+        full   { return [list [expr {$lo + 0.07}] [expr {$hi - 0.07}] [expr {$lo + 0.02}] [expr {$hi - 0.02}]] }
+        top    { return [list [expr {$hi - 0.23}] [expr {$hi - 0.07}] [expr {$hi - 0.58}] [expr {$hi - 0.02}]] }
+        bottom { return [list [expr {$lo + 0.07}] [expr {$lo + 0.23}] [expr {$lo + 0.02}] [expr {$lo + 0.58}]] }
+    }
+}
+
+# Every strip of one row, both halves: a list of {plan side}, and the row's outer edge
+proc core_plan {strips} {
+    set plans {}
+    set edge 0
+    foreach {place elements} $strips {
+        set shared [expr {$place eq "0"}]
+        if {$place eq "dip"} {
+            set trial [strip_plan $elements 0 -1 0]
+            set first [lsearch -index 0 [lindex $trial 0] dip]
+            set x0 [expr {$::dip_x - [lindex $trial 0 $first 1]}]
+        } elseif {$shared} {
+            set x0 0
+        } else {
+            set x0 [expr {$edge - $place}]
+        }
+        set plan [strip_plan $elements $x0 -1 $shared]
+        set edge [lindex $plan 2]
+        lappend plans $plan
+    }
+    return [list $plans $edge]
+}
+
+# The mirror image of a plan: x negated, p and n exchanged
+proc mirror_plan {plan} {
+    lassign $plan contacts gates edge
+    set contacts [lmap c $contacts {
+        lassign $c net xc a b h dog
+        list [swap $net $::mirror_nets] [expr {-$xc}] [expr {-$b}] [expr {-$a}] $h $dog
+    }]
+    set gates [lmap g $gates {
+        lassign $g name net xg w l
+        list [swap $name $::mirror_devices] [swap $net $::mirror_nets] [expr {-$xg}] $w $l
+    }]
+    return [list $contacts $gates [expr {-$edge}]]
+}
+
+# A poly contact with its metal 1 pad and a via to metal 2
+proc pad {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1   [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    via via1 $x $y
+}
+
+# The gate bars of one strip; returns {net x y device} for each pad. A bar that reaches the centre
+# line takes its pad there, joined with its mirror image.
+proc strip_bars {row plan y0} {
+    lassign $plan contacts gates
+    set s    [expr {$row eq "n" ? -1 : 1}]
+    set wmax [tcl::mathfunc::max {*}[lmap g $gates {lindex $g 3}]]
+    set pads {}
+    foreach net [lsort -unique [lmap g $gates {lindex $g 1}]] {
+        set mine  [lsearch -all -inline -index 1 $gates $net]
+        set xs    [lmap g $mine {lindex $g 2}]
+        set left  [expr {[lindex $xs 0] < 0 || ([lindex $xs 0] == 0 && $row eq "n")}]
+        lassign [dict get $::core_bars "$row [expr {$left ? $net : [swap $net $::mirror_nets]}]"] side where
+        set x0    [tcl::mathfunc::min {*}[lmap g $mine {expr {[lindex $g 2] - [lindex $g 4] / 2.0}}]]
+        set x1    [tcl::mathfunc::max {*}[lmap g $mine {expr {[lindex $g 2] + [lindex $g 4] / 2.0}}]]
+        set out   [expr {[lindex $xs 0] < 0 ? -1 : 1}]
+        set outg  [lindex [lsort -real [lmap x $xs {expr {$x * $out}}]] end]
+        set ing   [lindex [lsort -real [lmap x $xs {expr {$x * $out}}]] 0]
+        # contacts just inside the innermost gate and just outside the outermost one
+        set inner {}
+        set outer {}
+        foreach c $contacts {
+            set d [expr {[lindex $c 1] * $out}]
+            if {$d < $ing && $d > $ing - 0.6} { set inner [lindex $c 1] }
+            if {$d > $outg && $d < $outg + 0.6} { set outer [lindex $c 1] }
+        }
+        switch $where {
+            mid   { set xp [expr {$ing < 0.5 ? 0 : ($x0 + $x1) / 2.0}] }
+            in    { set xp [expr {($ing - 0.33) * $out}] }
+            outer { set xp [expr {$outg * $out}] }
+            inner { set xp $inner }
+            after { set xp $outer }
+            end   { set xp [expr {$outer + $out * 0.45}] }
+        }
+        set xp [snap $xp]
+        if {($side eq "t") == ($s > 0)} {
+            set edge [expr {$y0 + $s * $wmax}]
+        } else {
+            set edge $y0
+        }
+        set dir [expr {$side eq "t" ? 1 : -1}]
+        set yp  [expr {$edge + $dir * ($::bar_off + $::bar_h / 2.0)}]
+        rect poly [expr {min($x0, $xp - 0.15)}] [expr {$yp - $::bar_h / 2.0}] [expr {max($x1, $xp + 0.15)}] [expr {$yp + $::bar_h / 2.0}]
+        foreach g $mine {
+            lassign $g -- -- xg w l
+            rect poly [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $yp
+        }
+        pad $xp $yp
+        lappend pads [list $net $xp $yp [lindex $mine 0 0]]
+    }
+    return $pads
+}
+
+# A contact of a plan by net and order from the centre (0 the innermost)
+proc contact_x {plan net k} {
+    set xs [lmap c [lsearch -all -inline -index 0 [lindex $plan 0] $net] {lindex $c 1}]
+    return [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $xs] $k]
+}
+proc contact {plan net k} {
+    set x [contact_x $plan $net $k]
+    return [lsearch -inline -index 1 [lindex $plan 0] $x]
+}
+
+# A pin for the channel router, with the device it belongs to
+proc core_pin {net x y device row facing} {
+    via1 $x $y
+    if {[dict exists $::trackof $net] && abs([dict get $::trackof $net] - $y) < 0.45} {
+        set yt [dict get $::trackof $net]
+        set dir [expr {$yt < $y ? -1 : 1}]
+        rect m2 [expr {$x - 0.1}] [expr {$y - $dir * 0.15}] [expr {$x + 0.1}] [expr {$y + $dir * 0.6}]
+    }
+    dict set ::rowof $device $row
+    dict set ::facingof $device $facing
+    pin $net $x $y $y $device
+}
+
+proc draw_core {} {
+    global ynmos yp ya yb rail yrail
+    set nmos_l $::core_nmos_plans
+    set pmos_l $::core_pmos_plans
+    set nmos_r [lmap p $nmos_l {mirror_plan $p}]
+    set pmos_r [lmap p $pmos_l {mirror_plan $p}]
+    set pads {}
+    set xw [expr {abs($::band_edge) + 0.35}]
+    rect nwell [expr {-$xw}] [expr {$yp - 0.4}] $xw [expr {$::yband}]
+    foreach plan [concat $nmos_l $nmos_r] {
+        strip_draw n $plan $ynmos
+        lappend pads {*}[strip_bars n $plan $ynmos]
+    }
+    foreach plan [concat $pmos_l $pmos_r] {
+        strip_draw p $plan $yp
+        lappend pads {*}[strip_bars p $plan $yp]
+    }
+
+    # contacts to the rails; small contacts get metal 1 away from their gate bar, for its area
+    foreach {type plans y0} [list n [concat $nmos_l $nmos_r] $ynmos p [concat $pmos_l $pmos_r] $yp] {
+        set s [expr {$type eq "n" ? -1 : 1}]
+        foreach plan $plans {
+            foreach c [lindex $plan 0] {
+                lassign $c net xc a b h
+                set far [expr {$y0 + $s * ($h - 0.02)}]
+                if {$net eq "vss"} {
+                    rect m1 [expr {$xc - 0.08}] [expr {$rail - 0.1}] [expr {$xc + 0.08}] $far
+                } elseif {$net eq "vdd"} {
+                    rect m1 [expr {$xc - 0.08}] [lindex [contact_span p vdd $h $y0] 2] [expr {$xc + 0.08}] [expr {$yrail + 0.1}]
+                } elseif {$h <= 0.6 && ![string match di* $net] && $type eq "n"} {
+                    rect m1 [expr {$xc - 0.13}] [expr {$y0 - 0.02}] [expr {$xc + 0.13}] [expr {$y0 - $h - 0.07}]
+                } elseif {$h <= 0.6 && ![string match di* $net]} {
+                    rect m1 [expr {$xc - 0.13}] [expr {$y0 - 0.07}] [expr {$xc + 0.13}] [expr {$y0 + $h - 0.02}]
+                }
+            }
+        }
+    }
+
+    # tail: one metal-2 line through the NMOS strip's source contacts
+    set tails [lmap c [concat [lsearch -all -inline -index 0 [lindex $nmos_l 0 0] tail] [lsearch -all -inline -index 0 [lindex $nmos_r 0 0] tail]] {lindex $c 1}]
+    set yt [expr {$ynmos - 1.35}]
+    foreach x [lsort -unique -real $tails] { via1 $x $yt }
+    rect m2 [expr {[tcl::mathfunc::min {*}$tails] - 0.15}] [expr {$yt - 0.1}] [expr {[tcl::mathfunc::max {*}$tails] + 0.15}] [expr {$yt + 0.1}]
+    label_at tail m2 0 $yt
+
+    # dip and din: a metal-2 line over the NMOS strip, one metal-1 riser from its outermost contact
+    # to the first trim-switch drain, and a metal-1 strap under the switches
+    foreach {net nplan pplans} [list dip [lindex $nmos_l 0] $pmos_l din [lindex $nmos_r 0] $pmos_r] {
+        set xs [lmap c [lsearch -all -inline -index 0 [lindex $nplan 0] $net] {lindex $c 1}]
+        set yd [expr {$ynmos - [lindex [lsearch -inline -index 0 [lindex $nplan 0] $net] 4] + 0.3}]
+        foreach x $xs { via1 $x $yd }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yd - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yd + 0.1}]
+        label_at $net m2 [lindex $xs 0] $yd
+        set xo [contact_x $nplan $net 3]
+        rect m1 [expr {$xo - 0.08}] [expr {$yd - 0.1}] [expr {$xo + 0.08}] [expr {$yp + 0.1}]
+        set ps {}
+        foreach plan $pplans { lappend ps {*}[lmap c [lsearch -all -inline -index 0 [lindex $plan 0] $net] {lindex $c 1}] }
+        set ys [expr {$yp - 0.35}]
+        foreach x $ps { rect m1 [expr {$x - 0.08}] [expr {$ys - 0.1}] [expr {$x + 0.08}] [expr {$yp + 0.1}] }
+        rect m1 [expr {[tcl::mathfunc::min {*}$ps] - 0.08}] [expr {$ys - 0.1}] [expr {[tcl::mathfunc::max {*}$ps] + 0.08}] [expr {$ys + 0.1}]
+        if {abs($xo - [lindex $ps 0]) > 0.005} { error "$net: the riser misses the first switch drain" }
+    }
+
+    # rp and rn: each a metal-2 line across the centre, reached by metal-1 risers from drains and pads
+    set pad_of {}
+    foreach p $pads { lassign $p net x y device; dict lappend pad_of "$device $net" [list $x $y] }
+    foreach {net line side nplan pplan partner} [list rp $ya l [lindex $nmos_l 0] [lindex $pmos_l 0] rn \
+                                                    rn $yb r [lindex $nmos_r 0] [lindex $pmos_r 0] rp] {
+        set up   {}
+        set down {}
+        # drains in the NMOS strip, up to the line
+        foreach k {0 1} { lappend down [contact_x $nplan $net $k] [expr {$ynmos - 0.5}] }
+        # the partner's cross-coupled gate bar and own inverter NMOS gate
+        set xm [expr {$side eq "l" ? "XM4" : "XM3"}]
+        lappend down {*}[padxy $pad_of $xm $net]
+        lappend down {*}[padxy $pad_of [expr {$side eq "l" ? "XMI2" : "XMI4"}] $net]
+        # PMOS drains (first one), the partner's PMOS latch gate, the inverter's PMOS gate
+        lappend up [contact_x $pplan $net 0] [expr {$yp + 0.1}]
+        lappend up {*}[padxy $pad_of [expr {$side eq "l" ? "XM6" : "XM5"}] $net]
+        lappend up {*}[padxy $pad_of [expr {$side eq "l" ? "XMI1" : "XMI3"}] $net]
+        set xs {}
+        foreach {x y} $down { rect m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$line + 0.1}]; via1 $x $line; lappend xs $x }
+        foreach {x y} $up   { rect m1 [expr {$x - 0.08}] [expr {$line - 0.1}] [expr {$x + 0.08}] $y; via1 $x $line; lappend xs $x }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$line - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$line + 0.1}]
+        label_at $net m2 [lindex $xs 0] $line
+        # the PMOS drains joined over their strip
+        set xp [lmap c [lsearch -all -inline -index 0 [lindex $pplan 0] $net] {lindex $c 1}]
+        set yq [expr {$yp + 0.3}]
+        foreach x $xp { via1 $x $yq }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xp] - 0.15}] [expr {$yq - 0.1}] [expr {[tcl::mathfunc::max {*}$xp] + 0.15}] [expr {$yq + 0.1}]
+    }
+
+    # clock: one metal-1 column joins the tail's and the reset PMOS's bars at the centre line
+    rect m1 -0.08 [expr {$ynmos + 0.4}] 0.08 [expr {$yp - 0.4}]
+    core_pin clk 0 [expr {$yp - 0.51}] XM7 band down
+
+    # sp and sn: the inverter's NMOS drain joins its PMOS drain on metal 3 over the rp and rn lines;
+    # the channel reaches the PMOS drain
+    foreach {net nplan pplan} [list sp [lindex $nmos_l 1] [lindex $pmos_l 1] sn [lindex $nmos_r 1] [lindex $pmos_r 1]] {
+        set xn [contact_x $nplan $net 0]
+        set xq [contact_x $pplan $net 0]
+        set yj [expr {$yb + 0.55}]
+        set yv [expr {$yp + 0.375}]
+        via1 $xn [expr {$ynmos - 0.2}]
+        rect m2 [expr {$xn - 0.1}] [expr {$ynmos - 0.35}] [expr {$xn + 0.1}] [expr {$yj + 0.15}]
+        rect m2 [expr {$xq - 0.1}] [expr {$yj - 0.15}] [expr {$xq + 0.1}] [expr {$yv + 0.1}]
+        via via2 $xn $yj
+        via via2 $xq $yj
+        rect m3 [expr {min($xn, $xq) - 0.15}] [expr {$yj - 0.1}] [expr {max($xn, $xq) + 0.15}] [expr {$yj + 0.1}]
+    }
+
+    # a well tie over the core's PMOS, reached by their vdd columns
+    set yw [expr {$yp + 2.1}]
+    rect ntap  [expr {-$xw + 0.4}] $yw [expr {$xw - 0.4}] [expr {$yw + 0.45}]
+    rect ntapc [expr {-$xw + 0.5}] [expr {$yw + 0.1}] [expr {$xw - 0.5}] [expr {$yw + 0.35}]
+    rect m1    [expr {-$xw + 0.4}] [expr {$yw + 0.05}] [expr {$xw - 0.4}] [expr {$yw + 0.4}]
+
+    # pins: gate pads and contacts that the channels reach
+    foreach p $pads {
+        lassign $p net x y device
+        if {$net in {inp inn}} { core_pin $net $x $y $device nmos down }
+        if {$net in {vbp trb0 trb1 trb2 trb3 trb4 trb5}} { core_pin $net $x $y $device band up }
+        if {$net eq "clk" && $device in {XM9 XM10}} { core_pin $net $x $y $device band down }
+    }
+    foreach {plans row} [list [concat $pmos_l $pmos_r] band [concat $nmos_l $nmos_r] nmos] {
+        foreach plan $plans {
+            set device [lindex $plan 1 0 0]
+            foreach c [lindex $plan 0] {
+                lassign $c net xc a b h
+                if {![regexp {^(y[pn]\d|sp|sn)$} $net] || $row eq "nmos"} continue
+                set s [expr {$row eq "nmos" ? -1 : 1}]
+                set yv [expr {$net in {sp sn} ? $yp + 0.375 : ($h > 0.8 ? $yp + $h - 0.3 : $yp + min(0.15, $h / 2.0))}]
+                set owner [lindex [lsort -real -index 1 [lmap g [lindex $plan 1] {list [lindex $g 0] [expr {abs([lindex $g 2] - $xc)}]}]] 0 0]
+                core_pin $net $xc $yv $owner $row [expr {$row eq "nmos" ? "up" : "down"}]
+            }
+        }
+    }
+}
+
+proc padxy {pad_of device net} { return [lindex [dict get $pad_of "$device $net"] 0] }
+
+proc label_at {net layer x y} {
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $net c $layer
 }
 
 # =================================================================================== one sampler
@@ -378,7 +788,16 @@ set pins  [dict create]
 set outer [dict create]
 set ends  [dict create]
 
+# the core first: its extent sets the middle slot of the NMOS and band rows
+lassign [core_plan $core_nmos] core_nmos_plans nmos_edge
+set dip_x [contact_x [lindex $core_nmos_plans 0] dip 3]
+lassign [core_plan $core_pmos] core_pmos_plans band_edge
+set nmos_centre [list slot [expr {-2 * min($nmos_edge, $band_edge)}]]
+set band_centre [list slot [expr {-2 * $band_edge}]]
+
+# The band's PMOS take their sources up to the vdd rail on metal 1, so the trim row starts past them.
 set band [place_row band $band_centre $band_row]
+dict set outer CORE [expr {[tcl::mathfunc::min {*}[lmap item $band {lindex $item 1}]] - $gap}]
 set trim [place_row trim $trim_centre $trim_row]
 set nmos [place_row nmos $nmos_centre $nmos_row]
 
@@ -395,11 +814,23 @@ proc extreme {placed which key base} {
     }
     return $value
 }
-proc top_track {y0 which} { return [expr {$y0 + ([llength [set ::${which}_tracks]] - 1) * $::pitch}] }
+proc top_track {y0 which} {
+    return [expr {$y0 + ([llength [set ::${which}_tracks]] - 1) * [dict get $::pitches $which]}]
+}
+# The core needs 2.6 um under its NMOS diffusion tops (XM0, the input bars). Its PMOS stand 3.0 um
+# over them, in the core channel's place, with the rp and rn lines between; the channel's tracks
+# run past the core's top and its well tie.
 set yback    [expr {$rail + 0.45}]
 set ynmos    [snap [expr {max([top_track $yback back] + 0.35 - [extreme $nmos min low yhi], \
-                 $rail + 0.6 + 1.4 * ($res_folds - 1) + 0.6)}]]
+                 [top_track $yback back] + 2.6, $rail + 0.6 + 1.4 * ($res_folds - 1) + 0.6)}]]
 set ycore    [snap [expr {$ynmos + [extreme $nmos max high yhi] + 0.45}]]
+set ya       [snap [expr {$ynmos + 1.0}]]
+set yb       [snap [expr {$ynmos + 1.9}]]
+set yp       [snap [expr {$ynmos + 3.0}]]
+set ycore    [snap [expr {max($ycore, $yp + 2.85)}]]
+# The NMOS row beside the core stands right under the core channel, so that the output stage's gates
+# and drains reach their tracks in a step; its sources go down to the vss rail on metal 1.
+set yrow     [snap [expr {$ycore - 0.45 - [extreme $nmos max high yhi]}]]
 set yband    [snap [expr {[top_track $ycore core] + 0.45 - [extreme $band min low ylo]}]]
 set ytrimch  [snap [expr {$yband + [extreme $band max high ylo] + 0.45}]]
 set ytrim    [snap [expr {[top_track $ytrimch trim] + 0.35 - [extreme $trim min low ylo]}]]
@@ -412,7 +843,7 @@ set feedof   [dict create]
 foreach {which y0} [list back $yback core $ycore trim $ytrimch] {
     set i 0
     foreach track [set ${which}_tracks] {
-        set y [snap [expr {$y0 + $i * $pitch}]]
+        set y [snap [expr {$y0 + $i * [dict get $pitches $which]}]]
         foreach net $track { dict set [expr {[dict exists $trackof $net] ? "feedof" : "trackof"}] $net $y }
         incr i
     }
@@ -420,12 +851,13 @@ foreach {which y0} [list back $yback core $ycore trim $ytrimch] {
 
 # ---------------------------------------------------------------------------------- draw the rows
 load sampler
-foreach {row placed baseline} [list nmos $nmos $ynmos band $band $yband trim $trim $ytrim] {
+foreach {row placed baseline} [list nmos $nmos $yrow band $band $yband trim $trim $ytrim] {
     foreach item $placed {
         lassign $item geometry x side
         if {[dict get $geometry type] eq "r"} { draw_res $geometry $x } else { draw_mos $geometry $x $side $baseline $row }
     }
 }
+draw_core
 
 # Abutting contacts on one net: a metal 1 jumper at mid height, and one pin fewer
 dict for {row list} $ends {
@@ -542,16 +974,10 @@ foreach {net x} $feeds  { dict lappend pins $net [list $x a 0 feed] }
 
 # Each pin reaches its track: NMOS pins on metal 2 (rising through the band nowhere), band and trim
 # pins upward on metal 2, or downward on metal 4 from a metal 2 and 3 stack under the contact.
-# The trim switches' drains join on a metal 3 bus under the band and go down once, at its inner end.
 proc route {net yt list} {
     set xs  {}
-    set bus {}
     foreach p $list {
         lassign $p x y0 y1 device
-        if {$y0 ne "a" && $y0 ne "c" && $yt < $y0 && [string match $::bus_devices $device]} {
-            lappend bus $x $y0
-            continue
-        }
         lappend xs $x
         if {$y0 eq "a"} {
             if {$device eq "spine"} {
@@ -573,15 +999,6 @@ proc route {net yt list} {
             stack $x $y0 [expr {$y0 - 0.5}]
             down $x [expr {$y0 - 0.45}] $yt
         }
-    }
-    if {[llength $bus]} {
-        set ybus [expr {[tcl::mathfunc::min {*}[dict values $bus]] - 0.45}]
-        foreach {x y0} $bus { stack $x $y0 [expr {$ybus - 0.1}] }
-        set xb [lsort -real [dict keys $bus]]
-        rect m3 [expr {[lindex $xb 0] - 0.1}] [expr {$ybus - 0.1}] [expr {[lindex $xb end] + 0.1}] [expr {$ybus + 0.1}]
-        set inner [expr {abs([lindex $xb 0]) < abs([lindex $xb end]) ? [lindex $xb 0] : [lindex $xb end]}]
-        down $inner $ybus $yt
-        lappend xs $inner
     }
     set x0 [expr {max([tcl::mathfunc::min {*}$xs] - 0.15, $::xleft)}]
     set x1 [expr {min([tcl::mathfunc::max {*}$xs] + 0.15, $::xright)}]
@@ -617,7 +1034,7 @@ dict for {net list} $pins {
 foreach {which y0} [list core $ycore trim $ytrimch] {
     set i 0
     foreach track [set ${which}_tracks] {
-        set y [snap [expr {$y0 + $i * $pitch}]]
+        set y [snap [expr {$y0 + $i * [dict get $pitches $which]}]]
         incr i
         set spans [lsort -real -index 0 [lmap net $track { dict get $extent "$net $y" }]]
         for {set k 1} {$k < [llength $spans]} {incr k} {

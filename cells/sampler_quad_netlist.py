@@ -5,7 +5,8 @@
 simulate: parallel fingers of one device merged into one instance of m fingers, net names made
 plain, capacitors under 1 aF left out, and the kit's pre-layout estimate turned off. The kit's
 mismatch scales with 1 / sqrt(m w l), so the merged device draws with the spread of its
-fingers' mean."""
+fingers' mean. The labelled core nets of sampler i (the one on clock ck0, ck90, ck180, ck270 for
+i = 0 to 3) are named rp<i>, rn<i>, dip<i>, din<i>, tail<i>, and their wiring is printed."""
 
 SMALLEST = 1e-18                     # capacitors under 1 aF are left out
 
@@ -14,6 +15,8 @@ import sys
 from collections import OrderedDict
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CLOCKS = ("ck0", "ck90", "ck180", "ck270")
+CORE = ("rp", "rn", "dip", "din", "tail")
 
 
 def number(text):
@@ -27,7 +30,40 @@ def plain(net):
     """Magic's hierarchical names (sampler_0/m1_n2974_641#) as plain SPICE names; values stay."""
     if re.fullmatch(r"[-+0-9.eE]+[a-zA-Z]*", net):
         return net
-    return net.replace("/", "_").replace("#", "").replace("-", "n")
+    return net.replace("/", "_").replace(".", "_").replace("#", "").replace("-", "n")
+
+
+def sampler_names(mos):
+    """Magic's instance prefix of each sampler (sampler_2_) to its index by clock: the tail
+    device's gate is the sampler's clock and one of its terminals the labelled tail."""
+    index = {}
+    for fields in mos:
+        d, g, s = fields[1:4]
+        if g in CLOCKS:
+            for t in (d, s):
+                m = re.fullmatch(r"(\w+_)tail", t)
+                if m:
+                    index[m.group(1)] = CLOCKS.index(g)
+    if sorted(index.values()) != [0, 1, 2, 3]:
+        raise SystemExit(f"sampler_quad_netlist: the four tails are not found by clock: {index}")
+    return {prefix + net: f"{net}{i}" for prefix, i in index.items() for net in CORE}
+
+
+def wiring(rest):
+    """Each core net's capacitance to everything, and rp to rn, of every sampler, in fF."""
+    total, pair = {}, {}
+    for line in rest:
+        fields = line.split()
+        if fields[0][0] not in "Cc":
+            continue
+        a, b, value = fields[1], fields[2], number(fields[3]) * 1e15
+        for n in (a, b):
+            total[n] = total.get(n, 0.0) + value
+        pair[frozenset((a, b))] = pair.get(frozenset((a, b)), 0.0) + value
+    for i in range(4):
+        nets = [f"{net}{i}" for net in CORE[:4]]
+        print(f"sampler {i} wiring, fF: " + ", ".join(f"{n} {total.get(n, 0.0):.2f}" for n in nets)
+              + f", rp{i} to rn{i} {pair.get(frozenset((f'rp{i}', f'rn{i}')), 0.0):.2f}")
 
 
 def merge(lines):
@@ -91,6 +127,9 @@ def main(source, target):
     floating = sorted(capacitors - touched - ports)
     rest[-1:-1] = [f"Rfloat{k} {net} vss 1e15" for k, net in enumerate(floating)]
 
+    names = sampler_names(mos)
+    mos = [[f[0]] + [names.get(x, x) for x in f[1:]] for f in mos]
+    rest = [" ".join([f.split()[0]] + [names.get(x, x) for x in f.split()[1:]]) for f in rest]
     devices = merge(mos)
     with open(target, "w") as f:
         f.write("* sampler_quad: extracted by Magic, written by cells/sampler_quad_netlist.py\n")
@@ -99,6 +138,7 @@ def main(source, target):
         f.write("\n".join(rest) + "\n")
     print(f"{target}: {len(mos)} MOS fingers as {len(devices)} devices, "
           f"{len(floating)} floating pieces")
+    wiring(rest)
 
 
 if __name__ == "__main__":
