@@ -1,6 +1,6 @@
 Ocapick sampler quad bench: clock to q of the four samplers at 5 mV overdrive
 * ================================================================================================
-* sampler_quad.sp: the drawn quad's clock to q, each sampler about its own threshold
+* sampler_quad.sp: the drawn quad's clock to q and regeneration, sampler by sampler
 * ================================================================================================
 .include ../build/netlist/clkbuf.spice
 .param x0=0 x1=0 x2=0 x3=0 va=0 vb=0 shift=0 space=250p width=470p period=1n
@@ -79,6 +79,12 @@ let dr = 0
 let df = 0
 let c2q = 0
 let worst = 0
+let tau = 0
+let taur = 0
+let tauf = 0
+let tworst = 0
+let ok = 0
+let allok = 1
 foreach n 0 1 2 3
   let lo$n = -0.0064
   let hi$n = 0.0064
@@ -152,6 +158,38 @@ foreach n 0 1 2 3
     meas tran tckf when v(ck270)=$&vh rise=2
     meas tran tckr when v(ck270)=$&vh rise=3
   end
+  if $n = 0
+    meas tran tfr when v(ck0)=$&vh fall=3
+    meas tran tff when v(ck0)=$&vh fall=2
+  end
+  if $n = 1
+    meas tran tfr when v(ck90)=$&vh fall=3
+    meas tran tff when v(ck90)=$&vh fall=2
+  end
+  if $n = 2
+    meas tran tfr when v(ck180)=$&vh fall=3
+    meas tran tff when v(ck180)=$&vh fall=2
+  end
+  if $n = 3
+    meas tran tfr when v(ck270)=$&vh fall=3
+    meas tran tff when v(ck270)=$&vh fall=2
+  end
+  * regeneration: rp and rn part from 20 to 200 mV within the edge's high phase, on an exponential
+  * tau = (t200 - t20) / ln 10; a pair that never parts reads 1000 ps
+  let dd = abs(v(xdut.rp$n) - v(xdut.rn$n))
+  let wr = (time gt tckr)*(time lt tfr)
+  let wf = (time gt tckf)*(time lt tff)
+  let a = vecmin((dd gt 0.02)*wr*time + (1 - (dd gt 0.02)*wr))
+  let b = vecmin((dd gt 0.2)*wr*time + (1 - (dd gt 0.2)*wr))
+  let taur = min((b - a)*1e12/ln(10), 1000)
+  let a = vecmin((dd gt 0.02)*wf*time + (1 - (dd gt 0.02)*wf))
+  let b = vecmin((dd gt 0.2)*wf*time + (1 - (dd gt 0.2)*wf))
+  let tauf = min((b - a)*1e12/ln(10), 1000)
+  let tau = max(taur, tauf)
+  echo "tau{$n}_rise_ps = $&taur"
+  echo "tau{$n}_fall_ps = $&tauf"
+  echo "tau{$n}_ps = $&tau"
+  let tworst = max(tworst, tau)
   * first time after each edge that q is past vdd/2 (no meas, so that a missing transition cannot
   * void the run: it reads as 1000 ps, the end of the window)
   let hiq = v(q$n) gt vh
@@ -168,7 +206,13 @@ foreach n 0 1 2 3
   echo "clk_to_q{$n}_fall_ps = $&df"
   echo "clk_to_q{$n}_ps = $&c2q"
   let worst = max(worst, c2q)
+  * 1 when q has switched on both edges before the clock's falling edge that resets the sampler
+  let ok = (tqr lt tfr)*(tqf lt tff)*(dr lt 1000)*(df lt 1000)
+  echo "decided{$n} = $&ok"
+  let allok = allok*ok
 end
 echo "clk_to_q_ps = $&worst"
+echo "tau_ps = $&tworst"
+echo "decided = $&allok"
 .endc
 .end

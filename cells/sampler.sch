@@ -43,39 +43,39 @@ C {devices/lab_pin.sym} 220 -180 0 0 {name=l23 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l24 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M3 l=0.13u w=4.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M3 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.1475p ad=0.765p ps=6.54u pd=1.36u}
+as=0.765p ad=0.51p ps=5.04u pd=1.36u}
 C {devices/lab_pin.sym} -180 -330 0 0 {name=l27 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l28 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -180 -270 0 0 {name=l29 sig_type=std_logic lab=dip}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS: 4.5 um (3 x 1.5), regeneration gm against the drawn quad's 13-14 fF of wiring a node (doc/notes/sampler-drawn-wiring.md)} -160 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=4.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cross-coupled NMOS: 3.0 um (4 x 0.75, on one diffusion with the input pair); against the compact core's 4.5 fF of wire a node, 4.5 um added more capacitance than gm (doc/notes/sampler_quad-compact-core.md)} -160 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M4 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.1475p ad=0.765p ps=6.54u pd=1.36u}
+as=0.765p ad=0.51p ps=5.04u pd=1.36u}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l31 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l32 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l33 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=M5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=M5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.306p ad=0.306p ps=2.48u pd=2.48u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {devices/lab_pin.sym} -180 -420 0 0 {name=l35 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l36 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -180 -480 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 -450 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS: 0.9 um, adds gm beside the NMOS while rp/rn part; with the wiring their own load no longer sets the time} -160 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {cross-coupled PMOS: 0.45 um; with the latch bias they only restore the loser, and 0.9 um read 4 ps slower at slow_cold} -160 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.306p ad=0.306p ps=2.48u pd=2.48u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {devices/lab_pin.sym} 220 -420 0 0 {name=l39 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l40 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -450 0 0 {name=M7 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -450 0 0 {name=M7 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.612p ad=0.306p ps=4.96u pd=0.68u}
+as=0.408p ad=0.204p ps=3.76u pd=0.68u}
 C {devices/lab_pin.sym} -380 -420 0 0 {name=l43 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -420 -450 0 0 {name=l44 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -380 -480 0 0 {name=l45 sig_type=std_logic lab=vdd}
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} -1020 -300 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -980 -330 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -980 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {latch bias: 4 trim units (23 uA at tt) into rp and rn hold their common level at 0.6-0.7 V while they part, where the NMOS has gm; at the CMOS midpoint (0.55 V) slow_cold left 3 uA a device. No current in reset (Vsd = 0). doc/notes/sampler-regeneration.md} -1000 -560 0 0 0.2 0.2 {}
-T {reset PMOS: rp/rn 1.8 um, dip/din 0.6 um, back to vdd in the 500 ps low phase past the larger latch (no memory)} -360 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=M8 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {reset PMOS: rp/rn 1.2 um, dip/din 0.6 um, back to vdd in the 500 ps low phase (no memory)} -360 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=M8 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.612p ad=0.306p ps=4.96u pd=0.68u}
+as=0.408p ad=0.204p ps=3.76u pd=0.68u}
 C {devices/lab_pin.sym} 420 -420 0 0 {name=l47 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 380 -450 0 0 {name=l48 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l49 sig_type=std_logic lab=vdd}
@@ -119,91 +119,91 @@ C {devices/lab_pin.sym} 420 -330 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {Output: inverters on rp/rn (same state, low, at every evaluation start, so their load on rp/rn carries no memory of the last decision), then q and qb driven straight from them and held by a weak keeper through the reset phase.} 800 -730 0 0 0.2 0.2 {}
 T {Set: sp rises -> qb pulled down by MQBN, and spb = NOT sp pulls q up by MQP; reset likewise from sn. In reset sp = sn = 0, every driver is off and the keeper holds q. One gate after sp instead of the two of an SR latch, whose stacked PMOS rise made q 180 ps late after sp (doc/notes/sampler-clk-to-q.md).} 800 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -550 0 0 {name=MI1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=1.02p ad=0.51p ps=7.36u pd=0.68u}
 C {devices/lab_pin.sym} 770 -520 0 0 {name=l59 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -550 0 0 {name=l60 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -580 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 -550 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {sp = NOT rp: rises when inp wins; PMOS-heavy 3.0/0.6 um (only the rise is timed), trip 0.61-0.71 V, below the common level the latch bias holds; drives the doubled output stage} 790 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {sp = NOT rp: rises when inp wins; PMOS-heavy 3.0/0.6 um (only the rise is timed), trip below the common level the latch bias holds; drives 5.6 fF of wire to the output stage beside the core (0.75/0.15 um read 525-545 ps at slow_cold)} 790 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -450 0 0 {name=MI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 770 -480 0 0 {name=l63 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 730 -450 0 0 {name=l64 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 770 -420 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 -450 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MI3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=1.02p ad=0.51p ps=7.36u pd=0.68u}
 C {devices/lab_pin.sym} 1920 -520 0 0 {name=l67 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -550 0 0 {name=l68 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -580 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 -550 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {sn = NOT rn} 1940 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -450 0 0 {name=MI4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 1920 -480 0 0 {name=l71 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1880 -450 0 0 {name=l72 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1920 -420 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -450 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MJ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l75 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -550 0 0 {name=l76 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -580 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {spb = NOT sp, drives MQP; NMOS-heavy, only its fall is timed} 1040 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {spb = NOT sp, drives MQP; NMOS-heavy 0.6/2.4 um, only its fall (q's rise) is timed} 1040 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MJ2 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.816p ad=0.408p ps=6.16u pd=0.68u}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l79 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l80 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1020 -420 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=MJ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 2170 -520 0 0 {name=l83 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -550 0 0 {name=l84 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -580 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2170 -550 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {snb = NOT sn, drives MQBP} 2190 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -450 0 0 {name=MJ4 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.816p ad=0.408p ps=6.16u pd=0.68u}
 C {devices/lab_pin.sym} 2170 -480 0 0 {name=l87 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 2130 -450 0 0 {name=l88 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2170 -420 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2170 -450 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -550 0 0 {name=MQP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -550 0 0 {name=MQP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=1.36p ad=0.68p ps=9.36u pd=0.68u}
 C {devices/lab_pin.sym} 1270 -520 0 0 {name=l91 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1230 -550 0 0 {name=l92 sig_type=std_logic lab=spb}
 C {devices/lab_pin.sym} 1270 -580 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1270 -550 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {q drivers: 3.2/1.6 um for the deser input and about 20 fF of drawn and routed wire} 1290 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -450 0 0 {name=MQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {q drivers: 4.0/1.6 um for the deser input (its gate and inverter, 10 fF of wire) and q's own 8 fF of drawn wire} 1290 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -450 0 0 {name=MQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 1270 -480 0 0 {name=l95 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1230 -450 0 0 {name=l96 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1270 -420 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1270 -450 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MQBP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=MQBP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=1.36p ad=0.68p ps=9.36u pd=0.68u}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l99 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l100 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 1520 -580 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MQBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MQBN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l103 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1480 -450 0 0 {name=l104 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1520 -420 0 0 {name=l105 sig_type=std_logic lab=vss}

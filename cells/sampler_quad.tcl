@@ -10,28 +10,28 @@ set devices {
           XM0     n     tail   clk    vss    8.0    0.13   4    1
           XM1     n     dip    inp    tail   6.0    0.13   4    1
           XM2     n     din    inn    tail   6.0    0.13   4    1
-          XM3     n     rp     rn     dip    4.5    0.13   4    1
-          XM4     n     rn     rp     din    4.5    0.13   4    1
-          XM5     p     rp     rn     vdd    0.9    0.13   1    1
-          XM6     p     rn     rp     vdd    0.9    0.13   1    1
-          XM7     p     rp     clk    vdd    1.8    0.13   2    1
+          XM3     n     rp     rn     dip    3.0    0.13   4    1
+          XM4     n     rn     rp     din    3.0    0.13   4    1
+          XM5     p     rp     rn     vdd    0.45   0.13   1    1
+          XM6     p     rn     rp     vdd    0.45   0.13   1    1
+          XM7     p     rp     clk    vdd    1.2    0.13   2    1
           XMLp    p     rp     vbp    vdd    0.6    0.5    1    4
           XMLn    p     rn     vbp    vdd    0.6    0.5    1    4
-          XM8     p     rn     clk    vdd    1.8    0.13   2    1
+          XM8     p     rn     clk    vdd    1.2    0.13   2    1
           XM9     p     dip    clk    vdd    0.6    0.13   1    1
           XM10    p     din    clk    vdd    0.6    0.13   1    1
-          XMI1    p     sp     rp     vdd    0.75   0.13   1    1
-          XMI2    n     sp     rp     vss    0.15   0.13   1    1
-          XMI3    p     sn     rn     vdd    0.75   0.13   1    1
-          XMI4    n     sn     rn     vss    0.15   0.13   1    1
-          XMJ1    p     spb    sp     vdd    0.3    0.13   1    1
-          XMJ2    n     spb    sp     vss    0.8    0.13   1    1
-          XMJ3    p     snb    sn     vdd    0.3    0.13   1    1
-          XMJ4    n     snb    sn     vss    0.8    0.13   1    1
-          XMQP    p     q      spb    vdd    1.6    0.13   1    1
-          XMQN    n     q      sn     vss    0.8    0.13   1    1
-          XMQBP   p     qb     snb    vdd    1.6    0.13   1    1
-          XMQBN   n     qb     sp     vss    0.8    0.13   1    1
+          XMI1    p     sp     rp     vdd    3.0    0.13   2    1
+          XMI2    n     sp     rp     vss    0.6    0.13   1    1
+          XMI3    p     sn     rn     vdd    3.0    0.13   2    1
+          XMI4    n     sn     rn     vss    0.6    0.13   1    1
+          XMJ1    p     spb    sp     vdd    0.6    0.13   1    1
+          XMJ2    n     spb    sp     vss    2.4    0.13   2    1
+          XMJ3    p     snb    sn     vdd    0.6    0.13   1    1
+          XMJ4    n     snb    sn     vss    2.4    0.13   2    1
+          XMQP    p     q      spb    vdd    4.0    0.13   2    1
+          XMQN    n     q      sn     vss    1.6    0.13   1    1
+          XMQBP   p     qb     snb    vdd    4.0    0.13   2    1
+          XMQBN   n     qb     sp     vss    1.6    0.13   1    1
           XMK1    p     q      qb     vdd    0.15   0.5    1    1
           XMK2    n     q      qb     vss    0.15   0.5    1    1
           XMK3    p     qb     q      vdd    0.15   0.5    1    1
@@ -361,19 +361,19 @@ proc draw_res {geometry x} {
 # image with p and n exchanged. Each entry is a strip, one diffusion: a contact is NET (NET/R for a
 # region R um wide, a jog or room for a pad beside it), a gate NAME=NET:W or NAME=NET:W:L. A strip
 # placed at 0 shares its first contact with the mirror image; a number places it that far past the
-# strip before; dip places it so that its first dip contact stands over the NMOS strip's outermost
-# one. Series devices share a diffusion: XM1 and XM3 meet on dip, without a wire between them.
+# strip before. Series devices share a diffusion: XM1 and XM3 meet on dip, without a wire between
+# them.
 set core_nmos {
-    0     {tail XM0=clk:2.0 vss XM0=clk:2.0 tail/0.5 XM1=inp:1.5 dip/0.56 XM3=rn:1.125 rp
-           XM3=rn:1.125 dip/0.56 XM1=inp:1.5 tail XM1=inp:1.5 dip/0.56 XM3=rn:1.125 rp XM3=rn:1.125
+    0     {tail XM0=clk:2.0 vss XM0=clk:2.0 tail/0.5 XM1=inp:1.5 dip/0.56 XM3=rn:0.75 rp
+           XM3=rn:0.75 dip/0.56 XM1=inp:1.5 tail XM1=inp:1.5 dip/0.56 XM3=rn:0.75 rp XM3=rn:0.75
            dip/0.56 XM1=inp:1.5 tail}
-    0.3   {vss XMI2=rp:0.15 sp/0.8}
+    0.3   {vss XMI2=rp:0.6 sp/0.8}
 }
 set core_pmos {
-    0     {vdd XM7=clk:0.9 rp XM7=clk:0.9 vdd XM5=rn:0.9 rp/0.5 XMLp=vbp:1.2:0.5 vdd
+    0     {vdd XM7=clk:0.6 rp XM7=clk:0.6 vdd/0.5 XM5=rn:0.45 rp/0.5 XMLp=vbp:1.2:0.5 vdd
            XMLp=vbp:1.2:0.5 rp}
-    dip   {sp XMI1=rp:0.75 vdd/0.5 XM9=clk:0.6 dip/0.75 XMSp5=trb5:1.2 yp5 XMSp5=trb5:1.2 dip/0.7
-           XMSp4=trb4:1.2 yp4}
+    0.3   {vdd XMI1=rp:1.5 sp XMI1=rp:1.5 vdd/0.5 XM9=clk:0.6 dip/0.75 XMSp5=trb5:1.2 yp5
+           XMSp5=trb5:1.2 dip/0.7 XMSp4=trb4:1.2 yp4}
     0.4   {yp3 XMSp3=trb3:0.6 dip/0.7 XMSp2=trb2:0.3 yp2}
     0.75  {yp1 XMSp1=trb1:0.15 dip/0.7 XMSp0=trb0:0.15:0.18 yp0}
 }
@@ -385,7 +385,7 @@ set core_pmos {
 # metal-2 risers.
 set core_bars {
     {n clk}  {t mid}     {n inp}  {b mid}     {n rn}   {t in}      {n rp}   {t mid}
-    {p clk}  {b mid}     {p rn}   {b mid}     {p rp}   {b mid}     {p vbp}  {t outer}
+    {p clk}  {b mid}     {p rn}   {b mid}     {p rp}   {b outer}   {p vbp}  {t outer}
     {p trb5} {t inner}   {p trb4} {t inner}   {p trb3} {t after}   {p trb2} {t end}
     {p trb1} {t after}   {p trb0} {t end}
 }
@@ -518,11 +518,7 @@ proc core_plan {strips} {
     set edge 0
     foreach {place elements} $strips {
         set shared [expr {$place eq "0"}]
-        if {$place eq "dip"} {
-            set trial [strip_plan $elements 0 -1 0]
-            set first [lsearch -index 0 [lindex $trial 0] dip]
-            set x0 [expr {$::dip_x - [lindex $trial 0 $first 1]}]
-        } elseif {$shared} {
+        if {$shared} {
             set x0 0
         } else {
             set x0 [expr {$edge - $place}]
@@ -688,13 +684,15 @@ proc draw_core {} {
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yd - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yd + 0.1}]
         label_at $net m2 [lindex $xs 0] $yd
         set xo [contact_x $nplan $net 3]
-        rect m1 [expr {$xo - 0.08}] [expr {$yd - 0.1}] [expr {$xo + 0.08}] [expr {$yp + 0.1}]
         set ps {}
         foreach plan $pplans { lappend ps {*}[lmap c [lsearch -all -inline -index 0 [lindex $plan 0] $net] {lindex $c 1}] }
+        set yj [expr {$yp - 0.95}]
+        rect m1 [expr {$xo - 0.08}] [expr {$yd - 0.1}] [expr {$xo + 0.08}] [expr {$yj + 0.08}]
+        rect m1 [expr {min($xo, [lindex $ps 0]) - 0.08}] [expr {$yj - 0.08}] [expr {max($xo, [lindex $ps 0]) + 0.08}] [expr {$yj + 0.08}]
         set ys [expr {$yp - 0.35}]
+        rect m1 [expr {[lindex $ps 0] - 0.08}] [expr {$yj - 0.08}] [expr {[lindex $ps 0] + 0.08}] $ys
         foreach x $ps { rect m1 [expr {$x - 0.08}] [expr {$ys - 0.1}] [expr {$x + 0.08}] [expr {$yp + 0.1}] }
         rect m1 [expr {[tcl::mathfunc::min {*}$ps] - 0.08}] [expr {$ys - 0.1}] [expr {[tcl::mathfunc::max {*}$ps] + 0.08}] [expr {$ys + 0.1}]
-        if {abs($xo - [lindex $ps 0]) > 0.005} { error "$net: the riser misses the first switch drain" }
     }
 
     # rp and rn: each a metal-2 line across the centre, reached by metal-1 risers from drains and pads
@@ -716,7 +714,19 @@ proc draw_core {} {
         lappend up {*}[padxy $pad_of [expr {$side eq "l" ? "XMI1" : "XMI3"}] $net]
         set xs {}
         foreach {x y} $down { rect m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$line + 0.1}]; via1 $x $line; lappend xs $x }
-        foreach {x y} $up   { rect m1 [expr {$x - 0.08}] [expr {$line - 0.1}] [expr {$x + 0.08}] $y; via1 $x $line; lappend xs $x }
+        foreach {x y} $up {
+            rect m1 [expr {$x - 0.08}] [expr {$line - 0.1}] [expr {$x + 0.08}] $y
+            # a via closer than 0.43 um to one already drawn shares it, joined on metal 1
+            set near [lsearch -inline -real -bisect [lsort -real $xs] $x]
+            set close {}
+            foreach v $xs { if {abs($v - $x) < 0.43} { set close $v } }
+            if {$close ne ""} {
+                rect m1 [expr {min($x, $close) - 0.105}] [expr {$line - 0.15}] [expr {max($x, $close) + 0.105}] [expr {$line + 0.15}]
+            } else {
+                via1 $x $line
+            }
+            lappend xs $x
+        }
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$line - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$line + 0.1}]
         label_at $net m2 [lindex $xs 0] $line
         # the PMOS drains joined over their strip
@@ -746,7 +756,7 @@ proc draw_core {} {
     }
 
     # a well tie over the core's PMOS, reached by their vdd columns
-    set yw [expr {$yp + 2.1}]
+    set yw [expr {$yp + 2.4}]
     rect ntap  [expr {-$xw + 0.4}] $yw [expr {$xw - 0.4}] [expr {$yw + 0.45}]
     rect ntapc [expr {-$xw + 0.5}] [expr {$yw + 0.1}] [expr {$xw - 0.5}] [expr {$yw + 0.35}]
     rect m1    [expr {-$xw + 0.4}] [expr {$yw + 0.05}] [expr {$xw - 0.4}] [expr {$yw + 0.4}]
@@ -790,7 +800,6 @@ set ends  [dict create]
 
 # the core first: its extent sets the middle slot of the NMOS and band rows
 lassign [core_plan $core_nmos] core_nmos_plans nmos_edge
-set dip_x [contact_x [lindex $core_nmos_plans 0] dip 3]
 lassign [core_plan $core_pmos] core_pmos_plans band_edge
 set nmos_centre [list slot [expr {-2 * min($nmos_edge, $band_edge)}]]
 set band_centre [list slot [expr {-2 * $band_edge}]]
@@ -827,7 +836,7 @@ set ycore    [snap [expr {$ynmos + [extreme $nmos max high yhi] + 0.45}]]
 set ya       [snap [expr {$ynmos + 1.0}]]
 set yb       [snap [expr {$ynmos + 1.9}]]
 set yp       [snap [expr {$ynmos + 3.0}]]
-set ycore    [snap [expr {max($ycore, $yp + 2.85)}]]
+set ycore    [snap [expr {max($ycore, $yp + 3.15)}]]
 # The NMOS row beside the core stands right under the core channel, so that the output stage's gates
 # and drains reach their tracks in a step; its sources go down to the vss rail on metal 1.
 set yrow     [snap [expr {$ycore - 0.45 - [extreme $nmos max high yhi]}]]
