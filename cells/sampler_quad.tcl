@@ -132,9 +132,9 @@ set caps_right  {XCGN}
 # and above the band. Nets on one track must not meet in x. vbp, steady, lies between the inputs.
 # The core channel holds the output stage's nets at 0.92 um; the core's own rp and rn lines run on
 # metal 2 between its first tracks. The clock comes from the left edge on the top trim track and
-# drops on metal 4 at the centre; vbp drops on both sides of it. The clock's trim track has bit 5's
-# switch gate (static, driven, common to both sides) beside it, not a unit gate net: next to vgn it
-# pulled the negative trim range to -115 mV (doc/notes/sampler_quad-trim-clock.md).
+# drops on metal 4 at the centre; vbp drops on both sides of it. The clock's trim track has a vss
+# shield beside it: next to vgn the clock pulled the negative trim range to -115 mV, and next to
+# bit 5's switch gate it made code 32 read 13 mV under code 31 (doc/notes/sampler_quad-trim-clock.md).
 set back_tracks {
     inp  vbp  inn
 }
@@ -143,7 +143,7 @@ set core_tracks {
 }
 set trim_tracks {
     trb0  trb1  trb2  trb3  trb4  tr6  s6b  vbp  {tr0 yp0 yn0}  {tr1 yp1 yn1}  {tr2 yp2 yn2}
-    {tr3 yp3 yn3}  {tr4 yp4 yn4}  {tr5 yp5 yn5}  vgp  vgn  trb5  clk
+    {tr3 yp3 yn3}  {tr4 yp4 yn4}  {tr5 yp5 yn5}  vgp  vgn  trb5  vss  clk
 }
 set pitches     {back 0.92 core 0.92 trim 0.46}
 set pins_left   {clk tr0 tr1 tr2 tr3 tr4 tr5 tr6}
@@ -1038,6 +1038,14 @@ dict for {net list} $pins {
     }
     dict for {y group} $groups { dict set extent "$net $y" [route $net $y $group] }
 }
+
+# The clock's shield on the trim channel: vss beside the clock's track, from the left edge (where
+# the vss strap takes it) past the clock's drop at the centre
+set yshield [dict get $trackof vss]
+lassign [dict get $extent "clk [dict get $feedof clk]"] x0 x1
+rect m3 $xleft [expr {$yshield - 0.1}] [expr {$x1 + 0.3}] [expr {$yshield + 0.1}]
+via via2 [expr {$xleft + 0.8}] $yshield
+dict set extent "vss $yshield" [list $xleft [expr {$x1 + 0.3}]]
 
 # nets that share a track must keep metal 3 spacing
 foreach {which y0} [list core $ycore trim $ytrimch] {
