@@ -1,4 +1,4 @@
-# sampler: sized without wiring, the drawn quad's regeneration missed 400 ps (open)
+# sampler: sized without wiring, the drawn quad's regeneration missed 400 ps (superseded by the compact core)
 
 **Seen.** The extracted quad read 439, 1000 (no rising decision within the clock's high phase),
 334 and 626 ps at tt, slow, fast and slow_cold from clock to q at 5 mV (bench sampler_quad,
@@ -56,3 +56,6 @@ by 0.7 fF and that of each regenerating node by about 2.2 fF (rp 12.4 to 14.7 fF
 **What would mend it.** A core drawn as shared-diffusion rows with local metal-1 gates, as in
 doc/attempts/quad_clk_to_q.md, together with these sizes: at half the wiring the scaled netlist
 read 369 / 378 ps at slow and 416 / 408 ps at slow_cold (variant E10).
+
+**Since.** The core is now drawn compact and sized against that drawing; its wiring and figures
+are in doc/notes/sampler_quad-compact-core.md and doc/attempts/quad_clk_to_q.md (attempts 5 to 8).

@@ -1,4 +1,4 @@
-# sampler_quad: the drawn quad's wiring makes the clock to q miss 400 ps (open)
+# sampler_quad: the drawn quad's wiring makes the clock to q miss 400 ps (superseded by the compact core)
 
 Seen: bench/sampler_quad.sp on the extracted quad (`signoff sim signoff/sampler_quad.toml
 sampler_quad`, tt and slow then fast and slow_cold, two at a time). The runs of the present
@@ -58,3 +58,6 @@ switches would sit at the core's side with their drains on a short bus. From the
 (build/work/quad_layout/c2q), about a quarter of the earlier wiring gave 321 ps at tt, so the
 regenerating nodes need about 4 fF each to meet 400 ps at slow. Until then the sampler's own
 design must leave room for about 12 fF on each regenerating node.
+
+**Since.** The core is now drawn compact and sized against that drawing; its wiring and figures
+are in doc/notes/sampler_quad-compact-core.md and doc/attempts/quad_clk_to_q.md (attempts 5 to 8).

@@ -1,4 +1,4 @@
-# sampler_quad: the extracted trim reaches less far on the negative side (open)
+# sampler_quad: the clock on the trim channel bends the extracted trim (improved, range open)
 
 **Seen.** Bench sampler_fn on the extracted quad (`signoff sim signoff/ocapick.toml sampler_fn
 --corner tt,slow_cold`, build/work/compact/fn_ext2.log) read the trim's range as +160 / -147 mV at
@@ -28,3 +28,16 @@ corner, so the lane is not affected. The trim's plan range of +-157 mV stands in
 
 **What would mend it.** A core channel whose end tracks are mirror-equal, with a shield or a
 static net between qb and the clock. Better still, the compact core of doc/attempts/quad_clk_to_q.md.
+
+**Second part, the compact core.** With the core redrawn (doc/notes/sampler_quad-compact-core.md)
+bench sampler_fn on the extraction read the carry from code +31 to +32 as -13.3, -16.9 and -9.8 mV
+at tt, slow and slow_cold (`signoff sim signoff/ocapick.toml sampler_fn --corner
+tt,slow,slow_cold`, before the shield): the trim was no longer monotonic. Bit 5's switch gate trb5,
+beside the clock on the trim channel, took 14.3 fF from it; each clock edge lifted the gate of the
+widest switch, which then carried less of its 32 units. One decision of sampler 0 at tt read
+codes 31 and 32 at 56.4 and 50.9 mV, and 56.6 and 62.5 mV with that one capacitor taken out of the
+netlist (build/work/compact_core/thr.py).
+
+**Fix, second part.** A vss track lies between trb5 and the clock on the trim channel, taken to the
+vss strap at the left edge. The single-decision thresholds at codes 31 and 32 then read 57.0 and
+61.4 mV at tt.
