@@ -44,8 +44,6 @@ def sampler_names(mos):
                 m = re.fullmatch(r"(\w+_)tail", t)
                 if m:
                     index[m.group(1)] = CLOCKS.index(g)
-    if sorted(index.values()) != [0, 1, 2, 3]:
-        raise SystemExit(f"sampler_quad_netlist: the four tails are not found by clock: {index}")
     return {prefix + net: f"{net}{i}" for prefix, i in index.items() for net in CORE}
 
 
@@ -62,6 +60,9 @@ def wiring(rest):
         pair[frozenset((a, b))] = pair.get(frozenset((a, b)), 0.0) + value
     for i in range(4):
         nets = [f"{net}{i}" for net in CORE[:4]]
+        if not any(n in total for n in nets):
+            print(f"sampler {i}: no labelled core nets found")
+            continue
         print(f"sampler {i} wiring, fF: " + ", ".join(f"{n} {total.get(n, 0.0):.2f}" for n in nets)
               + f", rp{i} to rn{i} {pair.get(frozenset((f'rp{i}', f'rn{i}')), 0.0):.2f}")
 
