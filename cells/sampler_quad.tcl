@@ -397,9 +397,6 @@ set mirror_nets {rp rn dip din inp inn sp sn yp0 yn0 yp1 yn1 yp2 yn2 yp3 yn3 yp4
 set mirror_devices {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XMLp XMLn XMI1 XMI3 XMI2 XMI4
     XMSp0 XMSn0 XMSp1 XMSn1 XMSp2 XMSn2 XMSp3 XMSn3 XMSp4 XMSn4 XMSp5 XMSn5}
 
-set cut      0.16    ;# contact
-set enclose  0.07    ;# diffusion and poly around a contact
-set to_gate  0.11    ;# contact to gate
 set bar_off  0.36    ;# diffusion edge to its gate bar, clear of the other side's gate ends
 set bar_h    0.30    ;# gate bar, wide enough for its poly contact
 
@@ -512,7 +509,7 @@ proc contact_span {type net h y0} {
     }
 }
 
-# Every strip of one row, both halves: a list of {plan side}, and the row's outer edge
+# The left half's strips of one row, planned from the centre out, and the row's outer edge
 proc core_plan {strips} {
     set plans {}
     set edge 0
@@ -595,14 +592,14 @@ proc strip_bars {row plan y0} {
             set edge $y0
         }
         set dir [expr {$side eq "t" ? 1 : -1}]
-        set yp  [expr {$edge + $dir * ($::bar_off + $::bar_h / 2.0)}]
-        rect poly [expr {min($x0, $xp - 0.15)}] [expr {$yp - $::bar_h / 2.0}] [expr {max($x1, $xp + 0.15)}] [expr {$yp + $::bar_h / 2.0}]
+        set ypad [expr {$edge + $dir * ($::bar_off + $::bar_h / 2.0)}]
+        rect poly [expr {min($x0, $xp - 0.15)}] [expr {$ypad - $::bar_h / 2.0}] [expr {max($x1, $xp + 0.15)}] [expr {$ypad + $::bar_h / 2.0}]
         foreach g $mine {
             lassign $g -- -- xg w l
-            rect poly [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $yp
+            rect poly [expr {$xg - $l / 2.0}] $y0 [expr {$xg + $l / 2.0}] $ypad
         }
-        pad $xp $yp
-        lappend pads [list $net $xp $yp [lindex $mine 0 0]]
+        pad $xp $ypad
+        lappend pads [list $net $xp $ypad [lindex $mine 0 0]]
     }
     return $pads
 }
@@ -611,10 +608,6 @@ proc strip_bars {row plan y0} {
 proc contact_x {plan net k} {
     set xs [lmap c [lsearch -all -inline -index 0 [lindex $plan 0] $net] {lindex $c 1}]
     return [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $xs] $k]
-}
-proc contact {plan net k} {
-    set x [contact_x $plan $net $k]
-    return [lsearch -inline -index 1 [lindex $plan 0] $x]
 }
 
 # A pin for the channel router, with the device it belongs to
