@@ -76,9 +76,9 @@ Figure: 277, 390, 207 and 428 ps at tt, slow, fast and slow_cold (`signoff run
 signoff/sampler_quad.toml -j 2`, build/signoff/sampler_quad, copied to
 build/work/compact_core/signoff_run), regeneration time constant 46, 63, 36 and 52 ps, every
 sampler deciding before its clock falls; rp and rn 4.64 and 4.53 fF, dip and din 2.86 and 2.80 fF,
-0.92 fF between rp and rn. Bench sampler_fn on sampler 0 read 275, 395 and 433 ps at tt, slow and
-slow_cold (`signoff sim signoff/ocapick.toml sampler_fn --corner tt,slow,slow_cold`,
-build/work/compact_core/fn2).
+0.92 fF between rp and rn. Bench sampler_fn on sampler 0 read 275, 395, 197 and 433 ps at tt,
+slow, fast and slow_cold (`signoff sim signoff/ocapick.toml sampler_fn`,
+build/work/compact_core/fn2 and fn3).
 
 ## Attempt 8: contact cuts on the narrower fingers, no clock wire between rp and rn
 What was tried: one cut a contact also on the 0.6-0.75 um fingers (metal 1 0.22 x 0.42 um), and

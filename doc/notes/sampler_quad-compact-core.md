@@ -62,16 +62,19 @@ build/work/compact_core/signoff_run), against the first drawing (attempt 4).
 | code-0 thresholds, mV | -0.1 to -0.5 | -0.3 | -0.1 to -0.3 | -0.3 |
 
 Bench sampler_fn on sampler 0 of the extraction (`signoff sim signoff/ocapick.toml sampler_fn
---corner tt,slow,slow_cold`, build/work/compact_core/fn2) read the following.
+--corner tt,slow,slow_cold`, build/work/compact_core/fn2, and `--corner fast`, fn3) read the
+following. Its hysteresis is the difference of two samplers' thresholds, so on the extraction it
+includes their offsets' difference.
 
-| figure | tt | slow | slow_cold |
-|---|---|---|---|
-| clk_to_q_ps | 275 | 395 | 433 |
-| cin_ff | 12.2 | 11.8 | 12.1 |
-| range_pos_mv / range_neg_mv | 162 / -159 | 173 / -171 | 176 / -146 |
-| carry_step_mv (+31 to +32) | -4.6 | -7.7 | -3.5 |
-| hysteresis_mv | -0.1 | -1.3 | -1.3 |
-| kick_peak_mv / kick_settle_ps | 2.9 / 128 | 1.4 / 45 | 1.8 / 64 |
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| clk_to_q_ps | 275 | 395 | 197 | 433 |
+| cin_ff | 12.2 | 11.8 | 12.6 | 12.1 |
+| range_pos_mv / range_neg_mv | 162 / -159 | 173 / -171 | 171 / -166 | 176 / -146 |
+| carry_step_mv (+31 to +32) | -4.6 | -7.7 | 2.2 | -3.5 |
+| hysteresis_mv | -0.1 | -1.3 | -0.1 | -1.3 |
+| kick_peak_mv / kick_settle_ps | 2.9 / 128 | 1.4 / 45 | 3.3 / 200 | 1.8 / 64 |
+| clk_to_q_c63_ps | 410 | 533 | 381 | 1000 (no decision) |
 
 **Still open.** slow_cold misses 400 ps by 28 ps, and the wiring budgets (4 fF a regenerating
 node, 0.5 fF between rp and rn) are missed by 0.6 and 0.4 fF. With rp and rn's wiring removed from
