@@ -1,6 +1,6 @@
 Ocapick sampler quad bench: clock to q of the four samplers at 5 mV overdrive
 * ================================================================================================
-* sampler_quad.sp: the drawn quad's clock to q and regeneration, sampler by sampler
+* sampler_quad.sp: the drawn quad's clock to q and regeneration
 * ================================================================================================
 .include ../build/netlist/clkbuf.spice
 .param x0=0 x1=0 x2=0 x3=0 va=0 vb=0 shift=0 space=250p width=470p period=1n
