@@ -30,7 +30,9 @@ sampler keeps the row placer and the channels.
    finger: rp went from 4.93 to 4.30 fF and dip from 3.27 to 2.80 fF.
 5. The core channel (q, sp/snb, spb/sn, qb, clk at 0.92 um pitch) runs over the core's well tie,
    and the NMOS row beside the core stands right under it, so that the output stage reaches its
-   tracks in a step: sp went from 7.8 to 5.6 fF and q from 10.9 to 8.3 fF.
+   tracks in a step: sp went from 7.8 to 5.6 fF and q from 10.9 to 8.3 fF. The input tracks under
+   the NMOS row are at 0.92 um too; the trim channel (static switch gates, the sign, the unit
+   nets) keeps 0.46 um, where 0.92 um would make the sampler 8.7 um taller.
 6. The extracted nets are labelled: in build/layout/sampler_quad_sim.spice sampler i has rp<i>,
    rn<i>, dip<i>, din<i> and tail<i>, and `make layout` prints their wiring.
 
@@ -88,6 +90,6 @@ past which the plan names the double-tail latch; the remaining time is integrati
 (doc/notes/sampler_quad-trim-clock.md), and the smaller reset PMOS leave -1.3 mV of hysteresis at
 slow and slow_cold (0.4 and 0.1 mV before).
 
-**Cost.** The sampler is 30.9 um tall against 25.3 um and the quad's drawn area 20,310 um2 against
+**Cost.** The sampler is 31.1 um tall against 25.0 um and the quad's drawn area 20,615 um2 against
 15,471 um2, because the core's PMOS and its well tie stand under the core channel. The merged
 extraction holds 296 devices, as before.
