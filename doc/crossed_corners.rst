@@ -4,7 +4,10 @@ Crossed corners
 The crossed corners combine supply, temperature and passives within the specification's ranges in
 ways that the four locked corners leave out. They are run once, outside CI, by ``signoff run`` on
 the block benches and the model bench. This section is the record of the run
-given in section 3. Its figures are those of that run, and a new run replaces them.
+given in section 3. Its figures are those of that run, and a new run replaces them. The run
+predates the compact sampler core (doc/notes/sampler_quad-compact-core.md), and its row
+sampler_kick_settle has since been replaced by sampler_kickback (doc/design_review.rst, Q2), which
+has not been run at these corners.
 
 1. Corners
 ----------
