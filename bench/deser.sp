@@ -41,21 +41,23 @@ xcb90  ck90  k90  vddk vss clkbuf
 xcb180 ck180 k180 vddk vss clkbuf
 xcb270 ck270 k270 vddk vss clkbuf
 
-* div4's clock input on k0 matched by a dummy on the others, as rx_afe's xdl90-xdl270
-xdl90  k90  vss cparasitic C=10f
-xdl180 k180 vss cparasitic C=10f
-xdl270 k270 vss cparasitic C=10f
+* k90-k270 each drive a div4 held in reset as a dummy, as rx_afe's xdm90-xdm270; on vddk, so that
+* power_mw stays the figure of div4 and the four deser4
+xdm90  k90  vss dmck250_90  dmld90  vddk vss div4
+xdm180 k180 vss dmck250_180 dmld180 vddk vss div4
+xdm270 k270 vss dmck250_270 dmld270 vddk vss div4
 
-* clock wire to the quad and the deserialisers (estimate, about 25 fF a phase)
+* clock wires to the quad and the deserialisers, as rx_afe's xcwk0-xcwk270
 xcwk0   k0   vss cparasitic C=25f
 xcwk90  k90  vss cparasitic C=25f
 xcwk180 k180 vss cparasitic C=25f
 xcwk270 k270 vss cparasitic C=25f
 
 * The quad's clock pin, an estimate in place of the extraction (which would double the run time):
-* the charge the extracted sampler_quad's clock pin draws on a rising edge, driven as here, reads
-* 47.8, 41.9, 49.3 and 43.1 fF x vdd at tt, slow, fast and slow_cold; the largest, rounded up, at
-* every corner, so the edge at the deserialiser's clock pin is never faster than in the lane.
+* the charge the extracted compact quad's clock pins draw on a rising edge, driven as in
+* bench/clkbuf.sp, reads 46.5-47.6, 46.5-47.1, 46.8-48.2 and 46.1-46.7 fF x vdd over the four
+* phases at tt, slow, fast and slow_cold; the largest, rounded up, at every corner, so the edge at
+* the deserialiser's clock pin is never faster than in the lane.
 Cqk0   k0   vss 50f
 Cqk90  k90  vss 50f
 Cqk180 k180 vss 50f
@@ -64,33 +66,48 @@ Cqk270 k270 vss 50f
 * ================================================================================================
 * Sampler outputs: q driven as the quad's output stage drives it
 * ================================================================================================
-* Each q is a copy of the sampler's output stage (cells/sampler.sch): separate pull-up and pull-down
-* drivers, qb's drivers opposite, the weak keeper, and the quad's own wiring on q and qb (sampler 0
-* of the extraction). Its gates pulse for 240 ps at each change of the phase's pattern, timed so
-* that q crosses vdd/2 at its set arrival after the buffered clock edge at the deserialiser's pin.
+* Each q is a copy of the sampler's output stage (cells/sampler.sch) from sp and sn on: their
+* inverters, spb and snb, the separate pull-up and pull-down drivers of q and qb, the weak keeper,
+* and the extraction's wiring on each of these nets (sampler 0 of the compact quad). gp stands for
+* rp and gn for the complement of rn; each pulses for 240 ps at each change of the phase's pattern,
+* timed so that q crosses vdd/2 at its set arrival after the buffered clock edge at the
+* deserialiser's pin.
 .subckt qstage gp gn q vdd vss
-* q drivers: as the quad's, 3.2/1.6 um
-XMqp q  gp  vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=2 as=0.304p ad=0.544p ps=1.98u pd=3.88u
-XMqn q  gn  vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-Egpb gpb vss vdd gn 1
-Egnb gnb vss vdd gp 1
-XMbp qb gpb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=2 as=0.304p ad=0.544p ps=1.98u pd=3.88u
-XMbn qb gnb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* keeper: as the quad's, 0.15/0.5 um
-XMk1p qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
-XMk1n qb q  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
-XMk2p q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
-XMk2n q  qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
-* the extraction's wiring on q0 and qb0
-xcq  q  vss cparasitic C=9.8f
-xcqb qb vss cparasitic C=12.2f
+Ern  rn  vss vdd gn 1
+* sp and sn inverters: as the sampler's, 3.0/0.6 um
+XMI1 sp  gp  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2 m=1 as=1.02p  ad=0.51p  ps=7.36u pd=0.68u
+XMI2 sp  gp  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI3 sn  rn  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2 m=1 as=1.02p  ad=0.51p  ps=7.36u pd=0.68u
+XMI4 sn  rn  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* spb and snb inverters: as the sampler's, 0.6/2.4 um
+XMJ1 spb sp  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMJ2 spb sp  vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1 as=0.816p ad=0.408p ps=6.16u pd=0.68u
+XMJ3 snb sn  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMJ4 snb sn  vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1 as=0.816p ad=0.408p ps=6.16u pd=0.68u
+* q and qb drivers: as the sampler's, 4.0/1.6 um
+XMQP  q  spb vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 m=1 as=1.36p  ad=0.68p  ps=9.36u pd=0.68u
+XMQN  q  sn  vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMQBP qb snb vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2 m=1 as=1.36p  ad=0.68p  ps=9.36u pd=0.68u
+XMQBN qb sp  vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* keeper: as the sampler's, 0.15/0.5 um
+XMK1 q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK2 q  qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK3 qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK4 qb q  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the extraction's wiring on sampler 0's output stage
+xcsp  sp  vss cparasitic C=5.56f
+xcsn  sn  vss cparasitic C=5.74f
+xcspb spb vss cparasitic C=3.72f
+xcsnb snb vss cparasitic C=3.54f
+xcq   q   vss cparasitic C=8.67f
+xcqb  qb  vss cparasitic C=9.04f
 .ends qstage
 
 xqs0   gp0   gn0   s0   vddk vss qstage
 xqs90  gp90  gn90  s90  vddk vss qstage
 xqs180 gp180 gn180 s180 vddk vss qstage
 xqs270 gp270 gn270 s270 vddk vss qstage
-* the quad's outputs to the deserialisers (estimate, about 60 um of M2)
+* the quad's outputs to the deserialisers, as rx_afe's xcws0-xcws270
 xcws0   s0   vss cparasitic C=10f
 xcws90  s90  vss cparasitic C=10f
 xcws180 s180 vss cparasitic C=10f
