@@ -5,22 +5,25 @@ Ocapick deser bench: div4 and four deser4 on the clock buffers, q swept over the
 
 * div4 and deser4 hold state on dynamic nodes (no keepers where a node is rewritten every cycle):
 * with the clocks stopped those nodes have no DC path, and at slow_cold the operating point does not
-* converge without one. 10 Tohm from every node to ground (0.1 pA at 1.2 V; a 2 fF node moves
-* 0.03 mV in its 0.5 ns hold) gives the OP a solution and leaves the transient as it is.
+* converge without one. The runs now start from zero (below); 10 Tohm from every node to ground
+* (0.1 pA at 1.2 V; a 2 fF node moves 0.03 mV in its 0.5 ns hold) is kept, so that an operating
+* point can still be found, and it leaves the transient as it is.
 .option rshunt=1e13
 
 * Arrivals of q at the deserialisers after the buffered clock edge: the four probe bits of each
 * phase (set by the search in .control) and the offsets from bench edge to arrival (set there too)
-.param hr0=100p hf0=100p sr0=850p sf0=850p cr0=-110p cf0=-110p
-.param hr90=100p hf90=100p sr90=850p sf90=850p cr90=-110p cf90=-110p
-.param hr180=100p hf180=100p sr180=850p sf180=850p cr180=-110p cf180=-110p
-.param hr270=100p hf270=100p sr270=850p sf270=850p cr270=-110p cf270=-110p
+.param hr0=100p hf0=100p sr0=850p sf0=850p cr0=10p cf0=0
+.param hr90=100p hf90=100p sr90=850p sf90=850p cr90=10p cf90=0
+.param hr180=100p hf180=100p sr180=850p sf180=850p cr180=10p cf180=0
+.param hr270=100p hf270=100p sr270=850p sf270=850p cr270=10p cf270=0
 
-Vsup  vdd  0 {vdd}
+* Each run starts from zero (uic) with the supplies ramped in 50 ps, before the first clock edge at
+* 1 ns: the operating point took 18 of the 44 CPU s of a short run at tt (gmin stepping).
+Vsup  vdd  0 PWL(0 0 50p {vdd})
 Vgnd  vss  0 0
 * div4 and the four deser4 on their own supply, for their power figure; the clock buffers on vddk
-Vsupc vddc 0 {vdd}
-Vsupk vddk 0 {vdd}
+Vsupc vddc 0 PWL(0 0 50p {vdd})
+Vsupk vddk 0 PWL(0 0 50p {vdd})
 
 * ================================================================================================
 * Clocks: bench phases, clock buffers and the loads rx_afe puts on k0-k270
@@ -342,22 +345,24 @@ let vlo = 0
 let vhi = 0
 let x = 0
 let step = 0
-let nstep = 6
+let nstep = 4
 let probe_ok = 1
 foreach ph 0 90 180 270
-* search brackets in set arrival after the edge: hold (the late end passes), setup (the early end)
-  let hlr$ph = -60e-12
-  let hhr$ph = 140e-12
-  let hlf$ph = -60e-12
-  let hhf$ph = 140e-12
-  let slr$ph = 700e-12
-  let shr$ph = 1100e-12
-  let slf$ph = 700e-12
-  let shf$ph = 1100e-12
-* offsets from bench edge to arrival, rising and falling q (first guess: 130 ps of clock buffer
-* less 20 ps of q stage), and the arrivals set in the run
-  let calr$ph = -110e-12
-  let calf$ph = -110e-12
+* search brackets in measured arrival after the edge: hold (the late end passes), setup (the early
+* end). A limit outside its bracket ends the search at the bracket's passing end, so the margin
+* reads low, or at its failing end, where the check in the sweep run voids the margins.
+  let hlr$ph = -80e-12
+  let hhr$ph = 20e-12
+  let hlf$ph = -80e-12
+  let hhf$ph = 20e-12
+  let slr$ph = 800e-12
+  let shr$ph = 1000e-12
+  let slf$ph = 800e-12
+  let shf$ph = 1000e-12
+* offsets from bench edge to arrival, rising and falling q (first guess: about 85 ps of q stage
+* less 75 ps of clock buffer; set by run 0), and the arrivals set in the run
+  let calr$ph = 10e-12
+  let calf$ph = 0
   let nhr$ph = 0
   let nhf$ph = 0
   let nsr$ph = 0
@@ -384,26 +389,19 @@ end
 * 4 and 6 repeat the bit before, so each probe's capture follows a clean one whatever the other
 * probes gave. The flop's output sr0 is read 700 ps after each edge and must be within 20 % of the
 * right rail: the master is dynamic, and a change at its closing leaves a level in between.
-* Run 0 (8.8 ns) sets the offsets from bench edge to arrival on the hold probes at 100 ps, the
-* sweep's earliest arrival; runs 1-5 halve the brackets (6 ps of hold and 13 ps of setup left) with
-* the offsets held. The last run, the whole sweep (43 ns), sets the probe bits 5 ps (hold) and
+* Runs 0-3 (8.8 ns each) halve the brackets (6 ps of hold and 13 ps of setup left), each bracket
+* moved to the arrival measured at the pin. Run 0 sets the probes at the brackets' middles through
+* the first guess of the offsets from bench edge to arrival, then sets the offsets from its hold
+* probes, and they are held from run 1 on. The last run, the whole sweep (43 ns), sets the probe bits 5 ps (hold) and
 * 10 ps (setup) inside the passing ends, since at the limit itself the in-between level the master
 * keeps turns on a picosecond; it checks them there and measures their arrivals at the pin and at
 * F0's own input di, behind the deserialiser's input buffer.
 while step <= nstep
   foreach ph 0 90 180 270
-    if step = 0
-      let nhr$ph = 100e-12
-      let nhf$ph = 100e-12
-      let nsr$ph = 850e-12
-      let nsf$ph = 850e-12
-    end
-    if step > 0
-      let nhr$ph = (hlr$ph + hhr$ph) / 2
-      let nhf$ph = (hlf$ph + hhf$ph) / 2
-      let nsr$ph = (slr$ph + shr$ph) / 2
-      let nsf$ph = (slf$ph + shf$ph) / 2
-    end
+    let nhr$ph = (hlr$ph + hhr$ph) / 2
+    let nhf$ph = (hlf$ph + hhf$ph) / 2
+    let nsr$ph = (slr$ph + shr$ph) / 2
+    let nsf$ph = (slf$ph + shf$ph) / 2
     if step = nstep
       let nhr$ph = hhr$ph + 5e-12
       let nhf$ph = hhf$ph + 5e-12
@@ -425,25 +423,26 @@ while step <= nstep
   end
   reset
   if step < nstep
-    tran 5p 8.8n 0 10p
+    tran 5p 8.8n 0 10p uic
   else
-    tran 5p 43n 0 10p
+    tran 5p 43n 0 10p uic
   end
-  let vh = v(vdd)[0] / 2
+* crossings counted from 0.5 ns: the nodes move while the supplies ramp
+  let vh = v(vdd)[length(time) - 1] / 2
   let vlo = 0.4 * vh
   let vhi = 1.6 * vh
   foreach ph 0 90 180 270
-    meas tran e0 when v(k$ph)=$&vh rise=1
-    meas tran e1 when v(k$ph)=$&vh rise=2
-    meas tran e2 when v(k$ph)=$&vh rise=3
-    meas tran e3 when v(k$ph)=$&vh rise=4
-    meas tran e4 when v(k$ph)=$&vh rise=5
-    meas tran e5 when v(k$ph)=$&vh rise=6
-    meas tran e6 when v(k$ph)=$&vh rise=7
-    meas tran t1 when v(s$ph)=$&vh rise=1
-    meas tran t2 when v(s$ph)=$&vh fall=1
-    meas tran t3 when v(s$ph)=$&vh rise=2
-    meas tran t4 when v(s$ph)=$&vh fall=2
+    meas tran e0 when v(k$ph)=$&vh rise=1 from=0.5n
+    meas tran e1 when v(k$ph)=$&vh rise=2 from=0.5n
+    meas tran e2 when v(k$ph)=$&vh rise=3 from=0.5n
+    meas tran e3 when v(k$ph)=$&vh rise=4 from=0.5n
+    meas tran e4 when v(k$ph)=$&vh rise=5 from=0.5n
+    meas tran e5 when v(k$ph)=$&vh rise=6 from=0.5n
+    meas tran e6 when v(k$ph)=$&vh rise=7 from=0.5n
+    meas tran t1 when v(s$ph)=$&vh rise=1 from=0.5n
+    meas tran t2 when v(s$ph)=$&vh fall=1 from=0.5n
+    meas tran t3 when v(s$ph)=$&vh rise=2 from=0.5n
+    meas tran t4 when v(s$ph)=$&vh fall=2 from=0.5n
     let x = e0 + 700e-12
     meas tran c0 find v(xds{$ph}.sr0) at=$&x
     let x = e1 + 700e-12
@@ -468,35 +467,33 @@ while step <= nstep
       let x = calf$ph + a2 - nhf$ph
       let calf$ph = x
     end
-    if step > 0
-      if step < nstep
-        if c0 < vlo
-          let hhr$ph = nhr$ph
-        else
-          let hlr$ph = nhr$ph
-        end
-        if c2 > vhi
-          let hhf$ph = nhf$ph
-        else
-          let hlf$ph = nhf$ph
-        end
-        if c4 > vhi
-          let slr$ph = nsr$ph
-        else
-          let shr$ph = nsr$ph
-        end
-        if c6 < vlo
-          let slf$ph = nsf$ph
-        else
-          let shf$ph = nsf$ph
-        end
+    if step < nstep
+      if c0 < vlo
+        let hhr$ph = min(hhr$ph, a1)
+      else
+        let hlr$ph = max(hlr$ph, a1)
+      end
+      if c2 > vhi
+        let hhf$ph = min(hhf$ph, a2)
+      else
+        let hlf$ph = max(hlf$ph, a2)
+      end
+      if c4 > vhi
+        let slr$ph = max(slr$ph, a3)
+      else
+        let shr$ph = min(shr$ph, a3)
+      end
+      if c6 < vlo
+        let slf$ph = max(slf$ph, a4)
+      else
+        let shf$ph = min(shf$ph, a4)
       end
     end
     if step = nstep
-      meas tran t1i when v(xds{$ph}.di)=$&vh rise=1
-      meas tran t2i when v(xds{$ph}.di)=$&vh fall=1
-      meas tran t3i when v(xds{$ph}.di)=$&vh rise=2
-      meas tran t4i when v(xds{$ph}.di)=$&vh fall=2
+      meas tran t1i when v(xds{$ph}.di)=$&vh rise=1 from=0.5n
+      meas tran t2i when v(xds{$ph}.di)=$&vh fall=1 from=0.5n
+      meas tran t3i when v(xds{$ph}.di)=$&vh rise=2 from=0.5n
+      meas tran t4i when v(xds{$ph}.di)=$&vh fall=2 from=0.5n
       let hir$ph = t1i - e0
       let hif$ph = t2i - e2
       let sir$ph = t3i - e3
@@ -555,16 +552,16 @@ foreach ph 0 90 180 270
   let x = min(sqr$ph, sqf$ph)
   let setup_lim = min(setup_lim, x)
 * q's 20-80 % edges on the first sweep bits
-  meas tran r2 when v(s$ph)=$&v2 rise=3
-  meas tran r8 when v(s$ph)=$&v8 rise=3
-  meas tran f8 when v(s$ph)=$&v8 fall=3
-  meas tran f2 when v(s$ph)=$&v2 fall=3
+  meas tran r2 when v(s$ph)=$&v2 rise=3 from=0.5n
+  meas tran r8 when v(s$ph)=$&v8 rise=3 from=0.5n
+  meas tran f8 when v(s$ph)=$&v8 fall=3 from=0.5n
+  meas tran f2 when v(s$ph)=$&v2 fall=3 from=0.5n
   let qrise = max(qrise, r8 - r2)
   let qfall = max(qfall, f2 - f8)
 end
 * the clock at the deserialisers' pins: k0's delay from its bench edge and its 20-80 % rise
-meas tran k2 when v(k0)=$&v2 rise=2
-meas tran k8 when v(k0)=$&v8 rise=2
+meas tran k2 when v(k0)=$&v2 rise=2 from=0.5n
+meas tran k8 when v(k0)=$&v8 rise=2 from=0.5n
 let tbuf_ps = (ek0 - 1e-9) * 1e12
 let k_rise_ps = (k8 - k2) * 1e12
 
@@ -613,7 +610,7 @@ compose pat270 values 1 1 0 1 1 0 0 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 
 * ---- ck250 capture edges: 8 words from the first rising edge after 11 ns (the first whole word
 * past the probe bits; edges before 7 ns come from the reset, whose dynamic nodes start from no set
 * state) ----
-let vh = v(vdd)[0] / 2
+let vh = v(vdd)[length(time) - 1] / 2
 let nw = 8
 let tc = vector(nw)
 let kc = vector(nw)
@@ -628,14 +625,14 @@ while w < nw
 end
 
 * first rising edge of each buffered phase (the deser's ck pin), and first falling edge of ck0
-meas tran te0 when v(k0)=$&vh rise=1
-meas tran te90 when v(k90)=$&vh rise=1
-meas tran te180 when v(k180)=$&vh rise=1
-meas tran te270 when v(k270)=$&vh rise=1
-meas tran tf0 when v(k0)=$&vh fall=1
-meas tran tf90 when v(k90)=$&vh fall=1
-meas tran tf180 when v(k180)=$&vh fall=1
-meas tran tf270 when v(k270)=$&vh fall=1
+meas tran te0 when v(k0)=$&vh rise=1 from=0.5n
+meas tran te90 when v(k90)=$&vh rise=1 from=0.5n
+meas tran te180 when v(k180)=$&vh rise=1 from=0.5n
+meas tran te270 when v(k270)=$&vh rise=1 from=0.5n
+meas tran tf0 when v(k0)=$&vh fall=1 from=0.5n
+meas tran tf90 when v(k90)=$&vh fall=1 from=0.5n
+meas tran tf180 when v(k180)=$&vh fall=1 from=0.5n
+meas tran tf270 when v(k270)=$&vh fall=1 from=0.5n
 let tcq = 0
 let tfirst = tc[0]
 let tlast = tc[7]
@@ -826,7 +823,7 @@ let tcq_q_ns = tcq * 1e9
 * power of div4 and the deser4s over the 8 captured words (28 ns)
 let t7 = tc[7]
 meas tran iavg avg i(vsupc) from=$&t0 to=$&t7
-let power_mw = -iavg * v(vdd)[0] * 1e3
+let power_mw = -iavg * v(vdd)[length(time) - 1] * 1e3
 let setup_ns = vecmin(su) * 1e9
 let hold_ns = vecmin(ho) * 1e9
 let window_ns = vecmin(su + ho) * 1e9
