@@ -17,9 +17,9 @@ The q stage is the sampler's output stage from rp and rn on: the sp and sn inver
 um), spb and snb (0.6/2.4 um), the q and qb drivers (4.0/1.6 um) and the keeper, with the wiring
 that the compact quad's extraction gives sampler 0 on each net (sp 5.56, sn 5.74, spb 3.72, snb
 3.54, q 8.67 and qb 9.04 fF). The gate pulses now stand for rp and the complement of rn. The
-first guess of the offset from bench edge to arrival moves from -110 ps to +10 ps (rising) and
-0 ps (falling), since the q stage now takes about 85 ps from its pulse to q and the buffer 57 to
-101 ps; run 0 sets the offsets as before.
+offset from bench edge to arrival, which run 0 sets, reads +2 to +14 ps (rising) and -4 to
++5 ps (falling) where it was about -110 ps, since the q stage now takes about 85 ps from its pulse
+to q and the buffer 57 to 101 ps; the bench's first guess is +10 and 0 ps from commit 17564fd.
 
 The quad's clock pin stays a 50 fF estimate. The charge that the extracted compact quad's clock
 pins draw on a rising edge (each pin through a 0 V source, integrated over 450 ps about the edge,
