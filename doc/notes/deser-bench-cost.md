@@ -51,3 +51,6 @@ At slow_cold the bench as committed reads hold_margin 155.1 ps, setup_margin 267
 ld_ck180_slack 202.8 ps, the hold requirement -55.1 ps, the order code unchanged and d[15:0]'s
 changes at 2.051 / 3.017 ns, in 390 CPU s (149.0, 264.2, 199.7, -48.7 and 2.051 / 3.017 ns in
 515 s at commit 44e9ae6).
+At fast it reads hold_margin 118.9 ps, setup_margin 338.1 ps, ld_ck180_slack 349.7 ps, the hold
+requirement -19.0 ps, the order code unchanged and d[15:0]'s changes at 2.021 / 2.855 ns, in
+342 CPU s (117.7, 327.5, 339.2, -17.9 and 2.021 / 2.855 ns in 472 s at commit 44e9ae6).
