@@ -44,13 +44,14 @@ each corner is commit 44e9ae6, the second the four search runs alone, the third 
 The start from zero changes no figure by more than 0.02 ps. The four-run search lands at other
 points within its resolution, so the hold requirement moves by 3.4 ps at tt and 6.7 ps at slow,
 and ld_ck180_slack (which takes the ck180 flop's setup limit at di) by 12.8 ps at tt. The bench
-now takes 376-388 CPU s a corner, 20 % less; the 120 s wanted is not met, since the sweep run
+now takes 342-390 CPU s a corner at the four corners, 20-28 % less; the 120 s wanted is not met, since the sweep run
 alone (43 ns, eight ck250 words for the order and the flow's figures) costs about 130-150 s.
 
 At slow_cold the bench as committed reads hold_margin 155.1 ps, setup_margin 267.3 ps,
 ld_ck180_slack 202.8 ps, the hold requirement -55.1 ps, the order code unchanged and d[15:0]'s
 changes at 2.051 / 3.017 ns, in 390 CPU s (149.0, 264.2, 199.7, -48.7 and 2.051 / 3.017 ns in
 515 s at commit 44e9ae6).
+
 At fast it reads hold_margin 118.9 ps, setup_margin 338.1 ps, ld_ck180_slack 349.7 ps, the hold
 requirement -19.0 ps, the order code unchanged and d[15:0]'s changes at 2.021 / 2.855 ns, in
 342 CPU s (117.7, 327.5, 339.2, -17.9 and 2.021 / 2.855 ns in 472 s at commit 44e9ae6).
