@@ -258,38 +258,58 @@ the test or run that covers it. A part that is not built yet says so, and where 
        on the extraction against 48-66 ps on the schematic, and quad_clk_to_q misses at slow and
        slow_cold.
      - blocks a locked row
-     - Not built here: the core is to be redrawn compact (shared-diffusion stacks, 4 fF or less on
-       rp, rn, dip and din, unloaded regenerating nodes, a printed time constant).
-     - Locked row ``quad_clk_to_q`` and project row ``sampler_clk_to_q``, both in
-       ``signoff/pending``; ``signoff/pending``: ``sampler_core_redraw``.
+     - The core is drawn as shared-diffusion strips (input pair and cross-coupled NMOS in series on
+       one diffusion a side; reset, cross-coupled PMOS and latch bias on one diffusion a side; the
+       trim switches beside them; rp and rn cross once on metal 2; internal nets labelled) and
+       resized on its extraction (doc/notes/sampler_quad-compact-core.md). rp, rn, dip and din
+       carry 4.64, 4.53, 2.86 and 2.80 fF (0.92 fF between rp and rn). The time constant reads 46,
+       63, 36 and 52 ps and clock to q 277, 390, 207 and 428 ps at tt, slow, fast and slow_cold.
+       slow_cold stays 28 ps over after attempts 5-8 (doc/attempts/quad_clk_to_q.md). Near-minimum
+       inverters on rp and rn read slower, because sp and sn carry 5.6 fF to the output stage.
+     - Bench ``sampler_quad`` prints ``tau_ps``, ``clk_to_q_ps`` and ``decided`` for each sampler;
+       locked row ``quad_clk_to_q`` and project row ``sampler_clk_to_q`` (both in
+       ``signoff/pending`` at slow_cold); ``make layout`` prints the wiring
+       (``signoff/pending``: ``sampler_core_redraw``, ``sampler_trim_monotonic``).
    * - Q2
      - The kickback lands inside the next samplers' apertures (+1.6 / -2.4 mV at +600 ps at
        slow_cold); the 1 mV settle-time figure does not measure it.
      - degrades margin
-     - Not built here: the data-dependent residual at +250 and +500 ps, 0.5 mV or less, by
-       neutralisation or layout, as a row at every corner.
-     - ``signoff/pending``: ``sampler_kickback_row`` (and the plan budget ``sampler_kick_settle``).
+     - Bench ``sampler_fn`` measures the data-dependent residual (half the difference of the
+       differential input after a 1 and after a 0, less the overdrive) over each next sampler's
+       aperture, for decisions at 5 and 50 mV (doc/notes/sampler-kickback.md). The compact core
+       reads 2.16, 1.53, 2.92 and 1.70 mV against 0.5 mV. Neutralising capacitors of 3-3.5 fF from
+       each input to the opposite drain reached 0.45-0.66 mV on the old extraction, and took the
+       input capacitance over 15 fF (doc/attempts/sampler_kickback.md).
+     - Project row ``sampler_kickback`` at every corner, in ``signoff/pending``.
    * - Q3
      - No bench holds the four phases' skew and duty; through the clock buffers k0 arrives 3.9 ps
        early at slow from unequal loads.
      - degrades margin, untested
-     - Not built here: matched loads, a clock-buffer bench with 30 mismatch samples (skew 5 ps,
-       duty 50 +- 3 %), and the clock interface in the datasheet.
-     - ``signoff/pending``: ``clock_skew_duty`` and ``datasheet``.
+     - k90-k270 carry a div4 held in reset as the dummy of k0's div4, and the clock buffer is
+       resized for the loads of Q4 (about 26 ps edges at tt; doc/notes/clkbuf-div4-load-skew.md,
+       clkbuf-edge-rate.md). The systematic skew reads 0.005 ps at slow. Bench ``clkbuf`` runs 30
+       mismatch samples at every corner through the real loads with the extracted quad.
+     - Project rows ``clock_skew``, ``clock_duty_min`` and ``clock_duty_max`` at every corner;
+       the clock interface in the datasheet (``signoff/pending``: ``datasheet``).
    * - Q4
      - rx_afe has no wire load on k0-k270 nor on the quad's outputs, the nets that set clock to q
        and the deserialisers' hold.
      - schematic not as specified
-     - Not built here: floorplan estimates (20-30 fF a clock, 10 fF an output), and the lanes at
-       every corner with them.
-     - ``signoff/pending``: ``clock_wire_loads``.
+     - cells/rx_afe.spice carries floorplan estimates of 25 fF on each of k0-k270 and 10 fF on each
+       quad output; the sampler benches, bench deser and bench clkbuf carry the same loads.
+     - The lane rows at every corner.
    * - Q5
      - The deser bench clocks the deserialisers through a stand-in and puts q 200 ps after the
        clock at every corner, while the extracted quad's clock to q spans 111-551 ps.
      - hold and flow window unchecked
-     - Not built here: the real clock buffers and q swept from 100 to 600 ps, hold (40 ps) and
-       ld slack (150 ps) at every corner; the flow then takes d[15:0]'s window from it.
-     - ``signoff/pending``: ``deser_timing_rows`` and ``flow``.
+     - Bench ``deser`` clocks div4 and the deserialisers through the real clock buffers with
+       rx_afe's loads, and sweeps q's arrival from 100 to 600 ps from a copy of the sampler's
+       output stage at every corner. Behind the real buffers the hold failed at slow and the ld
+       slack read 141 ps: deser4 takes its data through two minimum inverters and div4's ld path
+       is faster (doc/notes/deser-hold-input-buffer.md, div4-ld-slack.md). The bench prints
+       d[15:0]'s earliest and latest change after ck250 for the flow.
+     - Project rows ``deser_hold_margin``, ``deser_setup_margin`` and ``deser_ld_slack`` at every corner; the
+       flow's window (``signoff/pending``: ``flow``).
    * - Q6
      - The training measured the path the picker kept, and where both paths match the picker keeps
        even whatever its position: at phases of 0.35-0.45 UI the short channel trained to code 0
