@@ -477,8 +477,8 @@ def sampler_lines(cm, extra):
         f"vck    ckb  0    PULSE(0 {{vdd}} {T_CLOCK} 30p 30p {{tw}} {{per}})",
         "rck    ckb  ckin 50",
         "xcb    ckin clk  vdd 0 clkbuf",
-        "* clock net in rx_afe beyond the quad: the 10 fF div4 or dummy load",
-        "xcd    clk  0    cparasitic C=10f",
+        "* clock wire in rx_afe beyond the quad; the cells on it follow in each deck",
+        "xcd    clk  0    cparasitic C=25f",
     ] + extra + [
         "",
         "* CTLE-like source, 500 ohm into 50 fF a leg, at the CTLE's output CM",
@@ -508,10 +508,12 @@ def clock_deck(header, netlist, root, cm):
         "* deser4 holds state on dynamic nodes: 1 Tohm a node gives the OP a solution",
         ".option rshunt=1e12",
     ] + sampler_lines(cm, [
-        "* the deser4 on this phase, through zero-volt probes on its ck and d pins",
+        "* the deser4 on this phase and a div4 in reset (k0's divider or the matched dummy on",
+        "* k90-k270), through zero-volt probes on the clock and d pins",
         "vpk    clk  dck  0",
         "vpd    q    dd   0",
         "xds    dd   dck  0 o0 o1 o2 o3 ldo vdd 0 deser4",
+        "xdv    dck  0    dck250 dld vdd 0 div4",
     ]) + CONTROL) + "\n"
 
 
@@ -522,7 +524,8 @@ def decision_deck(header, netlist, root, cm, c_ck, c_d):
         "* 3e-4 they agree with 5 ps steps to 1 ps, at fewer iterations than 20 ps steps need.",
         ".option reltol=3e-4",
     ] + sampler_lines(cm, [
-        "* the deser4's ck and d pins as their charge-equivalent capacitance, from the clock run",
+        "* the deser4 and div4 clock pins, and the deser4 d pin, as their charge-equivalent",
+        "* capacitances, from the clock run",
         f"cdk    clk  0    {c_ck:.4e}",
         f"cdd    q    0    {c_d:.4e}",
     ]) + CONTROL) + "\n"

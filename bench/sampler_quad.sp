@@ -23,9 +23,11 @@ Rsn sn inn 500
 xcp inp vss cparasitic C=50f
 xcn inn vss cparasitic C=50f
 
-* Clocks through the project's clock buffer, each with its deserialiser's clock pin and wire
-* (estimate, as in rx_afe): quadrature at 1 GHz, or for the thresholds each rising once, 500 ps
-* after the one before, and staying high, so that no reset edge kicks the shared input.
+* Clocks through the project's clock buffer: quadrature at 1 GHz, or for the thresholds each
+* rising once, 500 ps after the one before, and staying high, so that no reset edge kicks the
+* shared input. Each phase's load past the quad is that of rx_afe: 25 fF of wire, and the deser4
+* clock pin and div4 (held in reset on k90-k270) as 15 fF, their charge-equivalent at the clock's
+* vdd/2 crossing (doc/notes/sampler-bench-clock-load.md).
 Vc0 cs0 0 PULSE(0 {vdd} 0.5n 30p 30p {width} {period})
 Vc1 cs1 0 PULSE(0 {vdd} {0.5n+space} 30p 30p {width} {period})
 Vc2 cs2 0 PULSE(0 {vdd} {0.5n+2*space} 30p 30p {width} {period})
@@ -38,23 +40,28 @@ xb0 ci0 ck0   vdd vss clkbuf
 xb1 ci1 ck90  vdd vss clkbuf
 xb2 ci2 ck180 vdd vss clkbuf
 xb3 ci3 ck270 vdd vss clkbuf
-xw0 ck0   vss cparasitic C=20f
-xw1 ck90  vss cparasitic C=20f
-xw2 ck180 vss cparasitic C=20f
-xw3 ck270 vss cparasitic C=20f
+xw0 ck0   vss cparasitic C=25f
+cw0 ck0   vss 15f
+xw1 ck90  vss cparasitic C=25f
+cw1 ck90  vss 15f
+xw2 ck180 vss cparasitic C=25f
+cw2 ck180 vss 15f
+xw3 ck270 vss cparasitic C=25f
+cw3 ck270 vss 15f
 
 * the quad, trim code 0 on every sampler
 xdut inp inn ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss sampler_quad
 
-* Each output drives its deserialiser's input as in deser4: the transmission gate, held open, and
-* the master's inverter behind it; 10 fF stands for about 60 um of M2 to it.
+* Each output drives a deserialiser's data input as in deser4: two minimum inverters ahead of the
+* first flop, and 10 fF for about 60 um of M2 to it (as rx_afe). In rx_afe qb ends at the quad;
+* here it carries the same load as q, so that the latch stays balanced and both edges are timed.
 .subckt dload d vdd vss
-XMtn m vdd d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMtp m vss d vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMin o m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMip o m vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbn b d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMbp b d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMin i b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMip i b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xw d vss cparasitic C=10f
 .ends dload
 xl0 q0  vdd vss dload
