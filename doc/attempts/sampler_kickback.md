@@ -25,3 +25,11 @@ What was tried: the capacitors of attempt 1 with the NMOS of attempt 2 beside th
 1 um, 2 fF and 1.5 um, 3 fF and 0.5 um.
 Figure: 0.50, 0.51 and 0.55 mV at tt; 0.93, 1.25 and 0.60 mV at slow_cold. The best linear
 capacitor (3.5 fF: 0.60 and 0.45 mV) remains the best compromise found.
+
+## On the compact core (no change to the schematic)
+What was run: the compact core as drawn (doc/notes/sampler_quad-compact-core.md), each clock phase
+loaded as in rx_afe, `signoff sim signoff/ocapick.toml sampler_fn --corner CORNER -j 1` (runs
+/tmp/sb2/fn_CORNER).
+Figure: 2.16, 1.53, 2.92 and 1.70 mV at tt, slow, fast and slow_cold against 0.5 mV, each at the
++500 ps sampler's aperture after the reset (5 mV decisions). Attempts 1 to 3 were made on the old
+drawing and are not repeated here.

@@ -73,3 +73,23 @@ input capacitance elsewhere, for example from the input wiring, which carries 4.
 capacitor) with about 1.5 fF less input wiring, together with the redrawn core, whose regenerating
 nodes swing faster with less wiring, and a re-run of the row on the redrawn quad. The size needs
 re-checking there, since the overlap part stays and the wiring part goes.
+
+## On the compact core
+
+The following table gives the figures on the extracted compact quad (doc/notes/
+sampler_quad-compact-core.md), with each clock phase loaded as in rx_afe (doc/notes/
+sampler-bench-clock-load.md), from `signoff sim signoff/ocapick.toml sampler_fn --corner CORNER -j
+1` (runs /tmp/sb2/fn_CORNER).
+
+| residual, mV | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| +250 ps, 5 mV | 0.70 | 0.47 | 0.51 | 0.51 |
+| +500 ps, 5 mV | 2.16 | 1.53 | 2.92 | 1.70 |
+| +250 ps, 50 mV | 0.37 | 0.36 | 0.26 | 0.45 |
+| +500 ps, 50 mV | 2.05 | 1.51 | 2.66 | 1.58 |
+| kickback_mv | 2.16 | 1.53 | 2.92 | 1.70 |
+
+The compact core lowers the worst residual by 33 %, 0 %, 36 % and 44 % at tt, slow, fast and
+slow_cold. The kick at +250 ps now lies within 0.3 mV of the row at every corner, and what remains
+is the reset's kick at +500 ps, 100 ps after the deciding sampler's own reset. The neutraliser of
+doc/attempts/sampler_kickback.md was sized on the old drawing and has not been tried on this one.
