@@ -89,7 +89,8 @@ sampler-bench-clock-load.md), from `signoff sim signoff/ocapick.toml sampler_fn 
 | +500 ps, 50 mV | 2.05 | 1.51 | 2.66 | 1.58 |
 | kickback_mv | 2.16 | 1.53 | 2.92 | 1.70 |
 
-The compact core lowers the worst residual by 33 %, 0 %, 36 % and 44 % at tt, slow, fast and
-slow_cold. The kick at +250 ps now lies within 0.3 mV of the row at every corner, and what remains
+Against the old drawing (first table, with the old clock load) the worst residual is 33 %, 36 %
+and 44 % lower at tt, fast and slow_cold and 4 % higher at slow. The kick at +250 ps now lies
+within 0.2 mV of the row at every corner, and what remains
 is the reset's kick at +500 ps, 100 ps after the deciding sampler's own reset. The neutraliser of
 doc/attempts/sampler_kickback.md was sized on the old drawing and has not been tried on this one.
