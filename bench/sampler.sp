@@ -12,13 +12,16 @@ Vgnd vss 0 0
 * so that each sampler evaluates once and no reset edge kicks the shared input. At the quad's own
 * 250 ps a sampler still regenerating near its threshold kicked the next one's input by up to 1 mV
 * at slow_cold (doc/notes/sampler-quad-mismatch-bench.md). Each clock comes from 50 ohm through a
-* clkbuf with the deserialiser's clock pin and wire (estimate, as in rx_afe).
+* clkbuf into its load in rx_afe past the quad: 25 fF of wire, and the deser4 clock pin and div4
+* (held in reset on k90-k270) as 15 fF, their charge-equivalent at the clock's vdd/2 crossing
+* (doc/notes/sampler-bench-clock-load.md).
 * clkbuf 0 is placed first and the other three after the quad, so the mismatch draws fall on the
 * samplers in the order of the four-pair bench that this one replaced.
 Vck0 ckb0 0 PULSE(0 {vdd} 0.10n 30p 30p 10n 20n)
 Rck0 ckb0 ckin0 50
 xcb0 ckin0 ck0 vdd vss clkbuf
-xcl0 ck0 vss cparasitic C=20f
+xcl0 ck0 vss cparasitic C=25f
+ccl0 ck0 vss 15f
 
 * ------------------------------------------------------------------------------------ samplers
 * The quad on one CTLE-like input (500 ohm into 50 fF a leg, CM 0.8 V). The source holds level li
@@ -76,15 +79,18 @@ xcqb3 qb3 vss cparasitic C=10f
 Vck90 ckb90 0 PULSE(0 {vdd} 0.60n 30p 30p 10n 20n)
 Rck90 ckb90 ckin90 50
 xcb90 ckin90 ck90 vdd vss clkbuf
-xcl90 ck90 vss cparasitic C=20f
+xcl90 ck90 vss cparasitic C=25f
+ccl90 ck90 vss 15f
 Vck180 ckb180 0 PULSE(0 {vdd} 1.10n 30p 30p 10n 20n)
 Rck180 ckb180 ckin180 50
 xcb180 ckin180 ck180 vdd vss clkbuf
-xcl180 ck180 vss cparasitic C=20f
+xcl180 ck180 vss cparasitic C=25f
+ccl180 ck180 vss 15f
 Vck270 ckb270 0 PULSE(0 {vdd} 1.60n 30p 30p 10n 20n)
 Rck270 ckb270 ckin270 50
 xcb270 ckin270 ck270 vdd vss clkbuf
-xcl270 ck270 vss cparasitic C=20f
+xcl270 ck270 vss cparasitic C=25f
+ccl270 ck270 vss 15f
 
 * Each transient's operating point ends in gmin stepping, because the direct Newton attempt fails
 * on the output keepers' metastable state after 100 iterations; noopiter skips that attempt. A
@@ -109,6 +115,13 @@ let up    = vector(4)*0
 let act   = vector(4)*0
 let lv    = vector(4)*0
 let und   = 0
+let late  = 0
+let tce   = 0
+let tre   = 0
+let qa    = 0
+let qba   = 0
+let tread = 1e-9
+let tstop = 2.75e-9
 let k   = 0
 let i   = 0
 let b   = 0
@@ -128,8 +141,10 @@ let vh  = vdv/2
 * As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
 * decision at zero input is 0 (threshold above zero), 7 steps over -64..64. A 25 ps maximum step
 * lets the simulator's own step grow outside the evaluations; at 50 ps the thresholds moved by
-* several mV and one transient stopped on too small a step. Each q is read at the end, 0.65 ns
-* after the last clock edge, and holds its first decision because its clock stays high.
+* several mV and one transient stopped on too small a step. Each q is read 1 ns after its own
+* clock pin's rising edge, the last at the end of the transient, and holds its first decision
+* because its clock stays high. A decision whose q and qb lie less than vdd/2 apart then counts in
+* undecided_count.
 let lo = lo*0 - 64
 let hi = hi*0 + 64
 let k = 0
@@ -150,15 +165,18 @@ while k < 7
     alter vt{$&i}6 dc = $&vv
     let i = i + 1
   end
-  tran 10p 2.25n 0 25p
-  let qv[0] = v(q0)[length(v(q0))-1]
-  let qv[1] = v(q1)[length(v(q1))-1]
-  let qv[2] = v(q2)[length(v(q2))-1]
-  let qv[3] = v(q3)[length(v(q3))-1]
-  let qd[0] = qv[0] - v(qb0)[length(v(qb0))-1]
-  let qd[1] = qv[1] - v(qb1)[length(v(qb1))-1]
-  let qd[2] = qv[2] - v(qb2)[length(v(qb2))-1]
-  let qd[3] = qv[3] - v(qb3)[length(v(qb3))-1]
+  tran 10p $&tstop 0 25p
+  let i = 0
+  foreach ph 0 90 180 270
+    meas tran tce when v(ck$ph)=$&vh rise=1
+    let tre = tce + tread
+    let late = late + (tre gt tstop - 1e-12)
+    meas tran qa find v(q{$&i}) at=$&tre
+    meas tran qba find v(qb{$&i}) at=$&tre
+    let qv[i] = qa
+    let qd[i] = qa - qba
+    let i = i + 1
+  end
   let und = und + mean(abs(qd) lt vh)*4
   let up = qv gt vh
   if k = 0
@@ -226,15 +244,18 @@ while k < 9
   let a2 = 0.8 - lv[2]/2
   let a3 = 0.8 - lv[3]/2
   alter vsn pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
-  tran 10p 2.25n 0 25p
-  let qv[0] = v(q0)[length(v(q0))-1]
-  let qv[1] = v(q1)[length(v(q1))-1]
-  let qv[2] = v(q2)[length(v(q2))-1]
-  let qv[3] = v(q3)[length(v(q3))-1]
-  let qd[0] = qv[0] - v(qb0)[length(v(qb0))-1]
-  let qd[1] = qv[1] - v(qb1)[length(v(qb1))-1]
-  let qd[2] = qv[2] - v(qb2)[length(v(qb2))-1]
-  let qd[3] = qv[3] - v(qb3)[length(v(qb3))-1]
+  tran 10p $&tstop 0 25p
+  let i = 0
+  foreach ph 0 90 180 270
+    meas tran tce when v(ck$ph)=$&vh rise=1
+    let tre = tce + tread
+    let late = late + (tre gt tstop - 1e-12)
+    meas tran qa find v(q{$&i}) at=$&tre
+    meas tran qba find v(qb{$&i}) at=$&tre
+    let qv[i] = qa
+    let qd[i] = qa - qba
+    let i = i + 1
+  end
   let und = und + mean(act*(abs(qd) lt vh))*4
   let up = act*(qv gt vh)
   let hi = up*mid + (1 - up)*hi
@@ -271,8 +292,13 @@ let a = res[2]
 echo "residual_s2_mv = $&a"
 let a = res[3]
 echo "residual_s3_mv = $&a"
+* A q read past the transient's end gives no figure, so that the row fails.
 let a = vecmax(res)
-echo "residual_offset_mv = $&a"
+if late > 0
+  echo "residual_offset_mv not measured: $&late reads fell after the transient's end"
+else
+  echo "residual_offset_mv = $&a"
+end
 let a = mean(fail)*length(fail)
 echo "cal_fail_count = $&a"
 echo "undecided_count = $&und"
