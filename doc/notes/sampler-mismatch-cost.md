@@ -80,3 +80,19 @@ with a sampler beyond 3.2 mV runs 16 transients (40 s by hand in top_new).
 What remains is four evaluations and an operating point a transient, which the measurement needs as
 long as the samplers share one input and must not feel each other's kick
 (doc/notes/sampler-quad-mismatch-bench.md).
+
+## On the compact core, with each q read 1 ns after its own edge: 42-45 s a sample (open)
+
+**Seen.** With each q read 1 ns after its own clock edge (doc/notes/sampler-mismatch-undecided.md),
+each transient runs to 2.75 ns in place of 2.25 ns, and each clock phase carries its load in rx_afe
+(40 fF in place of 20 fF, doc/notes/sampler-bench-clock-load.md). On the extracted compact quad a
+sample took 44.8 s at tt and 41.7 s at slow_cold through signoff (4 samples each, user and system
+time of `signoff sim signoff/ocapick.toml sampler --corner C --samples 4 -j 1`, runs /tmp/sb2/mm_tt
+and mm_sc, with two other simulations on the machine). By hand, seed 1 at tt, the deck before the
+change took 32.4 s and the new deck 43.8 s, one after the other on the same shared machine
+(/tmp/sb2/cost/old and new), with the same codes and residuals.
+
+**Still open.** The 20 s a sample is missed by a factor of about 2.2. The longer transient alone
+accounts for about 22 % of the 35 % rise. Shorter reads (for example 0.8 ns, which the compact
+core's 412 ps clock to q at 5 mV at slow_cold would allow for all but decisions within a
+few uV of the threshold) and closer evaluations were not tried on this drawing.
