@@ -21,24 +21,31 @@ Vmp inp inp_s 0
 Vmn inn inn_s 0
 
 * ------------------------------------------------------------------------------------------ clocks
-* Sampler i's clock from 50 ohm with 30 ps edges through a clkbuf, with the deserialiser's clock
-* pin and wire (estimate, as in rx_afe). Each PWL is set by alter for each run.
+* Sampler i's clock from 50 ohm with 30 ps edges through a clkbuf. Past the quad each phase in
+* rx_afe carries 25 fF of wire, its deser4's clock pin and a div4 (held in reset on k90-k270). The
+* two cells stand here as 15 fF: their charge up to the clock's vdd/2 crossing is 13.2-15.9 fF a
+* vdd/2, and 15 fF in their place moves the clkbuf's output edge by 0.35 ps or less at tt, slow,
+* fast and slow_cold (doc/notes/sampler-bench-clock-load.md). Each PWL is set by alter.
 Vck0 ckb0 0 PWL(0 0 1n 0)
 Rck0 ckb0 ckin0 50
 xcb0 ckin0 ck0 vdd vss clkbuf
-xcl0 ck0 vss cparasitic C=20f
+xcl0 ck0 vss cparasitic C=25f
+ccl0 ck0 vss 15f
 Vck1 ckb1 0 PWL(0 0 1n 0)
 Rck1 ckb1 ckin1 50
 xcb1 ckin1 ck1 vdd vss clkbuf
-xcl1 ck1 vss cparasitic C=20f
+xcl1 ck1 vss cparasitic C=25f
+ccl1 ck1 vss 15f
 Vck2 ckb2 0 PWL(0 0 1n 0)
 Rck2 ckb2 ckin2 50
 xcb2 ckin2 ck2 vdd vss clkbuf
-xcl2 ck2 vss cparasitic C=20f
+xcl2 ck2 vss cparasitic C=25f
+ccl2 ck2 vss 15f
 Vck3 ckb3 0 PWL(0 0 1n 0)
 Rck3 ckb3 ckin3 50
 xcb3 ckin3 ck3 vdd vss clkbuf
-xcl3 ck3 vss cparasitic C=20f
+xcl3 ck3 vss cparasitic C=25f
+ccl3 ck3 vss 15f
 
 * ---------------------------------------------------------------------------------------- samplers
 xdut inp_s inn_s ck0 ck1 ck2 ck3 q0 q1 q2 q3 qb0 qb1 qb2 qb3
@@ -126,6 +133,15 @@ let lvb  = vector(4)*0
 let badr = vector(8)*0
 let lvr  = vector(8)*0
 let kw   = vector(4)*0
+let ulo  = vector(4)*0
+let uhi  = vector(4)*0
+let und  = vector(4)*0
+let tfs  = vector(4)*0
+let posf = vector(4)*0
+let dqb  = vector(4)*0
+let dqr  = vector(8)*0
+let undr = vector(8)*0
+let band = 0.002
 let k    = 0
 let i    = 0
 let b    = 0
@@ -197,12 +213,14 @@ let vh  = vdv/2
 * Bisections: codes 0 and +-1 over +-50 mV in 10 steps, the others over 0 to +-400 mV on their
 * own side, +-31 and +32 in 12 steps and +-63 in 11. That is the single-sampler bench's grid of
 * 0.098 mV, and 0.195 mV at +-63. A 20 ps maximum step reads within 0.2 mV of 10 ps.
-* At full scale (+-63) a decision counts only if it completes before the reset: q and qb, held
-* off at mid-supply, must lie more than vdd/2 apart when the clock falls through vdd/2 after the
-* second evaluation. A decision that does not complete counts as neither sign and ends that
-* bisection, and the threshold is then reported as not measurable. With the keepers, q would hold
-* the first evaluation's or the operating point's state, which read +210 / -111 mV at slow_cold
-* (doc/notes/sampler-trim-full-scale.md).
+* At full scale (+-63) a decision is complete if q and qb, held off at mid-supply, lie more than
+* vdd/2 apart when the clock falls through vdd/2 after the second evaluation. With the keepers, q
+* would hold the first evaluation's or the operating point's state, which read +210 / -111 mV at
+* slow_cold (doc/notes/sampler-trim-full-scale.md). An incomplete decision steers the bisection by
+* the sign q - qb has reached. The threshold is reported only if every incomplete decision lies
+* within 2 mV of it (about one trim LSB: the comparator's own metastability, of neither sign) and
+* two more evaluations, 2 mV above and below it, complete with the right signs. Otherwise it is
+* not measurable, and the bench prints no value for it.
 let rd = 0
 while rd < 2
   if rd = 0
@@ -227,6 +245,9 @@ while rd < 2
 
   * trim codes, bisection windows and output hold-off
   let bad = bad*0
+  let und = und*0
+  let ulo = ulo*0 + 1
+  let uhi = uhi*0 - 1
   let i = 0
   while i < 4
     let c = abs(code[i])
@@ -257,15 +278,29 @@ while rd < 2
     let i = i + 1
   end
 
+  * steps 0-11 bisect; steps 12 and 13 check the full-scale sampler 2 mV above and below
   let k = 0
-  while k < 12
+  while k < 14
     * samplers still bisecting, and their places in the transient
     let act = nst gt k
-    let n = mean(act)*4
     let mid = (lo + hi)/2
+    if k = 12
+      let tfs = mid
+      let act = full
+      let mid = tfs + band
+    end
+    if k = 13
+      let act = full
+      let mid = tfs - band
+    end
+    let n = mean(act)*4
+    * The checks keep the place of the sampler's last bisection step in the transient.
     let i = 0
     while i < 4
       let pos[i] = mean(act*(slot lt slot[i]))*4
+      if k > 11
+        let pos[i] = posf[i]
+      end
       if act[i] > 0
         let tw = 0.1e-9 + 1.75e-9*pos[i]
         let w0 = tw
@@ -283,6 +318,10 @@ while rd < 2
       end
       let i = i + 1
     end
+    if k = 10
+      let posf = pos
+    end
+    let n = vecmax(act*(pos + 1))
     let a0 = mean(act*(pos eq 0)*mid)*2
     let a1 = mean(act*(pos eq 1)*mid)*2
     let a2 = mean(act*(pos eq 2)*mid)*2
@@ -301,31 +340,63 @@ while rd < 2
     let qv[1] = v(q1)[length(v(q1))-1]
     let qv[2] = v(q2)[length(v(q2))-1]
     let qv[3] = v(q3)[length(v(q3))-1]
-    * Full scale: the decision as q and qb stand at the second reset. A sampler that has met an
-    * incomplete decision keeps its slot and level, because the other samplers' thresholds move by
-    * up to 0.9 mV with their places in the transient.
+    * Full scale: the decision as q and qb stand at the second reset, its sign from q - qb.
     let i = 0
     while i < 4
-      if act[i]*full[i]*(1 - bad[i]) > 0
+      if act[i]*full[i] > 0
         meas tran tfe when v(ck{$&i})=$&vh fall=2
         meas tran kv1 find v(q{$&i}) at=$&tfe
         meas tran kv0 find v(qb{$&i}) at=$&tfe
         let dq = kv1 - kv0
         let qv[i] = vdv*(dq gt 0)
         if abs(dq) < vh
-          let bad[i] = 1
-          let lvb[i] = mid[i]
+          if k < 12
+            let und[i] = und[i] + 1
+            let ulo[i] = min(ulo[i], mid[i])
+            let uhi[i] = max(uhi[i], mid[i])
+          else
+            let bad[i] = 1
+            let lvb[i] = mid[i]
+            let dqb[i] = dq
+          end
+        end
+        if k = 12
+          if dq < 0
+            let bad[i] = 1
+            let lvb[i] = mid[i]
+            let dqb[i] = dq
+          end
+        end
+        if k = 13
+          if dq > 0
+            let bad[i] = 1
+            let lvb[i] = mid[i]
+            let dqb[i] = dq
+          end
         end
       end
       let i = i + 1
     end
-    let act = act*(1 - bad)
     * q = 1: threshold below the level
-    let up = act*(qv gt vh)
-    let hi = up*mid + (1 - up)*hi
-    let up = act*(qv le vh)
-    let lo = up*mid + (1 - up)*lo
+    if k < 12
+      let up = act*(qv gt vh)
+      let hi = up*mid + (1 - up)*hi
+      let up = act*(qv le vh)
+      let lo = up*mid + (1 - up)*lo
+    end
     let k = k + 1
+  end
+  * an incomplete decision farther than 2 mV from the threshold
+  let i = 0
+  while i < 4
+    if full[i]*und[i] > 0
+      if (ulo[i] < tfs[i] - band) | (uhi[i] > tfs[i] + band)
+        let bad[i] = 1
+        let lvb[i] = (ulo[i] lt tfs[i] - band)*ulo[i] + (ulo[i] ge tfs[i] - band)*uhi[i]
+        let dqb[i] = 0
+      end
+    end
+    let i = i + 1
   end
   let i = 0
   while i < 4
@@ -333,6 +404,8 @@ while rd < 2
     let thr[c] = 1000*(lo[i] + hi[i])/2
     let badr[c] = bad[i]
     let lvr[c] = 1000*lvb[i]
+    let undr[c] = und[i]
+    let dqr[c] = dqb[i]
     let i = i + 1
   end
   let rd = rd + 1
@@ -362,21 +435,35 @@ let rpos  = tp63 - t0v
 let rneg  = tm63 - t0s3
 echo "lsb_mv = $&lsb"
 echo "carry_step_mv = $&carry"
-* Figures at full scale only where every decision of the bisection completed; otherwise no
-* value, so that any row reading it fails. Later sections centre on the level that met the
-* incomplete decision, the nearest estimate of the threshold.
+* Figures at full scale only where the rule above holds; otherwise no value, so that any row
+* reading it fails. Later sections centre on the bisection's end, the nearest estimate.
 let fsok = (1 - badr[4])*(1 - badr[3])
 echo "full_scale_complete = $&fsok"
+let a0 = undr[4]
+let a1 = undr[3]
+echo "undecided_cp63_in_band = $&a0"
+echo "undecided_cm63_in_band = $&a1"
+* the decision that failed the rule: a check, with q - qb as the clock fell, or a bisection level
 if badr[4] > 0
-  let tp63 = lvr[4]
-  echo "thr_cp63_mv not measurable: a decision at $&tp63 mV did not complete before the reset"
+  let a2 = lvr[4]
+  let a3 = dqr[4]
+  if a3 = 0
+    echo "thr_cp63_mv not measurable: the decision at $&a2 mV, more than 2 mV from the bisection end $&tp63 mV, did not complete"
+  else
+    echo "thr_cp63_mv not measurable: the check at $&a2 mV (bisection end $&tp63 mV) read q - qb = $&a3 V at the reset"
+  end
 else
   echo "thr_cp63_mv = $&tp63"
   echo "range_pos_mv = $&rpos"
 end
 if badr[3] > 0
-  let tm63 = lvr[3]
-  echo "thr_cm63_mv not measurable: a decision at $&tm63 mV did not complete before the reset"
+  let a2 = lvr[3]
+  let a3 = dqr[3]
+  if a3 = 0
+    echo "thr_cm63_mv not measurable: the decision at $&a2 mV, more than 2 mV from the bisection end $&tm63 mV, did not complete"
+  else
+    echo "thr_cm63_mv not measurable: the check at $&a2 mV (bisection end $&tm63 mV) read q - qb = $&a3 V at the reset"
+  end
 else
   echo "thr_cm63_mv = $&tm63"
   echo "range_neg_mv = $&rneg"
