@@ -1,4 +1,4 @@
-# sampler: full-scale thresholds counted decisions that had not completed (fixed in the bench; the trim stays open)
+# sampler: full-scale thresholds counted decisions that had not completed (fixed in the bench; the trim stays open at tt, slow and slow_cold)
 
 **Seen.** Bench sampler_fn read the trim's range as +210 / -111 mV at slow_cold on the extracted
 quad (+160 / -157 mV at tt), against +-157 mV, while clock to q at code +63 gave no decision within
@@ -58,3 +58,49 @@ now differ.
 corner, because the comparator does not decide near the +-63 thresholds within the clock's high
 phase. The mend lies in the core (doc/notes/sampler-trim-large-codes.md, the compact core of
 doc/attempts/quad_clk_to_q.md); signoff/pending keeps sampler_full_scale_trim.
+
+## The band rule, on the compact core
+
+**Rule.** Under the rule above a bisection always ends at the comparator's own metastable level,
+so any threshold read "not measurable". Bench sampler_fn now applies the rule that a SerDes
+design expects. An incomplete decision steers the bisection by the sign that q - qb has reached
+when the clock falls. The threshold is the bisection's end, and it is reported only if every
+incomplete decision of the bisection lies within 2 mV of it (about one trim LSB) and two more
+evaluations, 2 mV above and 2 mV below it, complete before the clock falls with the right signs.
+Incomplete decisions inside that band are the comparator's ordinary metastability and count as
+neither sign. Otherwise the threshold is not measurable: the bench prints no value but a line
+naming the decision that failed, with q - qb as the clock fell for a check. The checks keep the
+sampler's place in the transient from its last bisection step, since the thresholds move by up to
+0.9 mV with that place.
+
+**Figures.** The following table gives the full-scale figures on the extracted compact quad, each
+clock phase loaded as in rx_afe (doc/notes/sampler-bench-clock-load.md), from `signoff sim
+signoff/ocapick.toml sampler_fn --corner CORNER -j 1` (runs /tmp/sb2/fn_CORNER and fn2_CORNER). The
+band is counted over the 11 bisection steps.
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| thr_cp63_mv | 158.50 | not measurable (end 166.90) | 169.63 | not measurable (end 136.62) |
+| thr_cm63_mv | not measurable (end -155.76) | not measurable (end -168.46) | -164.94 | not measurable (end -167.48) |
+| incomplete decisions in the band, +63 / -63 | 5 / 5 | 8 / 7 | 3 / 3 | 9 / 9 |
+| failed decision, +63 | | 162.5 mV incomplete (4.4 mV from the end) | | 125 mV incomplete (11.6 mV from the end) |
+| failed decision, -63 | check at -153.76 mV, q - qb +0.57 V (right sign, short of vdd/2) | -162.5 mV incomplete (6.0 mV from the end) | | -175 mV incomplete (7.5 mV from the end) |
+| lsb_avg_mv | | | 2.655 | |
+| clk_to_q_c63_ps | 401.5 | 486.3 | 374.2 | no decision (1000) |
+
+At fast both full-scale thresholds are measured, and the range (+169.6 / -165.0 mV) exceeds
++-157 mV. At tt the +63 threshold is measured at +158.5 mV, but 2 mV inside the -63 threshold the
+decision does not complete: q - qb reaches 0.57 V of the 0.6 V needed as the clock falls. At slow
+and slow_cold incomplete decisions lie 4.4 to 11.6 mV from the bisection's end, so there the band
+of metastability at full scale is several times the trim LSB. At slow_cold the +63 bisection,
+steered by partial decisions, ends 22 mV below tt's threshold, so it is no estimate of it.
+
+The first runs (fn_CORNER) had a fault in the bench's report of a failed decision: ngspice took the
+`<` in one `let` for a redirection, so an incomplete decision more than 2 mV from the end was named
+by the level of the failed check. The verdicts and every printed figure are the same in the
+re-runs at tt, slow and slow_cold (fn2_CORNER) with `lt` in its place.
+
+**Still open.** The trim reaches the full-scale thresholds with complete decisions at fast only.
+Clock to q at +63 and 10 mV reads 401.5 ps at tt and 486.3 ps at slow, against 264 and 378 ps at
+code 0 and 5 mV: the trim units' current still slows the regeneration near full scale, as in
+doc/notes/sampler-trim-large-codes.md. signoff/pending keeps sampler_full_scale_trim.
