@@ -610,10 +610,11 @@ def measure_clock(spice, folder, vdd, cm):
     t_edge = crossing(t, c["ck"], vdd / 2, True, T_CLOCK)
     t_q = crossing(t, c["qq"], vdd / 2, True, t_edge)
 
-    # The ck pin's load is its charge up to the clk pin's vdd/2 crossing over vdd/2. In its place
-    # the crossing comes 1 ps early at tt (the whole swing's charge, 12 fF against 7.2 fF, made it
-    # 2 ps late); the aperture is taken about the decision deck's own crossing. The d pin's load is
-    # its charge over q's whole rise.
+    # The ck probe's load (deser4's clock pin and the div4 held in reset behind it; the key keeps
+    # its name) is its charge up to the clk pin's vdd/2 crossing over vdd/2. With deser4 alone it
+    # put the crossing 1 ps early at tt (the whole swing's charge made it 2 ps late); the aperture
+    # is taken about the decision deck's own crossing. The d pin's load is its charge over q's
+    # whole rise.
     def charge(i, t_end):
         k = (t >= T_CLOCK) & (t <= t_end)
         return float(np.sum(0.5 * (i[k][1:] + i[k][:-1]) * np.diff(t[k])))
