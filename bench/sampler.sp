@@ -11,14 +11,15 @@ Vgnd vss 0 0
 * Each sampler's clock rises once, 500 ps after the one before (0.1 ns for ck0), and stays high,
 * so that each sampler evaluates once and no reset edge kicks the shared input. At the quad's own
 * 250 ps a sampler still regenerating near its threshold kicked the next one's input by up to 1 mV
-* at slow_cold (doc/notes/sampler-quad-mismatch-bench.md). Each clock comes from 50 ohm through a
-* clkbuf into its load in rx_afe past the quad: 25 fF of wire, and the deser4 clock pin and div4
-* (held in reset on k90-k270) as 15 fF, their charge-equivalent at the clock's vdd/2 crossing
-* (doc/notes/sampler-bench-clock-load.md).
+* at slow_cold (doc/notes/sampler-quad-mismatch-bench.md). Each clock comes from an ideal source
+* with 30 ps edges at the clkbuf's input, into its load in rx_afe past the quad: 25 fF of wire, and
+* the deser4 clock pin and div4 (held in reset on k90-k270) as 15 fF, their charge-equivalent at
+* the clock's vdd/2 crossing (doc/notes/sampler-bench-clock-load.md). A 50 ohm source into the
+* resized clkbuf's 24 fF made a 1.2 ps node on which one transient of 120 samples stopped on too
+* small a step (doc/notes/sampler-mismatch-clock-source.md).
 * clkbuf 0 is placed first and the other three after the quad, so the mismatch draws fall on the
 * samplers in the order of the four-pair bench that this one replaced.
-Vck0 ckb0 0 PULSE(0 {vdd} 0.10n 30p 30p 10n 20n)
-Rck0 ckb0 ckin0 50
+Vck0 ckin0 0 PULSE(0 {vdd} 0.10n 30p 30p 10n 20n)
 xcb0 ckin0 ck0 vdd vss clkbuf
 xcl0 ck0 vss cparasitic C=25f
 ccl0 ck0 vss 15f
@@ -76,18 +77,15 @@ xcq3 q3 vss cparasitic C=10f
 xcqb3 qb3 vss cparasitic C=10f
 
 * clocks of samplers 1 to 3
-Vck90 ckb90 0 PULSE(0 {vdd} 0.60n 30p 30p 10n 20n)
-Rck90 ckb90 ckin90 50
+Vck90 ckin90 0 PULSE(0 {vdd} 0.60n 30p 30p 10n 20n)
 xcb90 ckin90 ck90 vdd vss clkbuf
 xcl90 ck90 vss cparasitic C=25f
 ccl90 ck90 vss 15f
-Vck180 ckb180 0 PULSE(0 {vdd} 1.10n 30p 30p 10n 20n)
-Rck180 ckb180 ckin180 50
+Vck180 ckin180 0 PULSE(0 {vdd} 1.10n 30p 30p 10n 20n)
 xcb180 ckin180 ck180 vdd vss clkbuf
 xcl180 ck180 vss cparasitic C=25f
 ccl180 ck180 vss 15f
-Vck270 ckb270 0 PULSE(0 {vdd} 1.60n 30p 30p 10n 20n)
-Rck270 ckb270 ckin270 50
+Vck270 ckin270 0 PULSE(0 {vdd} 1.60n 30p 30p 10n 20n)
 xcb270 ckin270 ck270 vdd vss clkbuf
 xcl270 ck270 vss cparasitic C=25f
 ccl270 ck270 vss 15f
