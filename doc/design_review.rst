@@ -262,9 +262,10 @@ the test or run that covers it. A part that is not built yet says so, and where 
        one diffusion a side; reset, cross-coupled PMOS and latch bias on one diffusion a side; the
        trim switches beside them; rp and rn cross once on metal 2; internal nets labelled) and
        resized on its extraction (doc/notes/sampler_quad-compact-core.md). rp, rn, dip and din
-       carry 4.64, 4.53, 2.86 and 2.80 fF (0.92 fF between rp and rn). The time constant reads 46,
-       63, 36 and 52 ps and clock to q 277, 390, 207 and 428 ps at tt, slow, fast and slow_cold.
-       slow_cold stays 28 ps over after attempts 5-8 (doc/attempts/quad_clk_to_q.md). Near-minimum
+       carry 4.64, 4.53, 2.86 and 2.80 fF (0.92 fF between rp and rn). With each clock loaded as in
+       rx_afe the time constant reads 50, 65, 39 and 54 ps and clock to q 280, 383, 202 and 412 ps
+       at tt, slow, fast and slow_cold (clean-clone CI run of commit c0c1bb6). slow_cold stays
+       12 ps over after attempts 5-8 (doc/attempts/quad_clk_to_q.md). Near-minimum
        inverters on rp and rn read slower, because sp and sn carry 5.6 fF to the output stage.
      - Bench ``sampler_quad`` prints ``tau_ps``, ``clk_to_q_ps`` and ``decided`` for each sampler;
        locked row ``quad_clk_to_q`` and project row ``sampler_clk_to_q`` (both in

@@ -15,8 +15,8 @@ next to the step that the model finds hardest for the picker at which both paths
 delimiter, so that the picker's tie runs, and the logic trains on the model at that same phase.
 The training measures each CTLE code on both paths, so that no phase of the link misleads it. The
 sampler quad is drawn in Magic (DRC clean, LVS match) and every bench simulates its extraction; the
-rest of the front end is schematic. The extracted quad meets its 400 ps regeneration row at tt and
-fast but not at slow and slow_cold (section 2.4). The logic's OpenROAD flow and the datasheet are
+rest of the front end is schematic. Its core is drawn as shared-diffusion strips, and the extracted
+quad meets its 400 ps regeneration row at tt, slow and fast but not at slow_cold (section 2.4). The logic's OpenROAD flow and the datasheet are
 not built yet. Every row they owe, and every row not met, stands in `signoff/pending`.
 
 ## 1. Block diagram
@@ -29,7 +29,8 @@ not built yet. Every row they owe, and every row not met, stands in `signoff/pen
                               +------+   +--------+   +---------+   +---------+   +----------+    ck125
                                  ^ tc[2:0]  ^ cb[2:0]     ^ tr[27:0]      ^ ld chain   |  ^ bus, status
                                  +----------+-------------+--------------------------+  (trim, training)
- ck0/90/180/270 (bench, 1 GHz CMOS, 50 ohm, 30 ps) -> clkbuf x4 -> samplers, deser4 x4; div4 (ck0) -> ck250, ld
+ ck0/90/180/270 (bench, 1 GHz CMOS, 50 ohm, 30 ps) -> clkbuf x4 -> samplers, deser4 x4, div4 (k0; dummies on
+ k90-k270); div4 -> ck250, ld
 ```
 
 The blocks and their files are listed below.
@@ -41,12 +42,12 @@ The blocks and their files are listed below.
 | ctle_lift | cells/ctle_lift.sch | compensated series divider ahead of stage 1: its tails keep headroom in idle at a 0.7 V pad CM |
 | ctle_stage | cells/ctle_stage.sch | NMOS pair behind a compensated level-shift divider, two tails, R_S and a 3-bit switched C_S, rppd loads |
 | ctle | cells/ctle.spice | bias, lift and two stages on one code |
-| sampler | cells/sampler.sch | StrongARM with a PMOS latch bias on its regenerative nodes, latch and output stage sized against the drawn wiring, skewed output gates and driven q/qb, 7-bit signed offset trim |
+| sampler | cells/sampler.sch | StrongARM with a PMOS latch bias on its regenerative nodes, latch and output stage sized on the compact core's extraction, skewed output gates and driven q/qb, 7-bit signed offset trim |
 | sampler_quad | cells/sampler_quad.spice, cells/sampler_quad.tcl | four samplers on one input pair; its layout is drawn by a Magic Tcl script and extracted for simulation (`make layout`; cells/sampler_quad_ext.tcl, cells/sampler_quad_netlist.py) |
-| clkbuf | cells/clkbuf.sch | one phase's inverter chain |
+| clkbuf | cells/clkbuf.sch | one phase's inverter chain, sized for the quad's clock pin, its deserialiser, div4 or its dummy and 25 fF of wire |
 | div4 | cells/div4.sch | 1 GHz to 250 MHz and the one-in-four load strobe, synchronous reset release |
-| deser4 | cells/deser4.sch | 1:4 shift register, strobe retime, 4-bit output register |
-| rx_afe | cells/rx_afe.spice | the front end, pad to d[15:0] and ck250 |
+| deser4 | cells/deser4.sch | two minimum inverters on the data input, 1:4 shift register, strobe retime, 4-bit output register |
+| rx_afe | cells/rx_afe.spice | the front end, pad to d[15:0] and ck250, with a div4 held in reset as the dummy load on k90-k270 and floorplan estimates of the wire loads |
 | rx_logic | rtl/*.sv | capture, delimiter search on both paths, picker, aligner, words at 125 MHz; offset trim with time-out, CTLE training, PRBS7 checker, register block (doc/registers.rst) |
 | model | model/*.py | channels (RLGC with skin and Debye dielectric), pulse responses through the measured CTLE, statistical eye and bathtub, exact burst-resume scan, bit-level lane for cocotb |
 
@@ -70,28 +71,34 @@ phase (the lane's schematic has no mismatch), and the scan and the training repe
 trained code is the scan's. The corner's transistor deck then runs at that phase with the codes
 found, and the real RTL in Icarus reads the captured deserialiser words and prints which paths
 matched. The figures below are from benches lane_long and lane_short in the clean-clone CI run of
-commit 252e519 (`signoff run signoff/ocapick.toml`, the same decks as `signoff sim
-signoff/ocapick.toml lane_long --corner C`; extracted quad, the rest schematic; model where named).
+commit 2de2bf7 (`signoff run signoff/ocapick.toml`, the same decks as `signoff sim
+signoff/ocapick.toml lane_long --corner C`; extracted compact quad, the rest schematic, with
+rx_afe's clock and output wire loads; model where named).
 
 | figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
 | payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
-| codes found: term / CTLE / trims | 3 / 6 / 0,1,1,1 | 7 / 5 / 1,1,0,0 | 1 / 6 / 1,1,1,1 | 6 / 6 / 0,0,0,0 | 3 / 4 / 1,1,1,1 | |
-| clock phase: steps from the edge's hardest step (1/128 UI) / even samples from the eye centre (UI) | -9 / +0.29 | -9 / +0.30 | -9 / +0.32 | -7 / +0.29 | -3 / +0.40 | |
+| codes found: term / CTLE / trims | 3 / 6 / 0,0,0,1 | 7 / 6 / 0,0,0,0 | 1 / 7 / 0,1,1,1 | 6 / 6 / 1,1,0,1 | 3 / 4 / 0,0,1,0 | |
+| clock phase: steps from the edge's hardest step (1/128 UI) / even samples from the eye centre (UI) | -8 / +0.32 | -9 / +0.29 | -9 / +0.32 | -6 / +0.31 | -3 / +0.44 | |
 | paths that matched the delimiter / path kept | both / even | both / even | both / even | both / even | both / even | both (project) |
-| latency, pad to word (ns) | 44.5 | 44.5 | 44.4 | 44.5 | 46.1 | <= 64 |
-| eye width at the sampler input (UI) | 0.867 | 0.867 | 0.898 | 0.836 | 0.977 | >= 0.65 (slow, extracted) |
-| eye height at the sampler input (mV) | 125.4 | 130.4 | 108.6 | 158.7 | 150.5 | >= 60 (slow, extracted) |
-| eye height, model on the same bits (mV) | 118.2 | 126.0 | 101.3 | 153.5 | 145.4 | |
-| model against transistors (%) | 5.7 | 3.4 | 6.7 | 3.3 | 3.4 | <= 20 |
-| kept path's smallest margin / needed for 1e-12 (mV) | 22.7 / 12.2 | 25.5 / 12.1 | 23.0 / 10.8 | 31.3 / 15.4 | 55.2 / 11.7 | kept >= needed (project) |
-| kept path's delimiter margin on the model (mV) | 20.7 | 20.4 | 20.6 | 22.2 | 23.7 | >= 20 (the lane's guard) |
-| other path's smallest margin (mV) | 47.1 | 50.2 | 37.8 | 61.5 | 68.5 | |
-| energy, front end + clocks + deser (pJ/bit) | 3.22 | 2.68 | 3.88 | 2.71 | 3.23 | <= 13 at tt with the logic |
-| capture margin at ck250, 0-0.6 ns tree (ns) | 1.10 | 1.07 | 1.14 | 0.98 | 1.09 | >= 0.3 (project) |
+| latency, pad to word (ns) | 44.4 | 44.5 | 44.4 | 44.5 | 46.1 | <= 64 |
+| eye width at the sampler input (UI) | 0.859 | 0.836 | 0.867 | 0.844 | 0.969 | >= 0.65 (slow, extracted) |
+| eye height at the sampler input (mV) | 126.1 | 137.5 | 114.1 | 160.2 | 151.2 | >= 60 (slow, extracted) |
+| eye height, model on the same bits (mV) | 118.2 | 129.7 | 107.6 | 153.5 | 145.4 | |
+| model against transistors (%) | 6.2 | 5.6 | 5.7 | 4.2 | 3.9 | <= 20 |
+| kept path's smallest margin / needed for 1e-12 (mV) | 24.8 / 10.5 | 25.8 / 11.7 | 24.5 / 10.3 | 28.1 / 14.5 | 52.9 / 13.3 | kept >= needed (project) |
+| kept path's delimiter margin on the model, last round (mV) | 19.5 | 21.7 | 18.4 | 20.6 | 18.2 | 20 (the lane's guard; see below) |
+| other path's smallest margin (mV) | 48.0 | 51.0 | 41.5 | 61.5 | 68.0 | |
+| energy, front end + clocks + deser (pJ/bit) | 3.69 | 3.10 | 4.41 | 3.15 | 3.69 | <= 13 at tt with the logic |
+| capture margin at ck250, 0-0.6 ns tree (ns) | 1.08 | 1.07 | 1.14 | 0.97 | 1.09 | >= 0.3 (project) |
 
 The eye rows name the extracted sampler quad at slow, and the figures above are from it. Energy
-excludes the logic, whose power the OpenROAD flow (not built) reports; it is the supplies' signed
+rose by about 0.5 pJ/bit against the previous run, because the clock buffers were resized for the
+quad's extracted clock pin and the wire loads, and k90-k270 carry a div4 as the dummy of k0's.
+At tt, fast and on the short channel the kept path's delimiter margin on the model reads
+18.2-19.5 mV in the lane's last round of scan and training, under the 20 mV guard by which the lane
+chose its step; this run does not say why, and it stands in `signoff/pending` as
+`lane_guard_last_round`. Energy excludes the logic, whose power the OpenROAD flow (not built) reports; it is the supplies' signed
 charge over exactly the payload's window (doc/notes/lane-energy-sign.md). The margin needed is
 7.03 sigma of the noise and of the RJ through the waveform's slope at the kept path's worst sample,
 plus half a trim LSB (doc/design_review.rst, L1). At every corner both paths matched, the counts
@@ -109,24 +116,24 @@ logic's bring-up on the model at 12 clock phases a channel (0, +-0.125, +-0.25, 
 +-0.4375 and 0.5 UI from the eye centre; one trim, then a training at each phase), and scans burst
 resume over 128 steps of 1/128 UI with the delimiter 0x1AEF (line order 1111011101011000; chosen by
 the model's search, doc/delimiter_search.txt) at the code trained at phase 0. The figures are model
-estimates from bench model in the clean-clone CI run of commit 252e519 (`signoff sim
+estimates from bench model in the clean-clone CI run of commit 2de2bf7 (`signoff sim
 signoff/ocapick.toml model --corner C` runs the same). Rates below 1e-15 are printed as < 1e-15.
 
 | figure (model) | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
-| CTLE code trained at phase 0, long / short | 6 / 4 | 6 / 4 | 6 / 4 | 6 / 4 | |
-| CTLE codes trained over the 12 phases, long / short | 6 / 4 | 5-6 / 4 | 6-7 / 4-7 | 5-7 / 4 | |
-| first-bit mean at the trained codes, worst of the 12 phases, long / short | < 1e-15 / 2.3e-6 | < 1e-15 / 2.8e-6 | < 1e-15 / 3.3e-5 | < 1e-15 / 1.2e-6 | <= 1e-4 (project, Q6) |
+| CTLE code trained at phase 0, long / short | 7 / 4 | 6 / 4 | 7 / 6 | 6 / 3 | |
+| CTLE codes trained over the 12 phases, long / short | 6-7 / 4-5 | 5-7 / 4-5 | 6-7 / 4-7 | 5-6 / 3-4 | |
+| first-bit mean at the trained codes, worst of the 12 phases, long / short | < 1e-15 / 5.1e-6 | < 1e-15 / 1.2e-5 | < 1e-15 / 5.0e-5 | < 1e-15 / 3.3e-6 | <= 1e-4 (project, Q6) |
 | trainings ending in train_fail or cal_fail, of 24 | 0 | 0 | 0 | 0 | 0 (project) |
-| eye at 1e-12, long: width (UI) / height (mV) | 0.78 / 106 | 0.74 / 115 | 0.80 / 88.4 | 0.74 / 135 | |
-| opening at +-130 ps, long (mV) | 63.9 | 60.3 | 58.2 | 72.4 | >= 17 (project, R6) |
+| eye at 1e-12, long: width (UI) / height (mV) | 0.76 / 109 | 0.75 / 116 | 0.79 / 94 | 0.76 / 139 | |
+| opening at +-130 ps, long (mV) | 66.6 | 64.0 | 62.1 | 79.8 | >= 17 (project, R6) |
 | better path, worst step, long / short | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | <= 1e-12 at slow |
 | first-payload-bit error, mean over the steps, long | < 1e-15 | < 1e-15 | < 1e-15 | < 1e-15 | <= 1e-4 at slow |
-| first-payload-bit error, mean over the steps, short | 2.3e-6 | 2.8e-6 | 3.3e-5 | 1.2e-6 | <= 1e-4 at slow |
-| first-payload-bit error, worst step, short | 1.5e-4 | 2.3e-4 | 1.8e-3 | 1.2e-4 | <= 1e-9 (stretch) |
-| kept path's payload rate, worst step, long | 2.4e-8 | 1.4e-9 | 3.2e-7 | 5.8e-8 | <= 1e-12 (project) |
-| kept path's payload rate, worst step, short | 1.1e-2 | 1.3e-2 | 9.1e-3 | 1.4e-2 | <= 1e-12 (project) |
-| front end's own noise at the sampler input (mV rms) | 0.61 | 0.68 | 0.54 | 0.59 | model uses 1 mV |
+| first-payload-bit error, mean over the steps, short | 5.1e-6 | 6.2e-6 | 4.0e-6 | 3.3e-6 | <= 1e-4 at slow |
+| first-payload-bit error, worst step, short | 5.1e-4 | 6.3e-4 | 3.5e-4 | 3.0e-4 | <= 1e-9 (stretch) |
+| kept path's payload rate, worst step, long | 2.6e-8 | 2.3e-9 | 6.0e-8 | 4.1e-8 | <= 1e-12 (project) |
+| kept path's payload rate, worst step, short | 1.3e-2 | 1.0e-2 | 1.4e-2 | 1.0e-2 | <= 1e-12 (project) |
+| front end's own noise at the sampler input (mV rms) | 0.62 | 0.68 | 0.55 | 0.60 | model uses 1 mV |
 
 The training measures each code on both paths and gives it the better path's margin, so that the
 path kept on the crossings at a tie cannot mislead it, and it keeps the centre of the codes within
@@ -146,7 +153,8 @@ so there these estimates are optimistic. Plots: `doc/plots/burst_scan_slow.png` 
 ### 2.3 Blocks
 
 The block benches run at every corner (schematic, with the sampler quad extracted); the logic bench
-at tt. The figures are from the clean-clone CI run of commit 252e519. Bench ctle drives the pads
+at tt. The figures are from the clean-clone CI run of commit 2de2bf7, and bench sampler's from that of
+commit c0c1bb6. Bench ctle drives the pads
 from the TX's source, 50 ohm a side, through the termination at the corner's best code
 (doc/notes/ctle-bench-source.md).
 
@@ -158,16 +166,28 @@ from the TX's source, 50 ohm a side, through the termination at the corner's bes
 | CTLE lowest tail Vds, TX CM 0.7 V (V) | 0.310 | 0.272 | 0.350 | 0.203 | bench ctle | >= 0.15 (project, R5) |
 | the same with the idle's +-0.39 V (on a matched load) at the pads (V) | 0.253 | 0.235 | 0.287 | 0.160 | bench ctle | >= 0.15 (project, L2) |
 | CTLE boost at 1 GHz, codes 0..7 (dB) | 1.2..14.8 | 1.8..14.6 | 0.2..13.6 | 1.7..15.7 | bench ctle | about 0-14 (plan) |
-| sampler clock to q, 5 mV, extracted (ps) | 337 | 455 | 248 | 551 | bench sampler_fn | <= 400 (project; pending at slow, slow_cold) |
-| sampler input capacitance, extracted (fF) | 13.3 | 13.0 | 13.7 | 13.1 | bench sampler_fn | <= 15 (project) |
-| sampler trim range, extracted (mV) | +160 / -157 | +157 / -157 | +176 / -168 | +210 / -111 | bench sampler_fn | +-157 (plan; pending at slow_cold) |
-| residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 3.4 | 4.2 | 3.4 | bench sampler | <= 10 |
+| sampler clock to q, 5 mV, extracted (ps) | 264 | 378 | 191 | 412 | bench sampler_fn | <= 400 (project; pending at slow_cold) |
+| sampler input capacitance, extracted (fF) | 12.2 | 11.8 | 12.6 | 12.1 | bench sampler_fn | <= 15 (project) |
+| sampler kickback residual at the next apertures, extracted (mV) | 2.16 | 1.53 | 2.92 | 1.70 | bench sampler_fn | <= 0.5 (project, Q2; pending) |
+| sampler trim range, extracted (mV) | +158 / none | none / none | +170 / -165 | none / none | bench sampler_fn | +-157 (plan; pending) |
+| residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 5.4 | 5.8 | 3.4 | bench sampler | <= 10 |
+| four-phase clock skew, 30 mismatch samples (ps) | 0.56-3.26 | 0.76-3.74 | 0.40-2.58 | 0.87-3.62 | bench clkbuf | <= 5 (project, Q3) |
+| clock duty cycle, 30 mismatch samples (%) | 49.8-50.5 | 49.6-50.4 | 49.7-50.2 | 49.7-50.6 | bench clkbuf | 47-53 (project, Q3) |
+| deserialiser hold / setup margin, q at 100-600 ps (ps) | 133 / 302 | 155 / 268 | 119 / 338 | 155 / 267 | bench deser | >= 40 / > 0 (project, Q5) |
+| ld to ck180 slack (ps) | 280 | 196 | 350 | 203 | bench deser | >= 150 (project, Q5) |
+| d[15:0] earliest / latest change after ck250 rises (ns) | 2.030 / 2.905 | 2.036 / 2.930 | 2.021 / 2.855 | 2.051 / 3.017 | bench deser | for the flow |
 | logic bench failures / cases / unknown after reset | 0 / 83 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
 
 The trim, training and calibration cases of bench logic run the RTL around the model's bit-level
 lane at tt: sampler offsets of 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the
 line end in cal_fail with the mid code, and training that can't succeed ends in train_fail with
-the register code (doc/design_review.rst, R9, S2, S3, L3). A training at 0.35, 0.40 and 0.45 UI on
+the register code (doc/design_review.rst, R9, S2, S3, L3). A trim threshold at full scale is given only
+where decisions 2 mV either side of it complete before the clock falls (bench sampler_fn); "none"
+marks a code at which a decision outside that band does not complete, the compact core's
+regeneration with the trim's full current (doc/notes/sampler-trim-full-scale.md). Over the 1,200 reads of
+each corner's mismatch samples, 0, 6, 0 and 4 decisions at tt, slow, fast and slow_cold lay less
+than vdd/2 apart 1 ns after their clock edge (undecided_count, summed over the samples; which
+steps they fell in was not read). A training at 0.35, 0.40 and 0.45 UI on
 the short channel must keep a code whose first-bit mean is 1e-4 or less (the rule that measured
 the kept path alone fails it), and one at 0.5 UI keeps odd at the pick. The training trace
 (`doc/plots/training_trace.png`) shows each code's margin on the better path against the model's
@@ -185,39 +205,45 @@ met; the misses are listed in doc/crossed_corners.rst and stand in `signoff/pend
 
 ### 2.4 The drawn sampler quad
 
-The quad is drawn by one Magic Tcl script, cells/sampler_quad.tcl, that places the kit's device
-generators and draws its own wires (`make layout`, which writes build/layout/sampler_quad.gds and
-adds the rppd's EXTBlock layer in KLayout). Four mirrored samplers share the rails and a metal-5
-input spine; each sampler's core sits in one mirror-symmetric cluster over an 8-track channel that
-carries only the switching nets, with the trim units, the bias and the three MIM capacitors at its
-ends. The layout is shown in `doc/plots/sampler_quad_layout.png` (`make layout-plot`). `make layout`
-also extracts the quad (cells/sampler_quad_ext.tcl, capacitance only) and merges each device's
-parallel fingers into one instance (cells/sampler_quad_netlist.py); both configurations simulate
-that netlist, which halves the devices simulated and reads the same as signoff's own extraction
-(doc/notes/sampler_quad-extraction-cost.md). The figures below are from `signoff run
-signoff/sampler_quad.toml` in the clean-clone CI run of commit 252e519 (extracted layout, capacitance only).
+The quad is drawn by one Magic Tcl script, cells/sampler_quad.tcl (`make layout`, which writes
+build/layout/sampler_quad.gds and adds the rppd's EXTBlock layer in KLayout). Four mirrored
+samplers share the rails and a metal-5 input spine. Each sampler's core is drawn by the script
+itself as shared-diffusion strips: the tail, the input pair and the cross-coupled NMOS in series
+on one diffusion a side, so that dip and din need no wire, and the reset, cross-coupled PMOS and
+latch bias on one diffusion a side above them, with the trim switches beside it. rp and rn cross
+the centre once on metal 2, and the core's nets are labelled, so that the extraction names them
+(doc/notes/sampler_quad-compact-core.md). The output stage, the trim units and the bias keep the
+script's row placer, and the three MIM capacitors stand at the ends. The layout is shown in
+`doc/plots/sampler_quad_layout.png` (`make layout-plot`). `make layout` also extracts the quad
+(cells/sampler_quad_ext.tcl, capacitance only), merges each device's parallel fingers into one
+instance (cells/sampler_quad_netlist.py) and prints each sampler's wiring on its core nets; both
+configurations simulate that netlist. The figures below are from `signoff run
+signoff/sampler_quad.toml` in the clean-clone CI run of commit c0c1bb6 (extracted layout,
+capacitance only).
 
 | figure | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
 | DRC errors in the kit's KLayout deck | 0 | | | | 0 |
-| LVS (Magic and netgen) | match, 356 devices | | | | match |
-| area (um2) | 15,471 | | | | |
-| sampler_quad.wiring_fF (fF) | 1,622 | | | | |
-| wiring on rp / rn / dip / din of one sampler (fF) | 14.8 / 14.9 / 13.6 / 13.7 | | | | |
-| clock to q at 5 mV, slowest of four, extracted (ps) | 345 | 434 | 259 | 547 | <= 400 (pending at slow, slow_cold) |
-| clock to q at 5 mV, one sampler, schematic, 10 fF on q (ps) | 227 | 312 | 165 | 370 | |
+| LVS (Magic and netgen) | match | | | | match |
+| area (um2) | 20,615 | | | | |
+| sampler_quad.wiring_fF (fF) | 1,769 | | | | |
+| wiring on rp / rn / dip / din of one sampler, first drawing (fF) | 14.8 / 14.9 / 13.6 / 13.7 | | | | |
+| wiring on rp / rn / dip / din of one sampler, compact core (fF) | 4.64 / 4.53 / 2.86 / 2.80 | | | | 4 (plan; pending on rp, rn) |
+| wiring between rp and rn (fF) | 0.92 | | | | 0.5 (plan; pending) |
+| regeneration time constant, slowest of four (ps) | 50 | 65 | 39 | 54 | about 60 at slow_cold (plan) |
+| decision complete before the clock falls, all four | yes | yes | yes | yes | |
+| clock to q at 5 mV, slowest of four, extracted (ps) | 280 | 383 | 202 | 412 | <= 400 (pending at slow_cold) |
 
-The sampler was first sized on its schematic, and the drawn wiring (11.5-12.4 fF on each
-regenerating node) then put the extraction at 439, 1000 (no decision), 334 and 626 ps. Its latch
-and output stage are now sized against the wiring (doc/notes/sampler-drawn-wiring.md), which meets
-the row at tt and fast and leaves slow and slow_cold over it. Four recorded attempts
-(doc/attempts/quad_clk_to_q.md) show that less than half of the present wiring is needed there,
-which asks for a core drawn as shared-diffusion rows. The input spine moved from metal 4 to
-metal 5, away from the clock and bias feeds, which brought the extracted input capacitance from
-17.9 to 13.3 fF at tt (doc/notes/sampler_quad-input-spine.md), and the clock's trim track moved
-away from a unit gate net (doc/notes/sampler_quad-trim-clock.md). The layout fault, a sampler
-input device's gate contact moved off its net (signoff/faults/sampler_gate_off_net.patch), is
-caught by LVS. Layout script, both extractions, DRC and LVS take about 30 CPU s in all.
+As first drawn (one diffusion a device in a row, a metal-2 stub a contact through an 8-track
+channel) each regenerating node carried about 15 fF of wire, and clock to q read 345, 434, 259
+and 547 ps. The compact core carries a third of that, and its latch and output stage were resized
+on its extraction. Near-minimum inverters on rp and rn read slower there, because sp and sn carry
+5.6 fF of wire to the output stage. slow_cold stays over 400 ps after four recorded attempts on
+the drawing (doc/attempts/quad_clk_to_q.md). The regeneration time constant is under the 60 ps at
+which the plan names a double-tail latch; the time left is the integration before the latch and
+the common-level phase after it. The layout fault, a sampler input device's gate contact moved off
+its net (signoff/faults/sampler_gate_off_net.patch), is caught by LVS. Layout script, both
+extractions, DRC and LVS take about 40 CPU s in all.
 
 ## 3. Tools the project needs
 
@@ -248,20 +274,31 @@ burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter se
 `make crossed` (`signoff run bench/crossed.toml`, the crossed corners), `make layout-plot` (the
 layout PNG). While designing, one bench at one corner:
 `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
-deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
+clkbuf, deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
 
 ## 5. Cost
 
-These figures are from the clean-clone `.ci/run` of commit 252e519 on 8 cores with an empty HOME:
-37.8 minutes of wall time and 232 CPU minutes (13,930 CPU s), against the plan's 30 minutes and
-160 CPU minutes (the run of commit eff3c90 took 29.2 minutes and 180 CPU minutes). On 2 cores
-that is about two hours, at CI's limit. Every bench that simulates the quad runs its extraction.
-A lane run costs 159-194 CPU s for its chain (block measurements on the quad, the model, two or
-three rounds of scan and bring-up in cocotb) and 375-509 CPU s for its transistor deck (217 UI).
-Bench model takes 254-286 CPU s a corner, of which 105-136 s are the bring-up sweep (24
-trainings), bench sampler_fn about 600 s a corner, and a sampler mismatch sample about 40 s (120
-samples in all). The drawn quad's configuration takes about 30 CPU s for layout, extraction, DRC
-and LVS and about 85 s a corner for its bench.
+These figures are from the clean-clone `.ci/run` of commit c0c1bb6 on 8 cores with an empty HOME:
+48.0 minutes of wall time and 309 CPU minutes, against the plan's 30 minutes and 160 CPU
+minutes (the run of commit 252e519 took 37.8 minutes and 232 CPU minutes). On 2 cores such a run
+would take about two and a half hours, past CI's two-hour limit. Every bench that simulates the quad runs
+its extraction, and the clock network now carries three div4 dummies and larger buffers. The
+following shares are from the runs of commit 2de2bf7, in CPU s:
+
+| bench | a run | runs | about |
+|---|---|---|---|
+| sampler (mismatch) | 42-45 a sample | 120 | 5,300 |
+| lane_long, lane_short | 128-164 chain + 575-697 deck | 5 | 3,900 |
+| sampler_fn | about 750 | 4 | 3,000 |
+| deser | 342-390 | 4 | 1,500 |
+| clkbuf | about 10 a sample | 120 | 1,200 |
+| model | 220-279 | 4 | 1,000 |
+| logic, the faults, the quad's configuration, the rest | | | 2,000 |
+
+The mismatch sample grew from 27-34 s when each q came to be read 1 ns after its own clock edge,
+which the compact core's slow_cold decisions need (doc/notes/sampler-mismatch-undecided.md). The
+cuts made (doc/notes/*-cpu-cost.md) and what was tried are in doc/attempts/ci_cost.md; the budget
+stands in `signoff/pending` as `ci_cost`.
 
 ## 6. Layout of the repository
 
