@@ -10,12 +10,8 @@ Ocapick deser bench: div4 and four deser4 on the clock buffers, q swept over the
 * point can still be found, and it leaves the transient as it is.
 .option rshunt=1e13
 
-* Arrivals of q at the deserialisers after the buffered clock edge: the four probe bits of each
-* phase (set by the search in .control) and the offsets from bench edge to arrival (set there too)
-.param hr0=100p hf0=100p sr0=850p sf0=850p cr0=10p cf0=0
-.param hr90=100p hf90=100p sr90=850p sf90=850p cr90=10p cf90=0
-.param hr180=100p hf180=100p sr180=850p sf180=850p cr180=10p cf180=0
-.param hr270=100p hf270=100p sr270=850p sf270=850p cr270=10p cf270=0
+* KLU in place of the default sparse solver: the same steps and iterations, 10 % less CPU time
+.option klu
 
 * Each run starts from zero (uic) with the supplies ramped in 50 ps, before the first clock edge at
 * 1 ns: the operating point took 18 of the 44 CPU s of a short run at tt (gmin stepping).
@@ -116,189 +112,18 @@ xcws90  s90  vss cparasitic C=10f
 xcws180 s180 vss cparasitic C=10f
 xcws270 s270 vss cparasitic C=10f
 
-* Patterns (compose lines in .control, index k = clock edge k of the phase, from 1 ns + ph/360 ns):
-* bits 0-6 are the probe bits 1 1 0 1 1 0 0, changing at hr, hf, sr and sf after edges 0, 2, 3
-* and 5; bits 7-41 are seeded and launched at 100, 600, 200, 500, 300, 400, 600, 100, 500, 200, 400
-* and 300 ps by turns (a phase starts 3 places on from the one before), so every arrival meets
-* every phase rising and falling, and a 100 ps bit follows a 600 ps one.
-Vgp0 gp0 0 PWL(0 {vdd} {1.00e-9+hr0-cr0-2e-11} {vdd} {1.00e-9+hr0-cr0+2e-11} 0
-+ {1.00e-9+hr0-cr0+2.2e-10} 0 {1.00e-9+hr0-cr0+2.6e-10} {vdd} {4.00e-9+sr0-cr0-2e-11} {vdd}
-+ {4.00e-9+sr0-cr0+2e-11} 0 {4.00e-9+sr0-cr0+2.2e-10} 0 {4.00e-9+sr0-cr0+2.6e-10} {vdd}
-+ {8.00e-9+100e-12-cr0-2e-11} {vdd} {8.00e-9+100e-12-cr0+2e-11} 0 {8.00e-9+100e-12-cr0+2.2e-10} 0
-+ {8.00e-9+100e-12-cr0+2.6e-10} {vdd} {13.00e-9+200e-12-cr0-2e-11} {vdd}
-+ {13.00e-9+200e-12-cr0+2e-11} 0 {13.00e-9+200e-12-cr0+2.2e-10} 0
-+ {13.00e-9+200e-12-cr0+2.6e-10} {vdd} {18.00e-9+300e-12-cr0-2e-11} {vdd}
-+ {18.00e-9+300e-12-cr0+2e-11} 0 {18.00e-9+300e-12-cr0+2.2e-10} 0
-+ {18.00e-9+300e-12-cr0+2.6e-10} {vdd} {24.00e-9+600e-12-cr0-2e-11} {vdd}
-+ {24.00e-9+600e-12-cr0+2e-11} 0 {24.00e-9+600e-12-cr0+2.2e-10} 0
-+ {24.00e-9+600e-12-cr0+2.6e-10} {vdd} {26.00e-9+500e-12-cr0-2e-11} {vdd}
-+ {26.00e-9+500e-12-cr0+2e-11} 0 {26.00e-9+500e-12-cr0+2.2e-10} 0
-+ {26.00e-9+500e-12-cr0+2.6e-10} {vdd} {31.00e-9+400e-12-cr0-2e-11} {vdd}
-+ {31.00e-9+400e-12-cr0+2e-11} 0 {31.00e-9+400e-12-cr0+2.2e-10} 0
-+ {31.00e-9+400e-12-cr0+2.6e-10} {vdd} {33.00e-9+100e-12-cr0-2e-11} {vdd}
-+ {33.00e-9+100e-12-cr0+2e-11} 0 {33.00e-9+100e-12-cr0+2.2e-10} 0
-+ {33.00e-9+100e-12-cr0+2.6e-10} {vdd} {36.00e-9+200e-12-cr0-2e-11} {vdd}
-+ {36.00e-9+200e-12-cr0+2e-11} 0 {36.00e-9+200e-12-cr0+2.2e-10} 0
-+ {36.00e-9+200e-12-cr0+2.6e-10} {vdd} {39.00e-9+300e-12-cr0-2e-11} {vdd}
-+ {39.00e-9+300e-12-cr0+2e-11} 0 {39.00e-9+300e-12-cr0+2.2e-10} 0
-+ {39.00e-9+300e-12-cr0+2.6e-10} {vdd})
-Vgn0 gn0 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.00e-9+hf0-cf0-2e-11} 0 {3.00e-9+hf0-cf0+2e-11} {vdd}
-+ {3.00e-9+hf0-cf0+2.2e-10} {vdd} {3.00e-9+hf0-cf0+2.6e-10} 0 {6.00e-9+sf0-cf0-2e-11} 0
-+ {6.00e-9+sf0-cf0+2e-11} {vdd} {6.00e-9+sf0-cf0+2.2e-10} {vdd} {6.00e-9+sf0-cf0+2.6e-10} 0
-+ {11.00e-9+600e-12-cf0-2e-11} 0 {11.00e-9+600e-12-cf0+2e-11} {vdd}
-+ {11.00e-9+600e-12-cf0+2.2e-10} {vdd} {11.00e-9+600e-12-cf0+2.6e-10} 0
-+ {17.00e-9+500e-12-cf0-2e-11} 0 {17.00e-9+500e-12-cf0+2e-11} {vdd}
-+ {17.00e-9+500e-12-cf0+2.2e-10} {vdd} {17.00e-9+500e-12-cf0+2.6e-10} 0
-+ {22.00e-9+400e-12-cf0-2e-11} 0 {22.00e-9+400e-12-cf0+2e-11} {vdd}
-+ {22.00e-9+400e-12-cf0+2.2e-10} {vdd} {22.00e-9+400e-12-cf0+2.6e-10} 0
-+ {25.00e-9+100e-12-cf0-2e-11} 0 {25.00e-9+100e-12-cf0+2e-11} {vdd}
-+ {25.00e-9+100e-12-cf0+2.2e-10} {vdd} {25.00e-9+100e-12-cf0+2.6e-10} 0
-+ {30.00e-9+200e-12-cf0-2e-11} 0 {30.00e-9+200e-12-cf0+2e-11} {vdd}
-+ {30.00e-9+200e-12-cf0+2.2e-10} {vdd} {30.00e-9+200e-12-cf0+2.6e-10} 0
-+ {32.00e-9+300e-12-cf0-2e-11} 0 {32.00e-9+300e-12-cf0+2e-11} {vdd}
-+ {32.00e-9+300e-12-cf0+2.2e-10} {vdd} {32.00e-9+300e-12-cf0+2.6e-10} 0
-+ {35.00e-9+600e-12-cf0-2e-11} 0 {35.00e-9+600e-12-cf0+2e-11} {vdd}
-+ {35.00e-9+600e-12-cf0+2.2e-10} {vdd} {35.00e-9+600e-12-cf0+2.6e-10} 0
-+ {38.00e-9+500e-12-cf0-2e-11} 0 {38.00e-9+500e-12-cf0+2e-11} {vdd}
-+ {38.00e-9+500e-12-cf0+2.2e-10} {vdd} {38.00e-9+500e-12-cf0+2.6e-10} 0
-+ {41.00e-9+400e-12-cf0-2e-11} 0 {41.00e-9+400e-12-cf0+2e-11} {vdd}
-+ {41.00e-9+400e-12-cf0+2.2e-10} {vdd} {41.00e-9+400e-12-cf0+2.6e-10} 0)
-Vgp90 gp90 0 PWL(0 {vdd} {1.25e-9+hr90-cr90-2e-11} {vdd} {1.25e-9+hr90-cr90+2e-11} 0
-+ {1.25e-9+hr90-cr90+2.2e-10} 0 {1.25e-9+hr90-cr90+2.6e-10} {vdd} {4.25e-9+sr90-cr90-2e-11} {vdd}
-+ {4.25e-9+sr90-cr90+2e-11} 0 {4.25e-9+sr90-cr90+2.2e-10} 0 {4.25e-9+sr90-cr90+2.6e-10} {vdd}
-+ {9.25e-9+500e-12-cr90-2e-11} {vdd} {9.25e-9+500e-12-cr90+2e-11} 0
-+ {9.25e-9+500e-12-cr90+2.2e-10} 0 {9.25e-9+500e-12-cr90+2.6e-10} {vdd}
-+ {12.25e-9+400e-12-cr90-2e-11} {vdd} {12.25e-9+400e-12-cr90+2e-11} 0
-+ {12.25e-9+400e-12-cr90+2.2e-10} 0 {12.25e-9+400e-12-cr90+2.6e-10} {vdd}
-+ {16.25e-9+100e-12-cr90-2e-11} {vdd} {16.25e-9+100e-12-cr90+2e-11} 0
-+ {16.25e-9+100e-12-cr90+2.2e-10} 0 {16.25e-9+100e-12-cr90+2.6e-10} {vdd}
-+ {20.25e-9+200e-12-cr90-2e-11} {vdd} {20.25e-9+200e-12-cr90+2e-11} 0
-+ {20.25e-9+200e-12-cr90+2.2e-10} 0 {20.25e-9+200e-12-cr90+2.6e-10} {vdd}
-+ {22.25e-9+300e-12-cr90-2e-11} {vdd} {22.25e-9+300e-12-cr90+2e-11} 0
-+ {22.25e-9+300e-12-cr90+2.2e-10} 0 {22.25e-9+300e-12-cr90+2.6e-10} {vdd}
-+ {24.25e-9+600e-12-cr90-2e-11} {vdd} {24.25e-9+600e-12-cr90+2e-11} 0
-+ {24.25e-9+600e-12-cr90+2.2e-10} 0 {24.25e-9+600e-12-cr90+2.6e-10} {vdd}
-+ {27.25e-9+500e-12-cr90-2e-11} {vdd} {27.25e-9+500e-12-cr90+2e-11} 0
-+ {27.25e-9+500e-12-cr90+2.2e-10} 0 {27.25e-9+500e-12-cr90+2.6e-10} {vdd}
-+ {30.25e-9+400e-12-cr90-2e-11} {vdd} {30.25e-9+400e-12-cr90+2e-11} 0
-+ {30.25e-9+400e-12-cr90+2.2e-10} 0 {30.25e-9+400e-12-cr90+2.6e-10} {vdd}
-+ {33.25e-9+100e-12-cr90-2e-11} {vdd} {33.25e-9+100e-12-cr90+2e-11} 0
-+ {33.25e-9+100e-12-cr90+2.2e-10} 0 {33.25e-9+100e-12-cr90+2.6e-10} {vdd}
-+ {35.25e-9+200e-12-cr90-2e-11} {vdd} {35.25e-9+200e-12-cr90+2e-11} 0
-+ {35.25e-9+200e-12-cr90+2.2e-10} 0 {35.25e-9+200e-12-cr90+2.6e-10} {vdd}
-+ {40.25e-9+300e-12-cr90-2e-11} {vdd} {40.25e-9+300e-12-cr90+2e-11} 0
-+ {40.25e-9+300e-12-cr90+2.2e-10} 0 {40.25e-9+300e-12-cr90+2.6e-10} {vdd}
-+ {42.25e-9+600e-12-cr90-2e-11} {vdd} {42.25e-9+600e-12-cr90+2e-11} 0
-+ {42.25e-9+600e-12-cr90+2.2e-10} 0 {42.25e-9+600e-12-cr90+2.6e-10} {vdd})
-Vgn90 gn90 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.25e-9+hf90-cf90-2e-11} 0
-+ {3.25e-9+hf90-cf90+2e-11} {vdd} {3.25e-9+hf90-cf90+2.2e-10} {vdd} {3.25e-9+hf90-cf90+2.6e-10} 0
-+ {6.25e-9+sf90-cf90-2e-11} 0 {6.25e-9+sf90-cf90+2e-11} {vdd} {6.25e-9+sf90-cf90+2.2e-10} {vdd}
-+ {6.25e-9+sf90-cf90+2.6e-10} 0 {11.25e-9+300e-12-cf90-2e-11} 0 {11.25e-9+300e-12-cf90+2e-11} {vdd}
-+ {11.25e-9+300e-12-cf90+2.2e-10} {vdd} {11.25e-9+300e-12-cf90+2.6e-10} 0
-+ {13.25e-9+600e-12-cf90-2e-11} 0 {13.25e-9+600e-12-cf90+2e-11} {vdd}
-+ {13.25e-9+600e-12-cf90+2.2e-10} {vdd} {13.25e-9+600e-12-cf90+2.6e-10} 0
-+ {18.25e-9+500e-12-cf90-2e-11} 0 {18.25e-9+500e-12-cf90+2e-11} {vdd}
-+ {18.25e-9+500e-12-cf90+2.2e-10} {vdd} {18.25e-9+500e-12-cf90+2.6e-10} 0
-+ {21.25e-9+400e-12-cf90-2e-11} 0 {21.25e-9+400e-12-cf90+2e-11} {vdd}
-+ {21.25e-9+400e-12-cf90+2.2e-10} {vdd} {21.25e-9+400e-12-cf90+2.6e-10} 0
-+ {23.25e-9+100e-12-cf90-2e-11} 0 {23.25e-9+100e-12-cf90+2e-11} {vdd}
-+ {23.25e-9+100e-12-cf90+2.2e-10} {vdd} {23.25e-9+100e-12-cf90+2.6e-10} 0
-+ {25.25e-9+200e-12-cf90-2e-11} 0 {25.25e-9+200e-12-cf90+2e-11} {vdd}
-+ {25.25e-9+200e-12-cf90+2.2e-10} {vdd} {25.25e-9+200e-12-cf90+2.6e-10} 0
-+ {29.25e-9+300e-12-cf90-2e-11} 0 {29.25e-9+300e-12-cf90+2e-11} {vdd}
-+ {29.25e-9+300e-12-cf90+2.2e-10} {vdd} {29.25e-9+300e-12-cf90+2.6e-10} 0
-+ {31.25e-9+600e-12-cf90-2e-11} 0 {31.25e-9+600e-12-cf90+2e-11} {vdd}
-+ {31.25e-9+600e-12-cf90+2.2e-10} {vdd} {31.25e-9+600e-12-cf90+2.6e-10} 0
-+ {34.25e-9+500e-12-cf90-2e-11} 0 {34.25e-9+500e-12-cf90+2e-11} {vdd}
-+ {34.25e-9+500e-12-cf90+2.2e-10} {vdd} {34.25e-9+500e-12-cf90+2.6e-10} 0
-+ {36.25e-9+400e-12-cf90-2e-11} 0 {36.25e-9+400e-12-cf90+2e-11} {vdd}
-+ {36.25e-9+400e-12-cf90+2.2e-10} {vdd} {36.25e-9+400e-12-cf90+2.6e-10} 0
-+ {41.25e-9+100e-12-cf90-2e-11} 0 {41.25e-9+100e-12-cf90+2e-11} {vdd}
-+ {41.25e-9+100e-12-cf90+2.2e-10} {vdd} {41.25e-9+100e-12-cf90+2.6e-10} 0)
-Vgp180 gp180 0 PWL(0 {vdd} {1.50e-9+hr180-cr180-2e-11} {vdd} {1.50e-9+hr180-cr180+2e-11} 0
-+ {1.50e-9+hr180-cr180+2.2e-10} 0 {1.50e-9+hr180-cr180+2.6e-10} {vdd}
-+ {4.50e-9+sr180-cr180-2e-11} {vdd} {4.50e-9+sr180-cr180+2e-11} 0 {4.50e-9+sr180-cr180+2.2e-10} 0
-+ {4.50e-9+sr180-cr180+2.6e-10} {vdd} {9.50e-9+600e-12-cr180-2e-11} {vdd}
-+ {9.50e-9+600e-12-cr180+2e-11} 0 {9.50e-9+600e-12-cr180+2.2e-10} 0
-+ {9.50e-9+600e-12-cr180+2.6e-10} {vdd} {12.50e-9+500e-12-cr180-2e-11} {vdd}
-+ {12.50e-9+500e-12-cr180+2e-11} 0 {12.50e-9+500e-12-cr180+2.2e-10} 0
-+ {12.50e-9+500e-12-cr180+2.6e-10} {vdd} {14.50e-9+400e-12-cr180-2e-11} {vdd}
-+ {14.50e-9+400e-12-cr180+2e-11} 0 {14.50e-9+400e-12-cr180+2.2e-10} 0
-+ {14.50e-9+400e-12-cr180+2.6e-10} {vdd} {17.50e-9+100e-12-cr180-2e-11} {vdd}
-+ {17.50e-9+100e-12-cr180+2e-11} 0 {17.50e-9+100e-12-cr180+2.2e-10} 0
-+ {17.50e-9+100e-12-cr180+2.6e-10} {vdd} {22.50e-9+200e-12-cr180-2e-11} {vdd}
-+ {22.50e-9+200e-12-cr180+2e-11} 0 {22.50e-9+200e-12-cr180+2.2e-10} 0
-+ {22.50e-9+200e-12-cr180+2.6e-10} {vdd} {25.50e-9+300e-12-cr180-2e-11} {vdd}
-+ {25.50e-9+300e-12-cr180+2e-11} 0 {25.50e-9+300e-12-cr180+2.2e-10} 0
-+ {25.50e-9+300e-12-cr180+2.6e-10} {vdd} {28.50e-9+600e-12-cr180-2e-11} {vdd}
-+ {28.50e-9+600e-12-cr180+2e-11} 0 {28.50e-9+600e-12-cr180+2.2e-10} 0
-+ {28.50e-9+600e-12-cr180+2.6e-10} {vdd} {30.50e-9+500e-12-cr180-2e-11} {vdd}
-+ {30.50e-9+500e-12-cr180+2e-11} 0 {30.50e-9+500e-12-cr180+2.2e-10} 0
-+ {30.50e-9+500e-12-cr180+2.6e-10} {vdd} {38.50e-9+400e-12-cr180-2e-11} {vdd}
-+ {38.50e-9+400e-12-cr180+2e-11} 0 {38.50e-9+400e-12-cr180+2.2e-10} 0
-+ {38.50e-9+400e-12-cr180+2.6e-10} {vdd} {40.50e-9+100e-12-cr180-2e-11} {vdd}
-+ {40.50e-9+100e-12-cr180+2e-11} 0 {40.50e-9+100e-12-cr180+2.2e-10} 0
-+ {40.50e-9+100e-12-cr180+2.6e-10} {vdd})
-Vgn180 gn180 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.50e-9+hf180-cf180-2e-11} 0
-+ {3.50e-9+hf180-cf180+2e-11} {vdd} {3.50e-9+hf180-cf180+2.2e-10} {vdd}
-+ {3.50e-9+hf180-cf180+2.6e-10} 0 {6.50e-9+sf180-cf180-2e-11} 0 {6.50e-9+sf180-cf180+2e-11} {vdd}
-+ {6.50e-9+sf180-cf180+2.2e-10} {vdd} {6.50e-9+sf180-cf180+2.6e-10} 0
-+ {11.50e-9+100e-12-cf180-2e-11} 0 {11.50e-9+100e-12-cf180+2e-11} {vdd}
-+ {11.50e-9+100e-12-cf180+2.2e-10} {vdd} {11.50e-9+100e-12-cf180+2.6e-10} 0
-+ {13.50e-9+200e-12-cf180-2e-11} 0 {13.50e-9+200e-12-cf180+2e-11} {vdd}
-+ {13.50e-9+200e-12-cf180+2.2e-10} {vdd} {13.50e-9+200e-12-cf180+2.6e-10} 0
-+ {15.50e-9+300e-12-cf180-2e-11} 0 {15.50e-9+300e-12-cf180+2e-11} {vdd}
-+ {15.50e-9+300e-12-cf180+2.2e-10} {vdd} {15.50e-9+300e-12-cf180+2.6e-10} 0
-+ {18.50e-9+600e-12-cf180-2e-11} 0 {18.50e-9+600e-12-cf180+2e-11} {vdd}
-+ {18.50e-9+600e-12-cf180+2.2e-10} {vdd} {18.50e-9+600e-12-cf180+2.6e-10} 0
-+ {23.50e-9+500e-12-cf180-2e-11} 0 {23.50e-9+500e-12-cf180+2e-11} {vdd}
-+ {23.50e-9+500e-12-cf180+2.2e-10} {vdd} {23.50e-9+500e-12-cf180+2.6e-10} 0
-+ {27.50e-9+400e-12-cf180-2e-11} 0 {27.50e-9+400e-12-cf180+2e-11} {vdd}
-+ {27.50e-9+400e-12-cf180+2.2e-10} {vdd} {27.50e-9+400e-12-cf180+2.6e-10} 0
-+ {29.50e-9+100e-12-cf180-2e-11} 0 {29.50e-9+100e-12-cf180+2e-11} {vdd}
-+ {29.50e-9+100e-12-cf180+2.2e-10} {vdd} {29.50e-9+100e-12-cf180+2.6e-10} 0
-+ {37.50e-9+200e-12-cf180-2e-11} 0 {37.50e-9+200e-12-cf180+2e-11} {vdd}
-+ {37.50e-9+200e-12-cf180+2.2e-10} {vdd} {37.50e-9+200e-12-cf180+2.6e-10} 0
-+ {39.50e-9+300e-12-cf180-2e-11} 0 {39.50e-9+300e-12-cf180+2e-11} {vdd}
-+ {39.50e-9+300e-12-cf180+2.2e-10} {vdd} {39.50e-9+300e-12-cf180+2.6e-10} 0)
-Vgp270 gp270 0 PWL(0 {vdd} {1.75e-9+hr270-cr270-2e-11} {vdd} {1.75e-9+hr270-cr270+2e-11} 0
-+ {1.75e-9+hr270-cr270+2.2e-10} 0 {1.75e-9+hr270-cr270+2.6e-10} {vdd}
-+ {4.75e-9+sr270-cr270-2e-11} {vdd} {4.75e-9+sr270-cr270+2e-11} 0 {4.75e-9+sr270-cr270+2.2e-10} 0
-+ {4.75e-9+sr270-cr270+2.6e-10} {vdd} {11.75e-9+200e-12-cr270-2e-11} {vdd}
-+ {11.75e-9+200e-12-cr270+2e-11} 0 {11.75e-9+200e-12-cr270+2.2e-10} 0
-+ {11.75e-9+200e-12-cr270+2.6e-10} {vdd} {15.75e-9+300e-12-cr270-2e-11} {vdd}
-+ {15.75e-9+300e-12-cr270+2e-11} 0 {15.75e-9+300e-12-cr270+2.2e-10} 0
-+ {15.75e-9+300e-12-cr270+2.6e-10} {vdd} {19.75e-9+600e-12-cr270-2e-11} {vdd}
-+ {19.75e-9+600e-12-cr270+2e-11} 0 {19.75e-9+600e-12-cr270+2.2e-10} 0
-+ {19.75e-9+600e-12-cr270+2.6e-10} {vdd} {21.75e-9+500e-12-cr270-2e-11} {vdd}
-+ {21.75e-9+500e-12-cr270+2e-11} 0 {21.75e-9+500e-12-cr270+2.2e-10} 0
-+ {21.75e-9+500e-12-cr270+2.6e-10} {vdd} {26.75e-9+400e-12-cr270-2e-11} {vdd}
-+ {26.75e-9+400e-12-cr270+2e-11} 0 {26.75e-9+400e-12-cr270+2.2e-10} 0
-+ {26.75e-9+400e-12-cr270+2.6e-10} {vdd} {30.75e-9+100e-12-cr270-2e-11} {vdd}
-+ {30.75e-9+100e-12-cr270+2e-11} 0 {30.75e-9+100e-12-cr270+2.2e-10} 0
-+ {30.75e-9+100e-12-cr270+2.6e-10} {vdd} {35.75e-9+200e-12-cr270-2e-11} {vdd}
-+ {35.75e-9+200e-12-cr270+2e-11} 0 {35.75e-9+200e-12-cr270+2.2e-10} 0
-+ {35.75e-9+200e-12-cr270+2.6e-10} {vdd} {42.75e-9+300e-12-cr270-2e-11} {vdd}
-+ {42.75e-9+300e-12-cr270+2e-11} 0 {42.75e-9+300e-12-cr270+2.2e-10} 0
-+ {42.75e-9+300e-12-cr270+2.6e-10} {vdd})
-Vgn270 gn270 0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0 {3.75e-9+hf270-cf270-2e-11} 0
-+ {3.75e-9+hf270-cf270+2e-11} {vdd} {3.75e-9+hf270-cf270+2.2e-10} {vdd}
-+ {3.75e-9+hf270-cf270+2.6e-10} 0 {6.75e-9+sf270-cf270-2e-11} 0 {6.75e-9+sf270-cf270+2e-11} {vdd}
-+ {6.75e-9+sf270-cf270+2.2e-10} {vdd} {6.75e-9+sf270-cf270+2.6e-10} 0
-+ {14.75e-9+400e-12-cf270-2e-11} 0 {14.75e-9+400e-12-cf270+2e-11} {vdd}
-+ {14.75e-9+400e-12-cf270+2.2e-10} {vdd} {14.75e-9+400e-12-cf270+2.6e-10} 0
-+ {16.75e-9+100e-12-cf270-2e-11} 0 {16.75e-9+100e-12-cf270+2e-11} {vdd}
-+ {16.75e-9+100e-12-cf270+2.2e-10} {vdd} {16.75e-9+100e-12-cf270+2.6e-10} 0
-+ {20.75e-9+200e-12-cf270-2e-11} 0 {20.75e-9+200e-12-cf270+2e-11} {vdd}
-+ {20.75e-9+200e-12-cf270+2.2e-10} {vdd} {20.75e-9+200e-12-cf270+2.6e-10} 0
-+ {24.75e-9+300e-12-cf270-2e-11} 0 {24.75e-9+300e-12-cf270+2e-11} {vdd}
-+ {24.75e-9+300e-12-cf270+2.2e-10} {vdd} {24.75e-9+300e-12-cf270+2.6e-10} 0
-+ {29.75e-9+600e-12-cf270-2e-11} 0 {29.75e-9+600e-12-cf270+2e-11} {vdd}
-+ {29.75e-9+600e-12-cf270+2.2e-10} {vdd} {29.75e-9+600e-12-cf270+2.6e-10} 0
-+ {32.75e-9+500e-12-cf270-2e-11} 0 {32.75e-9+500e-12-cf270+2e-11} {vdd}
-+ {32.75e-9+500e-12-cf270+2.2e-10} {vdd} {32.75e-9+500e-12-cf270+2.6e-10} 0
-+ {40.75e-9+400e-12-cf270-2e-11} 0 {40.75e-9+400e-12-cf270+2e-11} {vdd}
-+ {40.75e-9+400e-12-cf270+2.2e-10} {vdd} {40.75e-9+400e-12-cf270+2.6e-10} 0)
+* Each change of q from bit 7 on is launched at 100, 600, 200, 500, 300, 400, 600, 100, 500, 200,
+* 400 and 300 ps after its edge by turns (a phase starts 3 places on from the one before), so every
+* arrival meets every phase rising and falling, and a 100 ps bit follows a 600 ps one. The .control
+* script writes gp and gn before each run from the patterns and the arrivals set there.
+Vgp0   gp0   0 PWL(0 {vdd} 1u {vdd})
+Vgn0   gn0   0 PWL(0 {vdd} 1u {vdd})
+Vgp90  gp90  0 PWL(0 {vdd} 1u {vdd})
+Vgn90  gn90  0 PWL(0 {vdd} 1u {vdd})
+Vgp180 gp180 0 PWL(0 {vdd} 1u {vdd})
+Vgn180 gn180 0 PWL(0 {vdd} 1u {vdd})
+Vgp270 gp270 0 PWL(0 {vdd} 1u {vdd})
+Vgn270 gn270 0 PWL(0 {vdd} 1u {vdd})
 
 * ================================================================================================
 * Divider and deserialisers, as in rx_afe
@@ -345,20 +170,39 @@ let vlo = 0
 let vhi = 0
 let x = 0
 let step = 0
-let nstep = 4
+let nstep = 2
 let probe_ok = 1
+* the supply, for the q stages' gate pulses
+let vs = @vsup[pwl]
+let vgate = vs[3]
+* ---- the patterns the q stages carry (index k = clock edge k of the phase, from 1 ns + ph/360 ns):
+* bits 0-6 the probe bits, bits 7-41 seeded ----
+compose pat0 values 1 1 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0 0 1 0 1 1 1 1 0 1 0 1 1 0 1 1 0 1 1 0 0
+compose pat90 values 1 1 0 1 1 0 0 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0 0 1 0 1
+compose pat180 values 1 1 0 1 1 0 0 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1
+compose pat270 values 1 1 0 1 1 0 0 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0 1
+
+* launches of the changes from bit 7 on, by turns
+compose launch values 100 600 200 500 300 400 600 100 500 200 400 300
+let launch = launch * 1e-12
+* Only the nodes read below are kept: with every node kept (about 2000 vectors) each let took
+* 4 ms, and the sweep's margins 25 CPU s.
+save k0 k90 k180 k270 s0 s90 s180 s270 vdd i(vsupc) ld ld180 ck250
+save xds0.sr0 xds90.sr0 xds180.sr0 xds270.sr0 xds0.di xds90.di xds180.di xds270.di
+save dat0 dat1 dat2 dat3 dat4 dat5 dat6 dat7 dat8 dat9 dat10 dat11 dat12 dat13 dat14 dat15
+* search brackets in measured arrival after the edge, shared by the four phases: hold (the late
+* end passes), setup (the early end). A limit outside its bracket ends the search at the bracket's
+* passing end, so the margin reads low, or at its failing end, where the check in the sweep run
+* voids the margins.
+let hlr = -80e-12
+let hhr = 20e-12
+let hlf = -80e-12
+let hhf = 20e-12
+let slr = 800e-12
+let shr = 1000e-12
+let slf = 800e-12
+let shf = 1000e-12
 foreach ph 0 90 180 270
-* search brackets in measured arrival after the edge: hold (the late end passes), setup (the early
-* end). A limit outside its bracket ends the search at the bracket's passing end, so the margin
-* reads low, or at its failing end, where the check in the sweep run voids the margins.
-  let hlr$ph = -80e-12
-  let hhr$ph = 20e-12
-  let hlf$ph = -80e-12
-  let hhf$ph = 20e-12
-  let slr$ph = 800e-12
-  let shr$ph = 1000e-12
-  let slf$ph = 800e-12
-  let shf$ph = 1000e-12
 * offsets from bench edge to arrival, rising and falling q (first guess: about 85 ps of q stage
 * less 75 ps of clock buffer; set by run 0), and the arrivals set in the run
   let calr$ph = 10e-12
@@ -389,41 +233,93 @@ end
 * 4 and 6 repeat the bit before, so each probe's capture follows a clean one whatever the other
 * probes gave. The flop's output sr0 is read 700 ps after each edge and must be within 20 % of the
 * right rail: the master is dynamic, and a change at its closing leaves a level in between.
-* Runs 0-3 (8.8 ns each) halve the brackets (6 ps of hold and 13 ps of setup left), each bracket
-* moved to the arrival measured at the pin. Run 0 sets the probes at the brackets' middles through
-* the first guess of the offsets from bench edge to arrival, then sets the offsets from its hold
-* probes, and they are held from run 1 on. The last run, the whole sweep (43 ns), sets the probe bits 5 ps (hold) and
-* 10 ps (setup) inside the passing ends, since at the limit itself the in-between level the master
-* keeps turns on a picosecond; it checks them there and measures their arrivals at the pin and at
-* F0's own input di, behind the deserialiser's input buffer.
+* The four deserialisers' first flops are the same flop on the same clock buffer and load, and
+* their limits agree within 0.6 ps at the four corners, so the search spreads its probes over them:
+* in runs 0 and 1 (8.6 ns each) phase i probes at (i + 1)/5 of the shared bracket, and each run
+* moves the bracket's ends to the arrivals measured at the pins, leaving a fifth of it (at most
+* 6 ps of hold and 10 ps of setup). Run 0 sets the probes through the first guess of the offsets
+* from bench edge to arrival, then sets each phase's offsets from its hold probes, and they are held
+* from run 1 on. The last run, the whole sweep (43 ns), sets every phase's probe bits 5 ps (hold)
+* and 10 ps (setup) inside the passing ends, since at the limit itself the in-between level the
+* master keeps turns on a picosecond; it checks each phase there, so a phase whose limit differs
+* is voided and never passed, and measures the arrivals at the pin and at F0's own input di,
+* behind the deserialiser's input buffer.
 while step <= nstep
   foreach ph 0 90 180 270
-    let nhr$ph = (hlr$ph + hhr$ph) / 2
-    let nhf$ph = (hlf$ph + hhf$ph) / 2
-    let nsr$ph = (slr$ph + shr$ph) / 2
-    let nsf$ph = (slf$ph + shf$ph) / 2
+    let x = ($ph / 90 + 1) / 5
+    let nhr$ph = hlr + x * (hhr - hlr)
+    let nhf$ph = hlf + x * (hhf - hlf)
+    let nsr$ph = slr + x * (shr - slr)
+    let nsf$ph = slf + x * (shf - slf)
     if step = nstep
-      let nhr$ph = hhr$ph + 5e-12
-      let nhf$ph = hhf$ph + 5e-12
-      let nsr$ph = slr$ph - 10e-12
-      let nsf$ph = slf$ph - 10e-12
+      let nhr$ph = hhr + 5e-12
+      let nhf$ph = hhf + 5e-12
+      let nsr$ph = slr - 10e-12
+      let nsf$ph = slf - 10e-12
     end
-    let x = nhr$ph
-    alterparam hr$ph = $&x
-    let x = nhf$ph
-    alterparam hf$ph = $&x
-    let x = nsr$ph
-    alterparam sr$ph = $&x
-    let x = nsf$ph
-    alterparam sf$ph = $&x
-    let x = calr$ph
-    alterparam cr$ph = $&x
-    let x = calf$ph
-    alterparam cf$ph = $&x
+* gate pulses: gp falls for each rise of q, gn rises for each fall, 240 ps wide with 40 ps edges,
+* timed so that q crosses vdd/2 at its set arrival after the buffered edge (a first gn pulse to
+* 0.24 ns sets q low). The probe bits change after edges 0 and 3 (rising) and 2 and 5 (falling).
+    let tb0 = 1e-9 + $ph / 360 * 1e-9
+    let tup = vector(20)
+    let tdn = vector(20)
+    let tup[0] = tb0 + nhr$ph
+    let tup[1] = tb0 + 3e-9 + nsr$ph
+    let tdn[0] = tb0 + 2e-9 + nhf$ph
+    let tdn[1] = tb0 + 5e-9 + nsf$ph
+    let nr = 2
+    let nf = 2
+    let pat = pat$ph
+    let j = 3 * $ph / 90
+    let k = 7
+    while k < 42
+      if pat[k] <> pat[k - 1]
+        let x = tb0 + k * 1e-9 + launch[j - 12 * floor(j / 12)]
+        if pat[k] = 1
+          let tup[nr] = x
+          let nr = nr + 1
+        else
+          let tdn[nf] = x
+          let nf = nf + 1
+        end
+        let j = j + 1
+      end
+      let k = k + 1
+    end
+    let pw = 0 * vector(2 + 8 * nr)
+    let pw[1] = vgate
+    let i = 0
+    while i < nr
+      let x = tup[i] - calr$ph
+      let pw[2 + 8 * i] = x - 2e-11
+      let pw[3 + 8 * i] = vgate
+      let pw[4 + 8 * i] = x + 2e-11
+      let pw[6 + 8 * i] = x + 2.2e-10
+      let pw[8 + 8 * i] = x + 2.6e-10
+      let pw[9 + 8 * i] = vgate
+      let i = i + 1
+    end
+    alter @vgp{$ph}[pwl] = pw
+    let pw = 0 * vector(6 + 8 * nf)
+    let pw[1] = vgate
+    let pw[2] = 0.2e-9
+    let pw[3] = vgate
+    let pw[4] = 0.24e-9
+    let i = 0
+    while i < nf
+      let x = tdn[i] - calf$ph
+      let pw[6 + 8 * i] = x - 2e-11
+      let pw[8 + 8 * i] = x + 2e-11
+      let pw[9 + 8 * i] = vgate
+      let pw[10 + 8 * i] = x + 2.2e-10
+      let pw[11 + 8 * i] = vgate
+      let pw[12 + 8 * i] = x + 2.6e-10
+      let i = i + 1
+    end
+    alter @vgn{$ph}[pwl] = pw
   end
-  reset
   if step < nstep
-    tran 5p 8.8n 0 10p uic
+    tran 5p 8.6n 0 10p uic
   else
     tran 5p 43n 0 10p uic
   end
@@ -467,28 +363,14 @@ while step <= nstep
       let x = calf$ph + a2 - nhf$ph
       let calf$ph = x
     end
-    if step < nstep
-      if c0 < vlo
-        let hhr$ph = min(hhr$ph, a1)
-      else
-        let hlr$ph = max(hlr$ph, a1)
-      end
-      if c2 > vhi
-        let hhf$ph = min(hhf$ph, a2)
-      else
-        let hlf$ph = max(hlf$ph, a2)
-      end
-      if c4 > vhi
-        let slr$ph = max(slr$ph, a3)
-      else
-        let shr$ph = min(shr$ph, a3)
-      end
-      if c6 < vlo
-        let slf$ph = max(slf$ph, a4)
-      else
-        let shf$ph = min(shf$ph, a4)
-      end
-    end
+    let ahr$ph = a1
+    let ahf$ph = a2
+    let asr$ph = a3
+    let asf$ph = a4
+    let phr$ph = c0 lt vlo
+    let phf$ph = c2 gt vhi
+    let psr$ph = c4 gt vhi
+    let psf$ph = c6 lt vlo
     if step = nstep
       meas tran t1i when v(xds{$ph}.di)=$&vh rise=1 from=0.5n
       meas tran t2i when v(xds{$ph}.di)=$&vh fall=1 from=0.5n
@@ -506,6 +388,42 @@ while step <= nstep
       let sqr$ph = a3
       let sqf$ph = a4
       let ek$ph = e0
+    end
+  end
+* The passing end moves first, then the failing end to the nearest failing arrival beyond it, so
+* a phase whose limit differs from the others' by more than their spacing cannot cross the ends.
+  if step < nstep
+    foreach ph 0 90 180 270
+      if phr$ph
+        let hhr = min(hhr, ahr$ph)
+      end
+      if phf$ph
+        let hhf = min(hhf, ahf$ph)
+      end
+      if psr$ph
+        let slr = max(slr, asr$ph)
+      end
+      if psf$ph
+        let slf = max(slf, asf$ph)
+      end
+    end
+    foreach ph 0 90 180 270
+      let x = (1 - phr$ph) * (ahr$ph lt hhr)
+      if x
+        let hlr = max(hlr, ahr$ph)
+      end
+      let x = (1 - phf$ph) * (ahf$ph lt hhf)
+      if x
+        let hlf = max(hlf, ahf$ph)
+      end
+      let x = (1 - psr$ph) * (asr$ph gt slr)
+      if x
+        let shr = min(shr, asr$ph)
+      end
+      let x = (1 - psf$ph) * (asf$ph gt slf)
+      if x
+        let shf = min(shf, asf$ph)
+      end
     end
   end
   let step = step + 1
@@ -600,12 +518,6 @@ let ta = tx - ek180
 let dl = ta - 1e-9 * floor(ta / 1e-9)
 let x = (ek90 - ek180) - dl + up * sir90 + dn * sif90
 let ldo_ck90_slack_ps = vecmin(m * x + (1 - m)) * 1e12
-
-* ---- the patterns the q stages carry (index k = clock edge k) ----
-compose pat0 values 1 1 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0 0 1 0 1 1 1 1 0 1 0 1 1 0 1 1 0 1 1 0 0
-compose pat90 values 1 1 0 1 1 0 0 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0 0 1 0 1
-compose pat180 values 1 1 0 1 1 0 0 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1
-compose pat270 values 1 1 0 1 1 0 0 0 0 0 1 1 1 0 1 0 0 0 1 0 1 1 1 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0 1
 
 * ---- ck250 capture edges: 8 words from the first rising edge after 11 ns (the first whole word
 * past the probe bits; edges before 7 ns come from the reset, whose dynamic nodes start from no set
