@@ -175,8 +175,8 @@ let probe_ok = 1
 * the supply, for the q stages' gate pulses
 let vs = @vsup[pwl]
 let vgate = vs[3]
-* ---- the patterns the q stages carry (index k = clock edge k of the phase, from 1 ns + ph/360 ns):
-* bits 0-6 the probe bits, bits 7-41 seeded ----
+* the patterns the q stages carry, index k = clock edge k of the phase (from 1 ns + ph/360 ns):
+* bits 0-6 the probe bits, bits 7-41 seeded
 compose pat0 values 1 1 0 1 1 0 0 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0 0 1 0 1 1 1 1 0 1 0 1 1 0 1 1 0 1 1 0 0
 compose pat90 values 1 1 0 1 1 0 0 0 1 1 0 1 0 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 0 1 0 0 1 0 1 0 0 0 0 1 0 1
 compose pat180 values 1 1 0 1 1 0 0 0 1 1 0 1 0 1 0 0 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1 1 1 1 0 1 0 1 1 1
@@ -233,11 +233,11 @@ end
 * 4 and 6 repeat the bit before, so each probe's capture follows a clean one whatever the other
 * probes gave. The flop's output sr0 is read 700 ps after each edge and must be within 20 % of the
 * right rail: the master is dynamic, and a change at its closing leaves a level in between.
-* The four deserialisers' first flops are the same flop on the same clock buffer and load, and
+* The four deserialisers' first flops are the same deser4 on the same clock buffer and loads, and
 * their limits agree within 0.6 ps at the four corners, so the search spreads its probes over them:
 * in runs 0 and 1 (8.6 ns each) phase i probes at (i + 1)/5 of the shared bracket, and each run
-* moves the bracket's ends to the arrivals measured at the pins, leaving a fifth of it (at most
-* 6 ps of hold and 10 ps of setup). Run 0 sets the probes through the first guess of the offsets
+* moves the bracket's ends to the arrivals measured at the pins, leaving a fifth of it (about
+* 4 ps of hold and 8 ps of setup). Run 0 sets the probes through the first guess of the offsets
 * from bench edge to arrival, then sets each phase's offsets from its hold probes, and they are held
 * from run 1 on. The last run, the whole sweep (43 ns), sets every phase's probe bits 5 ps (hold)
 * and 10 ps (setup) inside the passing ends, since at the limit itself the in-between level the
@@ -260,6 +260,8 @@ while step <= nstep
 * gate pulses: gp falls for each rise of q, gn rises for each fall, 240 ps wide with 40 ps edges,
 * timed so that q crosses vdd/2 at its set arrival after the buffered edge (a first gn pulse to
 * 0.24 ns sets q low). The probe bits change after edges 0 and 3 (rising) and 2 and 5 (falling).
+* The sources are rewritten with alter: alterparam needs a reset, which reads and expands the deck
+* again (3 CPU s a run).
     let tb0 = 1e-9 + $ph / 360 * 1e-9
     let tup = vector(20)
     let tdn = vector(20)
