@@ -116,6 +116,8 @@ let und   = 0
 let late  = 0
 let tce   = 0
 let tre   = 0
+let tend  = 0
+let cut   = 0
 let qa    = 0
 let qba   = 0
 let tread = 1e-9
@@ -134,6 +136,13 @@ let a3  = 0.8
 * the supply from its source, since no analysis has run yet
 let vdv = @vsup[dc]
 let vh  = vdv/2
+let qon  = 0.75*vdv
+let qoff = 0.25*vdv
+
+stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) > $&qon when v(qb2) < $&qoff
+stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) < $&qoff when v(qb2) > $&qon
+stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) > $&qon when v(qb2) < $&qoff
+stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) < $&qoff when v(qb2) > $&qon
 
 * ------------------------------------------------------------ trim: successive approximation
 * As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
@@ -164,15 +173,18 @@ while k < 7
     let i = i + 1
   end
   tran 10p $&tstop 0 25p
+  let tend = time[length(time) - 1] - 1e-13
   let i = 0
   foreach ph 0 90 180 270
     meas tran tce when v(ck$ph)=$&vh rise=1
     let tre = tce + tread
-    let late = late + (tre gt tstop - 1e-12)
+    let cut = tre gt tend
+    let tre = cut*tend + (1 - cut)*tre
     meas tran qa find v(q{$&i}) at=$&tre
     meas tran qba find v(qb{$&i}) at=$&tre
     let qv[i] = qa
     let qd[i] = qa - qba
+    let late = late + cut*(abs(qa - qba) lt vh)
     let i = i + 1
   end
   let und = und + mean(abs(qd) lt vh)*4
@@ -243,15 +255,18 @@ while k < 9
   let a3 = 0.8 - lv[3]/2
   alter vsn pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
   tran 10p $&tstop 0 25p
+  let tend = time[length(time) - 1] - 1e-13
   let i = 0
   foreach ph 0 90 180 270
     meas tran tce when v(ck$ph)=$&vh rise=1
     let tre = tce + tread
-    let late = late + (tre gt tstop - 1e-12)
+    let cut = tre gt tend
+    let tre = cut*tend + (1 - cut)*tre
     meas tran qa find v(q{$&i}) at=$&tre
     meas tran qba find v(qb{$&i}) at=$&tre
     let qv[i] = qa
     let qd[i] = qa - qba
+    let late = late + cut*(abs(qa - qba) lt vh)
     let i = i + 1
   end
   let und = und + mean(act*(abs(qd) lt vh))*4
@@ -293,7 +308,7 @@ echo "residual_s3_mv = $&a"
 * A q read past the transient's end gives no figure, so that the row fails.
 let a = vecmax(res)
 if late > 0
-  echo "residual_offset_mv not measured: $&late reads fell after the transient's end"
+  echo "residual_offset_mv not measured: $&late reads were undecided at the transient's end"
 else
   echo "residual_offset_mv = $&a"
 end
