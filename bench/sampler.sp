@@ -97,6 +97,8 @@ ccl270 ck270 vss 15f
 
 .control
 set num_threads=1
+* only the vectors that the reads use
+save v(ck0) v(ck90) v(ck180) v(ck270) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
 
 * vectors made before the first analysis live in the const plot, across analyses
 let lo    = vector(4)*0
@@ -139,6 +141,10 @@ let vh  = vdv/2
 let qon  = 0.75*vdv
 let qoff = 0.25*vdv
 
+* Each transient stops once samplers 2 and 3 have decided (q and qb each within a quarter of the
+* supply of opposite rails), because no later time point feeds a read: samplers 0 and 1 are read
+* 1 ns after their edges, before sampler 3 can decide. The time points up to the stop are those of
+* the transient run to its end, so every decision is the same (doc/notes/sampler-mismatch-cost.md).
 stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) > $&qon when v(qb2) < $&qoff
 stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) < $&qoff when v(qb2) > $&qon
 stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) > $&qon when v(qb2) < $&qoff
@@ -149,7 +155,7 @@ stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) < $&qoff when v(qb2) > $
 * decision at zero input is 0 (threshold above zero), 7 steps over -64..64. A 25 ps maximum step
 * lets the simulator's own step grow outside the evaluations; at 50 ps the thresholds moved by
 * several mV and one transient stopped on too small a step. Each q is read 1 ns after its own
-* clock pin's rising edge, the last at the end of the transient, and holds its first decision
+* clock pin's rising edge, or at the stop where that comes first, and holds its first decision
 * because its clock stays high. A decision whose q and qb lie less than vdd/2 apart then counts in
 * undecided_count.
 let lo = lo*0 - 64
@@ -305,10 +311,10 @@ let a = res[2]
 echo "residual_s2_mv = $&a"
 let a = res[3]
 echo "residual_s3_mv = $&a"
-* A q read past the transient's end gives no figure, so that the row fails.
+* A q read undecided at a transient's stop gives no figure, so that the row fails.
 let a = vecmax(res)
 if late > 0
-  echo "residual_offset_mv not measured: $&late reads were undecided at the transient's end"
+  echo "residual_offset_mv not measured: $&late reads were undecided at a transient's stop"
 else
   echo "residual_offset_mv = $&a"
 end
