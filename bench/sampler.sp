@@ -97,8 +97,9 @@ ccl270 ck270 vss 15f
 
 .control
 set num_threads=1
-* only the vectors that the reads use
+* only the vectors that the reads and stops use
 save v(ck0) v(ck90) v(ck180) v(ck270) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+save v(xsq.rp2) v(xsq.rn2) v(xsq.rp3) v(xsq.rn3)
 
 * vectors made before the first analysis live in the const plot, across analyses
 let lo    = vector(4)*0
@@ -141,14 +142,16 @@ let vh  = vdv/2
 let qon  = 0.75*vdv
 let qoff = 0.25*vdv
 
-* Each transient stops once samplers 2 and 3 have decided (q and qb each within a quarter of the
-* supply of opposite rails), because no later time point feeds a read: samplers 0 and 1 are read
-* 1 ns after their edges, before sampler 3 can decide. The time points up to the stop are those of
-* the transient run to its end, so every decision is the same (doc/notes/sampler-mismatch-cost.md).
-stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) > $&qon when v(qb2) < $&qoff
-stop when v(q3) > $&qon when v(qb3) < $&qoff when v(q2) < $&qoff when v(qb2) > $&qon
-stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) > $&qon when v(qb2) < $&qoff
-stop when v(q3) < $&qoff when v(qb3) > $&qon when v(q2) < $&qoff when v(qb2) > $&qon
+* Each transient stops once samplers 2 and 3 have decided, because no later time point feeds a
+* read: samplers 0 and 1 are read 1 ns after their edges, before sampler 3 can decide. A sampler
+* has decided when rp and rn and then q and qb lie within a quarter of the supply of opposite rails
+* (q = 1 with rp low). The operating point can leave a keeper in either state, so q alone would
+* not show it. The time points up to the stop are those of the transient run to its end, so every
+* decision is the same (doc/notes/sampler-mismatch-cost.md).
+stop when v(q2) > $&qon when v(qb2) < $&qoff when v(xsq.rp2) < $&qoff when v(xsq.rn2) > $&qon when v(q3) > $&qon when v(qb3) < $&qoff when v(xsq.rp3) < $&qoff when v(xsq.rn3) > $&qon
+stop when v(q2) > $&qon when v(qb2) < $&qoff when v(xsq.rp2) < $&qoff when v(xsq.rn2) > $&qon when v(q3) < $&qoff when v(qb3) > $&qon when v(xsq.rp3) > $&qon when v(xsq.rn3) < $&qoff
+stop when v(q2) < $&qoff when v(qb2) > $&qon when v(xsq.rp2) > $&qon when v(xsq.rn2) < $&qoff when v(q3) > $&qon when v(qb3) < $&qoff when v(xsq.rp3) < $&qoff when v(xsq.rn3) > $&qon
+stop when v(q2) < $&qoff when v(qb2) > $&qon when v(xsq.rp2) > $&qon when v(xsq.rn2) < $&qoff when v(q3) < $&qoff when v(qb3) > $&qon when v(xsq.rp3) > $&qon when v(xsq.rn3) < $&qoff
 
 * ------------------------------------------------------------ trim: successive approximation
 * As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
