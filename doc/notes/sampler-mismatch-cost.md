@@ -96,3 +96,59 @@ change took 32.4 s and the new deck 43.8 s, one after the other on the same shar
 accounts for about 22 % of the 35 % rise. Shorter reads (for example 0.8 ns, which the compact
 core's 412 ps clock to q at 5 mV at slow_cold would allow for all but decisions within a
 few uV of the threshold) and closer evaluations were not tried on this drawing.
+
+## Each transient stops at its last decision: 12-16 % less, 41 and 33 s a sample (open)
+
+**Change.** Each of the ten transients a sample stops as soon as samplers 2 and 3 have both
+decided, in place of running on to 2.75 ns for sampler 3's read 1 ns after its edge. A sampler has
+decided when its rp and rn and then its q and qb lie within a quarter of the supply of opposite
+rails (four `stop when` conditions, one for each pair of outcomes). Samplers 0 and 1 are read 1 ns
+after their edges as before, which always falls before sampler 3 can decide, and samplers 2 and 3
+are read at the stop when it comes first, where each holds its decision. A sampler read undecided
+at a stop leaves residual_offset_mv without a value. The time points up to the stop are those of
+the transient run to its end, so every decision is the same. The deck also saves only the sixteen
+vectors that the reads and stops use.
+
+A first version stopped on q and qb alone, and fast sample 4 stopped before sampler 3's edge: its
+operating point had left sampler 3's keeper in a stable state rather than the metastable one (run
+/tmp/smis/run_fast4). The conditions on rp and rn were added for that reason.
+
+**Cost.** By hand on seed 1 (the deck that signoff wrote, run with its .spiceinit, ngspice
+`rusage`), a sample takes 6,391 Newton iterations and 1,438 time points at tt against 7,142 and
+1,722 for the deck before, and 6,079 and 1,444 at slow_cold against 6,718 and 1,665. The ten
+operating points take the same 1,324 and 1,040 iterations in both decks. Through signoff, the two
+decks were run side by side on the same shared machine (load about 8 on 8 cores), 4 samples each
+with `-j 1`, the deck before through a scratch copy of signoff/ocapick.toml that names it. The
+following table gives the user and system CPU time a sample.
+
+| corner | deck before (s) | this deck (s) | change | runs |
+|---|---|---|---|---|
+| tt | 46.3 | 40.6 | -12 % | /tmp/smis/s2_old_tt, s2_new_tt |
+| slow_cold | 39.6 | 33.4 | -16 % | /tmp/smis/s2_old_sc, s2_new_sc |
+
+The 8-sample checks below took 37.8 s (tt) and 32.7 s (slow_cold) a sample beside one other
+simulation. For the row's 120 samples, about 5,300 CPU s in the clean-clone CI run of commit
+c0c1bb6, that is about 700 CPU s less.
+
+**Checks.** Against the clean-clone CI run of commit c0c1bb6 (its run.log of each sample), the
+deck gives the same code, residual, cal_fail_count and undecided_count for every sampler of
+samples 1-8 at tt and slow_cold and samples 1-4 at slow and fast (`signoff sim
+signoff/ocapick.toml sampler --corner C --samples N -j 1`, runs /tmp/smis/v_tt8, v_sc8, v_slow4,
+v_fast4). That includes the undecided reads of slow_cold sample 4 and slow sample 4, and no figure
+differs.
+
+**Tried and dropped.** Each was run by hand on seed 1 at tt, the nodeset also at slow_cold.
+
+| change | effect |
+|---|---|
+| one transient a sample: 2 ns a step, each clock falling 1.3 ns after it rises, a `stop when time` every 500 ps for the reads, the trim alters and the input level, then `resume` | 2,030 time points and 7,449 iterations against 1,722 and 7,142 for the deck before: a clock fall and its reset took about 15 time points and a trim alter about 10, more than an operating point and its lead shared by four evaluations (about 170 iterations); and samplers 1 and 3, whose code went from 0 to -32 (sign bit set) 700 ps before their next evaluation, decided as at code 0 there and in every later step, so that their codes ran to -60 against -13 and -12, most likely because the sign's unit gate nets, each with its capacitor, had not settled |
+| `.nodeset` of every q and qb at the keepers' metastable level, with the direct Newton attempt (no noopiter) | the same figures at tt, with 890 operating-point iterations against 1,324 (the steps at codes 32 and 16 fell back to gmin stepping); at slow_cold every attempt fell back, 204 iterations each against 104 |
+| source stepping, gminfactor 30 or 100, or gminsteps 5 or 20 for the operating point | the keepers settled in a stable state (0.74 V from the gmin-stepping solution), or more iterations (300 and 178 against 151 at code 0) |
+| maximum step 40 or 50 ps (deck before the stop) | residuals moved by up to 0.8 mV at 40 ps and 0.4 mV at 50 ps, for 6,618 and 6,042 iterations against 7,142 |
+
+**Still open.** The 20 s a sample is not reached. A sample now costs ten operating points (about a
+fifth of its Newton iterations) and about 143 time points a transient: the lead to the first edge,
+four evaluations 500 ps apart at the 25 ps maximum step, and two breakpoints at each clock edge
+(and at each input step in the residual transients) that add about six points each. Closer
+evaluations and a longer maximum step each moved codes or residuals, and one transient a sample
+costs more than ten, so a further large cut needs a different measurement.
