@@ -146,6 +146,14 @@ differs.
 | source stepping, gminfactor 30 or 100, or gminsteps 5 or 20 for the operating point | the keepers settled in a stable state (0.74 V from the gmin-stepping solution), or more iterations (300 and 178 against 151 at code 0) |
 | maximum step 40 or 50 ps (deck before the stop) | residuals moved by up to 0.8 mV at 40 ps and 0.4 mV at 50 ps, for 6,618 and 6,042 iterations against 7,142 |
 
+**Found on the way.** The trim's sign takes far longer to act than its magnitude bits. In one
+transient at tt (seed 1, every clock rising once each 2 ns), sampler 1's code went from 0 to -32
+at 1.9 ns by its bit sources (an ideal step on t15 and t16). Its decisions at zero input read as at
+code 0 (q = 0) in the evaluations 0.7 to 14.7 ns after the change, and as at -32 (q = 1) from the
+one 16.7 ns after it (run /tmp/smis/sgn). The logic waits TRIM_SETTLE = 4 ck250 cycles (16 ns)
+after a code change before it counts votes (rtl/ocapick_pkg.sv), about the time seen here, and
+the settling was not measured at the other corners.
+
 **Still open.** The 20 s a sample is not reached. A sample now costs ten operating points (about a
 fifth of its Newton iterations) and about 143 time points a transient: the lead to the first edge,
 four evaluations 500 ps apart at the 25 ps maximum step, and two breakpoints at each clock edge
