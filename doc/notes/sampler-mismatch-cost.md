@@ -150,9 +150,13 @@ differs.
 transient at tt (seed 1, every clock rising once each 2 ns), sampler 1's code went from 0 to -32
 at 1.9 ns by its bit sources (an ideal step on t15 and t16). Its decisions at zero input read as at
 code 0 (q = 0) in the evaluations 0.7 to 14.7 ns after the change, and as at -32 (q = 1) from the
-one 16.7 ns after it (run /tmp/smis/sgn). The logic waits TRIM_SETTLE = 4 ck250 cycles (16 ns)
-after a code change before it counts votes (rtl/ocapick_pkg.sv), about the time seen here, and
-the settling was not measured at the other corners.
+one 16.7 ns after it (run /tmp/smis/sgn). At slow_cold (seed 1, whose sampler 1 also reads 1 at
+-32 in the bench) the decisions still read as at code 0 36.7 ns after the change with the clocks
+each 2 ns (sgn_sc), and with the clocks each 10 ns and a 100 ps maximum step they read as at code
+0 up to 48.7 ns and as at -32 from 58.7 ns (sgn_sc2). The logic waits TRIM_SETTLE = 4 ck250
+cycles (16 ns) after a code change before it counts votes (rtl/ocapick_pkg.sv): about the time seen
+at tt, and a quarter of that at slow_cold. The bench does not see it, because each transient
+starts from an operating point with the code already set.
 
 **Still open.** The 20 s a sample is not reached. A sample now costs ten operating points (about a
 fifth of its Newton iterations) and about 143 time points a transient: the lead to the first edge,
