@@ -119,7 +119,8 @@ operating point had left sampler 3's keeper in a stable state rather than the me
 operating points take the same 1,324 and 1,040 iterations in both decks. Through signoff, the two
 decks were run side by side on the same shared machine (load about 8 on 8 cores), 4 samples each
 with `-j 1`, the deck before through a scratch copy of signoff/ocapick.toml that names it. The
-following table gives the user CPU time a sample (/usr/bin/time on signoff, its ngspice runs included).
+following table gives the user CPU time a sample (/usr/bin/time on signoff, its ngspice runs
+included).
 
 | corner | deck before (s) | this deck (s) | change | runs |
 |---|---|---|---|---|
