@@ -97,6 +97,9 @@ ccl270 ck270 vss 15f
 
 .control
 set num_threads=1
+* only the vectors that the reads and stops use
+save v(ck0) v(ck90) v(ck180) v(ck270) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+save v(xsq.rp2) v(xsq.rn2) v(xsq.rp3) v(xsq.rn3)
 
 * vectors made before the first analysis live in the const plot, across analyses
 let lo    = vector(4)*0
@@ -116,6 +119,8 @@ let und   = 0
 let late  = 0
 let tce   = 0
 let tre   = 0
+let tend  = 0
+let cut   = 0
 let qa    = 0
 let qba   = 0
 let tread = 1e-9
@@ -134,13 +139,26 @@ let a3  = 0.8
 * the supply from its source, since no analysis has run yet
 let vdv = @vsup[dc]
 let vh  = vdv/2
+let qon  = 0.75*vdv
+let qoff = 0.25*vdv
+
+* Each transient stops once samplers 2 and 3 have decided, because no later time point feeds a
+* read: samplers 0 and 1 are read 1 ns after their edges, before sampler 3 can decide. A sampler
+* has decided when rp and rn and then q and qb lie within a quarter of the supply of opposite rails
+* (q = 1 with rp low). The operating point can leave a keeper in either state, so q alone would
+* not show it. The time points up to the stop are those of the transient run to its end, so every
+* decision is the same (doc/notes/sampler-mismatch-cost.md).
+stop when v(q2) > $&qon when v(qb2) < $&qoff when v(xsq.rp2) < $&qoff when v(xsq.rn2) > $&qon when v(q3) > $&qon when v(qb3) < $&qoff when v(xsq.rp3) < $&qoff when v(xsq.rn3) > $&qon
+stop when v(q2) > $&qon when v(qb2) < $&qoff when v(xsq.rp2) < $&qoff when v(xsq.rn2) > $&qon when v(q3) < $&qoff when v(qb3) > $&qon when v(xsq.rp3) > $&qon when v(xsq.rn3) < $&qoff
+stop when v(q2) < $&qoff when v(qb2) > $&qon when v(xsq.rp2) > $&qon when v(xsq.rn2) < $&qoff when v(q3) > $&qon when v(qb3) < $&qoff when v(xsq.rp3) < $&qoff when v(xsq.rn3) > $&qon
+stop when v(q2) < $&qoff when v(qb2) > $&qon when v(xsq.rp2) > $&qon when v(xsq.rn2) < $&qoff when v(q3) < $&qoff when v(qb3) > $&qon when v(xsq.rp3) > $&qon when v(xsq.rn3) < $&qoff
 
 * ------------------------------------------------------------ trim: successive approximation
 * As the logic does it at power-up with the TX in electrical idle: the smallest signed code whose
 * decision at zero input is 0 (threshold above zero), 7 steps over -64..64. A 25 ps maximum step
 * lets the simulator's own step grow outside the evaluations; at 50 ps the thresholds moved by
 * several mV and one transient stopped on too small a step. Each q is read 1 ns after its own
-* clock pin's rising edge, the last at the end of the transient, and holds its first decision
+* clock pin's rising edge, or at the stop where that comes first, and holds its first decision
 * because its clock stays high. A decision whose q and qb lie less than vdd/2 apart then counts in
 * undecided_count.
 let lo = lo*0 - 64
@@ -164,15 +182,18 @@ while k < 7
     let i = i + 1
   end
   tran 10p $&tstop 0 25p
+  let tend = time[length(time) - 1] - 1e-13
   let i = 0
   foreach ph 0 90 180 270
     meas tran tce when v(ck$ph)=$&vh rise=1
     let tre = tce + tread
-    let late = late + (tre gt tstop - 1e-12)
+    let cut = tre gt tend
+    let tre = cut*tend + (1 - cut)*tre
     meas tran qa find v(q{$&i}) at=$&tre
     meas tran qba find v(qb{$&i}) at=$&tre
     let qv[i] = qa
     let qd[i] = qa - qba
+    let late = late + cut*(abs(qa - qba) lt vh)
     let i = i + 1
   end
   let und = und + mean(abs(qd) lt vh)*4
@@ -243,15 +264,18 @@ while k < 9
   let a3 = 0.8 - lv[3]/2
   alter vsn pwl = [ 0 $&a0 0.40e-9 $&a0 0.41e-9 $&a1 0.90e-9 $&a1 0.91e-9 $&a2 1.40e-9 $&a2 1.41e-9 $&a3 ]
   tran 10p $&tstop 0 25p
+  let tend = time[length(time) - 1] - 1e-13
   let i = 0
   foreach ph 0 90 180 270
     meas tran tce when v(ck$ph)=$&vh rise=1
     let tre = tce + tread
-    let late = late + (tre gt tstop - 1e-12)
+    let cut = tre gt tend
+    let tre = cut*tend + (1 - cut)*tre
     meas tran qa find v(q{$&i}) at=$&tre
     meas tran qba find v(qb{$&i}) at=$&tre
     let qv[i] = qa
     let qd[i] = qa - qba
+    let late = late + cut*(abs(qa - qba) lt vh)
     let i = i + 1
   end
   let und = und + mean(act*(abs(qd) lt vh))*4
@@ -290,10 +314,10 @@ let a = res[2]
 echo "residual_s2_mv = $&a"
 let a = res[3]
 echo "residual_s3_mv = $&a"
-* A q read past the transient's end gives no figure, so that the row fails.
+* A q read undecided at a transient's stop gives no figure, so that the row fails.
 let a = vecmax(res)
 if late > 0
-  echo "residual_offset_mv not measured: $&late reads fell after the transient's end"
+  echo "residual_offset_mv not measured: $&late reads were undecided at a transient's stop"
 else
   echo "residual_offset_mv = $&a"
 end
