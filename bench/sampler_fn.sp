@@ -107,6 +107,8 @@ Rhqb3 qb3 hold 1e12
 * from the default guess misses after 100 iterations (gmin stepping then takes 125). Started there,
 * it converges in about 50. noinit keeps the operating points out of the log.
 .option noinit
+* KLU factors the extracted quad's matrix in about 40 % of Sparse's time, to the same solution.
+.option klu
 .nodeset v(q0)={0.39*vdd} v(qb0)={0.39*vdd} v(q1)={0.39*vdd} v(qb1)={0.39*vdd}
 .nodeset v(q2)={0.39*vdd} v(qb2)={0.39*vdd} v(q3)={0.39*vdd} v(qb3)={0.39*vdd}
 
@@ -178,8 +180,6 @@ let tm63 = 0
 let t0s3 = 0
 let x    = 0
 let y    = 0
-let llo  = 0
-let lhi  = 0
 let lm   = 0
 let od   = 0
 let c2q  = 0
@@ -194,6 +194,17 @@ let kv1  = 0
 let kv0  = 0
 let kr   = 0
 let tau  = 0
+let dl   = 0
+let jlo  = 0
+let jhi  = 0
+let jm   = 0
+let ja   = 0
+let ma   = 0
+let ua   = 0
+let jb   = 0
+let mb   = 0
+let ub   = 0
+let np   = 0
 * the supply from its source, since no analysis has run yet
 let vdv = @vsup[dc]
 let vh  = vdv/2
@@ -473,9 +484,12 @@ if fsok > 0
 end
 
 * ------------------------------------------------------------- sampler 0 alone at 1 GHz, code 0
-* Samplers 1 to 3 in reset at code 0. Sampler 0's clock rises at 0.5 ns and each ns after; the
-* input is va until 1.3 ns, then vb and va by turns each ns, changing in the middle of the clock's
-* low (reset) phase. Edges 5 and 6 decide a 1 and a 0 at 50 mV, for the kickback.
+* Samplers 1 to 3 in reset at code 0. Sampler 0's clock rises at 0.1 ns and each ns after; the
+* input is va until 0.9 ns, then vb and va by turns each ns, changing in the middle of the clock's
+* low (reset) phase. Edges 5 and 6 decide a 1 and a 0 at 50 mV, for the kickback. The circuit
+* rests at its operating point until the first edge, so that edge comes at 0.1 ns in this run and
+* the next two. Each idle clock's PWL corner falls on one of sampler 0's, because a corner of its
+* own would add a time step. The run stops 85 ps after the last read at slow.
 let i = 0
 while i < 4
   let b = 0
@@ -485,28 +499,28 @@ while i < 4
   end
   let i = i + 1
 end
-alter vck1 pwl = [ 0 0 1e-9 0 ]
-alter vck2 pwl = [ 0 0 1e-9 0 ]
-alter vck3 pwl = [ 0 0 1e-9 0 ]
-alter vck0 pwl = [ 0 0 0.5e-9 0 0.53e-9 $&vdv 1.0e-9 $&vdv 1.03e-9 0 1.5e-9 0 1.53e-9 $&vdv
-+ 2.0e-9 $&vdv 2.03e-9 0 2.5e-9 0 2.53e-9 $&vdv 3.0e-9 $&vdv 3.03e-9 0 3.5e-9 0 3.53e-9 $&vdv
-+ 4.0e-9 $&vdv 4.03e-9 0 4.5e-9 0 4.53e-9 $&vdv 5.0e-9 $&vdv 5.03e-9 0 5.5e-9 0 5.53e-9 $&vdv
-+ 6.0e-9 $&vdv 6.03e-9 0 ]
+alter vck1 pwl = [ 0 0 0.6e-9 0 ]
+alter vck2 pwl = [ 0 0 0.6e-9 0 ]
+alter vck3 pwl = [ 0 0 0.6e-9 0 ]
+alter vck0 pwl = [ 0 0 0.1e-9 0 0.13e-9 $&vdv 0.6e-9 $&vdv 0.63e-9 0 1.1e-9 0 1.13e-9 $&vdv
++ 1.6e-9 $&vdv 1.63e-9 0 2.1e-9 0 2.13e-9 $&vdv 2.6e-9 $&vdv 2.63e-9 0 3.1e-9 0 3.13e-9 $&vdv
++ 3.6e-9 $&vdv 3.63e-9 0 4.1e-9 0 4.13e-9 $&vdv 4.6e-9 $&vdv 4.63e-9 0 5.1e-9 0 5.13e-9 $&vdv
++ 5.6e-9 $&vdv 5.63e-9 0 ]
 
-* clock-to-q at 5 mV overdrive: q rises at the evaluation near 2.55 ns, falls near 3.55 ns
+* clock-to-q at 5 mV overdrive: q rises at the evaluation near 2.15 ns, falls near 3.15 ns
 let x = (t0v + 5)/2000
 let y = (t0v - 5)/2000
 let a3 = (t0v + 50)/2000
 let a4 = (t0v - 50)/2000
-alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&a3 5.3e-9 $&a3 5.35e-9 $&a4 ]
+alter vsp pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&a3 4.9e-9 $&a3 4.95e-9 $&a4 ]
 let x = -x
 let y = -y
 let a3 = -a3
 let a4 = -a4
-alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&a3 5.3e-9 $&a3 5.35e-9 $&a4 ]
-tran 1p 6.5n
+alter vsn pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&a3 4.9e-9 $&a3 4.95e-9 $&a4 ]
+tran 1p 5.9n
 meas tran tck1 when v(ck0)=$&vh rise=3
 meas tran tck2 when v(ck0)=$&vh rise=4
 * first time after each clock edge that q is past vdd/2 (no meas, so a missing transition cannot
@@ -527,14 +541,14 @@ echo "clk_to_q_ps = $&c2q"
 
 * Kickback: after the rising edge at tck1 (evaluation) and the falling edge that follows (reset),
 * the last time the differential input is more than 1 mV from its value at the end of that window
-* (the next clock edge, or the input's next change at 3.3 ns).
+* (the next clock edge, or the input's next change at 2.9 ns).
 meas tran tckf when v(ck0)=$&vh fall=3
 let vd = v(inp) - v(inn)
 let a1 = tckf - 5p
 meas tran vfr find vd at=$&a1
-meas tran vff find vd at=3.29n
+meas tran vff find vd at=2.89n
 let wr = (time gt tck1)*(time lt tckf)
-let wf = (time gt tckf)*(time lt 3.29e-9)
+let wf = (time gt tckf)*(time lt 2.89e-9)
 let devr = abs(vd - vfr)*wr
 let devf = abs(vd - vff)*wf
 let tr_last = vecmax((devr gt 1e-3)*time)
@@ -599,24 +613,42 @@ echo "kick_res_250_50mv_mv = $&a2"
 echo "kick_res_500_50mv_mv = $&a3"
 echo "kickback_mv = $&a4"
 
-* Sensitivity: bisection of log10(overdrive) between 1 uV and 50 mV, pass = q at vdd/2 within
-* 400 ps both ways. A 5 ps maximum step read the same as 2 ps at tt and slow_cold. The run stops
-* at 4.2 ns, because at slow the fourth edge plus 400 ps falls at 4.05 ns.
-let llo = -6
-let lhi = log10(50e-3)
-let k = 0
-while k < 10
-  let lm = (llo + lhi)/2
+* Sensitivity: the smallest overdrive that passes (q past vdd/2 within 400 ps both ways), on the
+* grid of a 10-step bisection of log10(overdrive) between 1 uV and 50 mV (1024 steps). A larger
+* overdrive decides sooner, so that is the lowest grid level that passes above one that fails, the
+* bisection's answer. The first run tests the bisection's first level; each later one tests where
+* the later decision would take 400 ps, on the secant through the two latest decision times (the
+* first of them clock-to-q at 5 mV), and the search ends when a passing level lies one step above
+* a failing one. A 5 ps maximum step read the same as 2 ps at tt and slow_cold. The run stops at
+* 3.8 ns, about 190 ps after the last read at slow.
+let dl  = (log10(50e-3) + 6)/1024
+let jlo = 0
+let jhi = 1024
+let ja  = (log10(5e-3) + 6)/dl
+let ma  = c2q - 400
+let ua  = c2q lt 1000
+let ub  = 0
+let np  = 0
+while jhi - jlo > 1
+  let jm = floor((jlo + jhi)/2)
+  if (ua*ub > 0) & (np < 6)
+    if abs(mb - ma) > 0.01
+      let jm = ceil(jb - mb*(jb - ja)/(mb - ma))
+      let jm = min(max(jm, jlo + 1), jhi - 1)
+      let np = np + 1
+    end
+  end
+  let lm = -6 + jm*dl
   let od = 10^lm
   let x = (t0v/1000 + od)/2
   let y = (t0v/1000 - od)/2
-  alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
+  alter vsp pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&x ]
   let x = -x
   let y = -y
-  alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
-  tran 5p 4.2n
+  alter vsn pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&x ]
+  tran 5p 3.8n
   meas tran tc1 when v(ck0)=$&vh rise=3
   meas tran tc2 when v(ck0)=$&vh rise=4
   let a1 = tc1 + 400p
@@ -624,13 +656,33 @@ while k < 10
   meas tran qs1 find v(q0) at=$&a1
   meas tran qs2 find v(q0) at=$&a2
   if (qs1 > vh) & (qs2 < vh)
-    let lhi = lm
+    let jhi = jm
   else
-    let llo = lm
+    let jlo = jm
   end
-  let k = k + 1
+  * decision times, q interpolated at vdd/2, where q starts on the other side and crosses
+  meas tran qa1 find v(q0) at=$&tc1
+  meas tran qa2 find v(q0) at=$&tc2
+  let ix = vector(length(time))
+  let s1 = (v(q0) gt vh)*(time gt tc1)
+  let s2 = (v(q0) lt vh)*(time gt tc2)
+  let i1 = vecmin(s1*ix + (1 - s1)*1e9)
+  let i2 = vecmin(s2*ix + (1 - s2)*1e9)
+  let um = (i1 lt 1e8)*(i2 lt 1e8)*(qa1 lt vh)*(qa2 gt vh)
+  if um > 0
+    let t1 = time[i1-1] + (vh - v(q0)[i1-1])*(time[i1] - time[i1-1])/(v(q0)[i1] - v(q0)[i1-1])
+    let t2 = time[i2-1] + (vh - v(q0)[i2-1])*(time[i2] - time[i2-1])/(v(q0)[i2] - v(q0)[i2-1])
+    if ub > 0
+      let ja = jb
+      let ma = mb
+      let ua = 1
+    end
+    let jb = jm
+    let mb = max(t1 - tc1, t2 - tc2)*1e12 - 400
+    let ub = 1
+  end
 end
-let mi = 1000*10^lhi
+let mi = 1000*10^(-6 + jhi*dl)
 echo "min_input_mv = $&mi"
 
 * ---------------------------------------------------------------------------------------- memory
@@ -733,21 +785,21 @@ while b < 6
   alter vt0{$&b} dc = $&vdv
   let b = b + 1
 end
-alter vck1 pwl = [ 0 0 1e-9 0 ]
-alter vck2 pwl = [ 0 0 1e-9 0 ]
-alter vck3 pwl = [ 0 0 1e-9 0 ]
-alter vck0 pwl = [ 0 0 0.5e-9 0 0.53e-9 $&vdv 1.0e-9 $&vdv 1.03e-9 0 1.5e-9 0 1.53e-9 $&vdv
-+ 2.0e-9 $&vdv 2.03e-9 0 2.5e-9 0 2.53e-9 $&vdv 3.0e-9 $&vdv 3.03e-9 0 3.5e-9 0 3.53e-9 $&vdv
-+ 4.0e-9 $&vdv 4.03e-9 0 ]
+alter vck1 pwl = [ 0 0 0.6e-9 0 ]
+alter vck2 pwl = [ 0 0 0.6e-9 0 ]
+alter vck3 pwl = [ 0 0 0.6e-9 0 ]
+alter vck0 pwl = [ 0 0 0.1e-9 0 0.13e-9 $&vdv 0.6e-9 $&vdv 0.63e-9 0 1.1e-9 0 1.13e-9 $&vdv
++ 1.6e-9 $&vdv 1.63e-9 0 2.1e-9 0 2.13e-9 $&vdv 2.6e-9 $&vdv 2.63e-9 0 3.1e-9 0 3.13e-9 $&vdv
++ 3.6e-9 $&vdv 3.63e-9 0 ]
 let x = (tp63 + 10)/2000
 let y = (tp63 - 10)/2000
-alter vsp pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
+alter vsp pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&x ]
 let x = -x
 let y = -y
-alter vsn pwl = [ 0 $&x 1.3e-9 $&x 1.35e-9 $&y 2.3e-9 $&y 2.35e-9 $&x 3.3e-9 $&x 3.35e-9 $&y
-+ 4.3e-9 $&y 4.35e-9 $&x ]
-tran 2p 4.5n
+alter vsn pwl = [ 0 $&x 0.9e-9 $&x 0.95e-9 $&y 1.9e-9 $&y 1.95e-9 $&x 2.9e-9 $&x 2.95e-9 $&y
++ 3.9e-9 $&y 3.95e-9 $&x ]
+tran 2p 4.1n
 meas tran tc1 when v(ck0)=$&vh rise=3
 meas tran tc2 when v(ck0)=$&vh rise=4
 let hiq = v(q0) gt vh
@@ -764,6 +816,9 @@ echo "clk_to_q_c63_ps = $&d63"
 * (evaluating), code 0, input 5 mV. With the clocks high the operating point is that of four
 * latches, which can settle on the balanced point or on either decision, and the single-sampler
 * bench's settled on the balanced point at slow_cold (doc/notes/sampler-fn-cost.md).
+* Sparse solves these two, because with the clocks high KLU settles on another of the latches'
+* states (12.089 against 12.092 fF at slow_cold).
+option sparse
 let b = 0
 while b < 7
   alter vt0{$&b} dc = 0
