@@ -107,7 +107,7 @@ Rhqb3 qb3 hold 1e12
 * from the default guess misses after 100 iterations (gmin stepping then takes 125). Started there,
 * it converges in about 50. noinit keeps the operating points out of the log.
 .option noinit
-* KLU factors the extracted quad's matrix in about 40 % of Sparse's time, to the same solution.
+* KLU factors the extracted quad's matrix in about 30 % of Sparse's time, to the same solution.
 .option klu
 .nodeset v(q0)={0.39*vdd} v(qb0)={0.39*vdd} v(q1)={0.39*vdd} v(qb1)={0.39*vdd}
 .nodeset v(q2)={0.39*vdd} v(qb2)={0.39*vdd} v(q3)={0.39*vdd} v(qb3)={0.39*vdd}

@@ -89,3 +89,87 @@ tt that differ by 1 uV in the sixth digit. Against
 the run before, every figure that does not rest on the +-63 thresholds reads the same, except
 thr_cp31_mv and carry_step_mv at slow_cold (doc/notes/sampler-trim-full-scale.md). In the mismatch
 bench the same nodeset did not pay (doc/notes/sampler-mismatch-cost.md).
+
+## On the compact core: 530 CPU s a corner in place of about 750 (target 350 missed)
+
+**Seen.** In the clean-clone CI run of commit c0c1bb6 the bench took about 750 CPU s a corner on
+the extracted compact quad, 3,000 s over the four corners, and was CI's longest single run. The
+following table gives the cost of each section at slow_cold from ngspice's `rusage` after every
+analysis: the CI run's deck and netlist run by hand (/tmp/sfn/prof_sc, 773 CPU s in all), and the
+new deck the same way (/tmp/sfn/prof2_sc, 571 CPU s, on a busier machine than the signoff runs
+below).
+
+| section | analyses before | Newton iterations before | CPU s before | analyses after | Newton iterations after | CPU s after |
+|---|---|---|---|---|---|---|
+| thresholds (two rounds of bisection steps, 20 ps step) | 28 | 47,820 | 259 | 28 | 47,220 | 224 |
+| clock-to-q and kickback (1 ps step) | 1 | 18,865 | 113 | 1 | 17,386 | 85 |
+| sensitivity (5 ps step) | 10 | 28,996 | 162 | 4 | 10,514 | 51 |
+| memory (10 bisection steps, 20 ps step) | 10 | 32,165 | 186 | 10 | 31,486 | 152 |
+| clock-to-q at +63 (2 ps step) | 1 | 6,910 | 38 | 1 | 6,413 | 26 |
+| input capacitance (two ac) | 2 | 388 | 2 | 2 | 388 | 2 |
+
+Device evaluation takes about 70 % of the time and the factorisation of the 1,227 equations about
+18 % (Sparse 1.3, one threshold run at tt). The operating points are a small part: about 65 Newton
+iterations each at tt, and about 200 at slow_cold, where each of the 52 ends in gmin stepping after
+the direct attempt fails (with the keepers' nodeset at 0.39, 0.41, 0.42 or 0.435 vdd alike).
+Almost every time point is set by the maximum step: a 1.75 ns slot of a threshold run takes about
+127 time points with its four clock edges and 96 with none.
+
+**Fix.** Every analysis keeps its stimulus, its maximum step and its history.
+
+1. The transients are solved with KLU, which factors this matrix in about 30 % of Sparse's time
+   (0.56 against 1.90 s in one threshold run at tt) to the same solution (q within 1e-8
+   relative); a threshold run's iteration then costs about 12 % less. The two input-capacitance
+   operating points stay with Sparse: with the clocks high the four latches have several
+   solutions, and KLU settles on another (cin_clk_high_ff 12.0888 against 12.0918 fF at slow_cold,
+   scratch runs /tmp/sfn/ac).
+2. The clock-to-q, kickback, sensitivity and +63 clock-to-q runs rested at their operating point
+   for their first 0.5 ns. Their first edge now comes at 0.1 ns and every PWL corner 0.4 ns earlier
+   (an idle clock's corner included), so the time steps from that edge on are the same. The
+   kickback run stops at 5.9 ns, 85 ps after its last read at slow.
+3. The sensitivity keeps the bisection's grid (1024 steps of log10 overdrive between 1 uV and
+   50 mV) and its answer, the lowest grid level that passes above one that fails, but finds it by
+   the secant of the later decision's time against 400 ps, starting from the bisection's first
+   level and clock-to-q at 5 mV. Since a larger overdrive decides sooner, both searches end on the
+   same grid level. The search took 5 runs at tt (grid indices 512, 472, 461, 463, 462, ending on
+   463) and 4 at slow_cold (512, 768, 819, 820) in place of 10 (scratch runs /tmp/sfn/sens). The
+   boundary is close: at tt the decisions at 463 and 462 take 0.27 ps less and 0.13 ps more than
+   400 ps.
+
+The following table gives the CPU seconds a corner, user and system time of `signoff sim
+signoff/ocapick.toml sampler_fn --corner C -j 1` unless marked. The machine was shared with other
+simulations throughout, at a load of about 6 on 8 cores.
+
+| run | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| before, CI's deck (/tmp/sfn/run0_tt; /tmp/sfn/prof_sc by hand) | 714 | | | 775 (by hand) |
+| items 1 and 2 (/tmp/sfn/run1_*) | 618 | | | 638 |
+| items 1 to 3 (/tmp/sfn/run2_*) | 530 | 531 | 552 | 533 |
+
+**Against the reference.** Every "name = value" line and every "not measurable" line of run2_tt,
+run2_slow, run2_fast and run2_slow_cold was compared with the CI run of commit c0c1bb6
+(/tmp/ref/signoff/ocapick/spec/sampler_fn/CORNER/run.log). All are the same to every printed digit
+but one: kick_res_250_50mv_mv reads 0.366365 against 0.36639 mV at tt, 25 nV apart. That figure is
+the largest of 51 differences of samples of v(inp) - v(inn) interpolated linearly between time
+points 1 ps apart, and KLU's rounding moved a time point. The interpolation's own error there is
+of order (1 ps)^2/8 times the kick's curvature, about 50 nV, so the difference lies within the
+measurement's resolution. The same line reads 0.366365 mV with items 1 and 2 only (run1_tt), and
+run1 differs from the reference in no other line at tt or slow_cold, except cin_clk_high_ff and
+cin_ff at slow_cold, before the input-capacitance operating points went back to Sparse.
+
+**Still open.** The target of 350 CPU s a corner is missed: the threshold and memory sections alone
+take 376 s at slow_cold. What remains is set by the measurements, not by work done twice.
+
+- The threshold and memory runs simulate each sampler's evaluations one after another, because
+  the samplers share one input and each needs its own level. A sampler's threshold also depends
+  on the sampler before it in the transient: the input step 200 ps before its first evaluation has
+  settled to about 2 % of the step, and its first decision sets the memory that its second
+  evaluation reads. Runs chained with stop and resume, a search other than the bisection, or a
+  sampler dropped from a run once its bisection has ended would each change what the next samplers
+  see, so the printed thresholds would no longer be those of the reference. Chaining alone would
+  save each run's operating point and start, about 10 % of a threshold run.
+- Most time points are set by the maximum steps (20, 5, 2 and 1 ps), which the figures need: 10 ps
+  against 20 ps moved thresholds by up to 0.2 mV (two grid steps) and 10 ps against 5 ps the
+  sensitivity by one step (first section of this note).
+- Device evaluation of all four samplers is about 70 % of every iteration, and the three idle
+  samplers of the single-sampler runs cost as much there as in the threshold runs.
