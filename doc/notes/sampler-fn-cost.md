@@ -122,7 +122,9 @@ Almost every time point is set by the maximum step: a 1.75 ns slot of a threshol
    relative); a threshold run's iteration then costs about 12 % less. The two input-capacitance
    operating points stay with Sparse: with the clocks high the four latches have several
    solutions, and KLU settles on another (cin_clk_high_ff 12.0888 against 12.0918 fF at slow_cold,
-   scratch runs /tmp/sfn/ac).
+   scratch runs /tmp/sfn/ac). At slow_cold KLU's direct attempt meets a singular matrix at an
+   internal node of the extraction in 19 of the 46 operating points (the log names it); each
+   then ends in gmin stepping, as every one does with Sparse there, and the figures are the same.
 2. The clock-to-q, kickback, sensitivity and +63 clock-to-q runs rested at their operating point
    for their first 0.5 ns. Their first edge now comes at 0.1 ns and every PWL corner 0.4 ns earlier
    (an idle clock's corner included), so the time steps from that edge on are the same. The
