@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------------------------
 # bench/lane.py: the lane on transistors, trained on the model
 # ------------------------------------------------------------------------------------------------
+import atexit
 import json
 import os
 import re
@@ -45,6 +46,24 @@ TREE_NS   = 0.6              # the logic's clock-tree delay allowance at its cap
 RUNMAX    = 32               # register default
 SEED      = {"long": 7101, "short": 7102}   # bring-up noise seeds, one a channel
 
+# ---------------------------------------------------------------- burst resume (tt only)
+# Shortest gap. The bursts end on their word count (BURST_LEN), so the payload's zero runs do not
+# bind RUNMAX, which takes its least value, 8 (doc/registers.rst, section 2). The picker returns to
+# idle once the last payload bit is in the history, and the searches re-arm on RUNMAX zeros taken
+# while it is idle (rtl/rx_picker.sv, rtl/rx_search.sv). The link rule asks RUNMAX + 16 UI from the
+# last payload bit to the next delimiter (doc/registers.rst, section 8): 24 UI. An end on the zero
+# run would need RUNMAX 10 or more, because the delimiter's last 3 zeros and PRBS7's first 6 make a
+# run of 9, and so 26 UI.
+RESUME_CORNER  = "tt"
+RESUME_RUNMAX  = 8           # RUNMAX_MIN
+RESUME_WORDS   = 2           # BURST_LEN, PRBS7 from the seed; a one-word burst keeps the picker
+                             #   busy past its payload, and 24 UI then miss the next delimiter at
+                             #   half the alignments (doc/notes/lane-resume.md)
+RESUME_GAP     = RESUME_RUNMAX + 16
+RESUME_IDLE    = 16          # steady 0 ahead of burst 1: the first captured word holds the deser's
+                             #   reset state, the next RUNMAX zeros and more
+RESUME_STEP_UI = 0.5         # burst 2's bits later at the TX: even and odd swap their phases
+
 # ---------------------------------------------------------------- the lane's phase
 GUARD_V      = 20e-3         # both paths' noiseless delimiter margin on the model at the lane's
                              #   step: near a crossing the model's aperture, a Gaussian about the
@@ -56,6 +75,16 @@ TRAIN_ROUNDS = 3             # scan and training until the trained code is the s
 # Q at 1e-12 for a Gaussian: the margin a sample needs is this many sigma of noise and RJ
 # (through the waveform's slope there), plus the trim's residual of half an LSB.
 Q_1E12    = 7.034
+
+
+RUNNING = []                 # decks started in the background
+
+
+@atexit.register
+def stop_running():
+    for proc in RUNNING:
+        if proc.returncode is None:
+            proc.kill()
 
 
 def fail(msg):
@@ -85,21 +114,38 @@ def bits_sent():
     return [0] * N_IDLE + bits_of(delimiter()) + prbs7(N_PAYLOAD + N_FLUSH)
 
 
-def pwl(bits, level0, level1):
-    """NRZ with T_EDGE ramps starting at each bit boundary."""
+def resume_bits(n_idle=RESUME_IDLE, n_words=RESUME_WORDS, gap=RESUME_GAP, n_flush=N_FLUSH):
+    """The two-burst line: idle zeros, the delimiter, a payload of n_words words of PRBS7 from the
+    seed, gap zeros, the delimiter and the same payload again, and a flush that carries on the
+    second payload's PRBS. Returns (bits, first bits of the two payloads, first bit of burst 2)."""
+    delim, n_pay = bits_of(delimiter()), 16 * n_words
+    pay = prbs7(n_pay + n_flush)
+    bits = [0] * n_idle + delim + pay[:n_pay] + [0] * gap
+    second = len(bits)
+    bits += delim + pay
+    return bits, (n_idle + len(delim), second + len(delim)), second
+
+
+def pwl(bits, level0, level1, n_step=None, step=0.0):
+    """NRZ with T_EDGE ramps starting at each bit boundary; the boundaries from bit n_step on come
+    step later."""
     pts = [(0.0, level1 if bits[0] else level0)]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
-            pts.append((n * UI, level1 if bits[n - 1] else level0))
-            pts.append((n * UI + T_EDGE, level1 if bits[n] else level0))
+            t = n * UI + (step if n_step is not None and n >= n_step else 0.0)
+            pts.append((t, level1 if bits[n - 1] else level0))
+            pts.append((t + T_EDGE, level1 if bits[n] else level0))
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
-def deck(ch, bits, tstop, header, netlist, chan_file, codes, t_clock):
-    tx_p = pwl(bits, TX_CM - TX_SWING, TX_CM + TX_SWING)
-    tx_n = pwl(bits, TX_CM + TX_SWING, TX_CM - TX_SWING)
+def deck(ch, bits, tstop, header, netlist, chan_file, codes, t_clock, step=None, what="",
+         out="lane.txt"):
+    """The deck; step = (n, s) sends bits n on s later."""
+    n_step, s_step = step if step else (None, 0.0)
+    tx_p = pwl(bits, TX_CM - TX_SWING, TX_CM + TX_SWING, n_step, s_step)
+    tx_n = pwl(bits, TX_CM + TX_SWING, TX_CM - TX_SWING, n_step, s_step)
     lines = [
-        f"* Ocapick lane, {ch} channel: TX, channel, rx_afe on transistors (written by bench/lane.py)",
+        f"* Ocapick lane, {ch} channel{what}: TX, channel, rx_afe on transistors (written by bench/lane.py)",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/ctle.spice",
@@ -157,7 +203,7 @@ def deck(ch, bits, tstop, header, netlist, chan_file, codes, t_clock):
         "if length(time) < 10",
         "  quit 1",
         "end",
-        f"wrdata lane.txt {' '.join(save)}",
+        f"wrdata {out} {' '.join(save)}",
         "quit 0",
         ".endc",
         ".end",
@@ -179,7 +225,7 @@ def trim_bus(codes):
 def chain(ch, run, header, netlist):
     """The block measurements at the corner, the model, the lane's clock phase and the logic's
     trim and training on the model at that phase (cocotb around the RTL). Returns (codes, timing,
-    model figures, channel model, noise, LSB)."""
+    model figures, channel model, noise, LSB, (the burst scan, the lane's step))."""
     import blocks as block_bench
     import bringup
     try:
@@ -243,7 +289,7 @@ def chain(ch, run, header, netlist):
     }
     for i, c in enumerate(got["trim"]):
         figures[f"tr{i}"] = c
-    return codes, timing, figures, cm, sigma, float(fe.lsb)
+    return codes, timing, figures, cm, sigma, float(fe.lsb), (scan, step)
 
 
 # ---------------------------------------------------------------- plots and the logic
@@ -265,16 +311,22 @@ def plot_eye(t, v, t0, nbits, path, title):
     plt.close(fig)
 
 
+def logic_text(vvp, folder, vec, fill, plusargs):
+    """rx_logic in Icarus on the captured words (bench/lane_logic_tb.sv): its printed lines."""
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+vec={vec}", *plusargs, f"+fill={fill}"],
+                       capture_output=True, text=True, cwd=folder)
+    (folder / f"logic_{fill}.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        fail(f"vvp failed; see {folder / f'logic_{fill}.log'}")
+    return r.stdout
+
+
 def run_logic(run, vec, fill):
     """rx_logic in Icarus on the captured words: (words, word cycles, picked path, matched),
     matched being (even, odd), each 1 where that path matched the delimiter in the window."""
-    r = subprocess.run(["vvp", "-n", str(run / "lane_logic.vvp"), f"+vec={vec}",
-                        f"+runmax={RUNMAX}", f"+fill={fill}"], capture_output=True, text=True, cwd=run)
-    (run / f"logic_{fill}.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        fail(f"vvp failed; see logic_{fill}.log")
+    out = logic_text(run / "lane_logic.vvp", run, vec, fill, [f"+runmax={RUNMAX}"])
     words, word_cycles, picked, matched = [], [], None, None
-    for line in r.stdout.splitlines():
+    for line in out.splitlines():
         f = line.split()
         if f and f[0] == "word":
             word_cycles.append(int(f[1]))
@@ -286,6 +338,203 @@ def run_logic(run, vec, fill):
                 fail(f"unparsed line in logic_{fill}.log: {line!r}")
             matched = (int(f[3][1]), int(f[3][0]))          # printed {odd, even}
     return words, word_cycles, picked, matched
+
+
+def load_wave(path, save, tstop):
+    """(t, {vector: values}) from a deck's wrdata file, which must reach 0.99 tstop."""
+    if not path.exists():
+        fail(f"no {path}")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(save) + 1:
+        fail(f"{path} is garbled")
+    t = data[:, 0]
+    if t[-1] < 0.99 * tstop:
+        fail(f"transient stopped at {t[-1]:.3e} s of {tstop:.3e} ({path})")
+    return t, {name: data[:, i + 1] for i, name in enumerate(save)}
+
+
+def capture(t, col, vdd, min_edges=20):
+    """d[15:0] at ck250's rising edges: (edges, d waveforms, captured words)."""
+    edges = measure.crossings(t, col["v(ck250)"], vdd / 2)
+    if len(edges) < min_edges:
+        fail(f"ck250 has {len(edges)} rising edges")
+    dv = np.array([col[f"v(d{i})"] for i in range(16)])
+    vec = []
+    for e in edges:
+        i = min(np.searchsorted(t, e), len(t) - 1)
+        vec.append(sum(int(dv[b][i] > vdd / 2) << b for b in range(16)))
+    return edges, dv, vec
+
+
+# ---------------------------------------------------------------- burst resume
+def parse_logic(text):
+    """The logic run's lines in order: ("match", edge), ("picked", path, (even, odd)) from a
+    picked line and the counts line after it, ("word", edge, word). Raises ValueError on a line
+    it cannot read."""
+    events, lines = [], text.splitlines()
+    i = 0
+    while i < len(lines):
+        f = lines[i].split()
+        if not f or f[0] == "cycles":
+            pass
+        elif f[0] == "match" and len(f) == 2 and f[1].isdigit():
+            events.append(("match", int(f[1])))
+        elif (f[0] == "word" and len(f) == 3 and f[1].isdigit()
+              and re.fullmatch(r"[0-9a-f]{4}", f[2])):
+            events.append(("word", int(f[1]), int(f[2], 16)))
+        elif f[0] == "picked" and len(f) == 2 and f[1] in ("0", "1") and i + 1 < len(lines):
+            c = lines[i + 1].split()
+            if len(c) != 4 or c[0] != "counts" or not re.fullmatch(r"[01]{2}", c[3]):
+                raise ValueError(f"no counts line after {lines[i]!r}")
+            # counts prints {odd, even}
+            events.append(("picked", int(f[1]), (int(c[3][1]), int(c[3][0]))))
+            i += 1
+        else:
+            raise ValueError(f"unparsed line {lines[i]!r}")
+        i += 1
+    return events
+
+
+def burst_results(events, bounds, payloads):
+    """Each burst's pick, path matches and payload errors from the logic's events in order.
+
+    bounds[j]: the first ck250 edge at which burst j's delimiter can have been matched, increasing.
+    A window opened at an edge in [bounds[j], bounds[j + 1]) is burst j's, the first one there;
+    any other is stray. A window's pick follows it; the words after a pick, up to the next pick,
+    are that window's. Payload j is compared from bit 0 with the burst's words; bits not delivered
+    count as errors. Returns ([per burst: picked path or -1, matched (even, odd) or (-1, -1),
+    words, errors, bits compared], stray windows)."""
+    out = [{"picked": -1, "matched": (-1, -1), "words": [], "errors": len(p), "bits": 0}
+           for p in payloads]
+    owner, taken, stray, windows = None, set(), 0, []
+    for ev in events:
+        if ev[0] == "match":
+            j = sum(ev[1] >= b for b in bounds) - 1
+            if j >= 0 and j not in taken:
+                taken.add(j)
+                windows.append(j)
+            else:
+                windows.append(None)
+                stray += 1
+        elif ev[0] == "picked":
+            if not windows:
+                raise ValueError("a pick with no window before it")
+            owner = windows.pop(0)
+            if owner is not None:
+                out[owner]["picked"], out[owner]["matched"] = ev[1], ev[2]
+        elif ev[0] == "word" and owner is not None:
+            out[owner]["words"].append(ev[2])
+    for res, pay in zip(out, payloads):
+        if res["words"]:
+            err, n = measure.compare_words(res["words"][:(len(pay) + 15) // 16], pay)
+            res["errors"], res["bits"] = err + len(pay) - n, n
+    return out, stray
+
+
+def start_resume(run, ch, header, netlist, chan_file, codes, t_clock, env):
+    """Writes the two-burst deck into run/resume and starts it beside the first deck: after the
+    chain and the first deck, a second in turn would pass the bench's 15-minute limit."""
+    folder = run / "resume"
+    folder.mkdir(exist_ok=True)
+    shutil.copy(run / ".spiceinit", folder / ".spiceinit")
+    bits, pay0, second = resume_bits()
+    step = RESUME_STEP_UI * UI
+    tstop = len(bits) * UI + step
+    text, save = deck(ch, bits, tstop, str(Path(header).resolve()), str(Path(netlist).resolve()),
+                      chan_file, codes, t_clock, step=(second, step), what=", two bursts",
+                      out="resume.txt")
+    (folder / "resume.sp").write_text(text)
+    (folder / "resume.txt").unlink(missing_ok=True)
+    proc = subprocess.Popen(["ngspice", "-b", "resume.sp"], cwd=folder, env=env,
+                            stdout=open(folder / "ngspice.log", "w"), stderr=subprocess.STDOUT)
+    RUNNING.append(proc)
+    return {"folder": folder, "proc": proc, "bits": bits, "pay0": pay0, "second": second,
+            "step": step, "tstop": tstop, "save": save}
+
+
+def finish_resume(res, run, vdd, d_in, aperture_50, lane_scan):
+    """Waits for the two-burst deck, runs the logic on its words and compares both payloads."""
+    folder, proc, bits, step = res["folder"], res["proc"], res["bits"], res["step"]
+    # the deck's own CPU: its rusage is taken as it is reaped
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    figures = {"resume_cpu_s": usage.ru_utime + usage.ru_stime}
+    if proc.returncode != 0:
+        fail(f"ngspice failed on the two-burst deck ({proc.returncode}); "
+             f"see {folder / 'ngspice.log'}")
+    t, col = load_wave(folder / "resume.txt", res["save"], res["tstop"])
+    # ck250 runs from about one period after the reset
+    edges, _, vec = capture(t, col, vdd, int((res["tstop"] - T_RSTB) / (8 * UI)) - 2)
+    (folder / "capture.hex").write_text("".join(f"{w:04x}\n" for w in vec))
+
+    # the logic twice, as for the first deck; the registers through the testbench's bus
+    args = [f"+runmax={RESUME_RUNMAX}", f"+burst_len={RESUME_WORDS}"]
+    events = []
+    for fill in ("0000", "ffff"):
+        try:
+            events.append(parse_logic(logic_text(run / "lane_logic.vvp", folder,
+                                                 folder / "capture.hex", fill, args)))
+        except ValueError as err:
+            fail(f"logic_{fill}.log: {err}")
+    words = [[e for e in ev if e[0] == "word"] for ev in events]
+    n_alike = 0
+    while n_alike < min(map(len, words)) and words[0][n_alike] == words[1][n_alike]:
+        n_alike += 1
+    kept, n = [], 0
+    for e in events[0]:
+        if e[0] == "word":
+            if n == n_alike:
+                break
+            n += 1
+        kept.append(e)
+
+    # a burst's windows start at the first ck250 edge after its delimiter's last bit reached the
+    # sampler input
+    n_pay = 16 * RESUME_WORDS
+    starts = res["pay0"]
+    ends = [d_in + starts[0] * UI, d_in + starts[1] * UI + step]
+    bounds = [int(np.searchsorted(edges, te)) for te in ends]
+    payloads = [bits[p:p + n_pay] for p in starts]
+    try:
+        per, stray = burst_results(kept, bounds, payloads)
+    except ValueError as err:
+        fail(f"two-burst logic run: {err}")
+
+    # the kept and the other path's margins over each burst's delimiter and payload
+    inst = {ph: measure.crossings(t, col[f"v(xafe.k{ph})"], vdd / 2) + aperture_50
+            for ph in (0, 90, 180, 270)}
+    paths = {0: np.sort(np.concatenate([inst[0], inst[180]])),
+             1: np.sort(np.concatenate([inst[90], inst[270]]))}
+    vin = col["v(xafe.vp)"] - col["v(xafe.vn)"]
+    scan, lane_step = lane_scan
+    step_2 = (lane_step - round(RESUME_STEP_UI * len(scan.margin))) % len(scan.margin)
+    figures.update({
+        "resume_errors": sum(b["errors"] for b in per), "resume_bits": sum(b["bits"] for b in per),
+        "resume_step_ui": RESUME_STEP_UI, "resume_gap_bits": RESUME_GAP,
+        "resume_runmax": RESUME_RUNMAX, "resume_burst_len": RESUME_WORDS,
+        "resume_stray_windows": stray, "resume_model_step_2": step_2,
+        "resume_model_kept_path_2": scan.kept_path[step_2][0],
+        "resume_model_even_match_mv_2": 1e3 * scan.match_margin[step_2, 0],
+        "resume_model_odd_match_mv_2": 1e3 * scan.match_margin[step_2, 1],
+    })
+    for k, b in enumerate(per, 1):
+        figures.update({
+            f"resume_errors_{k}": b["errors"], f"resume_bits_{k}": b["bits"],
+            f"resume_words_{k}": len(b["words"]), f"resume_picked_odd_{k}": b["picked"],
+            f"resume_matched_even_{k}": b["matched"][0], f"resume_matched_odd_{k}": b["matched"][1],
+        })
+        first, last = starts[k - 1] - 16, starts[k - 1] + n_pay
+        d_k = d_in + (step if k == 2 else 0.0)
+        for path, name in ((0, "even"), (1, "odd")):
+            try:
+                got = measure.path_margins(t, vin, paths[path], d_k, bits, first, last, UI)
+            except ValueError as err:
+                fail(f"two-burst deck, burst {k}, {name} path: {err}")
+            figures[f"resume_{name}_margin_mv_{k}"] = got[0]
+        if b["picked"] in (0, 1):
+            kept = ("even", "odd")[b["picked"]]
+            figures[f"resume_kept_margin_mv_{k}"] = figures[f"resume_{kept}_margin_mv_{k}"]
+    return figures
 
 
 # ---------------------------------------------------------------- main
@@ -305,7 +554,7 @@ def main():
     shutil.copy(pdk / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
 
     cpu0 = cpu_s()
-    codes, timing, figures, cm, sigma, lsb = chain(ch, run, header, netlist)
+    codes, timing, figures, cm, sigma, lsb, lane_scan = chain(ch, run, header, netlist)
     figures["chain_cpu_s"] = cpu_s() - cpu0
 
     chan_file = run / f"chan_{ch}.spice"
@@ -316,6 +565,9 @@ def main():
     text, save = deck(ch, bits, tstop, header, netlist, chan_file, codes, timing["t_clock"])
     (run / "lane.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk))
+    resume = None
+    if ch == "long" and corner == RESUME_CORNER:
+        resume = start_resume(run, ch, header, netlist, chan_file, codes, timing["t_clock"], env)
     cpu1 = cpu_s()
     (run / "lane.txt").unlink(missing_ok=True)
     r = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, env=env,
@@ -323,21 +575,10 @@ def main():
     if r.returncode != 0:
         fail(f"ngspice failed ({r.returncode}); see {run / 'ngspice.log'}")
     figures["transistor_cpu_s"] = cpu_s() - cpu1
-    if not (run / "lane.txt").exists():
-        fail(f"no lane.txt in {run}")
-    data = np.loadtxt(run / "lane.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(save) + 1:
-        fail("lane.txt is garbled")
-    t = data[:, 0]
-    col = {name: data[:, i + 1] for i, name in enumerate(save)}
-    if t[-1] < 0.99 * tstop:
-        fail(f"transient stopped at {t[-1]:.3e} s of {tstop:.3e}")
+    t, col = load_wave(run / "lane.txt", save, tstop)
 
     # capture of d[15:0] at ck250's rising edges, with and without the clock-tree delay
-    edges = measure.crossings(t, col["v(ck250)"], vdd / 2)
-    if len(edges) < 20:
-        fail(f"ck250 has {len(edges)} rising edges")
-    dv = np.array([col[f"v(d{i})"] for i in range(16)])
+    edges, dv, vec = capture(t, col, vdd)
     dtrans = [np.concatenate([measure.crossings(t, dv[i], vdd / 2, True),
                               measure.crossings(t, dv[i], vdd / 2, False)]) for i in range(16)]
     for tag, tree in (("", 0.0), ("_tree", TREE_NS * 1e-9)):
@@ -346,10 +587,6 @@ def main():
     # the 16 bits are whole at the logic's flops with 0 to TREE_NS of tree (doc/design_review.rst, S4)
     figures["capture_margin_ns"] = min(figures[k] for k in ("capture_setup_ns", "capture_hold_ns",
                                                             "capture_setup_tree_ns", "capture_hold_tree_ns"))
-    vec = []
-    for e in edges:
-        i = min(np.searchsorted(t, e), len(t) - 1)
-        vec.append(sum(int(dv[b][i] > vdd / 2) << b for b in range(16)))
     (run / "capture.hex").write_text("".join(f"{w:04x}\n" for w in vec))
 
     # the logic in Icarus, twice with unequal fills after the last capture: only the words that
@@ -425,6 +662,8 @@ def main():
         "words": len(words), "pad_delay_ns": d_pad * 1e9, "sampler_in_delay_ns": d_in * 1e9,
         "even_offset_ui": float(np.median(even_off)),
     })
+    if resume:
+        figures.update(finish_resume(resume, run, vdd, d_in, timing["aperture_50"], lane_scan))
     (run / "figures.json").write_text(json.dumps(figures, indent=1))
     plot_eye(t, vin, t_eye0, last - first, run / "eye.png",
              f"lane_{ch} at {corner}: sampler input, transistor run ({quad_view(netlist)})\n"
