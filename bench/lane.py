@@ -532,8 +532,8 @@ def finish_resume(res, run, vdd, d_in, aperture_50, lane_scan):
                 fail(f"two-burst deck, burst {k}, {name} path: {err}")
             figures[f"resume_{name}_margin_mv_{k}"] = got[0]
         if b["picked"] in (0, 1):
-            kept = ("even", "odd")[b["picked"]]
-            figures[f"resume_kept_margin_mv_{k}"] = figures[f"resume_{kept}_margin_mv_{k}"]
+            name = ("even", "odd")[b["picked"]]
+            figures[f"resume_kept_margin_mv_{k}"] = figures[f"resume_{name}_margin_mv_{k}"]
     return figures
 
 
