@@ -20,11 +20,12 @@ burst 2, because a one-word burst keeps the picker busy past the link rule's gap
 What was tried: as attempt 1 with two words a burst (BURST_LEN 2), the least payload at which the
 link rule's gap holds: 162 bits and the step, 81.25 ns.
 Figure: resume_cpu_s = 481.8 and 480.7 CPU s through `signoff sim signoff/ocapick.toml lane_long
---corner tt -j 1` (two runs of commit 605b755; 8,371 time points), both bursts error-free.
+--corner tt -j 1` (two runs of commit 605b755; 8,371 time points) and 501.5 s in a run of commit
+1d9c50b, both bursts error-free in each.
 
 Not met: the budget would hold about 60 ns of simulated time, and two bursts of two words behind
 the interface's shortest gap need 81.25 ns. The remaining lines cannot be shortened without
 changing what the run shows: the idle keeps 5 bits over the least that arms the searches, and a
 flush of less than about 20 bits would leave burst 2's last word beyond the transient. The deck
 runs beside the first, so the bench's wall time stays that of the chain and the first deck
-(13.9 minutes of its 15-minute limit in both runs).
+(13.9 minutes of its 15-minute limit in each run).

@@ -56,9 +56,10 @@ third captured word, behind 13 zeros on the even path and 12 on the odd path, so
 on RUNMAX 8 zeros at the second word. The first deck's 48 idle bits are kept as they are.
 
 **Cost.** The second deck took resume_cpu_s = 481.8 and 480.7 CPU s in run1 and run2 (81.25 ns,
-8,371 time points) against a budget of 360 s, while the first deck took 641.4 and 653.5 s beside
-it. The bench's wall time was 13.9 minutes of its 15-minute limit in both, against 13.4 minutes for
-the first deck alone in run0. The attempts are in doc/attempts/lane_resume_cost.md.
+8,371 time points) and 501.5 s in run4 (commit 1d9c50b, every resume_ figure but the CPU time
+alike) against a budget of 360 s, while the first deck took 641.4 to 672.8 s beside it. The
+bench's wall time was 13.9 minutes of its 15-minute limit in each, against 13.4 minutes for the
+first deck alone in run0. The attempts are in doc/attempts/lane_resume_cost.md.
 
 ## A one-word burst missed the next delimiter at the link rule's gap (not fixed)
 
