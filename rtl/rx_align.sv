@@ -41,7 +41,20 @@ module rx_align
   // With pick, the counts restart from this byte. A burst of len_b words ends on the first word
   // that reaches the count, so a register written mid-burst can neither cut nor stretch it
   // (doc/design_review.rst, L4).
-  assign zhit = run_hit(pick ? '0 : arun, pbyte, runmax_b);
+  //
+  // run_hit(base, pbyte, runmax_b), worked out as "the byte's first need bits are 0" with
+  // need = runmax_b - base formed from the registers beside the byte's select, because the sum
+  // after the select does not fit a cycle at the slow corner (doc/notes/flow-align-run-path.md).
+  function automatic logic run_end_in(input logic [NS-1:0] s, input logic signed [RUNW+1:0] need);
+    if (need <= 0)               run_end_in = 1'b1;
+    else if (need > NS)          run_end_in = 1'b0;
+    else                         run_end_in = (s & NS'((1 << need) - 1)) == '0;
+  endfunction
+
+  logic signed [RUNW+1:0] need_pick, need_run;
+  assign need_pick = (RUNW+2)'(runmax_b);
+  assign need_run  = (RUNW+2)'(runmax_b) - (RUNW+2)'(arun);
+  assign zhit      = pick ? run_end_in(pbyte, need_pick) : run_end_in(pbyte, need_run);
   always_comb
     if (len_b != 8'd0) last = (nwords + 8'd1 >= len_b);
     else if (train_b)  last = eseen || ended;

@@ -13,7 +13,7 @@ module rx_prbs
   input  logic          run_end,    // the burst ended on its zero run, with done
   input  logic          count_en,   // count this burst's errors
   input  logic          clear,
-  output logic [15:0]   count       // saturating
+  output logic [15:0]   count       // saturating, three cycles behind the bytes
 );
 
   // r[n] = r[n-6] xor r[n-7]; state[0] = r[n-7], state[6] = r[n-1]. Returns {state, byte}.
@@ -26,62 +26,91 @@ module rx_prbs
     prbs_byte = {state, p};
   endfunction
 
+  // ------------------------------------------------------------------------------ pipeline
+  // The byte comes from the aligner's select, and counting its errors after it does not fit a
+  // cycle at the slow corner (doc/notes/flow-prbs-count-path.md). The checker therefore runs
+  // behind its inputs: stage 1 holds them, stage 2 the byte's errors, stage 3 the increment of
+  // the count. A clear acts at once and drops the bytes still in the stages, as it did before.
+  logic          first1, bv1, done1, run_end1, count_en1, clear1;
+  logic [NS-1:0] b1;
+  logic          first2, bv2, done2, run_end2, count_en2, clear2, zero2;
+  logic [NS-1:0] e2, upto2;
+
   logic [6:0]    s, s_out;
-  logic [NS-1:0] pred, e;
+  logic [NS-1:0] pred, e, upto;
 
-  assign {s_out, pred} = prbs_byte(first ? PRBS_SEED : s);
+  assign {s_out, pred} = prbs_byte(first1 ? PRBS_SEED : s);
+  assign e             = bv1 ? (b1 ^ pred) : '0;
 
-  assign e = bv ? (b ^ pred) : '0;
+  always_comb                      // bits up to and with the byte's last 1
+    for (int k = 0; k < NS; k++) upto[k] = |(b1 >> k);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      {first1, bv1, done1, run_end1, count_en1, clear1} <= '0;
+      b1 <= '0;
+      {first2, bv2, done2, run_end2, count_en2, clear2, zero2} <= '0;
+      e2    <= '0;
+      upto2 <= '0;
+      s     <= PRBS_SEED;
+    end else begin
+      {first1, bv1, done1, run_end1}  <= {first, bv, done, run_end};
+      {count_en1, clear1}             <= {count_en, clear};
+      b1                              <= b;
+      {first2, bv2, done2, run_end2}  <= {first1, bv1, done1, run_end1};
+      {count_en2, clear2}             <= {count_en1, clear1};
+      zero2 <= (b1 == '0);
+      e2    <= e;
+      upto2 <= upto;
+      if (bv1) s <= s_out;
+    end
 
   // ------------------------------------------------------------------------ zero-run tail
   // A burst that ends on its zero run carries idle zeros after its last 1, which the prediction
   // would count as errors. Errors after the last received 1 wait in pend; a later 1 commits
   // them, and the burst's end on its zero run drops them.
-  logic [3:0]  upto;               // bits up to and with the byte's last 1
   logic [3:0]  n_before, n_after;
   logic [11:0] pend;
-  logic [12:0] commit;
+  logic        hit;                // the byte holds a 1: the pending errors commit
 
-  always_comb begin
-    upto = '0;
-    for (int k = 0; k < NS; k++) if (b[k]) upto = 4'(k + 1);
-    n_before = '0;
-    n_after  = '0;
-    for (int k = 0; k < NS; k++)
-      if (e[k]) begin
-        if (4'(k) < upto) n_before = n_before + 1'b1;
-        else              n_after  = n_after + 1'b1;
-      end
-  end
+  assign n_before = 4'($countones(e2 & upto2));
+  assign n_after  = 4'($countones(e2 & ~upto2));
+  assign hit      = bv2 && !zero2;
 
   logic [11:0] pend_base;
   logic [12:0] pend_sum;
-  assign pend_base = first ? '0 : pend;
+  assign pend_base = first2 ? '0 : pend;
   assign pend_sum  = 13'(pend_base) + 13'(n_after);
-  assign commit    = (bv && upto != '0) ? 13'(pend_base) + 13'(n_before) : '0;
 
-  logic [16:0] sum;
-  assign sum = 17'(count) + 17'(commit);
+  // The increment: the committed errors, with the pending ones at a burst's end not on its
+  // zero run.
+  logic [13:0] inc, inc3;
+  logic        count_en3, clear3;
+  assign inc = ((hit && !first2) ? 14'(pend) : 14'd0) + ((done2 && !run_end2) ? 14'(pend) : 14'd0)
+               + (hit ? 14'(n_before) : 14'd0);
+
+  logic [16:0] total;
+  assign total = 17'(count) + 17'(inc3);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      s     <= PRBS_SEED;
-      pend  <= '0;
-      count <= '0;
+      pend      <= '0;
+      inc3      <= '0;
+      count_en3 <= 1'b0;
+      clear3    <= 1'b0;
+      count     <= '0;
     end else begin
-      if (bv) begin
-        s <= s_out;
-        if (upto != '0) pend <= 12'(n_after);
-        else            pend <= pend_sum[12] ? '1 : pend_sum[11:0];
+      if (bv2) begin
+        if (!zero2) pend <= 12'(n_after);
+        else        pend <= pend_sum[12] ? '1 : pend_sum[11:0];
       end
-      if (done) pend <= '0;
+      if (done2) pend <= '0;
+      inc3      <= inc;
+      count_en3 <= count_en2;
+      clear3    <= clear2;
 
-      if (clear)
-        count <= '0;
-      else if (count_en) begin
-        if (done && !run_end) count <= (sum + 17'(pend) > 17'hFFFF) ? '1 : 16'(sum + 17'(pend));
-        else                  count <= sum[16] ? '1 : sum[15:0];
-      end
+      if (clear || clear1 || clear2 || clear3) count <= '0;
+      else if (count_en3)                      count <= total[16] ? '1 : total[15:0];
     end
 
 endmodule

@@ -77,12 +77,17 @@ module rx_regs
   endfunction
 
   logic [4:0] werr;
-  logic       ok;
+  logic       ok, control_ok;
   assign werr        = we ? refusal(addr, wdata, cal_busy, train_busy) : '0;
   assign ok          = we && (werr == '0);
-  assign trim_start  = ok && addr == ADDR_CONTROL && wdata[CTL_TRIM_START];
-  assign train_start = ok && addr == ADDR_CONTROL && wdata[CTL_TRAIN_START];
-  assign check_clear = ok && addr == ADDR_CONTROL && wdata[CTL_CHECK_CLEAR];
+
+  // The starts and the clear test CONTROL's own rules alone, which is the same as ok for a
+  // CONTROL write, so that their paths from the bus stay short (doc/notes/flow-bus-start-path.md).
+  assign control_ok  = we && addr == ADDR_CONTROL
+                       && refusal(ADDR_CONTROL, wdata, cal_busy, train_busy) == '0;
+  assign trim_start  = control_ok && wdata[CTL_TRIM_START];
+  assign train_start = control_ok && wdata[CTL_TRAIN_START];
+  assign check_clear = control_ok && wdata[CTL_CHECK_CLEAR];
 
   // ------------------------------------------------------------------------------ registers
   // The trim and the training own the codes while they run, so no write meets their loads.

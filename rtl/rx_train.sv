@@ -63,14 +63,31 @@ module rx_train
 
   // ------------------------------------------------------------------------ threshold shift
   // The tested path's two samplers (even: ck0, ck180; odd: ck90, ck270) move by +k or -k around
-  // their trimmed codes, clipped at the rails; the other two keep theirs.
+  // their trimmed codes, clipped at the rails; the other two keep theirs. The shifted codes are
+  // registered and reach the samplers a cycle after the phase that sets them, well inside
+  // TRAIN_SETTLE, because the adder and clip behind the state do not fit the trim outputs'
+  // budget at the slow corner (doc/notes/flow-train-trim-outputs.md).
   logic signed [8:0] shift;
+  logic              shifting;     // the last cycle's phase shifted the tested path
+  logic              shift_odd;
+  logic [27:0]       shifted;
   assign shift = (state == S_PLUS) ? 9'(2 * j) : -9'(2 * j);
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      shifting  <= 1'b0;
+      shift_odd <= 1'b0;
+      shifted   <= '0;
+    end else begin
+      shifting  <= measuring;
+      shift_odd <= test_odd;
+      for (int i = 0; i < 4; i++)
+        shifted[7*i +: 7] <= trim_code(9'(trim_value(tr_reg[7*i +: 7])) + shift);
+    end
+
   for (genvar i = 0; i < 4; i++) begin : g_shift
-    assign tr_out[7*i +: 7] = (measuring && (i % 2 == 1) == test_odd)
-                              ? trim_code(9'(trim_value(tr_reg[7*i +: 7])) + shift)
-                              : tr_reg[7*i +: 7];
+    assign tr_out[7*i +: 7] = (shifting && (i % 2 == 1) == shift_odd) ? shifted[7*i +: 7]
+                                                                       : tr_reg[7*i +: 7];
   end
 
   // --------------------------------------------------------------------------- PRBS7 check
@@ -107,32 +124,46 @@ module rx_train
   assign expire    = waiting && !(pick && train_b) && (count + 1'b1 >= limit);
   assign at_zero   = (state == S_PLUS) && (j == '0);   // +k and -k are the same threshold
 
-  always_comb begin
-    to_minus = 1'b0;
-    lo_n     = lo;
-    hi_n     = hi;
-    ok_n     = ok;
-    won_n    = won;
-    closed   = 1'b0;
-    if (phase_end) begin
-      if (at_zero) begin
-        if (!bad) begin
-          lo_n  = '0;
-          hi_n  = (JW+1)'(TRAIN_STEPS);
-          ok_n  = 1'b1;
-          won_n = won || other;
-        end
-      end else if (state == S_PLUS && !bad) to_minus = 1'b1;
-      else begin
-        if (bad) hi_n = {1'b0, j};
-        else begin
-          lo_n  = {1'b0, j};
-          won_n = won || other;
-        end
-        closed = (hi_n - lo_n == 1);
+  // A phase's outcome, {to_minus, closed, ok, won, lo, hi}, on the error flag; every other
+  // input is steady through the phase.
+  localparam int SW = 2 * JW + 6;
+
+  function automatic logic [SW-1:0] step(input logic bad_in, input logic at_zero_in,
+                                         input logic plus, input logic ok_in, input logic won_in,
+                                         input logic other_in, input logic [JW:0] lo_in,
+                                         input logic [JW:0] hi_in, input logic [JW-1:0] j_in);
+    logic        to_minus_s, closed_s, ok_s, won_s;
+    logic [JW:0] lo_s, hi_s;
+    to_minus_s = 1'b0;
+    closed_s   = 1'b0;
+    ok_s       = ok_in;
+    won_s      = won_in;
+    lo_s       = lo_in;
+    hi_s       = hi_in;
+    if (at_zero_in) begin
+      if (!bad_in) begin
+        lo_s  = '0;
+        hi_s  = (JW+1)'(TRAIN_STEPS);
+        ok_s  = 1'b1;
+        won_s = won_in || other_in;
       end
+    end else if (plus && !bad_in) to_minus_s = 1'b1;
+    else begin
+      if (bad_in) hi_s = {1'b0, j_in};
+      else begin
+        lo_s  = {1'b0, j_in};
+        won_s = won_in || other_in;
+      end
+      closed_s = (hi_s - lo_s == 1);
     end
-  end
+    step = {to_minus_s, closed_s, ok_s, won_s, lo_s, hi_s};
+  endfunction
+
+  logic to_minus_p, closed_p;
+  assign {to_minus_p, closed_p, ok_n, won_n, lo_n, hi_n} =
+    step(bad, at_zero, state == S_PLUS, ok, won, other, lo, hi, j);
+  assign to_minus = phase_end && to_minus_p;
+  assign closed   = phase_end && closed_p;
 
   // The other path is skipped when the kept path already reached the largest shift.
   assign path_end = phase_end && ((at_zero && bad) || closed);
@@ -149,44 +180,106 @@ module rx_train
   // (doc/notes/logic-training-flat-margins.md), and a code that reads lower inside the window
   // does not split it (doc/notes/logic-training-short-tie.md). The window is taken from all
   // eight margins, because a larger margin read later can take in codes left out before.
-  logic [63:0] m_all;              // the margins, this code's merged in at code_end
-  logic [7:0]  odd_all;
-  logic        any;                // a code passes at k = 0
-  logic [2:0]  kept_code;
-
-  function automatic logic [3:0] keep(input logic [63:0] m);   // {a code passes, the code}
-    logic       pass;
-    logic [5:0] top;
-    logic [2:0] first, last;
-    pass = 1'b0;
-    top  = '0;
-    for (int c = 0; c < 8; c++)
-      if (!m[8*c + 7]) begin
-        pass = 1'b1;
-        if (m[8*c +: 6] > top) top = m[8*c +: 6];
-      end
-
-    first = '0;
-    last  = '0;
-    for (int c = 7; c >= 0; c--)
-      if (!m[8*c + 7] && 7'(m[8*c +: 6]) + 7'(TRAIN_TIE) >= 7'(top)) first = 3'(c);
-    for (int c = 0; c < 8; c++)
-      if (!m[8*c + 7] && 7'(m[8*c +: 6]) + 7'(TRAIN_TIE) >= 7'(top)) last = 3'(c);
-    keep = {pass, 3'((4'(first) + 4'(last) + 4'd1) >> 1)};
+  //
+  // The choice over eight margins is too deep for one cycle at the slow corner. Every input of
+  // a phase's decisions but the error flag is steady through the phase (PHASE cycles), so the
+  // choice is made for both values of the flag in four registered stages and selected at the
+  // phase's end (doc/notes/flow-train-keep-path.md). Code n's own margin is still MARGIN_NONE
+  // (and its margin_odd bit 0) until code n ends, so the phase's margin is merged in by OR.
+  function automatic logic [5:0] larger(input logic [5:0] a, input logic [5:0] b);
+    larger = (a > b) ? a : b;
   endfunction
 
-  always_comb begin
-    m_all   = margin;
-    odd_all = margin_odd;
-    if (code_end) begin
-      m_all[8*n +: 8] = m_code;
-      odd_all[n]      = m_odd;
+  function automatic logic [5:0] passing(input logic [7:0] m);   // a passing margin, else 0
+    passing = m[7] ? 6'd0 : m[5:0];
+  endfunction
+
+  function automatic logic near(input logic [7:0] m, input logic [5:0] top);   // in the window
+    near = !m[7] && 7'(m[5:0]) + 7'(TRAIN_TIE) >= 7'(top);
+  endfunction
+
+  function automatic logic [2:0] centre(input logic [7:0] codes);   // of the first and last
+    logic [2:0] first, last;
+    first = '0;
+    last  = '0;
+    for (int c = 7; c >= 0; c--) if (codes[c]) first = 3'(c);
+    for (int c = 0; c < 8; c++)  if (codes[c]) last  = 3'(c);
+    centre = 3'((4'(first) + 4'(last) + 4'd1) >> 1);
+  endfunction
+
+  // the largest margin of the codes ended, in two stages (pairs, then the rest)
+  logic [23:0] top_pairs;
+  logic [5:0]  top_m;
+  logic        any_m;              // one of them passes at k = 0
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      top_pairs <= '0;
+      top_m     <= '0;
+      any_m     <= 1'b0;
+    end else begin
+      for (int c = 0; c < 4; c++)
+        top_pairs[6*c +: 6] <= larger(passing(margin[16*c +: 8]), passing(margin[16*c + 8 +: 8]));
+      top_m <= larger(larger(top_pairs[5:0], top_pairs[11:6]),
+                      larger(top_pairs[17:12], top_pairs[23:18]));
+      any_m <= 1'b0;
+      for (int c = 0; c < 8; c++) if (!margin[8*c + 7]) any_m <= 1'b1;
     end
+
+  logic [1:0] any_k, odd_k;        // the choice for either flag
+  logic [5:0] code_k;              // {flag 1, flag 0}
+
+  for (genvar b = 0; b < 2; b++) begin : g_flag
+    logic        to_minus_c, closed_c, ok_c, won_c, path_end_c, to_other_c;
+    logic [JW:0] lo_c, hi_c;
+    logic        end_a, odd_a;     // stage A: this phase's margin
+    logic [7:0]  code_a;
+    logic [5:0]  top_c;            // stage B: the largest with it
+    logic [7:0]  window, odd_b;
+    logic [2:0]  kept_c;
+    logic        any_r, odd_r;     // stage C: the code kept
+    logic [2:0]  code_r;
+
+    assign {to_minus_c, closed_c, ok_c, won_c, lo_c, hi_c} =
+      step(1'(b), at_zero, state == S_PLUS, ok, won, other, lo, hi, j);
+    assign path_end_c = (at_zero && b == 1) || closed_c;
+    assign to_other_c = path_end_c && !other && !(ok_c && lo_c == (JW+1)'(TRAIN_STEPS - 1));
+
+    for (genvar c = 0; c < 8; c++) begin : g_code
+      assign window[c] = near(margin[8*c +: 8], top_c)
+                         || (end_a && n == 3'(c) && near(code_a, top_c));
+      assign odd_b[c]  = margin_odd[c] || (end_a && n == 3'(c) && odd_a);
+    end
+    assign kept_c = centre(window);
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        end_a  <= 1'b0;
+        code_a <= '0;
+        odd_a  <= 1'b0;
+        top_c  <= '0;
+        any_r  <= 1'b0;
+        code_r <= '0;
+        odd_r  <= 1'b0;
+      end else begin
+        end_a  <= path_end_c && !to_other_c;
+        code_a <= ok_c ? 8'(2 * lo_c) : MARGIN_FAIL;
+        odd_a  <= ok_c && (won_c ? !kept : kept);
+        top_c  <= larger(top_m, (end_a && !code_a[7]) ? code_a[5:0] : 6'd0);
+        any_r  <= any_m || (end_a && !code_a[7]);
+        code_r <= kept_c;
+        odd_r  <= odd_b[kept_c];
+      end
+
+    assign any_k[b]         = any_r;
+    assign odd_k[b]         = odd_r;
+    assign code_k[3*b +: 3] = code_r;
   end
 
-  assign {any, kept_code} = keep(m_all);
-  assign best   = kept_code;
-  assign odd    = odd_all[kept_code];
+  logic       any, kept_odd;
+  logic [2:0] kept_code;
+  assign any       = bad ? any_k[1]     : any_k[0];
+  assign kept_code = bad ? code_k[5:3]  : code_k[2:0];
+  assign kept_odd  = bad ? odd_k[1]     : odd_k[0];
 
   assign done   = (code_end && n == 3'd7) || lost || expire;
   assign pass_n = code_end && n == 3'd7 && any && !lost;
@@ -211,6 +304,8 @@ module rx_train
       cause      <= '0;
       margin     <= {8{MARGIN_NONE}};
       margin_odd <= '0;
+      best       <= '0;
+      odd        <= 1'b0;
     end else case (state)
       S_IDLE:
         if (start) begin
@@ -220,6 +315,8 @@ module rx_train
           cause      <= '0;
           margin     <= {8{MARGIN_NONE}};
           margin_odd <= '0;
+          best       <= '0;
+          odd        <= 1'b0;
         end
 
       S_WAIT: begin
@@ -268,6 +365,8 @@ module rx_train
           end else begin
             margin[8*n +: 8] <= m_code;
             margin_odd[n]    <= m_odd;
+            best             <= kept_code;
+            odd              <= kept_odd;
             other            <= 1'b0;
             won              <= 1'b0;
             ok               <= 1'b0;

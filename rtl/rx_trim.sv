@@ -32,23 +32,45 @@ module rx_trim
 
   // ------------------------------------------------------------------------------------ votes
   logic [3:0]        mask;
+  logic [2:0]        fresh;       // this cycle's ones
   logic [4:0]        total;
   logic              step_end, vote1;
   logic signed [7:0] lo_n, hi_n, mid_n;
   logic              search_end, rail;
 
   assign mask     = (t == TW'(STEP - 1)) ? LAST_MASK : 4'hF;
-  assign total    = ones + 5'($countones(dec & mask));
+  assign fresh    = 3'($countones(dec & mask));
+  assign total    = ones + 5'(fresh);
   assign step_end = (t == TW'(STEP - 1));
-  assign vote1    = (total > 5'(TRIM_VOTES / 2));
+
+  // The vote and the check's outcomes are formed from ones for each count of this cycle's ones,
+  // which selects among them last.
+  logic [4:0] above, all_ones;
+  always_comb
+    for (int c = 0; c < 5; c++) begin
+      above[c]    = (ones + 5'(c) > 5'(TRIM_VOTES / 2));
+      all_ones[c] = (ones + 5'(c) == 5'(TRIM_VOTES));
+    end
+  assign vote1 = above[fresh];
 
   // ------------------------------------------------------------------------ search over codes
-  // Smallest code whose majority is 0 (threshold above zero), found as hi.
-  assign lo_n       = vote1 ? cur : lo;
-  assign hi_n       = vote1 ? hi  : cur;
-  assign mid_n      = (lo_n + hi_n) >>> 1;
-  assign search_end = (hi_n - lo_n == 8'sd1);
-  assign rail       = (hi_n > LIMIT) || (hi_n < -LIMIT);
+  // Smallest code whose majority is 0 (threshold above zero), found as hi. The next bounds are
+  // worked out for either vote from the registers and selected by the vote, which comes last.
+  logic signed [7:0] mid1, mid0;
+  logic              end1, end0, rail1, rail0;
+
+  assign mid1  = (cur + hi) >>> 1;           // vote 1: lo moves to cur
+  assign end1  = (hi - cur == 8'sd1);
+  assign rail1 = (hi > LIMIT) || (hi < -LIMIT);
+  assign mid0  = (lo + cur) >>> 1;           // vote 0: hi moves to cur
+  assign end0  = (cur - lo == 8'sd1);
+  assign rail0 = (cur > LIMIT) || (cur < -LIMIT);
+
+  assign lo_n       = vote1 ? cur  : lo;
+  assign hi_n       = vote1 ? hi   : cur;
+  assign mid_n      = vote1 ? mid1 : mid0;
+  assign search_end = vote1 ? end1 : end0;
+  assign rail       = vote1 ? rail1 : rail0;
 
   // A failed check, or a search that ends within TRIM_GUARD codes of a rail (a stuck sampler or
   // data on the line), starts the whole search again.
@@ -56,8 +78,8 @@ module rx_trim
   always_comb
     case (state)
       S_SEARCH: restart = search_end && rail;
-      S_LOW:    restart = (total != 5'(TRIM_VOTES));
-      S_HIGH:   restart = (total != '0);
+      S_LOW:    restart = !all_ones[fresh];
+      S_HIGH:   restart = (ones != '0) || (fresh != '0);
       default:  restart = 1'b0;
     endcase
 
