@@ -112,7 +112,7 @@ module rx_train
   // first test is at lo + 1 (or at k = 0 when the kept path failed there) and it bisects upward
   // from a pass. A test at k > 0 passes when both the +k and the -k window are free of errors.
   logic          phase_end, bad, lost, expire;
-  logic          at_zero, closed, path_end, to_other, code_end, to_minus, bisect;
+  logic          at_zero, path_end, to_other, code_end, to_minus, bisect;
   logic          ok_n, won_n;
   logic [JW:0]   lo_n, hi_n;
   logic [7:0]    m_code;           // this code's margin, at code_end
@@ -159,19 +159,26 @@ module rx_train
     step = {to_minus_s, closed_s, ok_s, won_s, lo_s, hi_s};
   endfunction
 
-  logic to_minus_p, closed_p;
-  assign {to_minus_p, closed_p, ok_n, won_n, lo_n, hi_n} =
-    step(bad, at_zero, state == S_PLUS, ok, won, other, lo, hi, j);
-  assign to_minus = phase_end && to_minus_p;
-  assign closed   = phase_end && closed_p;
+  // The phase's decisions are registered for either flag in g_flag below (stage A, steady from
+  // the phase's second cycle) and selected by the flag at the phase's end.
+  localparam int DW_A = 2 * JW + 2 * (JW + 1) + 5;   // {to_minus, path_end, to_other, ok, won,
+                                                     //  lo, hi, j to bisect, j for the other}
+  logic [2*DW_A-1:0] dec_k;
+  logic              to_minus_p, path_end_p, to_other_p;
+  logic [JW-1:0]     j_bisect, j_other;
+  logic [1:0]        code_odd_k;
+  logic [15:0]       code_m_k;
 
-  // The other path is skipped when the kept path already reached the largest shift.
-  assign path_end = phase_end && ((at_zero && bad) || closed);
-  assign to_other = path_end && !other && !(ok_n && lo_n == (JW+1)'(TRAIN_STEPS - 1));
+  assign {to_minus_p, path_end_p, to_other_p, ok_n, won_n, lo_n, hi_n, j_bisect, j_other} =
+    bad ? dec_k[DW_A +: DW_A] : dec_k[0 +: DW_A];
+
+  assign to_minus = phase_end && to_minus_p;
+  assign path_end = phase_end && path_end_p;
+  assign to_other = phase_end && to_other_p;
   assign code_end = path_end && !to_other;
   assign bisect   = phase_end && !to_minus && !path_end;
-  assign m_code   = ok_n ? 8'(2 * lo_n) : MARGIN_FAIL;
-  assign m_odd    = ok_n && (won_n ? !kept : kept);
+  assign m_code   = bad ? code_m_k[15:8] : code_m_k[7:0];
+  assign m_odd    = bad ? code_odd_k[1]  : code_odd_k[0];
 
   // ------------------------------------------------------------------------------ code kept
   // The centre of the codes whose margin lies within TRAIN_TIE of the largest, first to last,
@@ -239,6 +246,9 @@ module rx_train
     logic        any_r, odd_r;     // stage C: the code kept
     logic [2:0]  code_r;
 
+    logic [DW_A-1:0] dec_a;
+
+    // The other path is skipped when the kept path already reached the largest shift.
     assign {to_minus_c, closed_c, ok_c, won_c, lo_c, hi_c} =
       step(1'(b), at_zero, state == S_PLUS, ok, won, other, lo, hi, j);
     assign path_end_c = (at_zero && b == 1) || closed_c;
@@ -253,6 +263,7 @@ module rx_train
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
+        dec_a  <= '0;
         end_a  <= 1'b0;
         code_a <= '0;
         odd_a  <= 1'b0;
@@ -261,6 +272,8 @@ module rx_train
         code_r <= '0;
         odd_r  <= 1'b0;
       end else begin
+        dec_a  <= {to_minus_c, path_end_c, to_other_c, ok_c, won_c, lo_c, hi_c,
+                   JW'((lo_c + hi_c) >> 1), ok_c ? JW'(lo_c + 1'b1) : JW'(0)};
         end_a  <= path_end_c && !to_other_c;
         code_a <= ok_c ? 8'(2 * lo_c) : MARGIN_FAIL;
         odd_a  <= ok_c && (won_c ? !kept : kept);
@@ -270,6 +283,9 @@ module rx_train
         odd_r  <= odd_b[kept_c];
       end
 
+    assign dec_k[DW_A*b +: DW_A] = dec_a;
+    assign code_m_k[8*b +: 8]    = code_a;
+    assign code_odd_k[b]         = odd_a;
     assign any_k[b]         = any_r;
     assign odd_k[b]         = odd_r;
     assign code_k[3*b +: 3] = code_r;
@@ -356,11 +372,11 @@ module rx_train
           if (to_minus) state <= S_MINUS;
           else if (bisect) begin
             state <= S_PLUS;
-            j     <= JW'((lo_n + hi_n) >> 1);
+            j     <= j_bisect;
           end else if (to_other) begin
             state <= S_PLUS;
             other <= 1'b1;
-            j     <= ok_n ? JW'(lo_n + 1'b1) : '0;
+            j     <= j_other;
             hi    <= (JW+1)'(TRAIN_STEPS);
           end else begin
             margin[8*n +: 8] <= m_code;

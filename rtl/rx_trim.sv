@@ -43,14 +43,16 @@ module rx_trim
   assign total    = ones + 5'(fresh);
   assign step_end = (t == TW'(STEP - 1));
 
-  // The vote and the check's outcomes are formed from ones for each count of this cycle's ones,
-  // which selects among them last.
-  logic [4:0] above, all_ones;
-  always_comb
+  // The vote and the check's outcomes are kept for each count of this cycle's ones, from the
+  // ones held (registered with them), and that count selects among them last.
+  function automatic logic [9:0] outcomes(input logic [4:0] held);   // {all ones, majority 1}
     for (int c = 0; c < 5; c++) begin
-      above[c]    = (ones + 5'(c) > 5'(TRIM_VOTES / 2));
-      all_ones[c] = (ones + 5'(c) == 5'(TRIM_VOTES));
+      outcomes[c]     = (held + 5'(c) > 5'(TRIM_VOTES / 2));
+      outcomes[5 + c] = (held + 5'(c) == 5'(TRIM_VOTES));
     end
+  endfunction
+
+  logic [4:0] above, all_ones;
   assign vote1 = above[fresh];
 
   // ------------------------------------------------------------------------ search over codes
@@ -94,6 +96,7 @@ module rx_trim
       cur    <= '0;
       t      <= '0;
       ones   <= '0;
+      {all_ones, above} <= '0;
       pass   <= 1'b0;
       result <= '0;
     end else if (state == S_IDLE) begin
@@ -104,6 +107,7 @@ module rx_trim
         cur   <= '0;
         t     <= '0;
         ones  <= '0;
+        {all_ones, above} <= '0;
         pass  <= 1'b0;
       end
     end else if (expire) begin
@@ -113,11 +117,15 @@ module rx_trim
       result <= '0;
     end else begin
       t <= t + 1'b1;
-      if (t >= TW'(TRIM_SETTLE)) ones <= total;
+      if (t >= TW'(TRIM_SETTLE)) begin
+        ones              <= total;
+        {all_ones, above} <= outcomes(total);
+      end
 
       if (step_end) begin
         t    <= '0;
         ones <= '0;
+        {all_ones, above} <= '0;
         if (restart) begin
           state <= S_SEARCH;
           lo    <= -8'sd64;
