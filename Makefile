@@ -13,7 +13,7 @@ NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN   := build/signoff/ocapick.sim.lane_long/spec/lane_long/tt
 
-.PHONY: all netlist venv test lane clean plots delimiter crossed layout layout-plot
+.PHONY: all netlist venv test lane clean plots delimiter crossed layout layout-plot flow flow-plot
 
 all: netlist
 
@@ -104,3 +104,16 @@ delimiter: venv netlist
 # The block and model benches at the crossed corners, outside CI (doc/crossed_corners.rst).
 crossed: venv netlist layout
 	$(VENV_PATH) signoff run bench/crossed.toml -j 2
+
+# ---------------------------------------------------------------- flow
+# rx_logic through the stock OpenROAD flow (bench/flow.py), by hand; its routed GDS makes the
+# picture doc/plots/flow_routed.png (bench/flow/plot.py).
+FLOW_RUN := build/signoff/flow
+FLOW_GDS := $(FLOW_RUN)/spec/flow/tt/results/ihp-sg13g2/rx_logic/base/6_final.gds
+
+flow: venv
+	$(VENV_PATH) signoff sim signoff/ocapick.toml flow -j 1 --out $(FLOW_RUN)
+
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "flow-plot: no $(FLOW_GDS); run make flow first"; exit 1; }
+	$(KLAYOUT_PY) bench/flow/plot.py $(FLOW_GDS) doc/plots/flow_routed.png
