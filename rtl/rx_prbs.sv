@@ -34,7 +34,7 @@ module rx_prbs
   logic          first1, bv1, done1, run_end1, count_en1, clear1;
   logic [NS-1:0] b1;
   logic          first2, bv2, done2, run_end2, count_en2, clear2, zero2;
-  logic [NS-1:0] e2, upto2;
+  logic [3:0]    n_before, n_after;  // stage 2: the byte's errors before and after its last 1
 
   logic [6:0]    s, s_out;
   logic [NS-1:0] pred, e, upto;
@@ -50,8 +50,8 @@ module rx_prbs
       {first1, bv1, done1, run_end1, count_en1, clear1} <= '0;
       b1 <= '0;
       {first2, bv2, done2, run_end2, count_en2, clear2, zero2} <= '0;
-      e2    <= '0;
-      upto2 <= '0;
+      n_before <= '0;
+      n_after  <= '0;
       s     <= PRBS_SEED;
     end else begin
       {first1, bv1, done1, run_end1}  <= {first, bv, done, run_end};
@@ -60,8 +60,8 @@ module rx_prbs
       {first2, bv2, done2, run_end2}  <= {first1, bv1, done1, run_end1};
       {count_en2, clear2}             <= {count_en1, clear1};
       zero2 <= (b1 == '0);
-      e2    <= e;
-      upto2 <= upto;
+      n_before <= 4'($countones(e & upto));
+      n_after  <= 4'($countones(e & ~upto));
       if (bv1) s <= s_out;
     end
 
@@ -69,13 +69,10 @@ module rx_prbs
   // A burst that ends on its zero run carries idle zeros after its last 1, which the prediction
   // would count as errors. Errors after the last received 1 wait in pend; a later 1 commits
   // them, and the burst's end on its zero run drops them.
-  logic [3:0]  n_before, n_after;
   logic [11:0] pend;
   logic        hit;                // the byte holds a 1: the pending errors commit
 
-  assign n_before = 4'($countones(e2 & upto2));
-  assign n_after  = 4'($countones(e2 & ~upto2));
-  assign hit      = bv2 && !zero2;
+  assign hit = bv2 && !zero2;
 
   logic [11:0] pend_base;
   logic [12:0] pend_sum;

@@ -190,7 +190,7 @@ module rx_train
   //
   // The choice over eight margins is too deep for one cycle at the slow corner. Every input of
   // a phase's decisions but the error flag is steady through the phase (PHASE cycles), so the
-  // choice is made for both values of the flag in four registered stages and selected at the
+  // choice is made for both values of the flag in five registered stages and selected at the
   // phase's end (doc/notes/flow-train-keep-path.md). Code n's own margin is still MARGIN_NONE
   // (and its margin_odd bit 0) until code n ends, so the phase's margin is merged in by OR.
   function automatic logic [5:0] larger(input logic [5:0] a, input logic [5:0] b);
@@ -242,8 +242,10 @@ module rx_train
     logic [7:0]  code_a;
     logic [5:0]  top_c;            // stage B: the largest with it
     logic [7:0]  window, odd_b;
+    logic [7:0]  window_r, odd_br; // stage C: the codes in the window
+    logic        any_c;
     logic [2:0]  kept_c;
-    logic        any_r, odd_r;     // stage C: the code kept
+    logic        any_r, odd_r;     // stage D: the code kept
     logic [2:0]  code_r;
 
     logic [DW_A-1:0] dec_a;
@@ -259,7 +261,7 @@ module rx_train
                          || (end_a && n == 3'(c) && near(code_a, top_c));
       assign odd_b[c]  = margin_odd[c] || (end_a && n == 3'(c) && odd_a);
     end
-    assign kept_c = centre(window);
+    assign kept_c = centre(window_r);
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
@@ -267,20 +269,26 @@ module rx_train
         end_a  <= 1'b0;
         code_a <= '0;
         odd_a  <= 1'b0;
-        top_c  <= '0;
-        any_r  <= 1'b0;
-        code_r <= '0;
-        odd_r  <= 1'b0;
+        top_c    <= '0;
+        window_r <= '0;
+        odd_br   <= '0;
+        any_c    <= 1'b0;
+        any_r    <= 1'b0;
+        code_r   <= '0;
+        odd_r    <= 1'b0;
       end else begin
         dec_a  <= {to_minus_c, path_end_c, to_other_c, ok_c, won_c, lo_c, hi_c,
                    JW'((lo_c + hi_c) >> 1), ok_c ? JW'(lo_c + 1'b1) : JW'(0)};
         end_a  <= path_end_c && !to_other_c;
         code_a <= ok_c ? 8'(2 * lo_c) : MARGIN_FAIL;
         odd_a  <= ok_c && (won_c ? !kept : kept);
-        top_c  <= larger(top_m, (end_a && !code_a[7]) ? code_a[5:0] : 6'd0);
-        any_r  <= any_m || (end_a && !code_a[7]);
-        code_r <= kept_c;
-        odd_r  <= odd_b[kept_c];
+        top_c    <= larger(top_m, (end_a && !code_a[7]) ? code_a[5:0] : 6'd0);
+        window_r <= window;
+        odd_br   <= odd_b;
+        any_c    <= any_m || (end_a && !code_a[7]);
+        any_r    <= any_c;
+        code_r   <= kept_c;
+        odd_r    <= odd_br[kept_c];
       end
 
     assign dec_k[DW_A*b +: DW_A] = dec_a;

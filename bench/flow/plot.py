@@ -13,13 +13,12 @@ WIDTH  = 900                     # pixels; the PNG stays under 150 kB
 
 def main(gds, png):
     view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(LAYERS)
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(gds, LAYERS, True)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = int(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, None, True)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
