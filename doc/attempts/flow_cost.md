@@ -1,0 +1,38 @@
+# flow_cost: bench flow within 10 CPU minutes
+
+Budget: the plan's, the whole bench flow (synthesis to timing and power) within 10 CPU minutes
+with 1 or 2 threads. The stock flow runs with NUM_CORES = 2 (bench/flow.py); each stage's CPU
+time is in its log (logs/ihp-sg13g2/rx_logic/base/*.log of the run folder).
+
+## Attempt 1: the stock flow on the RTL as it was
+What was tried: bench/flow/config.mk with CORNERS = slow fast, SKIP_CTS_REPAIR_TIMING and the
+repair in POST_CTS_TCL, the track pitches and layer adjustment of the platform's traps, on the
+RTL of commit 60490df.
+Figure: not measured to the end. The repair after the clock tree ran past 10 minutes at a worst
+slack of -7.8 ns at the slow library (u_regs.rdata[3], from the training's code choice) and was
+stopped; the RTL was restructured (doc/notes/flow-train-keep-path.md and the flow-* notes beside
+it).
+
+## Attempt 2: the paths that failed at the slow library restructured
+What was tried: the training's choice, the PRBS count, the trim's vote, the aligner's run test and
+the bus starts restructured, the trim outputs registered, CORE_UTILIZATION 55 (45 before).
+Figure: the repair after the clock tree took 655 CPU s at 45 % (worst -0.98 ns, both libraries
+in the flow's session) and 187 CPU s at 55 % (-0.22 ns); the repair after global routing then
+took 758 CPU s and stopped at -0.51 ns, and the first pass of detailed routing took about 10
+minutes of wall time with 2 threads. The bench's 30-minute time-out stopped the run (signoff
+run /tmp/flow/run5).
+
+## Attempt 3: the remaining paths pipelined
+What was tried: the training's phase decisions and the trim's vote outcomes registered (commit
+ea99470), then one more stage in the code choice and the error counts (commit 1ddc21f).
+Figure: the repair after the clock tree falls to 133 and 80 CPU s (worst -0.20 and -0.07 ns in
+the flow's session), but the repair after global routing still takes 899 and 828 CPU s, since
+the global route's parasitics put the slow library's worst path at -0.46 and -0.32 ns and the
+repair never reaches it, and detailed routing takes 20 minutes or more of wall time with 2
+threads. Synthesis, floorplan and placement take about 2.5 CPU minutes; synthesis to global
+routing took 1,058 CPU s in all for commit 1ddc21f (run /tmp/flow/run7), before detailed
+routing, whose first pass took about 11 minutes of wall time at 190 % CPU.
+
+Not tried yet: SKIP_INCREMENTAL_REPAIR (no repair after global routing, so the routed slack rests
+on the clock-tree stage's repair with placement parasitics), a smaller TNS_END_PERCENT, and the
+detailed router's iteration count.
