@@ -33,6 +33,12 @@ threads. Synthesis, floorplan and placement take about 2.5 CPU minutes; synthesi
 routing took 1,058 CPU s in all for commit 1ddc21f (run /tmp/flow/run7), before detailed
 routing, whose first pass took about 11 minutes of wall time at 190 % CPU.
 
+Detailed routing's first pass alone took 22.7 CPU minutes (12 minutes of wall time) for commit
+1ddc21f and left 3,754 violations, 1,461 shorts and 1,077 spacing violations of them on Metal2;
+global routing had put 40 % of Metal2's and 33 % of Metal3's capacity to use against 5 % and
+1.4 % of Metal4 and Metal5.
+
 Not tried yet: SKIP_INCREMENTAL_REPAIR (no repair after global routing, so the routed slack rests
-on the clock-tree stage's repair with placement parasitics), a smaller TNS_END_PERCENT, and the
-detailed router's iteration count.
+on the clock-tree stage's repair with placement parasitics), a smaller TNS_END_PERCENT, a larger
+layer adjustment on Metal2 than on Metal4 and Metal5 so that global routing moves wires up, and
+the detailed router's iteration count.
