@@ -16,8 +16,8 @@ export OCAPICK_SDC        = $(FLOW_INPUTS)/rx_logic.sdc
 
 # ---------------------------------------------------------------- corners
 # The flow repairs at slow and fast together; the bench then times each alone.
-export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.05
+export CORNERS            = slow fast
+export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # ---------------------------------------------------------------- floorplan and place
@@ -38,6 +38,6 @@ export FASTROUTE_TCL = $(FLOW_INPUTS)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
 
 # The bench reads its own timing and power; the flow's IR-drop run is not used.
-export PWR_NETS_VOLTAGES  =
-export GND_NETS_VOLTAGES  =
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
 export SKIP_REPORT_METRICS = 1
