@@ -45,8 +45,9 @@ package ocapick_pkg;
   localparam int TIMEOUT_MIN  = 2;           // one trim attempt (72 cycles) must fit
 
   // ---------------------------------------------------------------------------- CTLE training
-  // A threshold or boost change reaches the training's check through the deserialiser, capture
-  // and history in 6 to 8 cycles. The burst's end is not watched on a path until then.
+  // A boost change reaches the training's check through the deserialiser, capture and history in
+  // 6 to 8 cycles, a threshold change (registered in rx_train) in 7 to 9. The burst's end is not
+  // watched on a path until then.
   localparam int TRAIN_SETTLE = 12;          // cycles after a code change
   localparam int TRAIN_WINDOW = 32;          // cycles (256 bits) a margin test, 254 needed
   localparam int TRAIN_STEPS  = 32;          // k = 0, 2 .. 62 trim LSBs
