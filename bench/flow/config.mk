@@ -21,8 +21,10 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # ---------------------------------------------------------------- floorplan and place
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.70
+# At 55 % and a density of 0.70, Metal2 ran at 40 % of its capacity and detailed routing took
+# over 20 minutes of wall time (doc/attempts/flow_cost.md).
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_INPUTS)/make_tracks.tcl
 
 # ---------------------------------------------------------------- clock tree
@@ -30,12 +32,18 @@ export MAKE_TRACKS      = $(FLOW_INPUTS)/make_tracks.tcl
 # generated clock at ck125 (post_cts.tcl).
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+# The tree builder's own choice was sg13g2_buf_16 throughout: 13 mW of the logic's 29 mW.
+export CTS_BUF_LIST           = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_INPUTS)/post_cts.tcl
 
 # ---------------------------------------------------------------- route and finish
 export FASTROUTE_TCL = $(FLOW_INPUTS)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+
+# The repair after global routing took 830-900 CPU s and never reached the slow library's worst
+# path, so timing rests on the repair after the tree (doc/attempts/flow_cost.md, attempt 4).
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # The bench reads its own timing and power; the flow's IR-drop run is not used.
 export PWR_NETS_VOLTAGES   =

@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 LAYERS = "/opt/orfs/flow/platforms/ihp-sg13g2/sg13g2.lyp"
-WIDTH  = 900                     # pixels; the PNG stays under 150 kB
+WIDTH  = 600                     # pixels; the PNG stays under 150 kB
 
 
 def main(gds, png):

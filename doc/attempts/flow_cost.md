@@ -42,3 +42,16 @@ Not tried yet: SKIP_INCREMENTAL_REPAIR (no repair after global routing, so the r
 on the clock-tree stage's repair with placement parasitics), a smaller TNS_END_PERCENT, a larger
 layer adjustment on Metal2 than on Metal4 and Metal5 so that global routing moves wires up, and
 the detailed router's iteration count.
+
+## Attempt 4: less density, Metal2 held back, no repair after global routing
+What was tried: CORE_UTILIZATION 40 and PLACE_DENSITY 0.60, global routing holding back 50 %
+of Metal2, 40 % of Metal3 and 20 % of Metal4 and Metal5, SKIP_INCREMENTAL_REPAIR, on the RTL of
+commit 1ddc21f (the flow by hand with NUM_CORES = 2, synthesis to the final layout, in
+/tmp/me/flowx; the same with CTS_BUF_LIST in /tmp/me/flowy).
+Figure: 3,430 CPU s (57 CPU minutes) and about 31 minutes of wall time from synthesis to the
+final layout: detailed routing 2,667 CPU s (23 minutes of wall time, 3,056 violations after the
+first pass, 886 after the second, 0 at the end), global routing 384 s, the tree and its repair
+207 s, synthesis 41 s, placement 79 s. Global routing still put 38 % of Metal2's capacity to
+use. The bench stays about six times over its budget; the cell count (9,501 cells, 981 flops,
+against the plan's 5,100 and 700) and detailed routing on Metal2 are what is left.
+

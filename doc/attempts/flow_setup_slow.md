@@ -29,3 +29,16 @@ the time of this work: detailed routing takes over 20 minutes of wall time with 
 
 Next: the time-out registered one cycle ahead in rx_offset (count + 2 >= limit), and the trim's
 midpoints registered with the bounds.
+
+## Attempt 4: the routed design, with less density and no repair after global routing
+What was tried: the configuration of doc/attempts/flow_cost.md, attempt 4, routed to the end
+and timed by bench/flow/timing.tcl with the slow library alone on the flow's extraction (hand
+runs /tmp/me/flowx, tree of sg13g2_buf_16, and /tmp/me/flowy, CTS_BUF_LIST of buf_2 to buf_8).
+Figure: -0.469 and -0.311 ns routed, against +0.289 and +0.297 ns on the same designs after the
+tree with placement parasitics. The worst path runs from u_prbs.inc3[0] to u_prbs.count[2]
+through 26 sg13g2_buf_1 in series that the repair after the tree put on a long wire; routed,
+that wire's detours cost 0.6 to 0.8 ns. The repair after global routing, which would see them,
+took 830-900 CPU s in attempt 3 and did not reach the worst path either.
+
+Next: u_prbs placed as one group (its counts beside its checker), or the PRBS count's input
+registered once more at the checker, and the repair after global routing kept for that path.

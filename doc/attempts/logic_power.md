@@ -15,3 +15,14 @@ buffer), the logic 1.9 mW. Not yet measured on the routed design.
 
 Next: the clock tree from smaller buffers (CTS_BUF_LIST), and clock gating of the registers that
 hold through a burst (trim, training, registers), which the flow maps to the platform's gate.
+
+## Attempt 2: the clock tree from smaller buffers (CTS_BUF_LIST)
+What was tried: the clock tree built from sg13g2_buf_2, buf_4 and buf_8 in place of the tree
+builder's own sg13g2_buf_16, with the configuration of doc/attempts/flow_cost.md, attempt 4;
+report_power on the routed design with the flow's extraction and the same simulated activity
+(hand runs /tmp/me/flowx and /tmp/me/flowy).
+Figure: 24.6 mW (flops 14.2, clock tree 8.6, logic 1.8) against 30.4 mW with the buf_16 tree
+on the same routing configuration. The row is met; the plan's 4 mW is not, and the energy goal
+(13 pJ/bit) stays unmet at about 16.0 pJ/bit.
+
+Next: clock gating of the registers that hold through a burst (trim, training, registers).
