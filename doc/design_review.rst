@@ -158,11 +158,16 @@ the test or run that covers it. A part that is not built yet says so, and where 
      - blocks PRBS rows in silicon
      - ck250's rising edge is placed near the middle of the deserialisers' common valid window;
        the lane prints the 16 bits' setup and hold at the edge with 0 and 0.6 ns of tree delay.
-       The flow's input constraints for d[15:0] from the deser bench are not built.
+       The flow's SDC (bench/flow/rx_logic.sdc) gives d[15:0] the deser bench's earliest change
+       at fast (2.021 ns after ck250 rises) and latest at slow (2.930 ns) from the clk port, so
+       that the routed tree's latency is timed on top, one library a session.
      - ``lane_long`` figures ``capture_setup_ns``, ``capture_hold_ns``, ``capture_setup_tree_ns``,
        ``capture_hold_tree_ns`` and their worst, project row ``capture_margin`` (0.98 ns or more
-       at the four corners, schematic); the deser bench prints the same; flow:
-       ``signoff/pending``: ``flow``.
+       at the four corners, schematic); the deser bench prints ``d_change_min_ns`` and
+       ``d_change_max_ns``. Bench ``flow`` (commit fe26e40 by ``signoff sim``; the same figures printed in the
+       clean-clone CI run of 8a7c737): routed with 0 violations, hold +0.223 / +0.067 ns and
+       setup -0.311 / +1.135 ns at slow / fast with the tree's latency of 0.869 / 0.389 ns; slow
+       setup stands in ``signoff/pending``.
    * - L1
      - Long channel, tt, a clock phase where the even samples sit on the crossings: both paths
        matched, the counts tied and even was kept with about 1 mV of margin against the odd

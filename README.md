@@ -16,8 +16,11 @@ delimiter, so that the picker's tie runs, and the logic trains on the model at t
 The training measures each CTLE code on both paths, so that no phase of the link misleads it. The
 sampler quad is drawn in Magic (DRC clean, LVS match) and every bench simulates its extraction; the
 rest of the front end is schematic. Its core is drawn as shared-diffusion strips, and the extracted
-quad meets its 400 ps regeneration row at tt, slow and fast but not at slow_cold (section 2.4). The logic's OpenROAD flow and the datasheet are
-not built yet. Every row they owe, and every row not met, stands in `signoff/pending`.
+quad meets its 400 ps regeneration row at tt, slow and fast but not at slow_cold (section 2.4). One
+transistor run carries two bursts with a half-UI step between them, both delivered error-free
+(section 2.1). The logic goes through the stock OpenROAD flow, routed clean, and meets every
+timing row but setup at the slow library (section 2.5). The datasheet is not built yet. Every row
+it owes, and every row not met, stands in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -98,8 +101,9 @@ quad's extracted clock pin and the wire loads, and k90-k270 carry a div4 as the 
 At tt, fast and on the short channel the kept path's delimiter margin on the model reads
 18.2-19.5 mV in the lane's last round of scan and training, under the 20 mV guard by which the lane
 chose its step; this run does not say why, and it stands in `signoff/pending` as
-`lane_guard_last_round`. Energy excludes the logic, whose power the OpenROAD flow (not built) reports; it is the supplies' signed
-charge over exactly the payload's window (doc/notes/lane-energy-sign.md). The margin needed is
+`lane_guard_last_round`. Energy here excludes the logic, whose power the OpenROAD flow reports
+(section 2.5); it is the supplies' signed charge over exactly the payload's window
+(doc/notes/lane-energy-sign.md). The margin needed is
 7.03 sigma of the noise and of the RJ through the waveform's slope at the kept path's worst sample,
 plus half a trim LSB (doc/design_review.rst, L1). At every corner both paths matched, the counts
 tied and even was kept, so the lane runs the case that the model's kept-path rows bound (section
@@ -107,6 +111,29 @@ tied and even was kept, so the lane runs the case that the model's kept-path row
 margin above is that of a tie near the edge, not of the worst step. On the tie's other edge, just
 after a crossing, the samplers read 10 to over 23 mV below the model, and a 20 mV guard did not
 make even match at slow_cold there (doc/notes/lane-tie-phase.md).
+
+Burst resume on transistors: at tt, bench lane_long runs a second deck on the long channel with
+the same codes, trims and clock phase. It carries 16 idle bits, burst 1 (the delimiter and two
+words of PRBS7) at the lane's phase, a gap of 24 UI of steady 0, and burst 2 sent half a UI later
+at the TX. The logic runs with RUNMAX 8 and BURST_LEN 2, for which the link rule's shortest gap is
+RUNMAX + 16 UI (doc/registers.rst, section 8; doc/notes/lane-resume.md). The following table gives
+the figures of the clean-clone CI run of commit 8a7c737 (extracted quad, the rest schematic).
+
+| figure | burst 1 | burst 2 | limit |
+|---|---|---|---|
+| payload bit errors / bits compared | 0 / 32 | 0 / 32 | 0 in all (project) |
+| words delivered | 2 | 2 | |
+| paths that matched the delimiter / path kept | both / even | both / even | |
+| even / odd path's smallest margin (mV) | 24.8 / 48.0 | 51.4 / 28.3 | |
+| windows opened outside the two bursts | 0 | | |
+
+Both paths matched in both bursts and their counts tied, so the picker kept even both times (its
+tie rule, doc/registers.rst, section 6): the step moved even from the tie's late edge to the better
+of the two places. A step that put the even samples on a crossing (about 0.75 UI from this phase on
+the model) would make the picker keep odd; this run does not show it. With one-word bursts the same
+gap loses the second burst at 4 of 8 alignments, because the picker is busy two cycles past a
+one-word payload; that stands in `signoff/pending` as `link_rule_one_word_burst`. The second deck
+took 518 CPU s against the plan's 360 s (`lane_resume_cost`).
 
 ### 2.2 Burst resume and eyes on the model
 
@@ -245,6 +272,46 @@ the common-level phase after it. The layout fault, a sampler input device's gate
 its net (signoff/faults/sampler_gate_off_net.patch), is caught by LVS. Layout script, both
 extractions, DRC and LVS take about 40 CPU s in all.
 
+### 2.5 The logic through the OpenROAD flow
+
+Bench `flow` runs rx_logic through the stock OpenROAD flow for ihp-sg13g2 (`$FLOW_HOME`, bench/flow.py
+with bench/flow/config.mk and bench/flow/rx_logic.sdc): synthesis with the slang front end,
+floorplan, placement, the clock tree, global and detailed routing and the final layout, repaired at
+the slow and fast libraries together. It then times the routed design in one OpenROAD session a
+library (slow 1.08 V 125 C, fast 1.32 V -40 C) with the flow's own extraction, a 5 % derate early and
+late and the propagated tree, and reports its power at the typical library with the activity of a
+mission-mode simulation (bench/flow_power_tb.sv on the synthesis netlist in Icarus: PRBS7 bursts of
+2,032 bits after the delimiter with gaps of 128 UI, 94.1 % of the time in a burst, registers at reset,
+five bursts delivered with no word error). The SDC constrains clk at 4 ns, d[15:0] between 2.021 and
+2.930 ns after ck250 rises at the port (bench deser's earliest change at fast and latest at slow, so
+that the tree's latency is timed on top; doc/design_review.rst, S4), and word and word_valid against a
+generated clock at the ck125 port. The flow's own `make lvs` fails as installed and is not run; no
+row asks for LVS of the logic. The following table gives the figures of the run of commit fe26e40 by `signoff sim signoff/ocapick.toml flow` (the same figures as bench flow printed in the clean-clone CI run of commit 8a7c737, where signoff read none of them; doc/notes/flow-figure-names.md).
+
+| figure | value | limit |
+|---|---|---|
+| cells / flops / latches after synthesis | 9,501 / 981 / 0 | |
+| routing and DRC violations after detailed routing | 0 | 0 |
+| setup slack, slow library (ns) | -0.311 | >= 0 (pending) |
+| hold slack, slow library (ns) | +0.223 | >= 0 |
+| setup slack, fast library (ns) | +1.135 | >= 0 |
+| hold slack, fast library (ns) | +0.067 | >= 0 |
+| mean clock latency at the flops, slow / fast (ns) | 0.869 / 0.389 | |
+| power at typical, mission-mode activity (mW) | 24.60 (flops 14.2, clock tree 8.6, logic 1.8) | <= 26 |
+| energy at tt: front end 3.69 + logic 24.60 mW / 2 Gb/s (pJ/bit) | 16.0 | <= 13 (goal, pending); 10 (stretch) |
+| CPU, synthesis to timing and power (minutes) | 63.3 | 10 (plan, pending) |
+
+The routed logic is in `doc/plots/flow_routed.png` (`make flow-plot`). Slow setup misses by
+0.311 ns on one path, from u_prbs.inc3 to u_prbs.count, through a chain of 26 sg13g2_buf_1 that
+the repair after the tree put on a long wire; with placement parasitics it read +0.30 ns. The repair
+after global routing, which would see it, took 830-900 CPU s and did not reach it
+(doc/attempts/flow_setup_slow.md), so the configuration skips it and the row stands in
+`signoff/pending`. The logic is larger than the plan's 5,100 cells and 700 flops because the paths
+that missed 4 ns at the slow library were pipelined (doc/notes/flow-*.md). Its power is mostly the
+flops' and the clock tree's, which a clock gate on the registers that hold through a burst would cut;
+with it the energy goal of 13 pJ/bit is unmet at 16.0 pJ/bit (front end 3.69 pJ/bit and the
+logic 12.3 pJ/bit at tt).
+
 ## 3. Tools the project needs
 
 - `signoff`, the project's sign-off (installed on the machine; `signoff help`). It judges every
@@ -255,8 +322,10 @@ extractions, DRC and LVS take about 40 CPU s in all.
   list `signoff/pending`. It also runs the crossed corners' configuration, `bench/crossed.toml`,
   outside CI.
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT` (default /opt/pdk), xschem, Magic,
-  netgen and KLayout (with its Python module, for the layout's post-step and plot), Icarus
-  Verilog 13, Yosys, GNU make, Python 3 with venv. The Python packages, pinned in
+  netgen and KLayout (with its Python module, for the layout's post-step and plots), Icarus
+  Verilog 13, Yosys with read_slang built in, OpenROAD and the stock OpenROAD flow scripts in
+  `$FLOW_HOME` (default /opt/orfs/flow, platform ihp-sg13g2), GNU make, Python 3 with venv. The
+  flow's own `make lvs` fails as installed; bench flow does not run it. The Python packages, pinned in
   `requirements.txt`, go into the project's own `.venv`.
 
 ## 4. Commands
@@ -272,38 +341,43 @@ venv, the xschem netlists, and the quad's layout and its extraction) first:
 `.ci/run` installs what is missing and runs `make test`. Longer runs outside CI: `make plots` (the
 burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter search),
 `make crossed` (`signoff run bench/crossed.toml`, the crossed corners), `make layout-plot` (the
-layout PNG). While designing, one bench at one corner:
+layout PNG), `make flow` (bench flow by hand) and `make flow-plot` (the routed logic's PNG from it). While designing, one bench at one corner:
 `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
-clkbuf, deser, channel, logic, model, lane_long, lane_short), with the venv's bin first on PATH.
+clkbuf, deser, channel, logic, model, lane_long, lane_short, flow), with the venv's bin first on
+PATH.
 
 ## 5. Cost
 
-These figures are from the clean-clone `.ci/run` of commit c0c1bb6 on 8 cores with an empty HOME:
-48.0 minutes of wall time and 309 CPU minutes, against the plan's 30 minutes and 160 CPU
-minutes (the run of commit 252e519 took 37.8 minutes and 232 CPU minutes). On 2 cores such a run
-would take about two and a half hours, past CI's two-hour limit. Every bench that simulates the quad runs
-its extraction, and the clock network now carries three div4 dummies and larger buffers. The
-following shares are from the runs of commit 2de2bf7, in CPU s:
+These figures are from the clean-clone `.ci/run` of commit 8a7c737 on 8 cores with an empty HOME:
+62.4 minutes of wall time and 334 CPU minutes (20,032 s), against the plan's 30 minutes and 160
+CPU minutes (48.0 minutes and 309 CPU minutes for commit c0c1bb6). That run ended `SIGNOFF FAIL`,
+because bench flow printed its figures under names signoff does not read
+(doc/notes/flow-figure-names.md); its spec phase took 57 minutes of wall time, most of it waiting
+on the flow, which started late and ran 40 minutes. On 2 cores such a run would take close to
+three hours, past CI's two-hour limit. The following shares are in CPU s; the lanes' and the flow's
+are their own counts, the others a run's CPU from the benches' notes times the runs.
 
 | bench | a run | runs | about |
 |---|---|---|---|
-| sampler (mismatch) | 42-45 a sample | 120 | 5,300 |
-| lane_long, lane_short | 128-164 chain + 575-697 deck | 5 | 3,900 |
-| sampler_fn | about 750 | 4 | 3,000 |
-| deser | 342-390 | 4 | 1,500 |
-| clkbuf | about 10 a sample | 120 | 1,200 |
+| sampler (mismatch) | 33-41 a sample | 120 | 4,500 |
+| lane_long, lane_short | 121-164 chain + 592-725 deck; the two-burst deck 518 at tt | 5 | 4,560 |
+| flow | 3,800 (63.3 minutes, 2 threads) | 1 | 3,800 |
+| sampler_fn | 530-552 | 4 | 2,150 |
+| clkbuf | about 11 a sample | 120 | 1,300 |
 | model | 220-279 | 4 | 1,000 |
-| logic, the faults, the quad's configuration, the rest | | | 2,000 |
+| deser | 224-240 | 4 | 920 |
+| logic, the faults, pytest, the rest | | | 1,800 |
 
-The mismatch sample grew from 27-34 s when each q came to be read 1 ns after its own clock edge,
-which the compact core's slow_cold decisions need (doc/notes/sampler-mismatch-undecided.md). The
-cuts made (doc/notes/*-cpu-cost.md) and what was tried are in doc/attempts/ci_cost.md; the budget
-stands in `signoff/pending` as `ci_cost`.
+The cuts of this round (sampler's transients stop at their last decision, sampler_fn on KLU with a
+secant search on the same grid, deser's staggered searches, clkbuf's saved vectors) saved about
+35 CPU minutes with every figure unchanged or within its grid (doc/notes/*-cost.md); the flow and
+the two-burst deck added about 72. What was tried is in doc/attempts/ci_cost.md; the budget stands
+in `signoff/pending` as `ci_cost`, the flow's as `flow`.
 
 ## 6. Layout of the repository
 
 cells/ (xschem leaf cells and the SPICE above them), bench/ (ngspice decks and the scripts that
-run them), rtl/ (SystemVerilog, one module a file), model/ (the Python model), tests/ (tests of
+run them; bench/flow/ holds the OpenROAD flow's configuration, SDC and scripts), rtl/ (SystemVerilog, one module a file), model/ (the Python model), tests/ (tests of
 the measurement code), signoff/ (configuration, locked limits copies, pending list, fault patches),
 doc/ (design_review.rst, registers.rst, crossed_corners.rst, delimiter_search.txt, notes/ of design
 failures, attempts/, plots/).

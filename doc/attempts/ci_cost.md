@@ -29,10 +29,28 @@ replaced by capacitors (doc/notes/clkbuf-sample-cost.md), the second not a true 
 Figure: deser 342-390 CPU s a corner against 472-515 s with the div4 dummies; clkbuf unchanged at
 about 10 s a sample (KLU saved 5 %).
 
-## Status
+## Status (before attempt 4)
 The clean-clone run of commit 2de2bf7 took 46.5 minutes and 302 CPU minutes (README, section 5):
 the compact core's mismatch reads, the new clkbuf and deser benches (about 45 CPU minutes) and
 larger clock buffers in every lane. The budget stays in signoff/pending. What is left to try: a
 mismatch bench that decides all trim steps in fewer transients, sampler_fn's analyses merged into
 fewer transients, and the extracted quad's static trim devices reduced where the benches hold no
 trim change.
+
+## Attempt 4: the sampler, sampler_fn, deser and clkbuf benches again
+What was tried: bench sampler's transients stop once the last two samplers have decided
+(rp, rn, q and qb at opposite rails), with its other reads unchanged; bench sampler_fn on KLU
+for its transients, its single-sampler runs started 0.4 ns earlier and its sensitivity search by
+a secant on the same bisection grid; bench deser's hold and setup searches staggered over the
+four phases' flops (two runs in place of four) with its gate sources rewritten by alter and only
+the read vectors saved; bench clkbuf with only its read vectors saved and a transient 30 ps
+shorter (doc/notes/sampler-mismatch-cost.md, sampler-fn-cost.md, deser-bench-cost.md,
+clkbuf-sample-cost.md). One transient a sample for the mismatch bench (stop, alter and resume
+inside one transient) and KLU there were tried and dropped: the former cost more time points and
+read wrong codes, the latter was 4 % slower (seed 1 at tt, 29.4 against 28.1 CPU s).
+Figure: about 35 CPU minutes off, every figure unchanged (sampler, clkbuf, sampler_fn but one
+kickback reading 25 nV off) or moved within its old search grid (deser). The clean-clone run of
+commit 8a7c737 took 334 CPU minutes and 62.4 minutes of wall time, since bench flow (63 CPU
+minutes, 40 minutes of wall time from a late start) and the two-burst deck (8.6 CPU minutes) came
+in. The budget stays unmet; the flow's cost is its own row, `flow`.
+
