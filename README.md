@@ -286,7 +286,11 @@ five bursts delivered with no word error). The SDC constrains clk at 4 ns, d[15:
 2.930 ns after ck250 rises at the port (bench deser's earliest change at fast and latest at slow, so
 that the tree's latency is timed on top; doc/design_review.rst, S4), and word and word_valid against a
 generated clock at the ck125 port. The flow's own `make lvs` fails as installed and is not run; no
-row asks for LVS of the logic. The following table gives the figures of the run of commit fe26e40 by `signoff sim signoff/ocapick.toml flow` (the same figures as bench flow printed in the clean-clone CI run of commit 8a7c737, where signoff read none of them; doc/notes/flow-figure-names.md).
+row asks for LVS of the logic. The following table gives the figures of the run of commit fe26e40
+by `signoff sim signoff/ocapick.toml flow`, the same as bench flow printed in the clean-clone CI
+run of commit 8a7c737, where signoff read none of them (doc/notes/flow-figure-names.md). The power
+breakdown is from a hand run of the same configuration (bench/flow/power.tcl's report), whose
+total was the same.
 
 | figure | value | limit |
 |---|---|---|
@@ -301,7 +305,8 @@ row asks for LVS of the logic. The following table gives the figures of the run 
 | energy at tt: front end 3.69 + logic 24.60 mW / 2 Gb/s (pJ/bit) | 16.0 | <= 13 (goal, pending); 10 (stretch) |
 | CPU, synthesis to timing and power (minutes) | 63.3 | 10 (plan, pending) |
 
-The routed logic is in `doc/plots/flow_routed.png` (`make flow-plot`). Slow setup misses by
+The routed logic is in `doc/plots/flow_routed.png` (`make flow-plot`; drawn from that hand run's
+GDS). Slow setup misses by
 0.311 ns on one path, from u_prbs.inc3 to u_prbs.count, through a chain of 26 sg13g2_buf_1 that
 the repair after the tree put on a long wire; with placement parasitics it read +0.30 ns. The repair
 after global routing, which would see it, took 830-900 CPU s and did not reach it
