@@ -13,7 +13,7 @@ NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN   := build/signoff/ocapick.sim.lane_long/spec/lane_long/tt
 
-.PHONY: all netlist venv test lane clean plots delimiter crossed layout layout-plot flow flow-plot
+.PHONY: all netlist venv test lane clean plots delimiter crossed sign-settle layout layout-plot flow flow-plot
 
 all: netlist
 
@@ -104,6 +104,10 @@ delimiter: venv netlist
 # The block and model benches at the crossed corners, outside CI (doc/crossed_corners.rst).
 crossed: venv netlist layout
 	$(VENV_PATH) signoff run bench/crossed.toml -j 2
+
+# The trim sign's settling on the extracted quad, outside CI (doc/notes/sampler-sign-settle-time.md).
+sign-settle: venv netlist layout
+	$(VENV_PATH) signoff sim bench/sign_settle.toml sign_settle --corner slow_cold,slow,tt,fast -j 4
 
 # ---------------------------------------------------------------- flow
 # rx_logic through the stock OpenROAD flow (bench/flow.py), by hand; its routed GDS makes the
