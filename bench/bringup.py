@@ -27,7 +27,7 @@ TEST_MODULE    = "logic_cocotb"
 CONFIG_VAR     = "OCAPICK_COCOTB_CONFIG"
 
 # doc/registers.rst, section 6: the training burst's least payload
-TRAIN_MIN_BITS = 64816
+TRAIN_MIN_BITS = 121232
 
 
 # ================================================================================================

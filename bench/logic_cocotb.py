@@ -41,6 +41,7 @@ RUNMAX        = 32               # register reset value
 CTLE_RESET    = 3                # register reset value
 TIMEOUT_STEPS = 64               # register reset value: 4096 cycles
 TIMEOUT_UNIT  = 64
+TRIM_TAIL     = 48               # cycles past the time-out: the flush and the sign wait
 IDLE, ZERO    = 0, -1            # TX symbols: electrical idle, steady logic 0
 
 OUTPUTS = ["rdata", "tc", "cb", "tr", "word", "word_valid", "ck125", "locked", "path_odd",
@@ -315,7 +316,7 @@ async def trim(b, timeout_cycles=TIMEOUT_STEPS * TIMEOUT_UNIT):
     t0 = b.n - 1
     if not b.pin("cal_busy"):
         raise Failure("CAL_BUSY low after TRIM_START")
-    await b.until(lambda: not b.pin("cal_busy"), timeout_cycles + 16, "the trim's end")
+    await b.until(lambda: not b.pin("cal_busy"), timeout_cycles + TRIM_TAIL, "the trim's end")
     return b.n - t0
 
 

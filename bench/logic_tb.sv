@@ -14,12 +14,14 @@ module logic_tb;
 
   // Payload bits a training burst must carry and the longest training's cycles after the pick,
   // as doc/registers.rst states them.
-  localparam int TRAIN_MIN_BITS  = 64816;
-  localparam int TRAIN_LONGEST   = 8096;
-  localparam int TRAIN_LIMIT     = 12000;   // cycles a training case may take
+  localparam int TRAIN_MIN_BITS  = 121232;
+  localparam int TRAIN_LONGEST   = 15096;
+  localparam int TRAIN_LIMIT     = 20000;   // cycles a training case may take
   localparam int LEAD_LONGEST    = 65;      // steady 0 ahead of the delimiter: the alignment
                                             //   that needs the most of the longest training
-  localparam int ENDS_OTHER_BITS = 13900;   // a burst that ends while the other path is tested
+  localparam int ENDS_OTHER_BITS = 16000;   // a burst that ends while the other path is tested
+  localparam int SIGN_LATE       = 16;      // cycles a sign change takes to act: 64 ns, beyond
+                                            //   the 49-59 ns read at slow_cold
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
@@ -122,6 +124,9 @@ module logic_tb;
 
   real    off [4];                     // sampler offsets, LSB
   int     stuck [4];                   // 0 none, 1 reads 0, 2 reads 1
+  int     sign_lag;                    // cycles a sign change takes to act, the whole code with it
+  logic [6:0] tr_act [4];              // the codes acting on the samplers
+  int     lag_left [4];
   real    eye_h [2][8];                // signal at a bit centre, LSB, per path and boost code
   real    noise_a;                     // uniform noise, +- LSB
   int     an_line [MAXA];              // line prefix: L0, L1 or LIDLE a UI
@@ -156,8 +161,18 @@ module logic_tb;
   function automatic bit decide(int s, real v);
     if (stuck[s] == 1) return 1'b0;
     if (stuck[s] == 2) return 1'b1;
-    return (v + noise()) > (off[s] + real'($signed(trim_value(tr[7*s +: 7]))));
+    return (v + noise()) > (off[s] + real'($signed(trim_value(tr_act[s]))));
   endfunction
+
+  // A new code acts at once, except that after a change of its sign bit the sampler reads as at
+  // the code before for sign_lag cycles (doc/notes/sampler-trim-sign-settle.md).
+  task automatic codes_act();
+    for (int s = 0; s < 4; s++) begin
+      if (tr[7*s + 6] !== tr_act[s][6] && lag_left[s] == 0) lag_left[s] = sign_lag + 1;
+      if (lag_left[s] > 0) lag_left[s]--;
+      if (lag_left[s] == 0) tr_act[s] = tr[7*s +: 7];
+    end
+  endtask
 
   // Cycle m's samples through the capture map, as {this word, bits of the previous word}.
   function automatic logic [31:0] analog_word(int m);
@@ -180,7 +195,10 @@ module logic_tb;
   endfunction
 
   task automatic standin_clear();
-    for (int s = 0; s < 4; s++) begin off[s] = 0.0; stuck[s] = 0; end
+    for (int s = 0; s < 4; s++) begin
+      off[s] = 0.0; stuck[s] = 0; tr_act[s] = tr[7*s +: 7]; lag_left[s] = 0;
+    end
+    sign_lag = 0;
     flat_eye(40.0);
     noise_a = 0.3;
     an_n = 0; an_pay = 0; an_fill = LIDLE;
@@ -209,6 +227,7 @@ module logic_tb;
       end
       FE_ANALOG: begin
         logic [31:0] w;
+        codes_act();
         d = an_q[0];
         for (int q = 0; q < FE_LAT - 1; q++) an_q[q] = an_q[q + 1];
         w = analog_word(fe_idx);
@@ -748,14 +767,14 @@ module logic_tb;
     bus_write(ADDR_TERM, 8'd6);      bus_write(ADDR_CTLE, 8'd1);
     bus_write(ADDR_TRIM0, 8'h45);    bus_write(ADDR_TRIM0 + 5'd3, 8'h3F);
     bus_write(ADDR_RUNMAX, 8'(RUNMAX_MIN));  bus_write(ADDR_BURST_LEN, 8'd255);
-    bus_write(ADDR_TIMEOUT, 8'd2);   bus_write(ADDR_CONTROL, 8'(1 << CTL_CHECK_EN));
+    bus_write(ADDR_TIMEOUT, 8'd4);   bus_write(ADDR_CONTROL, 8'(1 << CTL_CHECK_EN));
     bus_read(ADDR_TERM, v);          if (v !== 8'd6)   why = {why, " TERM;"};
     bus_read(ADDR_CTLE, v);          if (v !== 8'd1)   why = {why, " CTLE;"};
     bus_read(ADDR_TRIM0, v);         if (v !== 8'h45)  why = {why, " TRIM0;"};
     bus_read(ADDR_TRIM0 + 5'd3, v);  if (v !== 8'h3F)  why = {why, " TRIM3;"};
     bus_read(ADDR_RUNMAX, v);        if (v !== 8'(RUNMAX_MIN)) why = {why, " RUNMAX;"};
     bus_read(ADDR_BURST_LEN, v);     if (v !== 8'd255) why = {why, " BURST_LEN;"};
-    bus_read(ADDR_TIMEOUT, v);       if (v !== 8'd2)   why = {why, " TIMEOUT;"};
+    bus_read(ADDR_TIMEOUT, v);       if (v !== 8'd4)   why = {why, " TIMEOUT;"};
     bus_read(ADDR_CONTROL, v);       if (v !== 8'(1 << CTL_CHECK_EN)) why = {why, " CONTROL;"};
     bus_read(ADDR_ERROR, v);         if (v !== 8'h00)  why = {why, " ERROR;"};
     if (tc !== 3'd6 || cb !== 3'd1 || tr[6:0] !== 7'h45 || tr[27:21] !== 7'h3F)
@@ -1093,20 +1112,38 @@ module logic_tb;
     why = trim_expect();
     bus_read(ADDR_STATUS, v);
     if (v[4] !== 1'b1 || v[0] !== 1'b0) why = $sformatf("%s STATUS %02h;", why, v);
-    if (dur > 100) why = $sformatf("%s took %0d cycles;", why, dur);
+    if (dur > 78 + 4 * TRIM_SIGN_WAIT) why = $sformatf("%s took %0d cycles;", why, dur);
     report("trim_converges", why, $sformatf(" cycles=%0d", dur));
 
+    // Results from -2 to +1 and their neighbours, with the sign of every code acting SIGN_LATE
+    // cycles late: each check at c-2 and c+2 that changes the sign still reads the new code.
+    for (int m = 0; m < 2; m++) begin
+      do_reset(0, 32);
+      standin_start();
+      sign_lag = SIGN_LATE;
+      if (m == 0) begin off[0] = -2.5; off[1] = -1.5; off[2] = -0.5; off[3] = 0.5; end
+      else        begin off[0] = 1.5;  off[1] = 2.5;  off[2] = 3.5;  off[3] = -3.5; end
+      run_trim(8192, dur);
+      read_trims();
+      if (m == 0) expect_trim(3, 2, 1, 0, 4'b0000);
+      else        expect_trim(-1, -2, -3, 4, 4'b0000);
+      why = trim_expect();
+      report(m ? "trim_sign_late_negative" : "trim_sign_late_positive", why,
+             $sformatf(" cycles=%0d", dur));
+    end
+
     // Results at the guard: 60 and -60 pass, 61 and -61 fail (within 2 codes of a rail) with
-    // code 0, after the whole time-out (2 x 64 cycles).
+    // code 0, after the whole time-out (TIMEOUT_MIN x 64 cycles) and the flush.
     do_reset(0, 32);
-    bus_write(ADDR_TIMEOUT, 8'd2);
+    bus_write(ADDR_TIMEOUT, 8'(TIMEOUT_MIN));
     standin_start();
     off[0] = -59.5; off[1] = 60.5; off[2] = -60.5; off[3] = 61.5;
     run_trim(8192, dur);
     read_trims();
     expect_trim(60, -60, 0, 0, 4'b1100);
     why = trim_expect();
-    if (dur < 126 || dur > 128 + TRIM_SETTLE + 4) why = $sformatf("%s took %0d cycles;", why, dur);
+    if (dur < TIMEOUT_MIN * 64 - 2 || dur > TIMEOUT_MIN * 64 + TRIM_SETTLE + TRIM_SIGN_WAIT + 4)
+      why = $sformatf("%s took %0d cycles;", why, dur);
     if (cal_fail !== 4'b1100) why = $sformatf("%s cal_fail port %b;", why, cal_fail);
     report("trim_rail_guard", why, $sformatf(" cycles=%0d", dur));
 
@@ -1120,7 +1157,8 @@ module logic_tb;
     read_trims();
     expect_trim(-3, 0, 8, 0, 4'b1010);
     why = trim_expect();
-    if (dur < 4094 || dur > 4096 + TRIM_SETTLE + 4) why = $sformatf("%s took %0d cycles;", why, dur);
+    if (dur < 4094 || dur > 4096 + TRIM_SETTLE + TRIM_SIGN_WAIT + 4)
+      why = $sformatf("%s took %0d cycles;", why, dur);
     report("trim_stuck_sampler", why, $sformatf(" cycles=%0d", dur));
 
     // Data on the line (R9): every majority is a coin flip, so no check passes: cal_fail on all.
@@ -1179,13 +1217,15 @@ module logic_tb;
     bus_write(ADDR_CONTROL, 8'(1 << CTL_TRIM_START));
     armed_seen = 1'b0;
     @(posedge clk);
-    while (dut.u_off.tbusy !== 4'b0000 || cal_busy !== 1'b1) begin
+    while (dut.u_off.tbusy !== 4'b0000 || cal_busy !== 1'b1 || dut.u_off.flush < TRIM_SIGN_WAIT)
+    begin
       @(negedge clk);
       if (dut.u_even.armed || dut.u_odd.armed || dut.u_even.run != 0 || dut.u_odd.run != 0)
         armed_seen = 1'b1;
     end
-    // The samplers sit at their results now: noise with short zero runs, a false delimiter in
-    // it, then the TX's steady 0 and a burst. The line starts with the stand-in's next cycle.
+    // The samplers sit at their results now, their signs settled, and the trim ends in
+    // TRIM_SETTLE cycles: noise with short zero runs, a false delimiter in it, then the TX's
+    // steady 0 and a burst. The line starts with the stand-in's next cycle.
     tx_clear();
     for (int i = 0; i < 96; i++) tx_bit((i % 5 == 4) ? 1'b1 : rnd() & 1);
     for (int i = 0; i < DW; i++) tx[40 + i] = DELIM[i];
@@ -1239,22 +1279,24 @@ module logic_tb;
     // (path_margin). The path at the bit centres is kept, even in the first case, odd in the
     // second; the other path sits on the crossings and fails at k = 0. Codes 3 and 4 tie, and 4
     // is kept.
-    for (int m = 0; m < 2; m++) begin
-      nm = m ? "train_odd_path" : "train_even_path";
+    // The third runs the first with the sign of every code acting SIGN_LATE cycles late.
+    for (int m = 0; m < 3; m++) begin
+      nm = (m == 2) ? "train_sign_late" : (m ? "train_odd_path" : "train_even_path");
       do_reset(0, 32);
+      if (m == 2) sign_lag = SIGN_LATE;
       off[0] = 5.0; off[1] = -7.0; off[2] = 0.0; off[3] = 20.0;
       bus_write(ADDR_TRIM0,        {1'b0, code_of(-5)});
       bus_write(ADDR_TRIM0 + 5'd1, {1'b0, code_of(7)});
       bus_write(ADDR_TRIM0 + 5'd2, {1'b0, code_of(0)});
       bus_write(ADDR_TRIM0 + 5'd3, {1'b0, code_of(-20)});
-      if (m == 0) set_eye(7.0, 15.0, 23.0, 31.0, 31.0, 25.0, 11.0, 3.0);
+      if (m != 1) set_eye(7.0, 15.0, 23.0, 31.0, 31.0, 25.0, 11.0, 3.0);
       else        set_eye(0.0, 9.0, 27.0, 41.0, 41.0, 33.0, 19.0, 5.0);
       if (m == 1) begin an_pe = EDGE; an_she = 0; an_po = CENTRE; an_sho = 0; end
       an_fill = L0;
       standin_start();
       run_training(TRAIN_MIN_BITS, TRAIN_LIMIT, dur);
       why = "";
-      judge_training(nm, m, 1'b0, 0, CTLE_RESET, why);
+      judge_training(nm, m == 1, 1'b0, 0, CTLE_RESET, why);
       report(nm, why, $sformatf(" cycles=%0d", dur));
     end
 

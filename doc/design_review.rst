@@ -6,7 +6,8 @@ a second reading of the plan and the specification raised four more cases (S1-S4
 simulated in that reading). The first lane was then reviewed from runs at other clock phases and
 from its netlists, decks and results (L1-L9, folded into the plan's revision 3), and the lane on
 the drawn quad from its runs at other phases, its netlists, script, decks and records (Q1-Q17,
-revision 4). Each row gives the failing case, its severity, the fix or the reason for none, and
+revision 4). The trim's code steps, run on transistors with the logic in the loop, raised one
+more (T1). Each row gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. A part that is not built yet says so, and where it stands in
 ``signoff/pending``.
 
@@ -140,7 +141,7 @@ the test or run that covers it. A part that is not built yet says so, and where 
      - Training checks the tested path's own samples against PRBS7, in which a run of seven zeros
        also fails, so an idle line never passes (Q6); a burst end during training sets
        train_fail and restores the register code; doc/registers.rst states the minimum training
-       burst (64,816 payload bits).
+       burst (121,232 payload bits).
      - Bench ``logic``: ``train_burst_ends``, ``train_burst_ends_other`` (the end during the other
        path's test), ``model_train_burst_ends``, ``train_min_burst_even``,
        ``train_min_burst_odd``.
@@ -328,7 +329,7 @@ the test or run that covers it. A part that is not built yet says so, and where 
        the better path's margin, and the code kept is the centre of the codes within one scan step
        of the largest (``rtl/rx_train.sv``; doc/registers.rst, section 6;
        doc/notes/logic-training-phase.md, doc/notes/logic-training-flat-margins.md). The training
-       burst's least payload is 64,816 bits.
+       burst's least payload is 121,232 bits.
      - Bench ``model``: a bring-up sweep of 12 phases a channel at every corner, project rows
        ``burst_long_first_bit_phases``, ``burst_short_first_bit_phases`` (worst first-bit mean
        at the trained codes) and ``training_phase_fails``: in the clean-clone CI run of commit
@@ -441,3 +442,9 @@ the test or run that covers it. A part that is not built yet says so, and where 
        and compares the RTL's margins with the better path's (``bench/bringup.py``).
      - Bench ``logic``: ``model_train_odd_kept`` (short channel at 0.5 UI, odd kept, openings
        read and checked non-zero); ``tests/test_bringup.py``.
+   * - T1
+     - At slow a trim check that changed the sign read the previous code, so healthy samplers
+       failed.
+     - wrong code in use
+     - The trim waits 32 cycles, the training 40, after a sign change.
+     - Bench ``trim``; bench ``logic``: ``trim_sign_late_*``, ``train_sign_late``.

@@ -82,7 +82,7 @@ Every register has the reset value given below, reached by ``rst_n`` low.
      - R/W
      - 40h
      - time-out of the trim and of the training's wait for its burst, in steps of 64 cycles;
-       2 to 255 (the reset value is 4096 cycles)
+       3 to 255 (the reset value is 4096 cycles)
    * - 0Dh, 0Eh
      - ERRCNT_LO, ERRCNT_HI
      - R
@@ -146,7 +146,7 @@ ERROR. When a write breaks more than one rule, the first in the table below is f
    * - 2
      - VALUE
      - a reserved bit set (CONTROL bits 7:4, TERM and CTLE bits 7:3, TRIMn bit 7), TRIM_START
-       and TRAIN_START in one write, RUNMAX below 8, TIMEOUT below 2
+       and TRAIN_START in one write, RUNMAX below 8, TIMEOUT below 3
    * - 3
      - BUSY
      - TRIM_START or TRAIN_START while a trim or a training runs; the running sequence goes on
@@ -169,13 +169,18 @@ after it, because it cannot see when the trim ends.
 The four samplers are trimmed side by side, each on its own decisions (sampler i on ``d[4i+3:4i]``).
 A successive approximation over -63 to +63 looks for the smallest code whose decisions at zero
 input are 0. Each step sets the code, waits 4 cycles for the deserialiser and the capture, and
-takes the majority of 15 decisions. The result c is then checked: all 15 decisions must be 1 at
-c - 2 and all 15 must be 0 at c + 2. A failed check, or a result within 2 codes of either rail
-(beyond +-60), starts the whole search again. One attempt takes 72 cycles. A sampler whose trim
-never passes before the time-out fails, and its code is set to 0. The trim ends when every sampler
-has passed or failed, and 4 cycles later (the deserialisers are flushed with the samplers at their
-results) TRIM0-TRIM3, CAL_FAIL and CAL_DONE are loaded and CAL_BUSY falls. An undisturbed trim
-ends 78 cycles after the write (bench case ``trim_converges``).
+takes the majority of 15 decisions. The first step, and every step whose code changes the sign
+bit, waits 32 cycles more, because the sign moves the trim's unit gates between vdd and the
+trim's bias through transmission gates that settle in up to about 150 ns at slow_cold
+(doc/notes/sampler-trim-sign-settle.md). The result c is then checked: all 15 decisions must be 1
+at c - 2 and all 15 must be 0 at c + 2. A failed check, or a result within 2 codes of either rail
+(beyond +-60), starts the whole search again. One attempt takes 72 cycles and 32 more for each
+sign wait, at most 168. A sampler whose trim never passes before the time-out fails, and its code
+is set to 0. The trim ends when every sampler has passed or failed, and 36 cycles later (the
+deserialisers are flushed with the samplers at their results, and a sign that a result changed has
+settled) TRIM0-TRIM3, CAL_FAIL and CAL_DONE are loaded and CAL_BUSY falls. An undisturbed trim
+ends 142 to 206 cycles after the write, 206 where a result lies from -2 to +1 (bench case
+``trim_converges``; bench ``trim`` on transistors at slow and slow_cold).
 
 While the trim runs, both delimiter searches are disarmed and their zero-run counts held at 0, and
 a burst being delivered ends (its remaining words are lost). Only RUNMAX zeros after CAL_BUSY falls
@@ -193,20 +198,20 @@ start as its training burst, which the transmitter sends as follows:
 - at least RUNMAX zeros of steady 0, then the delimiter;
 - a payload of PRBS7 (x^7 + x^6 + 1, r[n] = r[n-6] xor r[n-7]) from the seed state 7Fh, the seven
   bits before payload bit 0 all ones, so the payload begins 0000001 0000011;
-- at least 64,816 payload bits (4,051 words, 32.41 us at 2 Gb/s), then steady 0.
+- at least 121,232 payload bits (7,577 words, 60.62 us at 2 Gb/s), then steady 0.
 
 BURST_LEN is not applied to a training burst: it ends on a zero run, seen on the path not under
 test (whose samplers keep their trimmed codes) with a run of RUNMAX or 16 zeros, whichever is
-more. The run is not taken in the 12 cycles after each new setting, while the watched path's newest
-samples may still come from a shifted threshold, so the end can be seen up to 12 cycles late
-(doc/notes/logic-training-watch-hold.md). Its words are delivered like any burst's, and are not
+more. The run is not taken in the 12 cycles after each new setting (52 after one that changes a
+sign bit), while the watched path's newest samples may still come from a shifted threshold, so the
+end can be seen up to 52 cycles late (doc/notes/logic-training-watch-hold.md). Its words are delivered like any burst's, and are not
 data while the thresholds move.
 
 From the cycle after the pick, each boost code n from 0 to 7 is driven in turn and measured on
 both paths, the kept path first. A path is measured by moving its two samplers (even: ck0 and
 ck180; odd: ck90 and ck270) to their trimmed codes + k and then - k, clipped at the rails, while
-the other path's samplers keep theirs. Each setting waits 12 cycles and then checks the tested
-path's own samples for 32 cycles (256 bits) against PRBS7 as a self-synchronising sequence: every
+the other path's samplers keep theirs. Each setting waits 12 cycles, 40 more where it changes the
+sign bit of any sampler's code (section 5), and then checks the tested path's own samples for 32 cycles (256 bits) against PRBS7 as a self-synchronising sequence: every
 sample must equal the xor of the samples 6 and 7 before it, and no run of seven zeros may occur,
 which PRBS7 never holds. The check needs no delimiter alignment, so it reads both paths alike,
 and an idle line of zeros fails it. A shift k passes when both windows are free of errors.
@@ -245,14 +250,18 @@ The training fails, sets TRAIN_FAIL and TRAIN_DONE, and leaves CTLE unchanged wh
 
 In every case ``cb`` and the trims return to their registers.
 
-The longest training takes 8,096 cycles after the pick. At every code the kept path passes at
+The longest training takes 15,096 cycles after the pick. At every code the kept path passes at
 k = 0 and fails each of its 5 tests only in the second window (44 + 5 x 88 cycles), and the other
-path passes from k = 2 on (6 x 88 cycles). The check reads the newest samples of the history, so
-the last window ends on the burst's last payload bits, and the burst's end is seen only after its
-end run (16 zeros at RUNMAX 16 or less). Over the 8 delimiter alignments with either path kept,
-the bench's stand-in front end needs at most 64,784 payload bits; 64,816 is the interface's
-minimum. The bench (``bench/logic_tb.sv``, cases ``train_min_burst_even`` and
-``train_min_burst_odd``) runs the longest training on exactly 64,816 bits at RUNMAX 8.
+path passes from k = 2 on (6 x 88 cycles), 8,096 cycles in all. With trimmed codes of 0 every
+setting after the first changes a sign bit, which adds 175 waits of 40 cycles. The check reads
+the newest samples of the history, so the last window ends on the burst's last payload bits, and
+the burst's end is seen only after its end run (16 zeros at RUNMAX 16 or less). The settings and
+windows take at most 64,784 payload bits of the bench's stand-in front end over the 8 delimiter
+alignments with either path kept. With 32 bits of margin, 56,000 bits for the sign waits, and 416
+bits (52 cycles) in which a sign that the training's end changes settles before a next burst can
+begin, the interface's minimum is 121,232 bits. The bench
+(``bench/logic_tb.sv``, cases ``train_min_burst_even`` and ``train_min_burst_odd``) runs the
+longest training on exactly 121,232 bits at RUNMAX 8.
 
 7. PRBS7 checker
 ----------------

@@ -35,24 +35,28 @@ package ocapick_pkg;
 
   // ------------------------------------------------------------------------------ offset trim
   // A code change reaches the captured d after the deserialiser and capture pipeline (about two
-  // cycles); TRIM_SETTLE waits for it.
-  localparam int TRIM_SETTLE  = 4;           // cycles after a code change
-  localparam int TRIM_VOTES   = 15;          // decisions a step
-  localparam int TRIM_GUARD   = 2;           // codes off either rail a result must keep
-  localparam int TRIM_CHECK   = 2;           // the check's distance from the result
-  localparam int TRIM_MAX     = 63;
-  localparam int TIMEOUT_UNIT = 64;          // cycles a step of the time-out register
-  localparam int TIMEOUT_MIN  = 2;           // one trim attempt (72 cycles) must fit
+  // cycles); TRIM_SETTLE waits for it. A change of the sign bit moves the unit arrays' gate nodes
+  // through transmission gates that settle in up to about 150 ns at slow_cold
+  // (doc/notes/sampler-trim-sign-settle.md); TRIM_SIGN_WAIT and TRAIN_SIGN_WAIT wait for it.
+  localparam int TRIM_SETTLE     = 4;        // cycles after a code change
+  localparam int TRIM_SIGN_WAIT  = 32;       // more cycles after a change of the sign bit
+  localparam int TRIM_VOTES      = 15;       // decisions a step
+  localparam int TRIM_GUARD      = 2;        // codes off either rail a result must keep
+  localparam int TRIM_CHECK      = 2;        // the check's distance from the result
+  localparam int TRIM_MAX        = 63;
+  localparam int TIMEOUT_UNIT    = 64;       // cycles a step of the time-out register
+  localparam int TIMEOUT_MIN     = 3;        // one trim attempt (at most 168 cycles) must fit
 
   // ---------------------------------------------------------------------------- CTLE training
   // A boost change reaches the training's check through the deserialiser, capture and history in
   // 6 to 8 cycles, a threshold change (registered in rx_train) in 7 to 9. The burst's end is not
   // watched on a path until then.
-  localparam int TRAIN_SETTLE = 12;          // cycles after a code change
-  localparam int TRAIN_WINDOW = 32;          // cycles (256 bits) a margin test, 254 needed
-  localparam int TRAIN_STEPS  = 32;          // k = 0, 2 .. 62 trim LSBs
-  localparam int TRAIN_RUNMAX = 16;          // least zero run that ends a training burst
-  localparam int TRAIN_TIE    = 2;           // margins this close to the largest tie (one step)
+  localparam int TRAIN_SETTLE    = 12;       // cycles after a code change
+  localparam int TRAIN_SIGN_WAIT = 40;       // more cycles after a change of a sign bit
+  localparam int TRAIN_WINDOW    = 32;       // cycles (256 bits) a margin test, 254 needed
+  localparam int TRAIN_STEPS     = 32;       // k = 0, 2 .. 62 trim LSBs
+  localparam int TRAIN_RUNMAX    = 16;       // least zero run that ends a training burst
+  localparam int TRAIN_TIE       = 2;        // margins this close to the largest tie (one step)
   localparam logic [7:0] MARGIN_FAIL = 8'h80;   // errors at k = 0
   localparam logic [7:0] MARGIN_NONE = 8'hFF;   // not measured
 

@@ -17,7 +17,8 @@ module rx_offset
 );
 
   localparam int CW = $clog2(256 * TIMEOUT_UNIT);
-  localparam int FW = $clog2(TRIM_SETTLE + 1);
+  localparam int FLUSH = TRIM_SETTLE + TRIM_SIGN_WAIT;
+  localparam int FW    = $clog2(FLUSH + 1);
 
   logic [3:0]    tbusy;
   logic [CW-1:0] count, limit;
@@ -28,9 +29,10 @@ module rx_offset
   assign expire = busy && (count + 1'b1 >= limit);
 
   // The last check reads zeros at c+2 into the deserialisers and the capture. Busy, and with it
-  // the searches' hold, lasts until they have flushed with the samplers at their results, so
-  // those zeros never count towards arming (doc/notes/logic-trim-flush.md).
-  assign done = busy && (tbusy == '0) && (flush == FW'(TRIM_SETTLE));
+  // the searches' hold, lasts until they have flushed with the samplers at their results, and
+  // until a sign that the result changed has settled, so those zeros never count towards arming
+  // (doc/notes/logic-trim-flush.md).
+  assign done = busy && (tbusy == '0) && (flush == FW'(FLUSH));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -53,11 +53,19 @@ module rx_train
   logic [CW-1:0] limit;
   logic          test_odd;         // the path under test (1 odd)
 
+  // A change of a sampler's sign bit settles far slower than its magnitude
+  // (doc/notes/sampler-trim-sign-settle.md): the phase's timer stands for TRAIN_SIGN_WAIT
+  // cycles after the bus changes a sign.
+  localparam int HW = $clog2(TRAIN_SIGN_WAIT + 1);
+  logic [3:0]    sign_q;           // the bus's sign bits a cycle ago
+  logic [HW-1:0] hold;             // cycles of the sign wait left
+  logic          flip;
+
   assign busy       = (state != S_IDLE);
   assign waiting    = (state == S_WAIT);
   assign measuring  = (state == S_PLUS) || (state == S_MINUS);
   assign test_other = measuring && other;
-  assign settling   = measuring && (t < TW'(TRAIN_SETTLE));
+  assign settling   = measuring && (t < TW'(TRAIN_SETTLE));   // t stands during a sign wait
   assign cb_out     = n;
   assign test_odd   = kept ^ other;
 
@@ -119,6 +127,19 @@ module rx_train
   logic          m_odd;            // the path that gave it
 
   assign phase_end = measuring && (t == TW'(PHASE - 1));
+  assign flip      = measuring && ({tr_out[27], tr_out[20], tr_out[13], tr_out[6]} != sign_q);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sign_q <= '0;
+      hold   <= '0;
+    end else begin
+      sign_q <= {tr_out[27], tr_out[20], tr_out[13], tr_out[6]};
+      if (flip)
+        hold <= HW'(TRAIN_SIGN_WAIT - 1);
+      else if (hold != '0)
+        hold <= hold - 1'b1;
+    end
   assign bad       = err || fault;
   assign lost      = measuring && !in_burst;
   assign expire    = waiting && !(pick && train_b) && (count + 1'b1 >= limit);
@@ -362,7 +383,7 @@ module rx_train
       end
 
       default: begin
-        t <= t + 1'b1;
+        if (!flip && hold == '0) t <= t + 1'b1;
         if (t >= TW'(TRAIN_SETTLE) && fault) err <= 1'b1;
         if (lost) begin
           // A burst that ends during training leaves idle zeros, never a margin

@@ -30,6 +30,17 @@ module rx_trim
   logic [TW-1:0]     t;
   logic [4:0]        ones;
 
+  // ------------------------------------------------------------------------------ sign wait
+  // A change of the sign bit moves the unit arrays' gate nodes between vdd and the trim's bias,
+  // which settles far slower than the magnitude (doc/notes/sampler-trim-sign-settle.md). The
+  // step's timer then stands for TRIM_SIGN_WAIT cycles, as it does at the start, where the bus
+  // leaves whatever code the registers held.
+  localparam int HW = $clog2(TRIM_SIGN_WAIT + 1);
+  logic          sign_q;          // the code's sign a cycle ago
+  logic [HW-1:0] hold;            // cycles of the sign wait left
+  logic          flip;
+  assign flip = (cur[7] != sign_q);
+
   // ------------------------------------------------------------------------------------ votes
   logic [3:0]        mask;
   logic [2:0]        fresh;       // this cycle's ones
@@ -91,6 +102,8 @@ module rx_trim
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state  <= S_IDLE;
+      sign_q <= 1'b0;
+      hold   <= '0;
       lo     <= '0;
       hi     <= '0;
       cur    <= '0;
@@ -100,8 +113,10 @@ module rx_trim
       pass   <= 1'b0;
       result <= '0;
     end else if (state == S_IDLE) begin
+      sign_q <= 1'b0;
       if (start) begin
         state <= S_SEARCH;
+        hold  <= HW'(TRIM_SIGN_WAIT);
         lo    <= -8'sd64;
         hi    <= 8'sd64;
         cur   <= '0;
@@ -116,45 +131,53 @@ module rx_trim
       pass   <= 1'b0;
       result <= '0;
     end else begin
-      t <= t + 1'b1;
-      if (t >= TW'(TRIM_SETTLE)) begin
-        ones              <= total;
-        {all_ones, above} <= outcomes(total);
-      end
+      sign_q <= cur[7];
+      if (flip)
+        hold <= HW'(TRIM_SIGN_WAIT - 1);
+      else if (hold != '0)
+        hold <= hold - 1'b1;
 
-      if (step_end) begin
-        t    <= '0;
-        ones <= '0;
-        {all_ones, above} <= '0;
-        if (restart) begin
-          state <= S_SEARCH;
-          lo    <= -8'sd64;
-          hi    <= 8'sd64;
-          cur   <= '0;
-        end else
-          case (state)
-            S_SEARCH:
-              if (!search_end) begin
-                lo  <= lo_n;
-                hi  <= hi_n;
-                cur <= mid_n;
-              end else begin
-                state <= S_LOW;
-                hi    <= hi_n;
-                cur   <= hi_n - CHECK;
+      if (!flip && hold == '0) begin
+        t <= t + 1'b1;
+        if (t >= TW'(TRIM_SETTLE)) begin
+          ones              <= total;
+          {all_ones, above} <= outcomes(total);
+        end
+
+        if (step_end) begin
+          t    <= '0;
+          ones <= '0;
+          {all_ones, above} <= '0;
+          if (restart) begin
+            state <= S_SEARCH;
+            lo    <= -8'sd64;
+            hi    <= 8'sd64;
+            cur   <= '0;
+          end else
+            case (state)
+              S_SEARCH:
+                if (!search_end) begin
+                  lo  <= lo_n;
+                  hi  <= hi_n;
+                  cur <= mid_n;
+                end else begin
+                  state <= S_LOW;
+                  hi    <= hi_n;
+                  cur   <= hi_n - CHECK;
+                end
+              S_LOW: begin
+                state <= S_HIGH;
+                cur   <= hi + CHECK;
               end
-            S_LOW: begin
-              state <= S_HIGH;
-              cur   <= hi + CHECK;
-            end
-            S_HIGH: begin
-              state  <= S_IDLE;
-              cur    <= hi;
-              pass   <= 1'b1;
-              result <= trim_code(9'(hi));
-            end
-            default: state <= S_IDLE;
-          endcase
+              S_HIGH: begin
+                state  <= S_IDLE;
+                cur    <= hi;
+                pass   <= 1'b1;
+                result <= trim_code(9'(hi));
+              end
+              default: state <= S_IDLE;
+            endcase
+        end
       end
     end
 
