@@ -18,8 +18,10 @@ sampler quad is drawn in Magic (DRC clean, LVS match) and every bench simulates 
 rest of the front end is schematic. Its core is drawn as shared-diffusion strips, and the extracted
 quad meets its 400 ps regeneration row at tt, slow and fast but not at slow_cold (section 2.4). One
 transistor run carries two bursts with a half-UI step between them, both delivered error-free
-(section 2.1). The logic goes through the stock OpenROAD flow, routed clean, and meets every
-timing row but setup at the slow library (section 2.5). The datasheet is not built yet. Every row
+(section 2.1). The power-up trim runs on the extracted quad with the RTL in the loop at slow and
+slow_cold, and waits for a change of a sampler's trim sign, which settles far slower than its
+magnitude (section 2.3). The logic goes through the stock OpenROAD flow, routed clean, and meets
+every timing row but setup at the slow library (section 2.5). The datasheet is not built yet. Every row
 it owes, and every row not met, stands in `signoff/pending`.
 
 ## 1. Block diagram
@@ -198,17 +200,30 @@ from the TX's source, 50 ohm a side, through the termination at the corner's bes
 | sampler kickback residual at the next apertures, extracted (mV) | 2.16 | 1.53 | 2.92 | 1.70 | bench sampler_fn | <= 0.5 (project, Q2; pending) |
 | sampler trim range, extracted (mV) | +158 / none | none / none | +170 / -165 | none / none | bench sampler_fn | +-157 (plan; pending) |
 | residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 5.4 | 5.8 | 3.4 | bench sampler | <= 10 |
+| trim with rx_logic in the loop: samplers in cal_fail, nominal / seeds 1-2 | | 0 / 0 | | 0 / 0 | bench trim | 0 (project, T1) |
+| residual offset after that trim, nominal / seeds 1-2 (mV) | | 4.78 / 2.06-2.97 | | 4.45 / 0.99-1.89 | bench trim | <= 10 (project, T1) |
+| that trim's cycles from the write | | 206 | | 206 | bench trim | |
 | four-phase clock skew, 30 mismatch samples (ps) | 0.56-3.26 | 0.76-3.74 | 0.40-2.58 | 0.87-3.62 | bench clkbuf | <= 5 (project, Q3) |
 | clock duty cycle, 30 mismatch samples (%) | 49.8-50.5 | 49.6-50.4 | 49.7-50.2 | 49.7-50.6 | bench clkbuf | 47-53 (project, Q3) |
 | deserialiser hold / setup margin, q at 100-600 ps (ps) | 133 / 302 | 155 / 268 | 119 / 338 | 155 / 267 | bench deser | >= 40 / > 0 (project, Q5) |
 | ld to ck180 slack (ps) | 280 | 196 | 350 | 203 | bench deser | >= 150 (project, Q5) |
 | d[15:0] earliest / latest change after ck250 rises (ns) | 2.030 / 2.905 | 2.036 / 2.930 | 2.021 / 2.855 | 2.051 / 3.017 | bench deser | for the flow |
-| logic bench failures / cases / unknown after reset | 0 / 83 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
+| logic bench failures / cases / unknown after reset | 0 / 86 / 0 | | | | bench logic (Icarus, cocotb on the model) | 0, >= 6, 0 |
 
-The trim, training and calibration cases of bench logic run the RTL around the model's bit-level
-lane at tt: sampler offsets of 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the
-line end in cal_fail with the mid code, and training that can't succeed ends in train_fail with
-the register code (doc/design_review.rst, R9, S2, S3, L3). A trim threshold at full scale is given only
+Bench trim runs the power-up trim on the extracted quad with its clock buffers and loads, the RTL
+in Icarus driving the trim pins through ngspice's d_cosim, the input in electrical idle and the
+time-out at its least, so a trim that needs a second attempt fails. Once CAL_BUSY falls, a ramp up
+and down finds each sampler's threshold at its code; the mean of the two crossings is the residual,
+and half their difference the decision memory (1.5 to 2.5 mV at slow and slow_cold). The figures
+above are from hand runs of commit 48d0f8b's bench (/tmp/me/trim_nom, /tmp/me/trim_smp_sc; slow's
+seeds in /tmp/me/trim_smp_slow read the up crossing alone, as the bench did then). The search's
+checks at c - 2 and c + 2 change the sign of every result from -2 to +1, and the logic waits
+32 cycles for it (doc/notes/sampler-trim-sign-settle.md). The trim, training and calibration
+cases of bench logic run the RTL around the model's bit-level lane at tt: sampler offsets of
+11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the line end in cal_fail with the
+mid code, a sampler whose sign acts 64 ns late trims and trains as one whose sign acts at once, and
+training that can't succeed ends in train_fail with the register code (doc/design_review.rst, R9,
+S2, S3, L3, T1). A trim threshold at full scale is given only
 where decisions 2 mV either side of it complete before the clock falls (bench sampler_fn); "none"
 marks a code at which a decision outside that band does not complete, the compact core's
 regeneration with the trim's full current (doc/notes/sampler-trim-full-scale.md). Over the 1,200 reads of
