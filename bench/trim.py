@@ -9,13 +9,14 @@ fails and the transient ends within its bound. Once CAL_BUSY falls a slow differ
 each sampler's threshold at its kept code. Run through `signoff sim signoff/ocapick.toml trim`."""
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from bringup import cpu_s
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,12 +32,6 @@ SAVE = (["v(inp)", "v(inn)", "v(ron)"] + [f"v(s{ph})" for ph in PHASES]
 def fail(msg):
     print(f"trim: {msg}", file=sys.stderr)
     sys.exit(1)
-
-
-def cpu_s():
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def edge_after(t, level, t_from, rising):

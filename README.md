@@ -76,30 +76,28 @@ phase (the lane's schematic has no mismatch), and the scan and the training repe
 trained code is the scan's. The corner's transistor deck then runs at that phase with the codes
 found, and the real RTL in Icarus reads the captured deserialiser words and prints which paths
 matched. The figures below are from benches lane_long and lane_short in the clean-clone CI run of
-commit 2de2bf7 (`signoff run signoff/ocapick.toml`, the same decks as `signoff sim
+commit 76a4d16 (`signoff run signoff/ocapick.toml`, the same decks as `signoff sim
 signoff/ocapick.toml lane_long --corner C`; extracted compact quad, the rest schematic, with
 rx_afe's clock and output wire loads; model where named).
 
 | figure | long, tt | long, slow | long, fast | long, slow_cold | short, tt | limit |
 |---|---|---|---|---|---|---|
 | payload bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0, >= 127 |
-| codes found: term / CTLE / trims | 3 / 6 / 0,0,0,1 | 7 / 6 / 0,0,0,0 | 1 / 7 / 0,1,1,1 | 6 / 6 / 1,1,0,1 | 3 / 4 / 0,0,1,0 | |
-| clock phase: steps from the edge's hardest step (1/128 UI) / even samples from the eye centre (UI) | -8 / +0.32 | -9 / +0.29 | -9 / +0.32 | -6 / +0.31 | -3 / +0.44 | |
+| codes found: term / CTLE / trims | 3 / 6 / 0,1,0,1 | 7 / 6 / 1,0,1,1 | 1 / 7 / 1,1,1,1 | 6 / 6 / 1,1,1,0 | 3 / 4 / 0,1,1,0 | |
+| clock phase: steps from the edge's hardest step (1/128 UI) / even samples from the eye centre (UI) | -8 / +0.31 | -9 / +0.29 | -9 / +0.30 | -6 / +0.31 | -3 / +0.44 | |
 | paths that matched the delimiter / path kept | both / even | both / even | both / even | both / even | both / even | both (project) |
 | latency, pad to word (ns) | 44.4 | 44.5 | 44.4 | 44.5 | 46.1 | <= 64 |
 | eye width at the sampler input (UI) | 0.859 | 0.836 | 0.867 | 0.844 | 0.969 | >= 0.65 (slow, extracted) |
-| eye height at the sampler input (mV) | 126.1 | 137.5 | 114.1 | 160.2 | 151.2 | >= 60 (slow, extracted) |
+| eye height at the sampler input (mV) | 125.7 | 137.3 | 114.1 | 160.2 | 151.4 | >= 60 (slow, extracted) |
 | eye height, model on the same bits (mV) | 118.2 | 129.7 | 107.6 | 153.5 | 145.4 | |
-| model against transistors (%) | 6.2 | 5.6 | 5.7 | 4.2 | 3.9 | <= 20 |
-| kept path's smallest margin / needed for 1e-12 (mV) | 24.8 / 10.5 | 25.8 / 11.7 | 24.5 / 10.3 | 28.1 / 14.5 | 52.9 / 13.3 | kept >= needed (project) |
+| model against transistors (%) | 5.9 | 5.5 | 5.7 | 4.2 | 4.0 | <= 20 |
+| kept path's smallest margin / needed for 1e-12 (mV) | 24.8 / 10.5 | 25.8 / 12.0 | 24.6 / 10.3 | 27.9 / 14.8 | 53.0 / 13.3 | kept >= needed (project) |
 | kept path's delimiter margin on the model, last round (mV) | 19.5 | 21.7 | 18.4 | 20.6 | 18.2 | 20 (the lane's guard; see below) |
-| other path's smallest margin (mV) | 48.0 | 51.0 | 41.5 | 61.5 | 68.0 | |
-| energy, front end + clocks + deser (pJ/bit) | 3.69 | 3.10 | 4.41 | 3.15 | 3.69 | <= 13 at tt with the logic |
+| other path's smallest margin (mV) | 47.7 | 51.2 | 41.6 | 61.4 | 67.9 | |
+| energy, front end + clocks + deser (pJ/bit) | 3.70 | 3.11 | 4.42 | 3.15 | 3.70 | <= 13 at tt with the logic |
 | capture margin at ck250, 0-0.6 ns tree (ns) | 1.08 | 1.07 | 1.14 | 0.97 | 1.09 | >= 0.3 (project) |
 
-The eye rows name the extracted sampler quad at slow, and the figures above are from it. Energy
-rose by about 0.5 pJ/bit against the previous run, because the clock buffers were resized for the
-quad's extracted clock pin and the wire loads, and k90-k270 carry a div4 as the dummy of k0's.
+The eye rows name the extracted sampler quad at slow, and the figures above are from it.
 At tt, fast and on the short channel the kept path's delimiter margin on the model reads
 18.2-19.5 mV in the lane's last round of scan and training, under the 20 mV guard by which the lane
 chose its step; this run does not say why, and it stands in `signoff/pending` as
@@ -119,14 +117,14 @@ the same codes, trims and clock phase. It carries 16 idle bits, burst 1 (the del
 words of PRBS7) at the lane's phase, a gap of 24 UI of steady 0, and burst 2 sent half a UI later
 at the TX. The logic runs with RUNMAX 8 and BURST_LEN 2, for which the link rule's shortest gap is
 RUNMAX + 16 UI (doc/registers.rst, section 8; doc/notes/lane-resume.md). The following table gives
-the figures of the clean-clone CI run of commit 8a7c737 (extracted quad, the rest schematic).
+the figures of the clean-clone CI run of commit 76a4d16 (extracted quad, the rest schematic).
 
 | figure | burst 1 | burst 2 | limit |
 |---|---|---|---|
 | payload bit errors / bits compared | 0 / 32 | 0 / 32 | 0 in all (project) |
 | words delivered | 2 | 2 | |
 | paths that matched the delimiter / path kept | both / even | both / even | |
-| even / odd path's smallest margin (mV) | 24.8 / 48.0 | 51.4 / 28.3 | |
+| even / odd path's smallest margin (mV) | 24.8 / 47.7 | 51.3 / 28.4 | |
 | windows opened outside the two bursts | 0 | | |
 
 Both paths matched in both bursts and their counts tied, so the picker kept even both times (its
@@ -135,7 +133,8 @@ of the two places. A step that put the even samples on a crossing (about 0.75 UI
 the model) would make the picker keep odd; this run does not show it. With one-word bursts the same
 gap loses the second burst at 4 of 8 alignments, because the picker is busy two cycles past a
 one-word payload; that stands in `signoff/pending` as `link_rule_one_word_burst`. The second deck
-took 518 CPU s against the plan's 360 s (`lane_resume_cost`).
+took 205 CPU s against the plan's 360 s (518 s in the run of commit 8a7c737, on a slower or busier
+machine).
 
 ### 2.2 Burst resume and eyes on the model
 
@@ -145,24 +144,24 @@ logic's bring-up on the model at 12 clock phases a channel (0, +-0.125, +-0.25, 
 +-0.4375 and 0.5 UI from the eye centre; one trim, then a training at each phase), and scans burst
 resume over 128 steps of 1/128 UI with the delimiter 0x1AEF (line order 1111011101011000; chosen by
 the model's search, doc/delimiter_search.txt) at the code trained at phase 0. The figures are model
-estimates from bench model in the clean-clone CI run of commit 2de2bf7 (`signoff sim
+estimates from bench model in the clean-clone CI run of commit 76a4d16 (`signoff sim
 signoff/ocapick.toml model --corner C` runs the same). Rates below 1e-15 are printed as < 1e-15.
 
 | figure (model) | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
-| CTLE code trained at phase 0, long / short | 7 / 4 | 6 / 4 | 7 / 6 | 6 / 3 | |
-| CTLE codes trained over the 12 phases, long / short | 6-7 / 4-5 | 5-7 / 4-5 | 6-7 / 4-7 | 5-6 / 3-4 | |
+| CTLE code trained at phase 0, long / short | 6 / 4 | 6 / 4 | 6 / 6 | 6 / 4 | |
+| CTLE codes trained over the 12 phases, long / short | 6-7 / 4-5 | 5-6 / 4-5 | 6-7 / 4-7 | 6 / 3-4 | |
 | first-bit mean at the trained codes, worst of the 12 phases, long / short | < 1e-15 / 5.1e-6 | < 1e-15 / 1.2e-5 | < 1e-15 / 5.0e-5 | < 1e-15 / 3.3e-6 | <= 1e-4 (project, Q6) |
 | trainings ending in train_fail or cal_fail, of 24 | 0 | 0 | 0 | 0 | 0 (project) |
-| eye at 1e-12, long: width (UI) / height (mV) | 0.76 / 109 | 0.75 / 116 | 0.79 / 94 | 0.76 / 139 | |
-| opening at +-130 ps, long (mV) | 66.6 | 64.0 | 62.1 | 79.8 | >= 17 (project, R6) |
+| eye at 1e-12, long: width (UI) / height (mV) | 0.78 / 106 | 0.75 / 116 | 0.80 / 88 | 0.76 / 139 | |
+| opening at +-130 ps, long (mV) | 67.4 | 64.0 | 60.0 | 79.8 | >= 17 (project, R6) |
 | better path, worst step, long / short | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | < 1e-15 / < 1e-15 | <= 1e-12 at slow |
 | first-payload-bit error, mean over the steps, long | < 1e-15 | < 1e-15 | < 1e-15 | < 1e-15 | <= 1e-4 at slow |
-| first-payload-bit error, mean over the steps, short | 5.1e-6 | 6.2e-6 | 4.0e-6 | 3.3e-6 | <= 1e-4 at slow |
-| first-payload-bit error, worst step, short | 5.1e-4 | 6.3e-4 | 3.5e-4 | 3.0e-4 | <= 1e-9 (stretch) |
-| kept path's payload rate, worst step, long | 2.6e-8 | 2.3e-9 | 6.0e-8 | 4.1e-8 | <= 1e-12 (project) |
-| kept path's payload rate, worst step, short | 1.3e-2 | 1.0e-2 | 1.4e-2 | 1.0e-2 | <= 1e-12 (project) |
-| front end's own noise at the sampler input (mV rms) | 0.62 | 0.68 | 0.55 | 0.60 | model uses 1 mV |
+| first-payload-bit error, mean over the steps, short | 5.1e-6 | 6.2e-6 | 4.0e-6 | 2.6e-6 | <= 1e-4 at slow |
+| first-payload-bit error, worst step, short | 5.1e-4 | 6.3e-4 | 3.5e-4 | 2.3e-4 | <= 1e-9 (stretch) |
+| kept path's payload rate, worst step, long | 4.3e-8 | 2.3e-9 | 4.6e-7 | 4.1e-8 | <= 1e-12 (project) |
+| kept path's payload rate, worst step, short | 1.3e-2 | 1.0e-2 | 1.4e-2 | 1.3e-2 | <= 1e-12 (project) |
+| front end's own noise at the sampler input (mV rms) | 0.61 | 0.68 | 0.54 | 0.60 | model uses 1 mV |
 
 The training measures each code on both paths and gives it the better path's margin, so that the
 path kept on the crossings at a tie cannot mislead it, and it keeps the centre of the codes within
@@ -182,8 +181,8 @@ so there these estimates are optimistic. Plots: `doc/plots/burst_scan_slow.png` 
 ### 2.3 Blocks
 
 The block benches run at every corner (schematic, with the sampler quad extracted); the logic bench
-at tt. The figures are from the clean-clone CI run of commit 2de2bf7, and bench sampler's from that of
-commit c0c1bb6. Bench ctle drives the pads
+at tt. The figures are from the clean-clone CI run of commit 2de2bf7, bench sampler's from that of
+commit c0c1bb6, and bench trim's and bench logic's from that of commit 76a4d16. Bench ctle drives the pads
 from the TX's source, 50 ohm a side, through the termination at the corner's best code
 (doc/notes/ctle-bench-source.md).
 
@@ -201,8 +200,8 @@ from the TX's source, 50 ohm a side, through the termination at the corner's bes
 | sampler trim range, extracted (mV) | +158 / none | none / none | +170 / -165 | none / none | bench sampler_fn | +-157 (plan; pending) |
 | residual offset after trim, worst of 30 mismatch samples (mV) | 3.8 | 5.4 | 5.8 | 3.4 | bench sampler | <= 10 |
 | trim with rx_logic in the loop: samplers in cal_fail, nominal / seeds 1-2 | | 0 / 0 | | 0 / 0 | bench trim | 0 (project, T1) |
-| residual offset after that trim, nominal / seeds 1-2 (mV) | | 4.78 / 2.06-2.97 | | 4.45 / 0.99-1.89 | bench trim | <= 10 (project, T1) |
-| that trim's cycles from the write | | 206 | | 206 | bench trim | |
+| residual offset after that trim, worst of four, nominal / seeds 1-2 (mV) | | 4.79 / 1.18-4.84 | | 4.26 / 1.00-2.53 | bench trim | <= 10 (project, T1) |
+| that trim's cycles from the write, every run | | 206 | | 206 | bench trim | |
 | four-phase clock skew, 30 mismatch samples (ps) | 0.56-3.26 | 0.76-3.74 | 0.40-2.58 | 0.87-3.62 | bench clkbuf | <= 5 (project, Q3) |
 | clock duty cycle, 30 mismatch samples (%) | 49.8-50.5 | 49.6-50.4 | 49.7-50.2 | 49.7-50.6 | bench clkbuf | 47-53 (project, Q3) |
 | deserialiser hold / setup margin, q at 100-600 ps (ps) | 133 / 302 | 155 / 268 | 119 / 338 | 155 / 267 | bench deser | >= 40 / > 0 (project, Q5) |
@@ -214,11 +213,11 @@ Bench trim runs the power-up trim on the extracted quad with its clock buffers a
 in Icarus driving the trim pins through ngspice's d_cosim, the input in electrical idle and the
 time-out at its least, so a trim that needs a second attempt fails. Once CAL_BUSY falls, a ramp up
 and down finds each sampler's threshold at its code; the mean of the two crossings is the residual,
-and half their difference the decision memory (1.5 to 2.5 mV at slow and slow_cold). The figures
-above are from hand runs of commit 48d0f8b's bench (/tmp/me/trim_nom, /tmp/me/trim_smp_sc; slow's
-seeds in /tmp/me/trim_smp_slow read the up crossing alone, as the bench did then). The search's
-checks at c - 2 and c + 2 change the sign of every result from -2 to +1, and the logic waits
-32 cycles for it (doc/notes/sampler-trim-sign-settle.md). The trim, training and calibration
+and half their difference the decision memory (up to 2.9 mV). The figures above are from bench trim
+in the clean-clone CI run of commit 76a4d16 (extracted quad). Every run left results from -2 to +1,
+whose checks at c - 2 and c + 2 change the sign (nominal: 1, 0, 1, 0 at slow and 1, 1, 1, 1 at
+slow_cold; seeds 1 and 2 from -8 to +1), and the logic waits 32 cycles after each change
+(doc/notes/sampler-trim-sign-settle.md). The trim, training and calibration
 cases of bench logic run the RTL around the model's bit-level lane at tt: sampler offsets of
 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the line end in cal_fail with the
 mid code, a sampler whose sign acts 64 ns late trims and trains as one whose sign acts at once, and
@@ -301,36 +300,35 @@ five bursts delivered with no word error). The SDC constrains clk at 4 ns, d[15:
 2.930 ns after ck250 rises at the port (bench deser's earliest change at fast and latest at slow, so
 that the tree's latency is timed on top; doc/design_review.rst, S4), and word and word_valid against a
 generated clock at the ck125 port. The flow's own `make lvs` fails as installed and is not run; no
-row asks for LVS of the logic. The following table gives the figures of the run of commit fe26e40
-by `signoff sim signoff/ocapick.toml flow`, the same as bench flow printed in the clean-clone CI
-run of commit 8a7c737, where signoff read none of them (doc/notes/flow-figure-names.md). The power
-breakdown is from a hand run of the same configuration (bench/flow/power.tcl's report), whose
-total was the same.
+row asks for LVS of the logic. The following table gives the figures of bench flow in the
+clean-clone CI run of commit 76a4d16, the same as `signoff sim signoff/ocapick.toml flow` printed
+by hand on commit 48d0f8b (the same RTL and flow); the power breakdown is bench/flow/power.tcl's
+report of that run.
 
 | figure | value | limit |
 |---|---|---|
-| cells / flops / latches after synthesis | 9,501 / 981 / 0 | |
+| cells / flops / latches after synthesis | 9,831 / 1,022 / 0 | |
 | routing and DRC violations after detailed routing | 0 | 0 |
-| setup slack, slow library (ns) | -0.311 | >= 0 (pending) |
-| hold slack, slow library (ns) | +0.223 | >= 0 |
-| setup slack, fast library (ns) | +1.135 | >= 0 |
-| hold slack, fast library (ns) | +0.067 | >= 0 |
-| mean clock latency at the flops, slow / fast (ns) | 0.869 / 0.389 | |
-| power at typical, mission-mode activity (mW) | 24.60 (flops 14.2, clock tree 8.6, logic 1.8) | <= 26 |
-| energy at tt: front end 3.69 + logic 24.60 mW / 2 Gb/s (pJ/bit) | 16.0 | <= 13 (goal, pending); 10 (stretch) |
-| CPU, synthesis to timing and power (minutes) | 63.3 | 10 (plan, pending) |
+| setup slack, slow library (ns) | -0.275 | >= 0 (pending) |
+| hold slack, slow library (ns) | +0.203 | >= 0 |
+| setup slack, fast library (ns) | +1.132 | >= 0 |
+| hold slack, fast library (ns) | +0.057 | >= 0 |
+| mean clock latency at the flops, slow / fast (ns) | 0.858 / 0.385 | |
+| power at typical, mission-mode activity (mW) | 24.96 (flops 14.7, clock tree 8.3, logic 2.0) | <= 26 |
+| energy at tt: front end 3.70 + logic 24.96 mW / 2 Gb/s (pJ/bit) | 16.2 | <= 13 (goal, pending); 10 (stretch) |
+| CPU, synthesis to timing and power (minutes) | 27.0 (63.3 in the CI run of commit 8a7c737) | 10 (plan, pending) |
 
 The routed logic is in `doc/plots/flow_routed.png` (`make flow-plot`; drawn from that hand run's
-GDS). Slow setup misses by
-0.311 ns on one path, from u_prbs.inc3 to u_prbs.count, through a chain of 26 sg13g2_buf_1 that
-the repair after the tree put on a long wire; with placement parasitics it read +0.30 ns. The repair
-after global routing, which would see it, took 830-900 CPU s and did not reach it
-(doc/attempts/flow_setup_slow.md), so the configuration skips it and the row stands in
-`signoff/pending`. The logic is larger than the plan's 5,100 cells and 700 flops because the paths
+GDS). Slow setup misses by 0.275 ns from rx_offset's time-out counter to a trim's step timer, and
+by up to 0.203 ns on four more paths; in the run of commit 8a7c737 the worst, at -0.311 ns, ran from
+u_prbs.inc3 to u_prbs.count through a chain of 26 sg13g2_buf_1 that the repair after the tree put
+on a long wire. The repair after global routing, which would see such paths, took 830-900 CPU s
+and did not reach them (doc/attempts/flow_setup_slow.md), so the configuration skips it and the
+row stands in `signoff/pending`. The logic is larger than the plan's 5,100 cells and 700 flops because the paths
 that missed 4 ns at the slow library were pipelined (doc/notes/flow-*.md). Its power is mostly the
 flops' and the clock tree's, which a clock gate on the registers that hold through a burst would cut;
-with it the energy goal of 13 pJ/bit is unmet at 16.0 pJ/bit (front end 3.69 pJ/bit and the
-logic 12.3 pJ/bit at tt).
+with it the energy goal of 13 pJ/bit is unmet at 16.2 pJ/bit (front end 3.70 pJ/bit and the
+logic 12.5 pJ/bit at tt).
 
 ## 3. Tools the project needs
 
@@ -361,38 +359,35 @@ venv, the xschem netlists, and the quad's layout and its extraction) first:
 `.ci/run` installs what is missing and runs `make test`. Longer runs outside CI: `make plots` (the
 burst-scan, bathtub and training-trace PNGs), `make delimiter` (the delimiter search),
 `make crossed` (`signoff run bench/crossed.toml`, the crossed corners), `make layout-plot` (the
-layout PNG), `make flow` (bench flow by hand) and `make flow-plot` (the routed logic's PNG from it). While designing, one bench at one corner:
-`signoff sim signoff/ocapick.toml BENCH --corner tt` (benches: term, ctle, sampler_fn, sampler,
-clkbuf, deser, channel, logic, model, lane_long, lane_short, flow), with the venv's bin first on
-PATH.
+layout PNG), `make flow` (bench flow by hand), `make flow-plot` (the routed logic's PNG from it) and
+`make sign-settle` (`bench/sign_settle.toml`, a sampler's threshold after a trim sign change). While
+designing, one bench at one corner: `signoff sim signoff/ocapick.toml BENCH --corner tt` (benches:
+term, ctle, sampler_fn, sampler, trim, clkbuf, deser, channel, logic, model, lane_long, lane_short,
+flow), with the venv's bin first on PATH.
 
 ## 5. Cost
 
-These figures are from the clean-clone `.ci/run` of commit 8a7c737 on 8 cores with an empty HOME:
-62.4 minutes of wall time and 334 CPU minutes (20,032 s), against the plan's 30 minutes and 160
-CPU minutes (48.0 minutes and 309 CPU minutes for commit c0c1bb6). That run ended `SIGNOFF FAIL`,
-because bench flow printed its figures under names signoff does not read
-(doc/notes/flow-figure-names.md); its spec phase took 57 minutes of wall time, most of it waiting
-on the flow, which started late and ran 40 minutes. On 2 cores such a run would take close to
-three hours, past CI's two-hour limit. The following shares are in CPU s; the lanes' and the flow's
-are their own counts, the others a run's CPU from the benches' notes times the runs.
+These figures are from the clean-clone `.ci/run` of commit 76a4d16 on 8 cores with an empty HOME:
+38.6 minutes of wall time and 275 CPU minutes (16,524 s, user and system), against the plan's 30
+minutes and 160 CPU minutes. Both configurations ended `SIGNOFF OPEN`, with every miss on
+`signoff/pending`. The run of commit 8a7c737 took 62.4 minutes and 334 CPU minutes on the same
+count of cores; the flow then took 63.3 CPU minutes against 27.0 here, and the lanes' decks 592 to
+725 CPU s against 224 to 273, so this machine ran faster or less loaded, and the two totals do not
+compare bench for bench. On 2 cores such a run would take more than two hours, CI's limit. The
+following table gives the CPU s that the benches print themselves in this run; the other benches
+print none.
 
-| bench | a run | runs | about |
+| bench | a run (CPU s) | runs | in all (CPU s) |
 |---|---|---|---|
-| sampler (mismatch) | 33-41 a sample | 120 | 4,500 |
-| lane_long, lane_short | 121-164 chain + 592-725 deck; the two-burst deck 518 at tt | 5 | 4,560 |
-| flow | 3,800 (63.3 minutes, 2 threads) | 1 | 3,800 |
-| sampler_fn | 530-552 | 4 | 2,150 |
-| clkbuf | about 11 a sample | 120 | 1,300 |
-| model | 220-279 | 4 | 1,000 |
-| deser | 224-240 | 4 | 920 |
-| logic, the faults, pytest, the rest | | | 1,800 |
+| trim (slow and slow_cold, nominal and seeds 1-2) | 1,314-1,518 | 6 | 8,458 |
+| lane_long, lane_short | 46-58 chain + 224-273 deck; the two-burst deck 205 at tt | 5 | 1,732 |
+| flow | 1,621 (27.0 minutes, 2 threads) | 1 | 1,621 |
+| model | 97-115 | 4 | 429 |
 
-The cuts of this round (sampler's transients stop at their last decision, sampler_fn on KLU with a
-secant search on the same grid, deser's staggered searches, clkbuf's saved vectors) saved about
-35 CPU minutes with every figure unchanged or within its grid (doc/notes/*-cost.md); the flow and
-the two-burst deck added about 72. What was tried is in doc/attempts/ci_cost.md; the budget stands
-in `signoff/pending` as `ci_cost`, the flow's as `flow`.
+Bench trim is new in this run: each run simulates about a microsecond of the quad with its clock
+buffers and the logic in the loop, most of it the trim's sign waits. What was tried for the cost
+is in doc/attempts/ci_cost.md; the budget stands in `signoff/pending` as `ci_cost`, the flow's as
+`flow`.
 
 ## 6. Layout of the repository
 
