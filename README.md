@@ -217,12 +217,13 @@ and half their difference the decision memory (up to 2.9 mV). The figures above 
 in the clean-clone CI run of commit 76a4d16 (extracted quad). Every run left results from -2 to +1,
 whose checks at c - 2 and c + 2 change the sign (nominal: 1, 0, 1, 0 at slow and 1, 1, 1, 1 at
 slow_cold; seeds 1 and 2 from -8 to +1), and the logic waits 32 cycles after each change
-(doc/notes/sampler-trim-sign-settle.md). The trim, training and calibration
-cases of bench logic run the RTL around the model's bit-level lane at tt: sampler offsets of
-11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the line end in cal_fail with the
-mid code, a sampler whose sign acts 64 ns late trims and trains as one whose sign acts at once, and
-training that can't succeed ends in train_fail with the register code (doc/design_review.rst, R9,
-S2, S3, L3, T1). A trim threshold at full scale is given only
+(doc/notes/sampler-trim-sign-settle.md).
+
+The trim, training and calibration cases of bench logic run the RTL around the model's bit-level
+lane at tt: sampler offsets of 11.8 mV rms trim to 2.5 mV or less, a stuck sampler and data on the
+line end in cal_fail with the mid code, a sampler whose sign acts 64 ns late trims and trains as
+one whose sign acts at once, and training that can't succeed ends in train_fail with the register
+code (doc/design_review.rst, R9, S2, S3, L3, T1). A trim threshold at full scale is given only
 where decisions 2 mV either side of it complete before the clock falls (bench sampler_fn); "none"
 marks a code at which a decision outside that band does not complete, the compact core's
 regeneration with the trim's full current (doc/notes/sampler-trim-full-scale.md). Over the 1,200 reads of
